@@ -1,0 +1,327 @@
+cosim_tb: jescap_ctrl runs inside ngspice through d_cosim (Icarus) on real logic levels
+* Proves that d_cosim loads build/rtl/jescap_cosim.vvp (make rtl) and that every output of
+* the fixed vector map reaches its own kit buffer. Stimulus: CMP20 held low (rail low) and
+* CMP13 held high until 1.6 us, then low. Expected from the controller's rules
+* (rtl/jescap_ctrl.sv, default parameters):
+*   calibration: trim20 = 63 (never high), trim13 = 0 (always high); CAL falls 32 CLK
+*     after the first CLK edge with EN high (2 reset-release + 6 bits x 5): EN at 40 ns,
+*     that edge at 50 ns, CAL at 670 ns plus output delays, so cal_us 0.62 to 0.64
+*   at 1.55 us: cell 20 climbed through every gear to k = 4, code 31; cell 13 took its
+*     first high (k = 1, code 8), stepped down and stopped (RUN13 low, CKSEL13 high)
+*   at 2.01 us: cell 13 restarted at code 4 and climbs (+1 x 4, then +4): code 24
+* Prints each figure and mismatches (expectations missed, 0 when all hold).
+* Run: make rtl; tools/unitsim benches/cells/cosim_tb.sp tt
+
+* VDDL: bench supply through 1 ohm, decoupled on chip.
+vddl vddl_src 0 {vlogic}
+rddl vddl_src vddl 1
+cddl vddl 0 100p
+
+* CLK 50 MHz and EN from the bench: 100 ps edges, 50 ohm.
+vclk clk_src 0 pulse(0 {vlogic} 10n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+cclk clk 0 5f
+ven en_src 0 pwl(0 0 40n 0 40.1n {vlogic})
+ren en_src en 50
+cen en 0 5f
+
+* Comparator outputs (their SR latches): 1 = rail high. Latch output resistance 1 kohm.
+vcmp20 cmp20_src 0 0
+rcmp20 cmp20_src cmp20 1k
+ccmp20 cmp20 0 5f
+vcmp13 cmp13_src 0 pwl(0 {vlogic} 1.6u {vlogic} 1.6001u 0)
+rcmp13 cmp13_src cmp13 1k
+ccmp13 cmp13 0 5f
+
+* Inputs into the digital domain at VDDL/2.
+aadc [clk en cmp20 cmp13] [d_clk d_en d_cmp20 d_cmp13] adc_vddl
+.model adc_vddl adc_bridge in_low={vlogic/2} in_high={vlogic/2}
++ rise_delay=100p fall_delay=100p
+
+* The controller. Vector lists are MSB first: in[3..0], out[86..0] (rtl/jescap_cosim.sv).
+adut [d_cmp13 d_cmp20 d_en d_clk]
++ [
++ d_cksel13 d_cksel20 d_code13_30 d_code13_29 d_code13_28 d_code13_27 d_code13_26 d_code13_25
++ d_code13_24 d_code13_23 d_code13_22 d_code13_21 d_code13_20 d_code13_19 d_code13_18 d_code13_17
++ d_code13_16 d_code13_15 d_code13_14 d_code13_13 d_code13_12 d_code13_11 d_code13_10 d_code13_9
++ d_code13_8 d_code13_7 d_code13_6 d_code13_5 d_code13_4 d_code13_3 d_code13_2 d_code13_1
++ d_code13_0 d_slice13_3 d_slice13_2 d_slice13_1 d_slice13_0 d_run13 d_code20_30 d_code20_29
++ d_code20_28 d_code20_27 d_code20_26 d_code20_25 d_code20_24 d_code20_23 d_code20_22 d_code20_21
++ d_code20_20 d_code20_19 d_code20_18 d_code20_17 d_code20_16 d_code20_15 d_code20_14 d_code20_13
++ d_code20_12 d_code20_11 d_code20_10 d_code20_9 d_code20_8 d_code20_7 d_code20_6 d_code20_5
++ d_code20_4 d_code20_3 d_code20_2 d_code20_1 d_code20_0 d_slice20_3 d_slice20_2 d_slice20_1
++ d_slice20_0 d_run20 d_trim13_5 d_trim13_4 d_trim13_3 d_trim13_2 d_trim13_1 d_trim13_0
++ d_trim20_5 d_trim20_4 d_trim20_3 d_trim20_2 d_trim20_1 d_trim20_0 d_cal
++ ] jescap
+.model jescap d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/jescap_cosim.vvp"]
+
+* Each output: dac_bridge with 100 ps edges into a kit buffer on VDDL.
+adac [
++ d_cksel13 d_cksel20 d_code13_30 d_code13_29 d_code13_28 d_code13_27 d_code13_26 d_code13_25
++ d_code13_24 d_code13_23 d_code13_22 d_code13_21 d_code13_20 d_code13_19 d_code13_18 d_code13_17
++ d_code13_16 d_code13_15 d_code13_14 d_code13_13 d_code13_12 d_code13_11 d_code13_10 d_code13_9
++ d_code13_8 d_code13_7 d_code13_6 d_code13_5 d_code13_4 d_code13_3 d_code13_2 d_code13_1
++ d_code13_0 d_slice13_3 d_slice13_2 d_slice13_1 d_slice13_0 d_run13 d_code20_30 d_code20_29
++ d_code20_28 d_code20_27 d_code20_26 d_code20_25 d_code20_24 d_code20_23 d_code20_22 d_code20_21
++ d_code20_20 d_code20_19 d_code20_18 d_code20_17 d_code20_16 d_code20_15 d_code20_14 d_code20_13
++ d_code20_12 d_code20_11 d_code20_10 d_code20_9 d_code20_8 d_code20_7 d_code20_6 d_code20_5
++ d_code20_4 d_code20_3 d_code20_2 d_code20_1 d_code20_0 d_slice20_3 d_slice20_2 d_slice20_1
++ d_slice20_0 d_run20 d_trim13_5 d_trim13_4 d_trim13_3 d_trim13_2 d_trim13_1 d_trim13_0
++ d_trim20_5 d_trim20_4 d_trim20_3 d_trim20_2 d_trim20_1 d_trim20_0 d_cal
++ ] [
++ a_cksel13 a_cksel20 a_code13_30 a_code13_29 a_code13_28 a_code13_27 a_code13_26 a_code13_25
++ a_code13_24 a_code13_23 a_code13_22 a_code13_21 a_code13_20 a_code13_19 a_code13_18 a_code13_17
++ a_code13_16 a_code13_15 a_code13_14 a_code13_13 a_code13_12 a_code13_11 a_code13_10 a_code13_9
++ a_code13_8 a_code13_7 a_code13_6 a_code13_5 a_code13_4 a_code13_3 a_code13_2 a_code13_1
++ a_code13_0 a_slice13_3 a_slice13_2 a_slice13_1 a_slice13_0 a_run13 a_code20_30 a_code20_29
++ a_code20_28 a_code20_27 a_code20_26 a_code20_25 a_code20_24 a_code20_23 a_code20_22 a_code20_21
++ a_code20_20 a_code20_19 a_code20_18 a_code20_17 a_code20_16 a_code20_15 a_code20_14 a_code20_13
++ a_code20_12 a_code20_11 a_code20_10 a_code20_9 a_code20_8 a_code20_7 a_code20_6 a_code20_5
++ a_code20_4 a_code20_3 a_code20_2 a_code20_1 a_code20_0 a_slice20_3 a_slice20_2 a_slice20_1
++ a_slice20_0 a_run20 a_trim13_5 a_trim13_4 a_trim13_3 a_trim13_2 a_trim13_1 a_trim13_0
++ a_trim20_5 a_trim20_4 a_trim20_3 a_trim20_2 a_trim20_1 a_trim20_0 a_cal
++ ] dac_vddl
+.model dac_vddl dac_bridge out_low=0 out_high={vlogic} t_rise=100p t_fall=100p
+
+xb_cal cal a_cal vddl 0 sg13g2_buf_1
+xb_trim20_0 trim20_0 a_trim20_0 vddl 0 sg13g2_buf_1
+xb_trim20_1 trim20_1 a_trim20_1 vddl 0 sg13g2_buf_1
+xb_trim20_2 trim20_2 a_trim20_2 vddl 0 sg13g2_buf_1
+xb_trim20_3 trim20_3 a_trim20_3 vddl 0 sg13g2_buf_1
+xb_trim20_4 trim20_4 a_trim20_4 vddl 0 sg13g2_buf_1
+xb_trim20_5 trim20_5 a_trim20_5 vddl 0 sg13g2_buf_1
+xb_trim13_0 trim13_0 a_trim13_0 vddl 0 sg13g2_buf_1
+xb_trim13_1 trim13_1 a_trim13_1 vddl 0 sg13g2_buf_1
+xb_trim13_2 trim13_2 a_trim13_2 vddl 0 sg13g2_buf_1
+xb_trim13_3 trim13_3 a_trim13_3 vddl 0 sg13g2_buf_1
+xb_trim13_4 trim13_4 a_trim13_4 vddl 0 sg13g2_buf_1
+xb_trim13_5 trim13_5 a_trim13_5 vddl 0 sg13g2_buf_1
+xb_run20 run20 a_run20 vddl 0 sg13g2_buf_1
+xb_slice20_0 slice20_0 a_slice20_0 vddl 0 sg13g2_buf_1
+xb_slice20_1 slice20_1 a_slice20_1 vddl 0 sg13g2_buf_1
+xb_slice20_2 slice20_2 a_slice20_2 vddl 0 sg13g2_buf_1
+xb_slice20_3 slice20_3 a_slice20_3 vddl 0 sg13g2_buf_1
+xb_code20_0 code20_0 a_code20_0 vddl 0 sg13g2_buf_1
+xb_code20_1 code20_1 a_code20_1 vddl 0 sg13g2_buf_1
+xb_code20_2 code20_2 a_code20_2 vddl 0 sg13g2_buf_1
+xb_code20_3 code20_3 a_code20_3 vddl 0 sg13g2_buf_1
+xb_code20_4 code20_4 a_code20_4 vddl 0 sg13g2_buf_1
+xb_code20_5 code20_5 a_code20_5 vddl 0 sg13g2_buf_1
+xb_code20_6 code20_6 a_code20_6 vddl 0 sg13g2_buf_1
+xb_code20_7 code20_7 a_code20_7 vddl 0 sg13g2_buf_1
+xb_code20_8 code20_8 a_code20_8 vddl 0 sg13g2_buf_1
+xb_code20_9 code20_9 a_code20_9 vddl 0 sg13g2_buf_1
+xb_code20_10 code20_10 a_code20_10 vddl 0 sg13g2_buf_1
+xb_code20_11 code20_11 a_code20_11 vddl 0 sg13g2_buf_1
+xb_code20_12 code20_12 a_code20_12 vddl 0 sg13g2_buf_1
+xb_code20_13 code20_13 a_code20_13 vddl 0 sg13g2_buf_1
+xb_code20_14 code20_14 a_code20_14 vddl 0 sg13g2_buf_1
+xb_code20_15 code20_15 a_code20_15 vddl 0 sg13g2_buf_1
+xb_code20_16 code20_16 a_code20_16 vddl 0 sg13g2_buf_1
+xb_code20_17 code20_17 a_code20_17 vddl 0 sg13g2_buf_1
+xb_code20_18 code20_18 a_code20_18 vddl 0 sg13g2_buf_1
+xb_code20_19 code20_19 a_code20_19 vddl 0 sg13g2_buf_1
+xb_code20_20 code20_20 a_code20_20 vddl 0 sg13g2_buf_1
+xb_code20_21 code20_21 a_code20_21 vddl 0 sg13g2_buf_1
+xb_code20_22 code20_22 a_code20_22 vddl 0 sg13g2_buf_1
+xb_code20_23 code20_23 a_code20_23 vddl 0 sg13g2_buf_1
+xb_code20_24 code20_24 a_code20_24 vddl 0 sg13g2_buf_1
+xb_code20_25 code20_25 a_code20_25 vddl 0 sg13g2_buf_1
+xb_code20_26 code20_26 a_code20_26 vddl 0 sg13g2_buf_1
+xb_code20_27 code20_27 a_code20_27 vddl 0 sg13g2_buf_1
+xb_code20_28 code20_28 a_code20_28 vddl 0 sg13g2_buf_1
+xb_code20_29 code20_29 a_code20_29 vddl 0 sg13g2_buf_1
+xb_code20_30 code20_30 a_code20_30 vddl 0 sg13g2_buf_1
+xb_run13 run13 a_run13 vddl 0 sg13g2_buf_1
+xb_slice13_0 slice13_0 a_slice13_0 vddl 0 sg13g2_buf_1
+xb_slice13_1 slice13_1 a_slice13_1 vddl 0 sg13g2_buf_1
+xb_slice13_2 slice13_2 a_slice13_2 vddl 0 sg13g2_buf_1
+xb_slice13_3 slice13_3 a_slice13_3 vddl 0 sg13g2_buf_1
+xb_code13_0 code13_0 a_code13_0 vddl 0 sg13g2_buf_1
+xb_code13_1 code13_1 a_code13_1 vddl 0 sg13g2_buf_1
+xb_code13_2 code13_2 a_code13_2 vddl 0 sg13g2_buf_1
+xb_code13_3 code13_3 a_code13_3 vddl 0 sg13g2_buf_1
+xb_code13_4 code13_4 a_code13_4 vddl 0 sg13g2_buf_1
+xb_code13_5 code13_5 a_code13_5 vddl 0 sg13g2_buf_1
+xb_code13_6 code13_6 a_code13_6 vddl 0 sg13g2_buf_1
+xb_code13_7 code13_7 a_code13_7 vddl 0 sg13g2_buf_1
+xb_code13_8 code13_8 a_code13_8 vddl 0 sg13g2_buf_1
+xb_code13_9 code13_9 a_code13_9 vddl 0 sg13g2_buf_1
+xb_code13_10 code13_10 a_code13_10 vddl 0 sg13g2_buf_1
+xb_code13_11 code13_11 a_code13_11 vddl 0 sg13g2_buf_1
+xb_code13_12 code13_12 a_code13_12 vddl 0 sg13g2_buf_1
+xb_code13_13 code13_13 a_code13_13 vddl 0 sg13g2_buf_1
+xb_code13_14 code13_14 a_code13_14 vddl 0 sg13g2_buf_1
+xb_code13_15 code13_15 a_code13_15 vddl 0 sg13g2_buf_1
+xb_code13_16 code13_16 a_code13_16 vddl 0 sg13g2_buf_1
+xb_code13_17 code13_17 a_code13_17 vddl 0 sg13g2_buf_1
+xb_code13_18 code13_18 a_code13_18 vddl 0 sg13g2_buf_1
+xb_code13_19 code13_19 a_code13_19 vddl 0 sg13g2_buf_1
+xb_code13_20 code13_20 a_code13_20 vddl 0 sg13g2_buf_1
+xb_code13_21 code13_21 a_code13_21 vddl 0 sg13g2_buf_1
+xb_code13_22 code13_22 a_code13_22 vddl 0 sg13g2_buf_1
+xb_code13_23 code13_23 a_code13_23 vddl 0 sg13g2_buf_1
+xb_code13_24 code13_24 a_code13_24 vddl 0 sg13g2_buf_1
+xb_code13_25 code13_25 a_code13_25 vddl 0 sg13g2_buf_1
+xb_code13_26 code13_26 a_code13_26 vddl 0 sg13g2_buf_1
+xb_code13_27 code13_27 a_code13_27 vddl 0 sg13g2_buf_1
+xb_code13_28 code13_28 a_code13_28 vddl 0 sg13g2_buf_1
+xb_code13_29 code13_29 a_code13_29 vddl 0 sg13g2_buf_1
+xb_code13_30 code13_30 a_code13_30 vddl 0 sg13g2_buf_1
+xb_cksel20 cksel20 a_cksel20 vddl 0 sg13g2_buf_1
+xb_cksel13 cksel13 a_cksel13 vddl 0 sg13g2_buf_1
+
+* Load of each buffer: the input it drives (a DCO leg, level shifter or trim gate),
+* estimated wire load and gate, 5 fF.
+cl_cal cal 0 5f
+cl_trim20_0 trim20_0 0 5f
+cl_trim20_1 trim20_1 0 5f
+cl_trim20_2 trim20_2 0 5f
+cl_trim20_3 trim20_3 0 5f
+cl_trim20_4 trim20_4 0 5f
+cl_trim20_5 trim20_5 0 5f
+cl_trim13_0 trim13_0 0 5f
+cl_trim13_1 trim13_1 0 5f
+cl_trim13_2 trim13_2 0 5f
+cl_trim13_3 trim13_3 0 5f
+cl_trim13_4 trim13_4 0 5f
+cl_trim13_5 trim13_5 0 5f
+cl_run20 run20 0 5f
+cl_slice20_0 slice20_0 0 5f
+cl_slice20_1 slice20_1 0 5f
+cl_slice20_2 slice20_2 0 5f
+cl_slice20_3 slice20_3 0 5f
+cl_code20_0 code20_0 0 5f
+cl_code20_1 code20_1 0 5f
+cl_code20_2 code20_2 0 5f
+cl_code20_3 code20_3 0 5f
+cl_code20_4 code20_4 0 5f
+cl_code20_5 code20_5 0 5f
+cl_code20_6 code20_6 0 5f
+cl_code20_7 code20_7 0 5f
+cl_code20_8 code20_8 0 5f
+cl_code20_9 code20_9 0 5f
+cl_code20_10 code20_10 0 5f
+cl_code20_11 code20_11 0 5f
+cl_code20_12 code20_12 0 5f
+cl_code20_13 code20_13 0 5f
+cl_code20_14 code20_14 0 5f
+cl_code20_15 code20_15 0 5f
+cl_code20_16 code20_16 0 5f
+cl_code20_17 code20_17 0 5f
+cl_code20_18 code20_18 0 5f
+cl_code20_19 code20_19 0 5f
+cl_code20_20 code20_20 0 5f
+cl_code20_21 code20_21 0 5f
+cl_code20_22 code20_22 0 5f
+cl_code20_23 code20_23 0 5f
+cl_code20_24 code20_24 0 5f
+cl_code20_25 code20_25 0 5f
+cl_code20_26 code20_26 0 5f
+cl_code20_27 code20_27 0 5f
+cl_code20_28 code20_28 0 5f
+cl_code20_29 code20_29 0 5f
+cl_code20_30 code20_30 0 5f
+cl_run13 run13 0 5f
+cl_slice13_0 slice13_0 0 5f
+cl_slice13_1 slice13_1 0 5f
+cl_slice13_2 slice13_2 0 5f
+cl_slice13_3 slice13_3 0 5f
+cl_code13_0 code13_0 0 5f
+cl_code13_1 code13_1 0 5f
+cl_code13_2 code13_2 0 5f
+cl_code13_3 code13_3 0 5f
+cl_code13_4 code13_4 0 5f
+cl_code13_5 code13_5 0 5f
+cl_code13_6 code13_6 0 5f
+cl_code13_7 code13_7 0 5f
+cl_code13_8 code13_8 0 5f
+cl_code13_9 code13_9 0 5f
+cl_code13_10 code13_10 0 5f
+cl_code13_11 code13_11 0 5f
+cl_code13_12 code13_12 0 5f
+cl_code13_13 code13_13 0 5f
+cl_code13_14 code13_14 0 5f
+cl_code13_15 code13_15 0 5f
+cl_code13_16 code13_16 0 5f
+cl_code13_17 code13_17 0 5f
+cl_code13_18 code13_18 0 5f
+cl_code13_19 code13_19 0 5f
+cl_code13_20 code13_20 0 5f
+cl_code13_21 code13_21 0 5f
+cl_code13_22 code13_22 0 5f
+cl_code13_23 code13_23 0 5f
+cl_code13_24 code13_24 0 5f
+cl_code13_25 code13_25 0 5f
+cl_code13_26 code13_26 0 5f
+cl_code13_27 code13_27 0 5f
+cl_code13_28 code13_28 0 5f
+cl_code13_29 code13_29 0 5f
+cl_code13_30 code13_30 0 5f
+cl_cksel20 cksel20 0 5f
+cl_cksel13 cksel13 0 5f
+
+.tran 0.5n 2.02u
+
+.control
+set noaskquit
+save vddl_src en cal cmp13 trim20_0 trim20_1 trim20_2 trim20_3 trim20_4 trim20_5
++ trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5
++ run20 run13 cksel20 cksel13 slice20_0 slice20_1 slice20_2 slice20_3
++ slice13_0 slice13_1 slice13_2 slice13_3
++ code20_0 code20_1 code20_2 code20_3 code20_4 code20_5 code20_6 code20_7 code20_8 code20_9
++ code20_10 code20_11 code20_12 code20_13 code20_14 code20_15 code20_16 code20_17 code20_18
++ code20_19 code20_20 code20_21 code20_22 code20_23 code20_24 code20_25 code20_26 code20_27
++ code20_28 code20_29 code20_30
++ code13_0 code13_1 code13_2 code13_3 code13_4 code13_5 code13_6 code13_7 code13_8 code13_9
++ code13_10 code13_11 code13_12 code13_13 code13_14 code13_15 code13_16 code13_17 code13_18
++ code13_19 code13_20 code13_21 code13_22 code13_23 code13_24 code13_25 code13_26 code13_27
++ code13_28 code13_29 code13_30
+run
+* Logic threshold VDDL/2 from the bench supply.
+let vth = v(vddl_src)[0] / 2
+* Decode the buffered outputs: trims as binary, codes and slices as thermometer counts.
+let trim20 = 0 * time
+let trim13 = 0 * time
+let w = 1
+foreach i 0 1 2 3 4 5
+  let trim20 = trim20 + w * (v(trim20_$i) gt vth)
+  let trim13 = trim13 + w * (v(trim13_$i) gt vth)
+  let w = 2 * w
+end
+let k20 = 0 * time
+let k13 = 0 * time
+foreach i 0 1 2 3
+  let k20 = k20 + (v(slice20_$i) gt vth)
+  let k13 = k13 + (v(slice13_$i) gt vth)
+end
+let code20 = 0 * time
+let code13 = 0 * time
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let code20 = code20 + (v(code20_$i) gt vth)
+  let code13 = code13 + (v(code13_$i) gt vth)
+end
+meas tran t_en_s when v(en)=$&vth rise=1
+meas tran t_cal_s when v(cal)=$&vth fall=1
+meas tran trim20_code find trim20 at=1u
+meas tran trim13_code find trim13 at=1u
+meas tran k20_slices find k20 at=1.55u
+meas tran code20_code find code20 at=1.55u
+meas tran run13_stop_v find v(run13) at=1.55u
+meas tran cksel13_stop_v find v(cksel13) at=1.55u
+meas tran cksel20_run_v find v(cksel20) at=1.55u
+meas tran k13_restart_slices find k13 at=2.01u
+meas tran code13_restart_code find code13 at=2.01u
+let cal_us = (t_cal_s - t_en_s) * 1e6
+print cal_us
+* Count the figures that differ from the expectations in the header.
+let mismatches = (trim20_code ne 63) + (trim13_code ne 0) + (k20_slices ne 4)
+let mismatches = mismatches + (code20_code ne 31) + (run13_stop_v gt vth)
+let mismatches = mismatches + (cksel13_stop_v lt vth) + (cksel20_run_v gt vth)
+let mismatches = mismatches + (k13_restart_slices ne 1) + (code13_restart_code ne 24)
+let mismatches = mismatches + (cal_us lt 0.62) + (cal_us gt 0.64)
+print mismatches
+.endc
+
+.end

@@ -1,0 +1,30 @@
+* linestep: both rails' cycle means through a 300 mV input step of 100 ns, up and back down.
+* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 2.0 us and back in 100 ns at
+* 3.0 us, both rails at 1 mA from 1.0 us. Begins from the running state; the window is 2.0 to
+* 4.0 us. Prints (benches/measure.py): mean_err_pct, the worst cycle mean of both rails.
+.param vin_lo=3.15 vin_hi=3.45 t_up=2u t_dn=3u t_en=50n t_load=1u t0=2u t1=4u
+.csparam vlogic={vlogic} t0={t0} t1={t1}
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/running_ic.sp
+VML20 V20 l20 0
+IL20 l20 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m)
+VML13 V13 l13 0
+IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m)
+.tran 0.2n {t1}
+.control
+save v(V20) v(V13) v(xdut.cka20) v(xdut.cka13)
+run
+let v20 = v(V20)
+let v13 = v(V13)
+let cka20 = v(xdut.cka20)
+let cka13 = v(xdut.cka13)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v20 v13 cka20 cka13
+echo "vlogic = $&vlogic" > cfg.txt
+echo "v20_target = 2.0" >> cfg.txt
+echo "v13_target = 1.3" >> cfg.txt
+echo "t0 = $&t0" >> cfg.txt
+echo "t1 = $&t1" >> cfg.txt
+.endc
+.end

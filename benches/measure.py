@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+"""measure: the figures of JESCAP's transient benches, from the waveforms a deck wrote.
+
+A deck writes two files into its run folder: wave.txt (ngspice `wrdata` with wr_singlescale and
+wr_vecnames: a header of vector names, then one row a time point) and cfg.txt (lines
+`key = number`: the bench's targets and windows). signoff runs this script after each run as the
+bench's `post` command, with SIGNOFF_DIR set to that folder:
+
+    python3 benches/measure.py BENCH [RUN_FOLDER]
+
+It prints `name = value` lines in the units the rows name. A rail's mean is its average over
+each switching cycle of its own cell (between rising edges of that cell's CKA), and over
+windows of at most 1 us while the cell is stopped (no edge for more than 1 us). Anything missing
+or unreadable raises an error and exits non-zero, so that the run is void, never a pass.
+"""
+import math
+import os
+import sys
+
+STOP_WINDOW = 1e-6  # s: a cell with no edge for longer than this is stopped (specification)
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured: a missing file, column or event."""
+
+
+# ---------------------------------------------------------------- reading
+def read_table(path):
+    """Columns of a wrdata file as {name: [floats]}; the first line names the columns."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as f:
+        header = f.readline().split()
+        if not header or header[0] != "time":
+            raise MeasureError(f"{path}: no header starting with 'time'")
+        cols = [[] for _ in header]
+        for n, line in enumerate(f, start=2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(header):
+                raise MeasureError(f"{path}:{n}: {len(parts)} fields, expected {len(header)}")
+            try:
+                vals = [float(p) for p in parts]
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: not a number: {line.strip()}")
+            if any(math.isnan(v) or math.isinf(v) for v in vals):
+                raise MeasureError(f"{path}:{n}: nan or inf")
+            for c, v in zip(cols, vals):
+                c.append(v)
+    if len(cols[0]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    t = cols[0]
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise MeasureError(f"{path}: time is not increasing")
+    return {name.lower(): c for name, c in zip(header, cols)}
+
+
+def read_cfg(path):
+    """`key = number` lines as {key: float}."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    cfg = {}
+    with open(path) as f:
+        for n, line in enumerate(f, start=1):
+            line = line.strip()
+            if not line:
+                continue
+            key, sep, val = line.partition("=")
+            if not sep:
+                raise MeasureError(f"{path}:{n}: not 'key = value': {line}")
+            try:
+                cfg[key.strip()] = float(val)
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: not a number: {line}")
+    return cfg
+
+
+def column(table, name):
+    if name.lower() not in table:
+        raise MeasureError(f"no column {name} (have {', '.join(sorted(table))})")
+    return table[name.lower()]
+
+
+# ---------------------------------------------------------------- waveform arithmetic
+def interp(t, v, x):
+    """v at time x, linear between points (x must lie inside t)."""
+    if x < t[0] or x > t[-1]:
+        raise MeasureError(f"time {x:g} outside the waveform [{t[0]:g}, {t[-1]:g}]")
+    lo, hi = 0, len(t) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= x:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[hi]
+    return v[lo] + (v[hi] - v[lo]) * (x - t[lo]) / (t[hi] - t[lo])
+
+
+def integral(t, v, a, b):
+    """Integral of the piecewise-linear v over [a, b] (trapezoids, exact for the data)."""
+    if b <= a:
+        raise MeasureError(f"empty interval [{a:g}, {b:g}]")
+    pts = [(a, interp(t, v, a))]
+    pts += [(ti, vi) for ti, vi in zip(t, v) if a < ti < b]
+    pts.append((b, interp(t, v, b)))
+    return sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(pts, pts[1:]))
+
+
+def mean(t, v, a, b):
+    return integral(t, v, a, b) / (b - a)
+
+
+def rising_edges(t, v, threshold):
+    """Times where v rises through threshold, interpolated between points."""
+    edges = []
+    for i in range(1, len(t)):
+        if v[i - 1] < threshold <= v[i]:
+            edges.append(t[i - 1] + (threshold - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]))
+    return edges
+
+
+def _split(a, b, longest):
+    n = max(1, math.ceil((b - a) / longest - 1e-9))
+    step = (b - a) / n
+    return [(a + k * step, a + (k + 1) * step) for k in range(n)]
+
+
+def cycle_windows(edges, t0, t1, stop=STOP_WINDOW):
+    """Averaging windows inside [t0, t1]: each switching cycle (edge to next edge); a stretch
+    with no edge for longer than `stop` (a stopped cell, also before the first or after the
+    last edge) is cut into equal windows of at most `stop`. Partial cycles at the ends are
+    left out."""
+    inside = [e for e in edges if t0 <= e <= t1]
+    marks = [t0] + inside + [t1]
+    wins = []
+    for k, (a, b) in enumerate(zip(marks, marks[1:])):
+        first, last = k == 0, k == len(marks) - 2
+        if b - a > stop:
+            wins += _split(a, b, stop)
+        elif not first and not last:
+            wins.append((a, b))
+    if not wins:
+        raise MeasureError(f"no whole cycle or stopped window in [{t0:g}, {t1:g}]")
+    return wins
+
+
+def cycle_means(t, v, wins):
+    return [(a, b, mean(t, v, a, b)) for a, b in wins]
+
+
+def worst_error_pct(means, target):
+    """Largest |cycle mean - target| as a percentage of target."""
+    if not means:
+        raise MeasureError("no cycle means")
+    return max(abs(m - target) for _, _, m in means) / target * 100.0
+
+
+def settle_time(means, target, tol_pct, since):
+    """Time from `since` until every later cycle mean lies within tol_pct of target:
+    the end of the last window outside the band, less `since` (0 if none was outside).
+    None if the last window is still outside (not settled)."""
+    if not means:
+        raise MeasureError("no cycle means")
+    outside = [b for a, b, m in means if abs(m - target) > tol_pct / 100.0 * target]
+    if not outside:
+        return 0.0
+    if outside[-1] >= means[-1][1]:
+        return None
+    return outside[-1] - since
+
+
+def peak_to_peak(t, v, a, b):
+    vals = [interp(t, v, a), interp(t, v, b)] + [vi for ti, vi in zip(t, v) if a < ti < b]
+    return max(vals) - min(vals)
+
+
+def extreme(t, v, a, b, worst):
+    vals = [interp(t, v, a), interp(t, v, b)] + [vi for ti, vi in zip(t, v) if a < ti < b]
+    return worst(vals)
+
+
+# ---------------------------------------------------------------- the benches
+RAILS = (("v20", "cka20"), ("v13", "cka13"))
+
+
+def rail_means(tab, cfg, rail, clock, t0, t1):
+    t = column(tab, "time")
+    edges = rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
+    return cycle_means(t, column(tab, rail), cycle_windows(edges, t0, t1))
+
+
+def efficiency_pct(tab, cfg, t0, t1):
+    """Output power over all input power: VIN and VDDL at the pins (sources' currents are
+    negative when they deliver, as ngspice counts them) plus the controller's named energy per
+    clock (cfg e_ctrl_pj at f_clk_mhz)."""
+    t = column(tab, "time")
+
+    def power(vname, iname, sign):
+        v, i = column(tab, vname), column(tab, iname)
+        return mean(t, [sign * a * b for a, b in zip(v, i)], t0, t1)
+
+    p_out = power("v20", "il20", 1) + power("v13", "il13", 1)
+    p_in = power("vinp", "ivin", -1) + power("vddlp", "ivddl", -1)
+    p_in += cfg["e_ctrl_pj"] * 1e-12 * cfg["f_clk_mhz"] * 1e6
+    if p_in <= 0 or p_out <= 0:
+        raise MeasureError(f"power in {p_in:g} W, out {p_out:g} W: a sign or a column is wrong")
+    return 100.0 * p_out / p_in
+
+
+def regulation(tab, cfg):
+    t0, t1 = cfg["t0"], cfg["t1"]
+    out = {}
+    errs = []
+    for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
+        means = rail_means(tab, cfg, rail, clock, t0, t1)
+        err = worst_error_pct(means, target)
+        errs.append(err)
+        out[f"{rail}_mean_err_pct"] = err
+        out[f"{rail}_ripple_mv"] = 1e3 * peak_to_peak(column(tab, "time"), column(tab, rail), t0, t1)
+        out[f"{rail}_cycles"] = len(means)
+    out["mean_err_pct"] = max(errs)
+    out["efficiency_pct"] = efficiency_pct(tab, cfg, t0, t1)
+    return out
+
+
+def startup(tabs, cfg):
+    """Worst settling time of the runs (no load, full load); min V(CB) and CB above its
+    well over every slice, from the columns named cb_* and cbw_* (CB less the well's node)."""
+    out = {}
+    worst = 0.0
+    for k, tab in enumerate(tabs):
+        t_en, t_end = cfg["t_en"], column(tab, "time")[-1]
+        for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
+            means = rail_means(tab, cfg, rail, clock, t_en, t_end)
+            s = settle_time(means, target, 3.0, t_en)
+            if s is None:
+                s = t_end - t_en  # not settled by the end: the span run is a lower bound
+                out[f"run{k}_{rail}_settled"] = 0
+            worst = max(worst, s)
+    out["settle_us"] = worst * 1e6
+    t = column(tabs[0], "time")
+    for name, fig, pick in (("cb_", "cb_min_mv", min), ("cbw_", "cb_over_well_mv", max)):
+        vals = []
+        for tab in tabs:
+            cols = [c for c in tab if c.startswith(name)]
+            if not cols:
+                raise MeasureError(f"no {name}* columns")
+            tt = column(tab, "time")
+            vals += [extreme(tt, tab[c], tt[0], tt[-1], pick) for c in cols]
+        out[fig] = 1e3 * pick(vals)
+    return out
+
+
+def loadstep(tab, cfg):
+    """The 2.0 V rail's load steps at t_step: V13's largest excursion from its mean before
+    the step, and each rail's recovery (time until its cycle means stay within 3%)."""
+    t = column(tab, "time")
+    ts, t_end = cfg["t_step"], t[-1]
+    before = rail_means(tab, cfg, "v13", "cka13", ts - cfg["t_before"], ts)
+    m13 = sum((b - a) * m for a, b, m in before) / sum(b - a for a, b, _ in before)
+    v13 = column(tab, "v13")
+    out = {"v13_excursion_mv": 1e3 * max(abs(extreme(t, v13, ts, t_end, max) - m13),
+                                         abs(extreme(t, v13, ts, t_end, min) - m13))}
+    for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
+        s = settle_time(rail_means(tab, cfg, rail, clock, ts, t_end), target, 3.0, ts)
+        if s is None:
+            raise MeasureError(f"{rail} is still outside 3% at the end of the run")
+        out[f"{rail}_recover_us"] = s * 1e6
+    return out
+
+
+def noload(tab, cfg):
+    t = column(tab, "time")
+    return {"iin_ua": -1e6 * mean(t, column(tab, "ivin"), cfg["t0"], cfg["t1"])}
+
+
+def linestep(tab, cfg):
+    errs = [worst_error_pct(rail_means(tab, cfg, rail, clock, cfg["t0"], cfg["t1"]), target)
+            for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"]))]
+    return {"mean_err_pct": max(errs)}
+
+
+def run(bench, folder):
+    cfg = read_cfg(os.path.join(folder, "cfg.txt"))
+    for key in ("vlogic", "v20_target", "v13_target"):
+        if key not in cfg:
+            raise MeasureError(f"cfg.txt has no {key}")
+    if bench == "startup":
+        tabs = [read_table(os.path.join(folder, f"wave{k}.txt")) for k in range(int(cfg["runs"]))]
+        return startup(tabs, cfg)
+    tab = read_table(os.path.join(folder, "wave.txt"))
+    benches = {"regulation": regulation, "loadstep": loadstep, "noload": noload,
+               "linestep": linestep}
+    if bench not in benches:
+        raise MeasureError(f"unknown bench {bench}")
+    return benches[bench](tab, cfg)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: measure.py BENCH [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    if not folder:
+        print("measure: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[1], folder)
+    except (MeasureError, KeyError) as e:
+        print(f"measure: {e}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,25 @@
+* noload: mean current from the 3.3 V supply with no load on either rail, after calibration.
+* Begins from the running state (benches/running_ic.sp); EN at 50 ns; with no load the cells
+* skip edges and stop, and restart when a rail reads low (refreshes); the window is 1.5 to 3.5 us.
+* Prints (benches/measure.py): iin_ua, the VIN source's mean current over the window.
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=50n t0=1.5u t1=3.5u
+.csparam vlogic={vlogic} t0={t0} t1={t1}
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/running_ic.sp
+.tran 0.2n {t1}
+.control
+save i(VVIN) v(V20) v(V13)
+run
+let ivin = i(VVIN)
+let v20 = v(V20)
+let v13 = v(V13)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt ivin v20 v13
+echo "vlogic = $&vlogic" > cfg.txt
+echo "v20_target = 2.0" >> cfg.txt
+echo "v13_target = 1.3" >> cfg.txt
+echo "t0 = $&t0" >> cfg.txt
+echo "t1 = $&t1" >> cfg.txt
+.endc
+.end

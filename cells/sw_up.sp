@@ -1,0 +1,45 @@
+* sw_up: one unit slice of an up-cell phase (2:1 between VIN and V13 -> V20), VIN domain.
+* Phase A (PA high): S1 VIN-CT, S2 CB-V20 closed.  Phase B (PB high): S3 CT-V20, S4 CB-V13.
+* SLICE low holds all four switches open.  PA/PAB, PB/PBB come from nonoverlap (shared by
+* the 4 slices of a phase); the final drivers below combine them with SLICE in one stage.
+* The n-wells of S2 and S3 sit on VIN, not on V20: at start-up CB can rise above V20, and a
+* well on V20 would forward-bias S2's drain-to-well junction.  The price is body effect:
+* Vsb = VIN - V20 = 1.3 V on both, sized for below.
+* Switch target: about 290 ohm each at tt.  On-resistance per um at the operating bias
+* (kit models, tt, Vds 50 mV):
+*   hv pmos l 0.40, Vgs -3.3 V, source and well on VIN:          ~4.3 kohm um
+*   hv pmos l 0.40, Vgs -2.0 V, source on V20, well on VIN:      ~10.3 kohm um
+*   hv nmos l 0.45, Vgs  2.0 V, source on V13 1.3 V, bulk VSS:   ~2.6 kohm um
+.subckt sw_up VIN V20 V13 VSS CT CB PA PAB PB PBB SLICE
+* ---- power switches -------------------------------------------------------------------
+* S1: pmos, source VIN: 4.3 kohm um / 15 um = 290 ohm.
+XS1 CT GA VIN VIN sg13_hv_pmos w=15u l=0.40u ng=6
+* S2: pmos CB-V20, source near V20, well on VIN (body effect): 10.3 kohm um / 36 um = 290 ohm.
+XS2 CB GA V20 VIN sg13_hv_pmos w=36u l=0.40u ng=12
+* S3: pmos CT-V20, same bias as S2: 36 um.
+XS3 CT GB V20 VIN sg13_hv_pmos w=36u l=0.40u ng=12
+* S4: nmos CB-V13, source on V13: 27 um = 97 ohm, 3x S3's conductance, so CB stays near
+*     V13 while S3/S4 divide the step across C_fly.
+XS4 CB G4 V13 VSS sg13_hv_nmos w=27u l=0.45u ng=10
+* ---- final drivers (one stage from PA/PB to each gate) --------------------------------
+* SLB: SLICE inverted for the NOR driver; static, small.
+XIP SLB SLICE VIN VIN sg13_hv_pmos w=0.6u l=0.40u
+XIN SLB SLICE VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+* GA = NAND(PA, SLICE): drives S1 and S2 together (~130 fF, they close and open on the same
+*      edges).  Series nmos 4 um each (~0.75 kohm, switches on); pmos 5 um (~0.9 kohm, off).
+XDAP1 GA PA    VIN VIN sg13_hv_pmos w=5u l=0.40u
+XDAP2 GA SLICE VIN VIN sg13_hv_pmos w=5u l=0.40u
+XDAN1 GA PA    DAM VSS sg13_hv_nmos w=4u l=0.45u
+XDAN2 DAM SLICE VSS VSS sg13_hv_nmos w=4u l=0.45u
+* GB = NAND(PB, SLICE): drives S3 (~90 fF).  Series nmos 3 um each; pmos 3.5 um.
+XDBP1 GB PB    VIN VIN sg13_hv_pmos w=3.5u l=0.40u
+XDBP2 GB SLICE VIN VIN sg13_hv_pmos w=3.5u l=0.40u
+XDBN1 GB PB    DBM VSS sg13_hv_nmos w=3u l=0.45u
+XDBN2 DBM SLICE VSS VSS sg13_hv_nmos w=3u l=0.45u
+* G4 = NOR(PBB, SLB) = PB and SLICE: drives S4 (~70 fF).  Series pmos 5 um each; pull-down
+*      1.6 um (the break edge).
+XD4P1 G4 PBB D4M VIN sg13_hv_pmos w=5u l=0.40u
+XD4P2 D4M SLB VIN VIN sg13_hv_pmos w=5u l=0.40u
+XD4N1 G4 PBB VSS VSS sg13_hv_nmos w=1.6u l=0.45u
+XD4N2 G4 SLB VSS VSS sg13_hv_nmos w=1.6u l=0.45u
+.ends sw_up

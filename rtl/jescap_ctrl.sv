@@ -1,0 +1,296 @@
+// jescap_ctrl: JESCAP controller, one clock (CLK, 50 MHz), VDDL domain.
+//
+// Cells: index 0 is the up cell (V20), index 1 the down cell (V13).
+//
+// Reset: EN low resets everything. EN is asynchronous to CLK, so it passes a
+// two-flop reset synchroniser: assertion is asynchronous (outputs go to their
+// reset values at once, and at the latest at the first CLK edge after EN goes
+// low), release is synchronous to CLK (no flop sees reset release near an edge).
+// Every flop has an asynchronous active-low reset from that synchroniser.
+//
+// Calibration (CAL high): the comparators' inputs are held on the reference by
+// the cal_mux and the comparators are clocked by CLK. Both 6-bit trims are found
+// at once by successive approximation, MSB first. A trial bit is set at one edge,
+// and read CAL_WAIT edges later through the comparator synchroniser:
+//   edge n       trim trial changes
+//   edge n+W-3   comparator fires with (W-3) CLK of trim settling
+//   edge n+W-2   first synchroniser flop samples it
+//   edge n+W-1   second synchroniser flop
+//   edge n+W     the reading is used (and the next trial set)
+// CAL_WAIT = 5 gives the >= 2 CLK settling; calibration then takes 6 x 5 = 30
+// CLK (0.60 us) after reset release. CAL_WAIT = 4 gives 24 CLK (0.48 us) with
+// 1 CLK of settling.
+//
+// Run (CAL low): every U clocks each cell reads its comparator (1 = rail high)
+// and steps its DCO code. Gears add or drop unit slices so that the code stays
+// in the upper half of its range, where one code step is a small part of f_sw,
+// and the charge per edge follows the load instead of the full headroom.
+
+`timescale 1ps/1ps
+
+module jescap_ctrl #(
+    parameter int CAL_WAIT       = 5,   // CLK per trim bit: settling + synchroniser (>= 4)
+    parameter int U              = 2,   // CLK per code step
+    parameter int PUSH           = 4,   // consecutive low steps before the step becomes +4
+    parameter int CODE_START     = 16,  // code at the start of run, k = 1
+    parameter int CODE_RESTART   = 4,   // code when a stopped cell restarts, k = 1
+    parameter int CODE_FIRSTHIGH = 8    // code after the first high reading, k = 1
+) (
+    input  logic        CLK,
+    input  logic        EN,
+    input  logic        CMP20,
+    input  logic        CMP13,
+    output logic        CAL,
+    output logic [5:0]  TRIM20,
+    output logic [5:0]  TRIM13,
+    output logic        RUN20,
+    output logic [3:0]  SLICE20,
+    output logic [30:0] CODE20,
+    output logic        CKSEL20,
+    output logic        RUN13,
+    output logic [3:0]  SLICE13,
+    output logic [30:0] CODE13,
+    output logic        CKSEL13
+);
+
+    // ------------------------------------------------------------------
+    // Reset synchroniser: asynchronous assertion, release after two edges.
+    // ------------------------------------------------------------------
+    logic [1:0] rst_sync;
+    always_ff @(posedge CLK or negedge EN) begin
+        if (!EN) rst_sync <= 2'b00;
+        else     rst_sync <= {rst_sync[0], 1'b1};
+    end
+    wire rst_n = rst_sync[1];
+
+    // ------------------------------------------------------------------
+    // Comparator synchronisers: each comparator fires on its own cell's DCO
+    // tap while running, asynchronous to CLK, so two flops each.
+    // ------------------------------------------------------------------
+    logic [1:0] cmp_meta, cmp_sync;   // [0] = CMP20, [1] = CMP13
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
+            cmp_meta <= 2'b00;
+            cmp_sync <= 2'b00;
+        end else begin
+            cmp_meta <= {CMP13, CMP20};
+            cmp_sync <= cmp_meta;
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // Calibration: one SAR for both comparators, sharing bit and wait counters.
+    // ------------------------------------------------------------------
+    localparam int WW = $clog2(CAL_WAIT + 1);
+    logic          cal_q;
+    logic [2:0]    cal_bit;           // trim bit under trial, 5 down to 0
+    logic [WW-1:0] cal_cnt;           // CLK since the trial was set
+
+    wire cal_read = cal_q && (cal_cnt == WW'(CAL_WAIT - 1));
+    wire cal_done = cal_read && (cal_bit == 3'd0);
+
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
+            cal_q   <= 1'b1;
+            cal_bit <= 3'd5;
+            cal_cnt <= '0;
+        end else if (cal_q) begin
+            if (cal_read) begin
+                cal_cnt <= '0;
+                if (cal_bit == 3'd0) cal_q <= 1'b0;
+                else                 cal_bit <= cal_bit - 3'd1;
+            end else begin
+                cal_cnt <= cal_cnt + 1'b1;
+            end
+        end
+    end
+
+    // One trial step of the search: a high reading means the trial code trips
+    // too easily (larger code = reads high more easily), so clear the bit; then
+    // set the next lower bit as the next trial.
+    function automatic logic [5:0] sar_next(input logic [5:0] trim, input logic [2:0] b,
+                                            input logic high);
+        sar_next = trim;
+        if (high)     sar_next[b]      = 1'b0;
+        if (b != 3'd0) sar_next[b - 3'd1] = 1'b1;
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Step timer: one tick every U clocks, started at the end of calibration
+    // so that both cells start together and step together.
+    // ------------------------------------------------------------------
+    localparam int UW = (U > 1) ? $clog2(U) : 1;
+    logic [UW-1:0] u_cnt;
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n)                          u_cnt <= '0;
+        else if (cal_q || u_cnt == UW'(U - 1)) u_cnt <= '0;
+        else                                 u_cnt <= u_cnt + 1'b1;
+    end
+    wire step = !cal_q && (u_cnt == UW'(U - 1));
+
+    // ------------------------------------------------------------------
+    // Per-cell trim and regulation loop (identical for both cells).
+    // ------------------------------------------------------------------
+    localparam int PW = $clog2(PUSH + 1);
+
+    wire [1:0]       cmp_c = cmp_sync;      // reading per cell, 1 = rail high
+    wire [1:0][5:0]  trim_w;
+    wire [1:0]       run_w, cksel_w;
+    wire [1:0][2:0]  k_w;
+    wire [1:0][4:0]  code_w;
+
+    for (genvar c = 0; c < 2; c++) begin : g_cell
+        logic [5:0]    trim_q;
+        logic          run_q, first_q, cksel_q;
+        logic [2:0]    k_q;           // active unit slices, 1..4
+        logic [4:0]    code_q;        // DCO code, 0..31
+        logic [PW-1:0] low_q;         // consecutive low steps, saturates at PUSH
+
+        logic          run_d, first_d;
+        logic [2:0]    k_d;
+        logic [4:0]    code_d;
+        logic [PW-1:0] low_d;
+
+        wire           high = cmp_c[c];
+        // Candidate codes: after a low step (+1, or +4 in push-up), clipped at
+        // 31, and after a high step (-1), clipped at 0.
+        wire [6:0]     up_raw = 7'(code_q) + ((low_q == PW'(PUSH)) ? 7'd4 : 7'd1);
+        wire [4:0]     up = (up_raw > 7'd31) ? 5'd31 : 5'(up_raw);
+        wire [4:0]     dn = (code_q == 5'd0) ? 5'd0 : code_q - 5'd1;
+
+        always_ff @(posedge CLK or negedge rst_n) begin
+            if (!rst_n)        trim_q <= 6'b100000;   // mid-scale = the MSB's first trial
+            else if (cal_read) trim_q <= sar_next(trim_q, cal_bit, high);
+        end
+
+        always_comb begin
+            run_d   = run_q;
+            k_d     = k_q;
+            code_d  = code_q;
+            low_d   = low_q;
+            first_d = first_q;
+
+            if (cal_done) begin
+                // Both cells start together at one slice, so V20 stays above V13
+                // from the first edge.
+                run_d   = 1'b1;
+                k_d     = 3'd1;
+                code_d  = 5'(CODE_START);
+                low_d   = '0;
+                first_d = 1'b1;
+            end else if (step && !run_q) begin
+                // Stopped (comparator clocked by CLK): a low reading restarts the
+                // cell at one slice and a low code, so the first packet is small.
+                if (!high) begin
+                    run_d  = 1'b1;
+                    k_d    = 3'd1;
+                    code_d = 5'(CODE_RESTART);
+                    low_d  = '0;
+                end
+            end else if (step && high) begin
+                // Rail high.
+                low_d = '0;
+                if (first_q) begin
+                    // First high reading after start: the start-up overshoot is cut
+                    // by going straight to one slice at a low code.
+                    first_d = 1'b0;
+                    k_d     = 3'd1;
+                    code_d  = 5'(CODE_FIRSTHIGH);
+                end else if (k_q > 3'd1 && dn < 5'd12) begin
+                    // Gear down: one slice fewer, code raised to keep the current.
+                    k_d    = k_q - 3'd1;
+                    code_d = gear_down_code(k_q, dn);
+                end else if (k_q == 3'd1 && dn == 5'd0) begin
+                    // Light load: stop the cell (DCO halted, switches open).
+                    run_d  = 1'b0;
+                    code_d = 5'd0;
+                end else begin
+                    code_d = dn;
+                end
+            end else if (step) begin
+                // Rail low: +1, or +4 once PUSH low steps in a row have been taken.
+                low_d = (low_q == PW'(PUSH)) ? low_q : low_q + 1'b1;
+                if (code_q == 5'd31 && k_q < 3'd4) begin
+                    // Gear up: one slice more, code lowered to keep the current.
+                    k_d    = k_q + 3'd1;
+                    code_d = gear_up_code(k_q);
+                end else begin
+                    code_d = up;
+                end
+            end
+        end
+
+        always_ff @(posedge CLK or negedge rst_n) begin
+            if (!rst_n) begin
+                run_q   <= 1'b0;
+                k_q     <= 3'd1;
+                code_q  <= 5'd0;
+                low_q   <= '0;
+                first_q <= 1'b0;
+                cksel_q <= 1'b1;
+            end else begin
+                run_q   <= run_d;
+                k_q     <= k_d;
+                code_q  <= code_d;
+                low_q   <= low_d;
+                first_q <= first_d;
+                // A flop of its own, not a decode: it selects the comparator's
+                // clock and must not glitch. CLK clocks the comparator whenever
+                // the cell is not running: during calibration and while stopped.
+                cksel_q <= !run_d;
+            end
+        end
+
+        assign trim_w[c]  = trim_q;
+        assign run_w[c]   = run_q;
+        assign k_w[c]     = k_q;
+        assign code_w[c]  = code_q;
+        assign cksel_w[c] = cksel_q;
+    end
+
+    // round(31 k / (k + 1)) for k = 1, 2, 3 (halves round up).
+    function automatic logic [4:0] gear_up_code(input logic [2:0] k);
+        case (k)
+            3'd1:    return 5'd16;   // 15.5
+            3'd2:    return 5'd21;   // 20.67
+            default: return 5'd23;   // 23.25
+        endcase
+    endfunction
+
+    // round(code k / (k - 1)) for k = 2, 3, 4 and code < 12, clipped to 31.
+    function automatic logic [4:0] gear_down_code(input logic [2:0] k, input logic [4:0] code);
+        logic [7:0] r;
+        case (k)
+            3'd2:    r = 8'(code) * 8'd2;
+            3'd3:    r = (8'(code) * 8'd3 + 8'd1) / 8'd2;
+            default: r = (8'(code) * 8'd4 + 8'd1) / 8'd3;
+        endcase
+        return (r > 8'd31) ? 5'd31 : 5'(r);
+    endfunction
+
+    // ------------------------------------------------------------------
+    // Outputs: thermometer decodes of the state registers. A decode may
+    // glitch briefly as a code steps; its loads (DCO legs, slice enables
+    // through level shifters) are levels, not clocks. CKSEL is a flop.
+    // ------------------------------------------------------------------
+    function automatic logic [30:0] therm31(input logic [4:0] n);
+        for (int i = 0; i < 31; i++) therm31[i] = (i < n);
+    endfunction
+
+    function automatic logic [3:0] therm4(input logic on, input logic [2:0] k);
+        for (int i = 0; i < 4; i++) therm4[i] = on && (i < k);
+    endfunction
+
+    assign CAL     = cal_q;
+    assign TRIM20  = trim_w[0];
+    assign TRIM13  = trim_w[1];
+    assign RUN20   = run_w[0];
+    assign RUN13   = run_w[1];
+    assign SLICE20 = therm4(run_w[0], k_w[0]);
+    assign SLICE13 = therm4(run_w[1], k_w[1]);
+    assign CODE20  = therm31(code_w[0]);
+    assign CODE13  = therm31(code_w[1]);
+    assign CKSEL20 = cksel_w[0];
+    assign CKSEL13 = cksel_w[1];
+
+endmodule

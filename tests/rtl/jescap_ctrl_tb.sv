@@ -1,0 +1,304 @@
+// jescap_ctrl_tb: self-checking Icarus bench for rtl/jescap_ctrl.sv (default parameters).
+//
+// What it checks, each against an answer fixed here or by a reference model
+// written from the behaviour's description (real-number rounding, not the RTL's
+// integer tables):
+//   1. Reset: EN low from time 0; from the first CLK edge on, no output is
+//      unknown and all hold their reset values (RUN 0, SLICE 0, codes 0, CAL 1,
+//      CKSEL 1, trims 100000). Checked again for a reset in the middle of a run.
+//   2. Calibration: each comparator model reads high when trim >= its threshold,
+//      but only once the trim has been stable for 2 CLK before the comparator's
+//      CLK edge (else it reads the wrong answer). The search must end at
+//      threshold - 1 for both cells, thresholds unequal in both orders
+//      (37/10 and 10/37) and at the ends (1/63), and CAL must fall 6 x CAL_WAIT
+//      CLK after reset release.
+//   3. Run: directed and seeded pseudo-random comparator readings; after every
+//      CLK edge RUN, SLICE, CODE and CKSEL of both cells must equal the model.
+//      Directed phases cover push-up, gear up to k = 4, saturation at 31,
+//      the first high reading, gear down, stop, stay stopped, restart.
+// Prints `failures = N`, `unknown_outputs = N`, `cal_clk = N`; exits 1 on any failure.
+
+`timescale 1ps/1ps
+
+module jescap_ctrl_tb;
+
+    localparam int  CAL_WAIT = 5, U = 2, PUSH = 4;
+    localparam int  CODE_START = 16, CODE_RESTART = 4, CODE_FIRSTHIGH = 8;
+    localparam time TCLK = 20000;           // 50 MHz
+
+    logic CLK = 1'b0, EN = 1'b0;
+    logic CMP20, CMP13;
+    logic        CAL, RUN20, RUN13, CKSEL20, CKSEL13;
+    logic [5:0]  TRIM20, TRIM13;
+    logic [3:0]  SLICE20, SLICE13;
+    logic [30:0] CODE20, CODE13;
+
+    jescap_ctrl dut (.*);
+
+    always #(TCLK / 2) CLK = ~CLK;
+
+    int failures = 0, unknowns = 0;
+
+    task automatic fail(input string what);
+        failures++;
+        if (failures <= 20) $display("FAIL at %0t ps: %s", $time, what);
+    endtask
+
+    // ------------------------------------------------------------------
+    // Comparator models and stimulus.
+    // cal phase: a StrongARM model clocked by CLK that reads the trim right only
+    // when the trim has been stable for >= 2 CLK periods.
+    // run phase: readings set by the test (drive_cmp), changed away from CLK edges.
+    // ------------------------------------------------------------------
+    int   thr [2];                      // trim thresholds for calibration
+    logic cal_mode = 1'b1;
+    logic [1:0] run_cmp = 2'b00;
+    logic [1:0] cal_cmp = 2'b00;
+    time  trim_changed [2] = '{0, 0};
+    logic [5:0] trim_prev [2];
+
+    always @(TRIM20) trim_changed[0] = $time;
+    always @(TRIM13) trim_changed[1] = $time;
+
+    always @(posedge CLK) begin
+        for (int c = 0; c < 2; c++) begin
+            logic [5:0] t;
+            logic right;
+            t = (c == 0) ? TRIM20 : TRIM13;
+            right = (t >= thr[c]);
+            // Decision a little after the edge, as a real comparator's.
+            cal_cmp[c] <= #(500) (($time - trim_changed[c]) >= 2 * TCLK) ? right : !right;
+        end
+    end
+
+    assign CMP20 = cal_mode ? cal_cmp[0] : run_cmp[0];
+    assign CMP13 = cal_mode ? cal_cmp[1] : run_cmp[1];
+
+    // ------------------------------------------------------------------
+    // Reference model of one cell's regulation loop.
+    // ------------------------------------------------------------------
+    // State of the model: index 0 = V20 cell, 1 = V13 cell.
+    int m_run [2], m_first [2], m_k [2], m_code [2], m_lows [2];
+
+    function automatic int rnd(input real x);
+        return $rtoi(x + 0.5);            // halves round up
+    endfunction
+
+    // One step of one cell; run/first/k/code/lows in and out.
+    task automatic model_step(inout int run, inout int first, inout int k, inout int code,
+                              inout int lows, input bit high);
+        if (!run) begin
+            if (!high) begin
+                run = 1; k = 1; code = CODE_RESTART; lows = 0;
+            end
+        end else if (high) begin
+            lows = 0;
+            if (first) begin
+                first = 0; k = 1; code = CODE_FIRSTHIGH;
+            end else begin
+                code = (code > 0) ? code - 1 : 0;
+                if (k > 1 && code < 12) begin
+                    code = rnd(real'(code) * k / (k - 1));
+                    if (code > 31) code = 31;
+                    k = k - 1;
+                end else if (k == 1 && code == 0) begin
+                    run = 0;
+                end
+            end
+        end else begin
+            if (code == 31 && k < 4) begin
+                code = rnd(31.0 * k / (k + 1));
+                k = k + 1;
+            end else begin
+                code = code + ((lows >= PUSH) ? 4 : 1);
+                if (code > 31) code = 31;
+            end
+            lows = (lows >= PUSH) ? PUSH : lows + 1;
+        end
+    endtask
+
+    function automatic logic [30:0] therm31(input int n);
+        for (int i = 0; i < 31; i++) therm31[i] = (i < n);
+    endfunction
+
+    // How often each case of the loop was reached (each must be, or the run fails).
+    int n_first = 0, n_push = 0, n_gear_up = 0, n_sat = 0, n_gear_down = 0;
+    int n_stop = 0, n_stay = 0, n_restart = 0;
+
+    task automatic count_case(input int run, input int first, input int k, input int code,
+                              input int n_run, input int n_k, input int n_code, input bit high);
+        if (run && first && high)                        n_first++;
+        if (run && !high && n_k == k && n_code == code + 4) n_push++;
+        if (run && !high && n_k > k)                     n_gear_up++;
+        if (run && !high && k == 4 && code == 31)        n_sat++;
+        if (run && !first && high && n_k < k)            n_gear_down++;
+        if (run && !n_run)                               n_stop++;
+        if (!run && high)                                n_stay++;
+        if (!run && n_run)                               n_restart++;
+    endtask
+
+    // Readings as the controller sees them: sampled at CLK edge e-2, used at e.
+    logic [1:0] seen1, seen2;
+    int  clk_since_run;                 // CLK edges since CAL fell, -1 before
+    int  steps;                         // model steps taken
+    bit  checking = 0;
+
+    always @(posedge CLK) begin
+        logic [1:0] used;
+        used  = seen2;
+        seen2 = seen1;
+        seen1 = {CMP13, CMP20};
+        if (!checking) begin
+            clk_since_run = -1;
+        end else begin
+            clk_since_run++;
+            if (clk_since_run > 0 && clk_since_run % U == 0) begin
+                for (int c = 0; c < 2; c++) begin
+                    int run, first, k, code;
+                    run = m_run[c]; first = m_first[c]; k = m_k[c]; code = m_code[c];
+                    model_step(m_run[c], m_first[c], m_k[c], m_code[c], m_lows[c], used[c]);
+                    count_case(run, first, k, code, m_run[c], m_k[c], m_code[c], used[c]);
+                end
+                steps++;
+            end
+        end
+    end
+
+    // Compare a little after each edge.
+    always @(posedge CLK) begin
+        #(1000);
+        // Reduction XOR: x or z on any bit gives x. ($isunknown on this
+        // concatenation gave spurious hits in Icarus 13.)
+        if ((^{CAL, TRIM20, TRIM13, RUN20, SLICE20, CODE20, CKSEL20,
+               RUN13, SLICE13, CODE13, CKSEL13}) === 1'bx) begin
+            // Checked from the first CLK edge on, EN low since time 0.
+            unknowns++;
+            fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b", CAL, TRIM20, TRIM13,
+                           RUN20, SLICE20, CODE20, CKSEL20, RUN13, SLICE13, CODE13, CKSEL13));
+        end
+        if (checking) check_cell(0, RUN20, SLICE20, CODE20, CKSEL20);
+        if (checking) check_cell(1, RUN13, SLICE13, CODE13, CKSEL13);
+    end
+
+    task automatic check_cell(input int c, input logic run, input logic [3:0] slice,
+                              input logic [30:0] code, input logic cksel);
+        logic [3:0] s_exp;
+        for (int i = 0; i < 4; i++) s_exp[i] = m_run[c] && (i < m_k[c]);
+        if (run !== 1'(m_run[c]) || slice !== s_exp || code !== therm31(m_code[c])
+            || cksel !== !m_run[c])
+            fail($sformatf("cell %0d: run %b slice %b code %0d cksel %b, model run %0d k %0d code %0d",
+                           c, run, slice, $countones(code), cksel, m_run[c], m_k[c], m_code[c]));
+    endtask
+
+    task automatic check_reset_values(input string when);
+        if (CAL !== 1'b1 || TRIM20 !== 6'b100000 || TRIM13 !== 6'b100000 ||
+            RUN20 !== 1'b0 || RUN13 !== 1'b0 || SLICE20 !== 4'b0 || SLICE13 !== 4'b0 ||
+            CODE20 !== 31'b0 || CODE13 !== 31'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1)
+            fail({"reset values ", when});
+    endtask
+
+    // Hold both readings for n steps (changed between edges).
+    task automatic hold(input logic r20, input logic r13, input int n);
+        @(negedge CLK);
+        run_cmp = {r13, r20};
+        repeat (n * U) @(negedge CLK);
+    endtask
+
+    // One calibration from EN rising: returns the CLK count until CAL fell.
+    task automatic calibrate(input int t20, input int t13, output int cal_clk);
+        thr[0] = t20; thr[1] = t13;
+        cal_mode = 1'b1;
+        checking = 0;
+        @(negedge CLK);
+        EN = 1'b1;
+        cal_clk = 0;
+        // Count from the edge that releases reset (two edges after EN rises).
+        repeat (2) @(posedge CLK);
+        #(1000);
+        while (CAL === 1'b1 && cal_clk < 200) begin
+            if (CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1 || RUN20 !== 1'b0 || RUN13 !== 1'b0)
+                fail("CKSEL low or RUN high during calibration");
+            @(posedge CLK);
+            #(1000);
+            cal_clk++;
+        end
+        if (TRIM20 !== 6'(t20 - 1) || TRIM13 !== 6'(t13 - 1))
+            fail($sformatf("calibration: trims %0d/%0d, expected %0d/%0d",
+                           TRIM20, TRIM13, t20 - 1, t13 - 1));
+        if (cal_clk != 6 * CAL_WAIT)
+            fail($sformatf("calibration took %0d CLK, expected %0d", cal_clk, 6 * CAL_WAIT));
+        // CAL fell at this edge: the model starts both cells now.
+        for (int c = 0; c < 2; c++) begin
+            m_run[c] = 1; m_first[c] = 1; m_k[c] = 1; m_code[c] = CODE_START; m_lows[c] = 0;
+        end
+        run_cmp  = {cal_cmp[1], cal_cmp[0]};    // the comparators' last decisions stay
+        cal_mode = 1'b0;
+        clk_since_run = 0;
+        checking = 1;
+    endtask
+
+    task automatic reset_now(input string when);
+        @(negedge CLK);
+        #(3000);
+        EN = 1'b0;
+        checking = 0;
+        #(1000);
+        check_reset_values({when, ", asynchronous"});
+        @(posedge CLK); #(1000);
+        check_reset_values({when, ", first edge"});
+        repeat (3) @(posedge CLK);
+    endtask
+
+    int unsigned lfsr = 32'h1d2c_3b4a;
+    function automatic logic prbs();
+        lfsr = {lfsr[30:0], lfsr[31] ^ lfsr[21] ^ lfsr[1] ^ lfsr[0]};
+        return lfsr[0];
+    endfunction
+
+    int cal_clk, cal_worst;
+
+    initial begin
+        thr[0] = 37; thr[1] = 10;
+        // 1. EN low from time 0.
+        repeat (2) @(posedge CLK);
+        #(1000);
+        check_reset_values("EN low from time 0");
+
+        // 2. Calibration, thresholds in both orders and at the ends.
+        calibrate(37, 10, cal_clk);  cal_worst = cal_clk;
+        reset_now("after calibration 37/10");
+        calibrate(10, 37, cal_clk);  if (cal_clk > cal_worst) cal_worst = cal_clk;
+        reset_now("after calibration 10/37");
+        calibrate(1, 63, cal_clk);   if (cal_clk > cal_worst) cal_worst = cal_clk;
+
+        // 3. Run, directed. Readings 20/13 unequal so the cells part.
+        hold(0, 0, 30);     // climb: +1 x4, then +4; gear up to k = 4; saturate at 31
+        hold(1, 0, 1);      // cell 20: first high -> k = 1, code 8
+        hold(0, 0, 12);
+        hold(1, 1, 60);     // down: gear downs, then stop at k = 1, code 0; stay stopped
+        hold(0, 1, 3);      // cell 20 restarts at code 4; cell 13 stays stopped
+        hold(1, 0, 2);
+        // Seeded pseudo-random readings, biased runs of each.
+        for (int i = 0; i < 3000; i++) begin
+            logic a, b;
+            a = prbs(); b = prbs();
+            hold(a, b, 1 + (prbs() ? 2 : 0));
+        end
+        reset_now("in the middle of a run");
+        calibrate(20, 45, cal_clk);
+        hold(0, 1, 20);
+
+        $display("cases: first_high %0d, push %0d, gear_up %0d, saturated %0d, gear_down %0d, stop %0d, stay_stopped %0d, restart %0d",
+                 n_first, n_push, n_gear_up, n_sat, n_gear_down, n_stop, n_stay, n_restart);
+        if (n_first == 0 || n_push == 0 || n_gear_up == 0 || n_sat == 0 || n_gear_down == 0 ||
+            n_stop == 0 || n_stay == 0 || n_restart == 0)
+            fail("a case of the loop was never reached");
+        $display("steps = %0d", steps);
+        $display("cal_clk = %0d", cal_worst);
+        $display("unknown_outputs = %0d", unknowns);
+        $display("failures = %0d", failures);
+        if (failures != 0) $fatal(1, "jescap_ctrl_tb: %0d failures", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,223 @@
+"""Tests of benches/measure.py: signals with known answers, worst-picks in both orders,
+and missing or garbled inputs, which must fail."""
+import math
+import os
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure as m  # noqa: E402
+
+F = 30e6  # switching frequency of the synthetic cells
+T = 1 / F
+
+
+def grid(t_end, n_per_cycle=64):
+    n = int(round(t_end / T * n_per_cycle))
+    return [k * t_end / n for k in range(n + 1)]
+
+
+def clock(t, f=F, duty=0.5, phase=0.0):
+    """A 0..1.2 V square wave with 1 ps edges approximated on the grid (as a steep level)."""
+    return [1.2 if ((x * f + phase) % 1.0) < duty else 0.0 for x in t]
+
+
+def rail(t, dc, ripple_amp, f=F):
+    return [dc + ripple_amp * math.sin(2 * math.pi * f * x) for x in t]
+
+
+def write_wave(folder, name, cols):
+    names = list(cols)
+    with open(os.path.join(folder, name), "w") as f:
+        f.write(" " + " ".join(names) + "\n")
+        for row in zip(*cols.values()):
+            f.write(" " + " ".join(f"{v:.10e}" for v in row) + "\n")
+
+
+def write_cfg(folder, cfg):
+    with open(os.path.join(folder, "cfg.txt"), "w") as f:
+        for k, v in cfg.items():
+            f.write(f"{k} = {v}\n")
+
+
+class Edges(unittest.TestCase):
+    def test_rising_not_falling(self):
+        t = [0, 1, 2, 3, 4, 5, 6]
+        v = [0, 0, 1.2, 1.2, 0, 0, 1.2]
+        self.assertEqual(m.rising_edges(t, v, 0.6), [1.5, 5.5])
+
+    def test_threshold_interpolation(self):
+        self.assertAlmostEqual(m.rising_edges([0, 1], [0, 1.2], 0.3)[0], 0.25)
+
+
+class Means(unittest.TestCase):
+    def test_cycle_mean_of_sine_is_dc(self):
+        t = grid(2e-6)
+        wins = m.cycle_windows(m.rising_edges(t, clock(t), 0.6), 0.1e-6, 1.9e-6)
+        means = m.cycle_means(t, rail(t, 1.3, 0.02), wins)
+        self.assertGreater(len(means), 50)
+        for _, _, x in means:
+            self.assertAlmostEqual(x, 1.3, delta=1e-4)
+
+    def test_error_pct_known(self):
+        # 2% high: 1.326 V against 1.3 V; a factor of 2 anywhere would give 1% or 4%
+        t = grid(1e-6)
+        wins = m.cycle_windows(m.rising_edges(t, clock(t), 0.6), 0.0, 1e-6)
+        err = m.worst_error_pct(m.cycle_means(t, rail(t, 1.326, 0.01), wins), 1.3)
+        self.assertAlmostEqual(err, 2.0, delta=0.02)
+
+    def test_worst_in_both_orders(self):
+        for seq in ([1.30, 1.35, 1.28], [1.28, 1.35, 1.30], [1.35, 1.30, 1.28]):
+            means = [(k, k + 1, x) for k, x in enumerate(seq)]
+            self.assertAlmostEqual(m.worst_error_pct(means, 1.3), 0.05 / 1.3 * 100, places=9)
+        for seq in ([1.30, 1.25, 1.32], [1.32, 1.25, 1.30]):
+            means = [(k, k + 1, x) for k, x in enumerate(seq)]
+            self.assertAlmostEqual(m.worst_error_pct(means, 1.3), 0.05 / 1.3 * 100, places=9)
+
+    def test_stopped_cell_uses_1us_windows(self):
+        t = [k * 1e-8 for k in range(401)]  # 4 us, no edge
+        wins = m.cycle_windows([], 0.0, 4e-6)
+        self.assertEqual(len(wins), 4)
+        v = [1.3 + (0.1 if x > 3e-6 else 0.0) for x in t]
+        means = m.cycle_means(t, v, wins)
+        self.assertAlmostEqual(means[0][2], 1.3, places=6)
+        self.assertGreater(means[3][2], 1.39)
+
+    def test_partial_cycles_at_ends_left_out(self):
+        wins = m.cycle_windows([0.15, 0.25, 0.35], 0.1, 0.4, stop=1.0)
+        self.assertEqual(wins, [(0.15, 0.25), (0.25, 0.35)])
+
+    def test_ripple(self):
+        t = grid(1e-6, 256)
+        self.assertAlmostEqual(m.peak_to_peak(t, rail(t, 2.0, 0.03), 0, 1e-6), 0.06, delta=1e-4)
+
+
+class Settle(unittest.TestCase):
+    def means(self, seq):
+        return [(k * 1.0, k + 1.0, x) for k, x in enumerate(seq)]
+
+    def test_settle_time(self):
+        # outside in windows ending at 2 and 4, then inside: settled at 4, since 0.5 -> 3.5
+        s = m.settle_time(self.means([1.0, 1.2, 1.3, 1.5, 1.3, 1.31]), 1.3, 3.0, 0.5)
+        self.assertAlmostEqual(s, 3.5)
+
+    def test_settle_order(self):
+        a = m.settle_time(self.means([1.5, 1.3, 1.3, 1.3]), 1.3, 3.0, 0.0)
+        b = m.settle_time(self.means([1.3, 1.3, 1.5, 1.3]), 1.3, 3.0, 0.0)
+        self.assertEqual((a, b), (1.0, 3.0))
+
+    def test_never_outside_is_zero(self):
+        self.assertEqual(m.settle_time(self.means([1.3, 1.31]), 1.3, 3.0, 0.0), 0.0)
+
+    def test_not_settled(self):
+        self.assertIsNone(m.settle_time(self.means([1.3, 1.5]), 1.3, 3.0, 0.0))
+
+
+class Benches(unittest.TestCase):
+    def setUp(self):
+        self.dir = tempfile.TemporaryDirectory()
+        self.d = self.dir.name
+        self.cfg = {"vlogic": 1.2, "v20_target": 2.0, "v13_target": 1.3,
+                    "t0": 0.2e-6, "t1": 1.8e-6, "e_ctrl_pj": 1.0, "f_clk_mhz": 50.0}
+
+    def tearDown(self):
+        self.dir.cleanup()
+
+    def regulation_wave(self, i_vin=-1.25e-3):
+        t = grid(2e-6)
+        n = len(t)
+        return {"time": t, "v20": rail(t, 2.04, 0.02), "v13": rail(t, 1.287, 0.01),
+                "cka20": clock(t), "cka13": clock(t, phase=0.3),
+                "vinp": [3.3] * n, "ivin": [i_vin] * n, "vddlp": [1.2] * n,
+                "ivddl": [-0.1e-3] * n, "il20": [1e-3] * n, "il13": [1e-3] * n}
+
+    def test_regulation_known(self):
+        write_wave(self.d, "wave.txt", self.regulation_wave())
+        write_cfg(self.d, self.cfg)
+        out = m.run("regulation", self.d)
+        self.assertAlmostEqual(out["v20_mean_err_pct"], 2.0, delta=0.02)
+        self.assertAlmostEqual(out["v13_mean_err_pct"], 1.0, delta=0.02)
+        self.assertAlmostEqual(out["mean_err_pct"], 2.0, delta=0.02)
+        self.assertAlmostEqual(out["v20_ripple_mv"], 40.0, delta=0.5)
+        self.assertAlmostEqual(out["v13_ripple_mv"], 20.0, delta=0.5)
+        # out: 2.04*1m + 1.287*1m = 3.327 mW; in: 4.125 + 0.12 + 0.05 mW
+        self.assertAlmostEqual(out["efficiency_pct"], 100 * 3.327 / 4.295, delta=0.05)
+
+    def test_efficiency_sign_checked(self):
+        write_wave(self.d, "wave.txt", self.regulation_wave(i_vin=+1.25e-3))
+        write_cfg(self.d, self.cfg)
+        with self.assertRaises(m.MeasureError):
+            m.run("regulation", self.d)
+
+    def test_loadstep_known(self):
+        t = grid(3e-6)
+        ts = 1e-6
+        v13 = [1.3 - (0.1 if ts <= x < ts + 0.5e-6 else 0.0) for x in t]
+        wave = {"time": t, "v20": [2.0] * len(t), "v13": v13,
+                "cka20": clock(t), "cka13": clock(t)}
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t_step=ts, t_before=0.5e-6))
+        out = m.run("loadstep", self.d)
+        self.assertAlmostEqual(out["v13_excursion_mv"], 100.0, delta=0.5)
+        self.assertAlmostEqual(out["v13_recover_us"], 0.5, delta=2 * T * 1e6)
+        self.assertEqual(out["v20_recover_us"], 0.0)
+
+    def test_noload_current(self):
+        t = grid(1e-6)
+        write_wave(self.d, "wave.txt", {"time": t, "ivin": [-42e-6] * len(t)})
+        write_cfg(self.d, dict(self.cfg, t0=0.1e-6, t1=0.9e-6))
+        self.assertAlmostEqual(m.run("noload", self.d)["iin_ua"], 42.0, places=6)
+
+    def test_startup_picks_worst_run_and_cb(self):
+        t = grid(3e-6)
+        cfg = dict(self.cfg, t_en=0.0, runs=2)
+        for k, enter in enumerate((1.0e-6, 2.0e-6)):
+            ramp = [min(1.0, x / enter) for x in t]
+            write_wave(self.d, f"wave{k}.txt", {
+                "time": t, "v20": [2.0 * r for r in ramp], "v13": [1.3 * r for r in ramp],
+                "cka20": clock(t), "cka13": clock(t),
+                "cb_d1": [-0.2 if k == 1 else -0.1] * len(t), "cb_u1": [1.0] * len(t),
+                "cbw_u1": [-1.0 if k == 0 else -0.4] * len(t)})
+        write_cfg(self.d, cfg)
+        out = m.run("startup", self.d)
+        # the slower run enters 3% when 1 - x/enter < 0.03, at 0.97 * 2 us (within a cycle)
+        self.assertAlmostEqual(out["settle_us"], 1.94, delta=2 * T * 1e6)
+        self.assertAlmostEqual(out["cb_min_mv"], -200.0)
+        self.assertAlmostEqual(out["cb_over_well_mv"], -400.0)
+
+
+class Garbled(unittest.TestCase):
+    def test_missing_file(self):
+        with tempfile.TemporaryDirectory() as d:
+            with self.assertRaises(m.MeasureError):
+                m.run("regulation", d)
+
+    def test_garbled_wave(self):
+        with self.assertRaises(m.MeasureError):
+            m.read_table(os.path.join(HERE, "cases", "garbled_wave.txt"))
+
+    def test_garbled_cfg(self):
+        with self.assertRaises(m.MeasureError):
+            m.read_cfg(os.path.join(HERE, "cases", "garbled_cfg.txt"))
+
+    def test_missing_column(self):
+        with tempfile.TemporaryDirectory() as d:
+            t = grid(1e-6)
+            write_wave(d, "wave.txt", {"time": t, "v20": [2.0] * len(t)})
+            write_cfg(d, {"vlogic": 1.2, "v20_target": 2, "v13_target": 1.3, "t0": 0, "t1": 1e-6})
+            with self.assertRaises(m.MeasureError):
+                m.run("regulation", d)
+
+    def test_main_fails_on_garbage(self):
+        with tempfile.TemporaryDirectory() as d:
+            self.assertEqual(m.main(["measure.py", "regulation", d]), 1)
+
+    def test_no_cycle_in_window(self):
+        with self.assertRaises(m.MeasureError):
+            m.cycle_windows([], 0.0, 0.5e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
