@@ -1,8 +1,8 @@
 * linestep: both rails' cycle means through a 300 mV input step of 100 ns, up and back down.
-* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 2.0 us and back in 100 ns at
-* 3.0 us, both rails at 1 mA from 1.0 us. Begins from the running state; the window is 2.0 to
-* 4.0 us. Prints (benches/measure.py): mean_err_pct, the worst cycle mean of both rails.
-.param vin_lo=3.15 vin_hi=3.45 t_up=2u t_dn=3u t_en=50n t_load=1u t0=2u t1=4u
+* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 1.0 us and back in 100 ns at
+* 1.5 us, both rails at 1 mA from 0.7 us. Begins from the running state; EN at 20 ns; the
+* window is 1.0 to 2.2 us. Prints (benches/measure.py): mean_err_pct, the worst cycle mean of both rails.
+.param vin_lo=3.15 vin_hi=3.45 t_up=1.0u t_dn=1.5u t_en=20n t_load=0.7u t0=1.0u t1=2.2u
 .csparam vlogic={vlogic} t0={t0} t1={t1}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp
@@ -10,7 +10,7 @@ VML20 V20 l20 0
 IL20 l20 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m)
 VML13 V13 l13 0
 IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m)
-.tran 0.2n {t1}
+.tran 2n {t1}
 .control
 save v(V20) v(V13) v(xdut.cka20) v(xdut.cka13)
 run

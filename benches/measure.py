@@ -227,8 +227,9 @@ def regulation(tab, cfg):
 
 
 def startup(tabs, cfg):
-    """Worst settling time of the runs (no load, full load); min V(CB) and CB above its
-    well over every slice, from the columns named cb_* and cbw_* (CB less the well's node)."""
+    """Worst settling time of the runs (no load, full load); the lowest V(CB) of every slice
+    (columns cb_*), and the least margin of a pmos switch's drain below its n-well (columns
+    cbw_*, each a node less its well: well_margin_mv is minus their highest value)."""
     out = {}
     worst = 0.0
     for k, tab in enumerate(tabs):
@@ -237,12 +238,11 @@ def startup(tabs, cfg):
             means = rail_means(tab, cfg, rail, clock, t_en, t_end)
             s = settle_time(means, target, 3.0, t_en)
             if s is None:
-                s = t_end - t_en  # not settled by the end: the span run is a lower bound
-                out[f"run{k}_{rail}_settled"] = 0
+                raise MeasureError(f"run {k}: {rail} is still outside 3% at the end of the run")
             worst = max(worst, s)
     out["settle_us"] = worst * 1e6
-    t = column(tabs[0], "time")
-    for name, fig, pick in (("cb_", "cb_min_mv", min), ("cbw_", "cb_over_well_mv", max)):
+    # cb_*: V(CB) of each slice; cbw_*: a node less the n-well of the pmos switch on it
+    for name, fig, pick, sign in (("cb_", "cb_min_mv", min, 1), ("cbw_", "well_margin_mv", max, -1)):
         vals = []
         for tab in tabs:
             cols = [c for c in tab if c.startswith(name)]
@@ -250,7 +250,7 @@ def startup(tabs, cfg):
                 raise MeasureError(f"no {name}* columns")
             tt = column(tab, "time")
             vals += [extreme(tt, tab[c], tt[0], tt[-1], pick) for c in cols]
-        out[fig] = 1e3 * pick(vals)
+        out[fig] = sign * 1e3 * pick(vals)
     return out
 
 

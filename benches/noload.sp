@@ -1,12 +1,12 @@
 * noload: mean current from the 3.3 V supply with no load on either rail, after calibration.
-* Begins from the running state (benches/running_ic.sp); EN at 50 ns; with no load the cells
-* skip edges and stop, and restart when a rail reads low (refreshes); the window is 1.5 to 3.5 us.
+* Begins from the running state (benches/running_ic.sp); EN at 20 ns; with no load the cells
+* skip edges and stop, and restart when a rail reads low (refreshes); the window is 1.0 to 2.2 us.
 * Prints (benches/measure.py): iin_ua, the VIN source's mean current over the window.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=50n t0=1.5u t1=3.5u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t0=1.0u t1=2.2u
 .csparam vlogic={vlogic} t0={t0} t1={t1}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp
-.tran 0.2n {t1}
+.tran 2n {t1}
 .control
 save i(VVIN) v(V20) v(V13)
 run

@@ -1,16 +1,18 @@
 * offset: each comparator's offset at its divider node, before and after calibration, with the
 * sensing chain of both rails as in operation (divider with its replica, cal_mux, comparator) and
 * the controller (d_cosim) doing the calibration. One run is one mismatch sample.
-* 0 to 3.1 us, EN low: the controller holds the trims at mid-scale; the bench's kit AND gate
-* holds CAL low (raw = 1), so INP is on the divider tap; each rail source ramps so that its tap
-* moves from 30 mV below VREF to 30 mV above: the trip point is the raw offset.
-* 3.1 us: raw = 0 and EN rises: the controller calibrates (CAL high, inputs on the replica).
-* 4.0 to 6.0 us: each rail ramps its tap from 10 mV below to 10 mV above VREF: the trimmed offset.
+* 0 to 0.9 us, EN low: the controller holds the trims at mid-scale; the bench's kit AND gate
+* holds CAL low (raw = 1), so INP is on the divider tap; from 0.05 to 0.85 us each rail source
+* ramps its tap from 24 mV below VREF to 24 mV above (1.2 mV a decision): the raw offset.
+* 0.9 us: raw = 0 and EN rises: the controller calibrates (CAL high, inputs on the replica).
+* 1.6 to 2.4 us: each rail ramps its tap from 8 mV below to 8 mV above VREF (0.4 mV a
+* decision): the trimmed offset. A trip outside a ramp voids the run.
 * The comparators are clocked by CLK (50 MHz) through cal_mux in both positions (no DCO here).
 * The offset is V(TAP) - V(REFR), averaged over the clock period ending at the comparator's last
 * rising output in the ramp. Prints raw_offset_mv and trimmed_offset_mv, the worse comparator
 * (magnitudes), and each comparator's signed values.
-.param t_raw=3.1u
+.param t_raw=0.9u
+.csparam vhalf={vlogic/2}
 VVDDL vddl_s 0 {vlogic}
 RVDDL vddl_s VDDL 1
 VVREF vref_s 0 0.8
@@ -26,18 +28,18 @@ XBCLK CLKI CLK VDDL 0 sg13g2_buf_2
 XBEN ENI EN VDDL 0 sg13g2_buf_1
 XINV RAWB RAW VDDL 0 sg13g2_inv_1
 XAND CALP CAL RAWB VDDL 0 sg13g2_and2_1
-* rail sources (1 ohm): the tap (ratio 2/5 and 8/13) ramps by -30..+30 mV, then -10..+10 mV
-VR20 r20_s 0 pwl(0 1.925 0.1u 1.925 3.0u 2.075 3.05u 2.0 4.0u 1.975 6.0u 2.025)
+* rail sources (1 ohm): the tap (ratio 2/5 and 8/13) ramps by -24..+24 mV, then -8..+8 mV
+VR20 r20_s 0 pwl(0 1.94 0.05u 1.94 0.85u 2.06 0.9u 2.0 1.6u 1.98 2.4u 2.02)
 RR20 r20_s V20 1
-VR13 r13_s 0 pwl(0 1.25125 0.1u 1.25125 3.0u 1.34875 3.05u 1.3 4.0u 1.28375 6.0u 1.31625)
+VR13 r13_s 0 pwl(0 1.261 0.05u 1.261 0.85u 1.339 0.9u 1.3 1.6u 1.287 2.4u 1.313)
 RR13 r13_s V13 1
 * sensing chains as in top/jescap.sp (the DCO tap input of cal_mux takes CLK here)
 XDIV20 V20 TAP20 REFR20 VREF 0 div20
-XMUX20 VDDL 0 CALP TAP20 REFR20 INP20 CKS20 CLKI CLKI CKC20 cal_mux
-XCMP20 VDDL 0 CKC20 INP20 REFR20 T20_0 T20_1 T20_2 T20_3 T20_4 T20_5 CMP20 comparator
+XMUX20 VDDL 0 CALP TAP20 REFR20 INP20 INN20 CKS20 CLKI CLKI CKC20 cal_mux
+XCMP20 VDDL 0 CKC20 INP20 INN20 T20_0 T20_1 T20_2 T20_3 T20_4 T20_5 CMP20 comparator
 XDIV13 V13 TAP13 REFR13 VREF 0 div13
-XMUX13 VDDL 0 CALP TAP13 REFR13 INP13 CKS13 CLKI CLKI CKC13 cal_mux
-XCMP13 VDDL 0 CKC13 INP13 REFR13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 comparator
+XMUX13 VDDL 0 CALP TAP13 REFR13 INP13 INN13 CKS13 CLKI CLKI CKC13 cal_mux
+XCMP13 VDDL 0 CKC13 INP13 INN13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 comparator
 * each comparator output loads like its DCO SKIP input: estimate 10 fF
 CL20 CMP20 0 10f
 CL13 CMP13 0 10f
@@ -75,23 +77,24 @@ XB_T13_4 T13_4 a_t13_4 VDDL 0 sg13g2_buf_1
 XB_T13_5 T13_5 a_t13_5 VDDL 0 sg13g2_buf_1
 XB_CKS20 CKS20 a_cks20 VDDL 0 sg13g2_buf_1
 XB_CKS13 CKS13 a_cks13 VDDL 0 sg13g2_buf_1
-.tran 0.5n 6u
+.tran 2n 2.4u
 .control
 save v(TAP20) v(REFR20) v(TAP13) v(REFR13) v(CMP20) v(CMP13)
 run
-let half = v(vddl_s)[0] / 2
-meas tran t_raw20 when v(CMP20)=half rise=last from=0.1u to=3.0u
-meas tran t_raw13 when v(CMP13)=half rise=last from=0.1u to=3.0u
-meas tran t_trim20 when v(CMP20)=half rise=last from=4.0u to=6.0u
-meas tran t_trim13 when v(CMP13)=half rise=last from=4.0u to=6.0u
+meas tran t_raw20 when v(CMP20)=$&vhalf rise=last from=0.05u to=0.85u
+meas tran t_raw13 when v(CMP13)=$&vhalf rise=last from=0.05u to=0.85u
+meas tran t_trim20 when v(CMP20)=$&vhalf rise=last from=1.6u to=2.4u
+meas tran t_trim13 when v(CMP13)=$&vhalf rise=last from=1.6u to=2.4u
+let d20 = v(TAP20) - v(REFR20)
+let d13 = v(TAP13) - v(REFR13)
 let a = t_raw20 - 20n
-meas tran raw20 avg v(TAP20,REFR20) from=$&a to=$&t_raw20
+meas tran raw20 avg d20 from=$&a to=$&t_raw20
 let a = t_raw13 - 20n
-meas tran raw13 avg v(TAP13,REFR13) from=$&a to=$&t_raw13
+meas tran raw13 avg d13 from=$&a to=$&t_raw13
 let a = t_trim20 - 20n
-meas tran trim20 avg v(TAP20,REFR20) from=$&a to=$&t_trim20
+meas tran trim20 avg d20 from=$&a to=$&t_trim20
 let a = t_trim13 - 20n
-meas tran trim13 avg v(TAP13,REFR13) from=$&a to=$&t_trim13
+meas tran trim13 avg d13 from=$&a to=$&t_trim13
 let raw20_mv = 1e3 * raw20
 let raw13_mv = 1e3 * raw13
 let trim20_mv = 1e3 * trim20

@@ -1,11 +1,12 @@
 * regulation: both rails' cycle means, ripple and efficiency at loads {i20} and {i13}.
-* Begins from the running state (benches/running_ic.sp) with the loads off; EN rises at 50 ns;
-* the controller calibrates both comparators (about 0.5 us) and runs; the loads step in at
-* 1.0 us, once the rails have read high, with 10 ns edges; the window is 2.0 to 3.0 us.
+* Begins from the running state (benches/running_ic.sp) with the loads off; EN rises at 20 ns;
+* the controller calibrates both comparators (0.63 us) and runs; the loads step in at 0.7 us,
+* once the rails have read high, with 10 ns edges; the window is 1.3 to 2.0 us (about 20
+* cycles at full load). The time step is adaptive; 2 ns is only its ceiling.
 * Prints (benches/measure.py): v20_mean_err_pct, v13_mean_err_pct, mean_err_pct (the worse),
 * v20_ripple_mv, v13_ripple_mv, efficiency_pct (all VIN and VDDL power plus the controller's
 * named 2 pJ per 50 MHz clock); and the slices and code each cell ends at.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=50n t_load=1u t0=2u t1=3u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.7u t0=1.3u t1=2.0u
 .csparam vlogic={vlogic} t0={t0} t1={t1}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp
@@ -13,7 +14,7 @@ VML20 V20 l20 0
 IL20 l20 0 pwl(0 0 {t_load} 0 {t_load+10n} {i20})
 VML13 V13 l13 0
 IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+10n} {i13})
-.tran 0.2n {t1}
+.tran 2n {t1}
 .control
 save v(V20) v(V13) v(VINP) v(VDDLP) i(VVIN) i(VVDDL) i(VML20) i(VML13) v(xdut.cka20) v(xdut.cka13)
 + v(xdut.s20_0) v(xdut.s20_1) v(xdut.s20_2) v(xdut.s20_3) v(xdut.s13_0) v(xdut.s13_1) v(xdut.s13_2) v(xdut.s13_3)

@@ -1,10 +1,12 @@
 * startup: from enable, calibration included, until both rails' cycle means are within 3% and
 * stay there; run twice, at no load and at full resistive load (2 kohm on V20, 1.3 kohm on V13).
-* Every rail and flying capacitor starts at 0 V, VIN and VDDL are up; EN rises at 50 ns.
+* Every rail and flying capacitor starts at 0 V, VIN and VDDL are up; EN rises at 20 ns; each run
+* ends at 3.2 us: a rail whose cycle means are not inside 3% by then voids the run (no figure),
+* so a start-up is never read as shorter than it was.
 * Prints (benches/measure.py): settle_us (the worse run and rail, from EN), cb_min_mv (the lowest
-* V(CB) of every slice of both cells, both runs) and cb_over_well_mv (the highest V(CB) or V(CT)
-* above VIN, the n-well of the pmos switches S1, S2 and S3, over every slice and both runs).
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=50n t_end=6u
+* V(CB) of every slice of both cells, both runs) and well_margin_mv (the least margin of V(CB) or V(CT)
+* below VIN, the n-well of the pmos switches S1, S2 and S3, over every slice and both runs).
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_end=3.2u
 .csparam vlogic={vlogic} t_en={t_en}
 .include $ROOT/benches/fixture.sp
 RL20 V20 0 1e9
@@ -12,7 +14,7 @@ RL13 V13 0 1e9
 .ic v(V20)=0 v(V13)=0
 .ic v(xdut.ct13_10)=0 v(xdut.cb13_10)=0 v(xdut.ct13_11)=0 v(xdut.cb13_11)=0 v(xdut.ct13_12)=0 v(xdut.cb13_12)=0 v(xdut.ct13_13)=0 v(xdut.cb13_13)=0 v(xdut.ct13_20)=0 v(xdut.cb13_20)=0 v(xdut.ct13_21)=0 v(xdut.cb13_21)=0 v(xdut.ct13_22)=0 v(xdut.cb13_22)=0 v(xdut.ct13_23)=0 v(xdut.cb13_23)=0
 .ic v(xdut.ct20_10)=0 v(xdut.cb20_10)=0 v(xdut.ct20_11)=0 v(xdut.cb20_11)=0 v(xdut.ct20_12)=0 v(xdut.cb20_12)=0 v(xdut.ct20_13)=0 v(xdut.cb20_13)=0 v(xdut.ct20_20)=0 v(xdut.cb20_20)=0 v(xdut.ct20_21)=0 v(xdut.cb20_21)=0 v(xdut.ct20_22)=0 v(xdut.cb20_22)=0 v(xdut.ct20_23)=0 v(xdut.cb20_23)=0
-.tran 0.2n {t_end}
+.tran 2n {t_end}
 .control
 save v(V20) v(V13) v(VINP) v(xdut.cka20) v(xdut.cka13)
 + v(xdut.cb13_10) v(xdut.cb13_11) v(xdut.cb13_12) v(xdut.cb13_13) v(xdut.cb13_20) v(xdut.cb13_21) v(xdut.cb13_22) v(xdut.cb13_23)

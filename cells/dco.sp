@@ -7,8 +7,8 @@
 * RUN low: the ring halts (NAND stage), the bias legs turn off, CKA = CKB = 0, CKM low.
 *
 * Bias: the diode MPB sinks I = (VDDL - Vsg)/R_leg through each selected rhigh leg (T_i high
-* closes its nmos foot switch). A quarter-size leg on RUN keeps code 0..1 defined, so
-* f_sw ~ (code + 0.25) x slope. MPB's gate BP starves the ring's pmos directly; MPC/MNB mirror
+* closes its nmos foot switch). Two always-on legs on RUN keep the low codes defined, so
+* f_sw ~ (code + 2) x slope. MPB's gate BP starves the ring's pmos directly; MPC/MNB mirror
 * it to BN for the ring's nmos. Pull-up and pull-down currents are 1/4 of the leg current.
 * Corner spread: rhigh is +25% at wcs and -2300 ppm/K, and Vsg rises at ss/cold while VDDL
 * falls, so the leg current at slow_cold is about half of tt; the tt slope is set so that
@@ -21,7 +21,9 @@
 *      leaving the most headroom across the legs; long l for mirror accuracy.
 XMPB BP BP VDDL VDDL sg13_lv_pmos w=8u l=1u ng=4
 * unit legs: rhigh w 0.5 u, l 400 u (~1.2 Mohm, ~0.55 uA at tt), one per code bit; bn to VSS.
-*   A smaller leg current would need a longer resistor; this one keeps 31 legs near 0.004 mm2.
+*   Longer legs (less current) settle slower: a leg's plate capacitance charges through its
+*   own resistance when its foot opens, and l 800 u (4x the RC) left f_sw still drifting
+*   300 ns after a code step (code 16 -> 8 on dco_tb's sources, tt, schematic).
 * Foot switches: minimum lv nmos (a few kohm on, negligible beside the leg).
 XR0  BP L0 VSS rhigh w=0.5e-6 l=400e-6
 XS0  L0 T0 FT VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -88,19 +90,22 @@ XS30 L30 T30 FT VSS sg13_lv_nmos w=0.3u l=0.13u
 * XSR: common foot of the code legs, open while RUN is low, so a halted DCO draws no bias
 *      whatever its code (w 2: ~1 kohm, 20 uA at most).
 XSR  FT RUN VSS VSS sg13_lv_nmos w=2u l=0.13u
-* always-on quarter leg (four units in series), switched by RUN so a halted DCO draws nothing.
-XRA1 BP LA1 VSS rhigh w=0.5e-6 l=400e-6
-XRA2 LA1 LA2 VSS rhigh w=0.5e-6 l=400e-6
-XRA3 LA2 LA3 VSS rhigh w=0.5e-6 l=400e-6
-XRA4 LA3 LA VSS rhigh w=0.5e-6 l=400e-6
+* always-on floor of two unit legs, switched by RUN so a halted DCO draws nothing: the ring
+* never runs starved below two units' current, where its slow edges sat at the squaring
+* inverter's threshold and stopped the transient (dco_tb, tt, near code 2 with a quarter leg).
+* f_sw ~ (code + 2) x slope; the light-load packets are set by the edge skip, not by f_sw.
+XRA1 BP LA VSS rhigh w=0.5e-6 l=400e-6
+XRA2 BP LA VSS rhigh w=0.5e-6 l=400e-6
 XSA  LA RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* MPC/MNB: BP -> BN mirror: MPC (w 2 / l 1) copies 1/4 of the leg current into the nmos
-*          diode MNB (w 1 / l 1), equal to the starve nmos, so pull-down equals pull-up.
-XMPC BN BP VDDL VDDL sg13_lv_pmos w=2u l=1u
-XMNB BN BN VSS VSS sg13_lv_nmos w=1u l=1u
+* MPC/MNB: BP -> BN mirror: MPC (w 0.5 / l 1) copies 1/16 of the leg current into the nmos
+*          diode MNB (w 0.25 / l 1), a quarter of the starve nmos, which therefore carries
+*          1/4 of the leg current, as the starve pmos does: pull-down equals pull-up. A 1:1
+*          branch (w 2 / w 1) cost 1/4 of the leg current, 4 uA at code 31, for nothing.
+XMPC BN BP VDDL VDDL sg13_lv_pmos w=0.5u l=1u
+XMNB BN BN VSS VSS sg13_lv_nmos w=0.25u l=1u
 
 * ---- ring: one starved NAND (RUN) and four starved inverters ---------------------------
-* starve pmos w 2 / l 1 = 1/4 of MPB; starve nmos w 1 / l 1 = MNB: 1/4 of the leg current each.
+* starve pmos w 2 / l 1 = 1/4 of MPB; starve nmos w 1 / l 1 = 4 MNB: 1/4 of the leg current each.
 * The ratio sets code 31 near 80 MHz at tt, so that slow_cold (about 0.55 x tt) still reaches 40.
 * switching devices minimum size: the ring's node capacitance sets the current per MHz.
 * stage 0: NAND(R4, RUN) -> R0; XP0R pulls R0 to VDDL while RUN is low (halt state R0 high).
@@ -130,6 +135,10 @@ XN4S N4 BN VSS VSS sg13_lv_nmos w=1u l=1u
 
 * ---- ring clock, comparator tap --------------------------------------------------------
 * Two plain inverters square the starved ring's slow edges; RCK is high while halted.
+* XCR4: lv MOS capacitor (w 1 / l 1, about 12 fF) on R4, the node the first squaring inverter
+*       reads: its own gate-drain overlap kicks R4 back by 0.5 fF / 12 fF of RB's swing in
+*       place of a fifth of it, so the starved edge crosses the threshold once and cleanly.
+XCR4 VSS R4 VSS VSS sg13_lv_nmos w=1u l=1u
 XI1 RB R4 VDDL VSS sg13g2_inv_1
 XI2 RCK RB VDDL VSS sg13g2_inv_1
 * CKM = RCK inverted; inv_2 drives the cal_mux and its wire.

@@ -7,7 +7,8 @@
 * CB_total = CB + about 60 fF of other tap load (comparator gate through cal_mux, the units'
 * own plate capacitance, wire), 500 fF in all.
 * Replica: VREF reaches REFR through 3 Ru (2.5% below the tap's 3.08 Ru; only the time
-* constant of the kickback recovery depends on it) and sees CR = CT + CB_total.
+* constant of the kickback recovery depends on it) and sees CR = CT + CB; cal_mux gives INN
+* the same gate and hold capacitor as INP.
 .subckt div13 TOP TAP REFR VREF VSS
 XR1 TOP N1 VSS rhigh w=0.5e-6 l=108e-6
 XR2 N1 N2 VSS rhigh w=0.5e-6 l=108e-6
@@ -26,11 +27,12 @@ XR13 N12 VSS VSS rhigh w=0.5e-6 l=108e-6
 XCT TAP TOP cap_cmim w=23.1e-6 l=23.1e-6
 * estimate of CT's bottom-plate-to-substrate capacitance (about 0.03 fF/um2)
 XCPT TOP VSS cparasitic c=16e-15
-* CB 440 fF (17.1 um square MIM) from the tap to VSS
-XCB TAP VSS cap_cmim w=17.1e-6 l=17.1e-6
-* replica: 3 Ru and CR 1270 fF (29.1 um square; the comparator's INN gate adds ~30 fF)
+* CB 290 fF (13.9 um square MIM) from the tap to VSS; cal_mux adds 150 fF (its CI)
+XCB TAP VSS cap_cmim w=13.9e-6 l=13.9e-6
+* replica: 3 Ru and CR 1090 fF (27.0 um square) = CT + CB: INN's gate and cal_mux's CN sit
+* behind a gate on REFR as the INP gate and CI do on the tap, so they pair off
 XRR1 VREF NR1 VSS rhigh w=0.5e-6 l=108e-6
 XRR2 NR1 NR2 VSS rhigh w=0.5e-6 l=108e-6
 XRR3 NR2 REFR VSS rhigh w=0.5e-6 l=108e-6
-XCR REFR VSS cap_cmim w=29.1e-6 l=29.1e-6
+XCR REFR VSS cap_cmim w=27.0e-6 l=27.0e-6
 .ends div13

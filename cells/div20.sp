@@ -9,7 +9,8 @@
 * CB_total = CB + the tap's other load (comparator gate through cal_mux, the units' own
 * plate capacitance, wire): about 60 fF by estimate, 600 fF in all.
 * Replica: VREF reaches REFR through 1.2 Ru (one unit and five in parallel) and sees CR =
-* CT + CB_total, so the comparator's kickback on INN meets the same R and C as on INP.
+* CT + CB; cal_mux gives INN the same gate and hold capacitor as INP, so the comparator's
+* kickback on INN meets the same R and C as on INP.
 .subckt div20 TOP TAP REFR VREF VSS
 XR1 TOP N1 VSS rhigh w=0.5e-6 l=108e-6
 XR2 N1 N2 VSS rhigh w=0.5e-6 l=108e-6
@@ -21,14 +22,15 @@ XR5 N4 VSS VSS rhigh w=0.5e-6 l=108e-6
 XCT TAP TOP cap_cmim w=16.3e-6 l=16.3e-6
 * estimate of CT's bottom-plate-to-substrate capacitance (about 0.03 fF/um2)
 XCPT TOP VSS cparasitic c=8e-15
-* CB 540 fF (19 um square MIM) from the tap to VSS
-XCB TAP VSS cap_cmim w=19e-6 l=19e-6
-* replica: 1.2 Ru and CR 970 fF (25.4 um square; the comparator's INN gate adds ~30 fF)
+* CB 390 fF (16.1 um square MIM) from the tap to VSS; cal_mux adds 150 fF (its CI)
+XCB TAP VSS cap_cmim w=16.1e-6 l=16.1e-6
+* replica: 1.2 Ru and CR 790 fF (22.9 um square) = CT + CB: INN's gate and cal_mux's CN sit
+* behind a gate on REFR as the INP gate and CI do on the tap, so they pair off
 XRR1 VREF NR VSS rhigh w=0.5e-6 l=108e-6
 XRR2 NR REFR VSS rhigh w=0.5e-6 l=108e-6
 XRR3 NR REFR VSS rhigh w=0.5e-6 l=108e-6
 XRR4 NR REFR VSS rhigh w=0.5e-6 l=108e-6
 XRR5 NR REFR VSS rhigh w=0.5e-6 l=108e-6
 XRR6 NR REFR VSS rhigh w=0.5e-6 l=108e-6
-XCR REFR VSS cap_cmim w=25.4e-6 l=25.4e-6
+XCR REFR VSS cap_cmim w=22.9e-6 l=22.9e-6
 .ends div20

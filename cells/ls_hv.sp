@@ -12,25 +12,32 @@
 * static current takes a supply detector, which this cell does not have.
 * Delay target <= 2 ns at slow_cold (ss, VIN 3.15 V, VDDL 1.14 V, -40 C), load: a
 * nonoverlap input or two slices' SLICE pins.
+* Measured (benches/cells/ls_tb.sp, schematic): delay rise/fall 0.83/0.95 ns at tt,
+* 1.11/1.00 ns at slow_cold, 0.68/0.92 ns at fast_hot; OUT stays low with VDDL = 0 at all
+* three (vin_first_out_v, vddl_late_out_v).
 .subckt ls_hv VDDL VIN VSS IN OUT
 * lv input inverter: small, the controller's buffer drives IN and MN1's gate directly.
 XIIP INB IN VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u
 XIIN INB IN VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 * MN1/MN2: hv nmos driven at only VDDL (Vgs 1.14 V at slow_cold, about 0.4 V above Vt):
-*          wide enough to overpower MP1/MP2 at full VIN drive with margin.
-XMN1 Q1 IN  VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
-XMN2 Q2 INB VSS VSS sg13_hv_nmos w=6u l=0.45u ng=2
+*          wide enough to overpower MP1/MP2 at full VIN drive with margin.  With the
+*          pull-ups halved, 3 um each: the fight (crowbar) and the Q-node junctions, the
+*          larger part of the energy per edge, shrink with them.
+XMN1 Q1 IN  VSS VSS sg13_hv_nmos w=3u l=0.45u
+XMN2 Q2 INB VSS VSS sg13_hv_nmos w=3u l=0.45u
 * MP1/MP2: weak cross-coupled pull-ups (long l keeps the fight with MN short); MP1 is the
 *          stronger so that Q1 wins the race when VIN rises with VDDL absent.
-XMP1 Q1 Q2 VIN VIN sg13_hv_pmos w=1.2u l=0.6u
-XMP2 Q2 Q1 VIN VIN sg13_hv_pmos w=0.3u l=0.6u
+*          MP1 0.6/0.6 is four times MP2 0.3/1.2 in W/L.
+XMP1 Q1 Q2 VIN VIN sg13_hv_pmos w=0.6u l=0.6u
+XMP2 Q2 Q1 VIN VIN sg13_hv_pmos w=0.3u l=1.2u
 * MK: keeper for the OUT-low state, Q1 high -> Q2 held at VSS; weak, so MP2 still lifts Q2
 *     once MN1 pulls Q1 down.
 XMK Q2 Q1 VSS VSS sg13_hv_nmos w=0.3u l=2u
 * MCQ: hv pmos used as capacitor between Q1 and VIN (gate on Q1, body/source/drain on VIN):
 *      inverted and largest while Q1 is low, so a rising VIN drags Q1 up with it.
 XMCQ VIN Q1 VIN VIN sg13_hv_pmos w=2u l=1u
-* output inverter: drives a nonoverlap input or two SLICE pins (~30 fF) in well under 1 ns.
-XOP OUT Q1 VIN VIN sg13_hv_pmos w=4u l=0.40u ng=2
-XON OUT Q1 VSS VSS sg13_hv_nmos w=2u l=0.45u
+* output inverter: drives a nonoverlap input (~10 fF) or two SLICE pins (~50 fF) in under
+* 1 ns; 2 um / 1 um (half the first cut: less charge on Q1 and OUT each edge).
+XOP OUT Q1 VIN VIN sg13_hv_pmos w=2u l=0.40u
+XON OUT Q1 VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends ls_hv

@@ -7,6 +7,9 @@
 *   hv pmos l 0.40, Vgs -3.3 V, source on VIN:       ~4.3 kohm um
 *   hv nmos l 0.45, Vgs  3.3 V, source on VSS:       ~1.5 kohm um
 *   hv nmos l 0.45, Vgs  2.0 V, source on V13 1.3 V: ~2.6 kohm um (body effect, bulk on VSS)
+* Measured (benches/cells/sw_tb.sp, tt, schematic): S1 301, S2 278, S3 278, S4 85 ohm;
+* switching charge from VIN 0.44 pC a cycle (drivers, gates, CT junctions), 43 uW at
+* 30 MHz, with the reduced nonoverlap driving PA/PB (0.43 pC, 42 uW before).
 .subckt sw_down VIN V13 VSS CT CB PA PAB PB PBB SLICE
 * ---- power switches -------------------------------------------------------------------
 * S1: pmos, source VIN, full 3.3 V drive: 4.3 kohm um / 15 um = 290 ohm.
@@ -15,13 +18,14 @@ XS1 CT G1 VIN VIN sg13_hv_pmos w=15u l=0.40u ng=6
 XS2 CB G2 V13 VSS sg13_hv_nmos w=9u l=0.45u ng=4
 * S3: nmos, source on V13, same bias as S2: 9 um.
 XS3 CT G34 V13 VSS sg13_hv_nmos w=9u l=0.45u ng=4
-* S4: nmos, source on VSS (Vgs 3.3 V): 16 um = 95 ohm, 3x S3's conductance at the operating
-*     bias, so the phase-B divider S3/S4 keeps CB near VSS (-0.7 V x 1/4 static for a
-*     0.7 V step across C_fly).  The lowest CB in operation is set otherwise: in the dead
-*     time before phase A, CT and CB float, and the falling gates of S3/S4 and of S1 couple
-*     them down together (-0.27 V at tt, benches/cells/sw_tb.sp).  A wider S4 does not
-*     help (22 um: -0.273 V, more gate coupling), so S4 stays at 3x.
-XS4 CB G34 VSS VSS sg13_hv_nmos w=16u l=0.45u ng=6
+* S4: nmos, source on VSS (Vgs 3.3 V): 17 um = 85 ohm, at least 3x S3's conductance at the
+*     operating bias at every corner (16 um gave 2.94x at fast_hot), so the phase-B divider
+*     S3/S4 keeps CB near VSS (about -0.7 V / 4 static for a 0.7 V step across C_fly).
+*     The lowest CB is set otherwise: in the dead time before phase A, CT and CB float, and
+*     the falling gates of S3/S4 and of S1 couple them down together (-0.27 V at tt,
+*     benches/cells/sw_tb.sp).  A much wider S4 does not help (22 um: -0.273 V, more gate
+*     coupling).
+XS4 CB G34 VSS VSS sg13_hv_nmos w=17u l=0.45u ng=6
 * ---- final drivers (one stage from PA/PB to each gate) --------------------------------
 * SLB: SLICE inverted for the NOR drivers; static, small.
 XIP SLB SLICE VIN VIN sg13_hv_pmos w=0.6u l=0.40u

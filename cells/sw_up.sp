@@ -10,6 +10,10 @@
 *   hv pmos l 0.40, Vgs -3.3 V, source and well on VIN:          ~4.3 kohm um
 *   hv pmos l 0.40, Vgs -2.0 V, source on V20, well on VIN:      ~10.3 kohm um
 *   hv nmos l 0.45, Vgs  2.0 V, source on V13 1.3 V, bulk VSS:   ~2.6 kohm um
+* Measured (benches/cells/sw_tb.sp, tt, schematic): S1 301, S2 283, S3 283, S4 85 ohm;
+* switching charge from VIN 0.66 pC a cycle (drivers, gates, CT junctions), 65 uW at
+* 30 MHz; lowest CB 1.17 V (0.91 V with S4's gate driven to VSS).
+* PAB is not used here (every phase-A gate is active low); the pin keeps the slices alike.
 .subckt sw_up VIN V20 V13 VSS CT CB PA PAB PB PBB SLICE
 * ---- power switches -------------------------------------------------------------------
 * S1: pmos, source VIN: 4.3 kohm um / 15 um = 290 ohm.
@@ -18,9 +22,10 @@ XS1 CT GA VIN VIN sg13_hv_pmos w=15u l=0.40u ng=6
 XS2 CB GA V20 VIN sg13_hv_pmos w=36u l=0.40u ng=12
 * S3: pmos CT-V20, same bias as S2: 36 um.
 XS3 CT GB V20 VIN sg13_hv_pmos w=36u l=0.40u ng=12
-* S4: nmos CB-V13, source on V13: 27 um = 97 ohm, 3x S3's conductance, so CB stays near
-*     V13 while S3/S4 divide the step across C_fly.
-XS4 CB G4 V13 VSS sg13_hv_nmos w=27u l=0.45u ng=10
+* S4: nmos CB-V13, source on V13: 29 um = 90 ohm, at least 3x S3's conductance at every
+*     corner (27 um gave 2.87x at fast_hot), so CB stays near V13 while S3/S4 divide the
+*     step across C_fly.
+XS4 CB G4 V13 VSS sg13_hv_nmos w=29u l=0.45u ng=10
 * ---- final drivers (one stage from PA/PB to each gate) --------------------------------
 * SLB: SLICE inverted for the NOR driver; static, small.
 XIP SLB SLICE VIN VIN sg13_hv_pmos w=0.6u l=0.40u
@@ -36,10 +41,16 @@ XDBP1 GB PB    VIN VIN sg13_hv_pmos w=3.5u l=0.40u
 XDBP2 GB SLICE VIN VIN sg13_hv_pmos w=3.5u l=0.40u
 XDBN1 GB PB    DBM VSS sg13_hv_nmos w=3u l=0.45u
 XDBN2 DBM SLICE VSS VSS sg13_hv_nmos w=3u l=0.45u
-* G4 = NOR(PBB, SLB) = PB and SLICE: drives S4 (~70 fF).  Series pmos 5 um each; pull-down
-*      1.6 um (the break edge).
+* G4 = NOR(PBB, SLB) = PB and SLICE: drives S4 (~70 fF).  Series pmos 5 um each.
+*      Lower swing: the pull-downs end on V13, not VSS, so G4 swings V13..VIN (2.0 V, not
+*      3.3 V).  S4's source is V13 and, with S4 open (phase A), CB sits near V20, above V13,
+*      so Vgs = 0 holds it open; the gate charge it takes from VIN drops by 40%, and it
+*      returns to V13 (the rail) in place of VSS.  Where CB dips below V13 in the dead time,
+*      S4 only conducts from V13 into CB, as it does in phase B.  At start-up V13 is near
+*      VSS and G4 low is VSS as before.  Pull-downs 2 um (Vgs 2.0 V with body effect, the
+*      break edge).
 XD4P1 G4 PBB D4M VIN sg13_hv_pmos w=5u l=0.40u
 XD4P2 D4M SLB VIN VIN sg13_hv_pmos w=5u l=0.40u
-XD4N1 G4 PBB VSS VSS sg13_hv_nmos w=1.6u l=0.45u
-XD4N2 G4 SLB VSS VSS sg13_hv_nmos w=1.6u l=0.45u
+XD4N1 G4 PBB V13 VSS sg13_hv_nmos w=2u l=0.45u
+XD4N2 G4 SLB V13 VSS sg13_hv_nmos w=2u l=0.45u
 .ends sw_up

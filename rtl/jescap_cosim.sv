@@ -25,7 +25,8 @@ module jescap_cosim #(
     parameter int PUSH           = 4,
     parameter int CODE_START     = 16,
     parameter int CODE_RESTART   = 4,
-    parameter int CODE_FIRSTHIGH = 8
+    parameter int CODE_FIRSTHIGH = 8,
+    parameter int CODE_MIN       = 4
 ) (
     input  wire [3:0]  in,
     output wire [86:64] out_hi,
@@ -42,7 +43,8 @@ module jescap_cosim #(
         .PUSH          (PUSH),
         .CODE_START    (CODE_START),
         .CODE_RESTART  (CODE_RESTART),
-        .CODE_FIRSTHIGH(CODE_FIRSTHIGH)
+        .CODE_FIRSTHIGH(CODE_FIRSTHIGH),
+        .CODE_MIN      (CODE_MIN)
     ) u_ctrl (
         .CLK    (in[0]),
         .EN     (in[1]),

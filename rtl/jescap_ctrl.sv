@@ -34,7 +34,9 @@ module jescap_ctrl #(
     parameter int PUSH           = 4,   // consecutive low steps before the step becomes +4
     parameter int CODE_START     = 16,  // code at the start of run, k = 1
     parameter int CODE_RESTART   = 4,   // code when a stopped cell restarts, k = 1
-    parameter int CODE_FIRSTHIGH = 8    // code after the first high reading, k = 1
+    parameter int CODE_FIRSTHIGH = 8,   // code after the first high reading, k = 1
+    parameter int CODE_MIN       = 4    // at k = 1 a step below this code stops the cell:
+                                        // the DCO's lowest codes are left unused
 ) (
     input  logic        CLK,
     input  logic        EN,
@@ -200,8 +202,11 @@ module jescap_ctrl #(
                     // Gear down: one slice fewer, code raised to keep the current.
                     k_d    = k_q - 3'd1;
                     code_d = gear_down_code(k_q, dn);
-                end else if (k_q == 3'd1 && dn == 5'd0) begin
-                    // Light load: stop the cell (DCO halted, switches open).
+                end else if (k_q == 3'd1 && dn < 5'(CODE_MIN)) begin
+                    // Light load: stop the cell (DCO halted, switches open). The
+                    // codes below CODE_MIN are not used: there the starved ring is
+                    // slowest and least defined, and the edge skip already keeps
+                    // each packet to one slice.
                     run_d  = 1'b0;
                     code_d = 5'd0;
                 end else begin

@@ -185,7 +185,19 @@ class Benches(unittest.TestCase):
         # the slower run enters 3% when 1 - x/enter < 0.03, at 0.97 * 2 us (within a cycle)
         self.assertAlmostEqual(out["settle_us"], 1.94, delta=2 * T * 1e6)
         self.assertAlmostEqual(out["cb_min_mv"], -200.0)
-        self.assertAlmostEqual(out["cb_over_well_mv"], -400.0)
+        # the highest node-less-well is -0.4 V (run 1): a margin of +400 mV
+        self.assertAlmostEqual(out["well_margin_mv"], 400.0)
+
+
+    def test_startup_not_settled_is_void(self):
+        t = grid(2e-6)
+        write_wave(self.d, "wave0.txt", {
+            "time": t, "v20": [2.0] * len(t), "v13": [1.0] * len(t),
+            "cka20": clock(t), "cka13": clock(t), "cb_d1": [0.0] * len(t),
+            "cbw_u1": [-1.0] * len(t)})
+        write_cfg(self.d, dict(self.cfg, t_en=0.0, runs=1))
+        with self.assertRaises(m.MeasureError):
+            m.run("startup", self.d)
 
 
 class Garbled(unittest.TestCase):

@@ -11,10 +11,13 @@
 * ---- input pins: kit buffers on VDDL, so CLK and EN load the bench like one gate each
 XBCLK CLKI CLK VDDL VSS sg13g2_buf_2
 XBEN ENI EN VDDL VSS sg13g2_buf_1
-* on-chip decoupling (estimates of what the floorplan holds): VIN 40 pF, VDDL 20 pF, VREF 10 pF
-* (with the bench's 1 kohm the reference is filtered at 16 MHz)
-XCDVIN VIN VSS cap_cmim w=100u l=266u
-XCDVDL VDDL VSS cap_cmim w=100u l=133u
+* on-chip decoupling. VIN: one more output-capacitor cell (about 450 pF, hv MOS, rated for
+* VIN), so the supply's bond wire (about 1 nH) and the chip form a damped tank (Z0 1.5 ohm,
+* Q about 1 with the wire's 1 ohm) instead of ringing at 800 MHz with Q 5 on the switching
+* edges. VDDL: 100 pF of lv MOS capacitance (w 4150 / l 2 um, about 12 fF/um2), Z0 3 ohm.
+* VREF: 10 pF MIM (with the bench's 1 kohm the reference is filtered at 16 MHz).
+XCDVIN VIN VSS cout
+XCDVDL VSS VDDL VSS VSS sg13_lv_nmos w=4150u l=2u ng=50
 XCDREF VREF VSS cap_cmim w=60u l=111u
 
 * ---- controller: one input vector in[3:0] = {CMP13 CMP20 EN CLK}, one output vector out[86:0]
@@ -148,10 +151,11 @@ XB_CKS20 CKS20 a_cks20 VDDL VSS sg13g2_buf_1
 XB_CKS13 CKS13 a_cks13 VDDL VSS sg13g2_buf_1
 
 * ==== up cell: V20 ==========================================================
-* sensing: divider (tap 0.8 V at target, replica of the tap's R and C on REFR), mux, comparator
+* sensing: divider (tap 0.8 V at target, replica of the tap's R and C on REFR), mux (INP: tap or
+* replica; INN: replica through a matched closed gate), comparator
 XDIV20 V20 TAP20 REFR20 VREF VSS div20
-XMUX20 VDDL VSS CAL TAP20 REFR20 INP20 CKS20 CKM20 CLKI CKC20 cal_mux
-XCMP20 VDDL VSS CKC20 INP20 REFR20 T20_0 T20_1 T20_2 T20_3 T20_4 T20_5 CMP20 comparator
+XMUX20 VDDL VSS CAL TAP20 REFR20 INP20 INN20 CKS20 CKM20 CLKI CKC20 cal_mux
+XCMP20 VDDL VSS CKC20 INP20 INN20 T20_0 T20_1 T20_2 T20_3 T20_4 T20_5 CMP20 comparator
 * DCO: thermometer code, edge skip on a high reading (CMP20), quadrature clocks and mid tap
 XDCO20 VDDL VSS RUN20
 + C20_0 C20_1 C20_2 C20_3 C20_4 C20_5 C20_6 C20_7 C20_8 C20_9 C20_10 C20_11 C20_12 C20_13 C20_14 C20_15
@@ -196,10 +200,11 @@ XCF20_23 CT20_23 CB20_23 VSS cfly_up
 XCO20 V20 VSS cout
 
 * ==== down cell: V13 ==========================================================
-* sensing: divider (tap 0.8 V at target, replica of the tap's R and C on REFR), mux, comparator
+* sensing: divider (tap 0.8 V at target, replica of the tap's R and C on REFR), mux (INP: tap or
+* replica; INN: replica through a matched closed gate), comparator
 XDIV13 V13 TAP13 REFR13 VREF VSS div13
-XMUX13 VDDL VSS CAL TAP13 REFR13 INP13 CKS13 CKM13 CLKI CKC13 cal_mux
-XCMP13 VDDL VSS CKC13 INP13 REFR13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 comparator
+XMUX13 VDDL VSS CAL TAP13 REFR13 INP13 INN13 CKS13 CKM13 CLKI CKC13 cal_mux
+XCMP13 VDDL VSS CKC13 INP13 INN13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 comparator
 * DCO: thermometer code, edge skip on a high reading (CMP13), quadrature clocks and mid tap
 XDCO13 VDDL VSS RUN13
 + C13_0 C13_1 C13_2 C13_3 C13_4 C13_5 C13_6 C13_7 C13_8 C13_9 C13_10 C13_11 C13_12 C13_13 C13_14 C13_15

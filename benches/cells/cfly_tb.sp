@@ -3,9 +3,11 @@
 * (the full-load switching frequency); C = Im(Y) / (2 pi f).  CB sits at its operating DC
 * level (V13 for the up cell's CB in phase B, VSS for the down cell's CB in phase B);
 * C_fly is read between CT and CB, the bottom plate from CB to VSS.
-*   c_up_<v>_pf, c_dw_<v>_pf: C(CT-CB) at CT-CB = <v> V (1.0, 1.3; 0.7 and 2.0 for the swing)
+*   c_up_vNN_pf, c_dw_vNN_pf: C(CT-CB) at CT-CB = N.N V (1.0 and 1.3 the operating bias;
+*                             0.7 and 2.0 the ends of the swing)
 *   cbp_up_ff, cbp_dw_ff:     bottom plate C(CB-VSS) at the operating bias
-*   cout_13_pf, cout_20_pf:   cout at 1.3 V and 2.0 V
+*   cout_13_pf, cout_20_pf:   cout at 1.3 V and 2.0 V at 30 MHz (admittance at its own
+*                             terminal), cout_esr_ohm, and both at 1 MHz
 .param vct_up=1.3 vct_dw=1.3
 * up cell: CB at 1.3 V (V13), CT at 1.3 V + bias
 VCTU ctu_s 0 dc {1.3+vct_up} ac 1

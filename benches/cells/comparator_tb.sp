@@ -5,7 +5,7 @@
 * 2 mV above and below REFR at code 32; then CAL and CKSEL high: INP = REFR, the comparator
 * clocked from CLK, OUT high at code 63 and low at code 0.
 * Sources: VDDL through 0.5 ohm; the rail V20 through 1 ohm; VREF through 1 kohm with 10 pF;
-* the cell's mid tap CKM at 200 MHz (the ring's rate at code 31) and CLK at 50 MHz, both
+* the cell's mid tap CKM at 250 MHz (the ring's rate at code 31, 4 f_sw) and CLK at 50 MHz, both
 * through 50 ohm with 100 ps edges; CAL, CKSEL and the trim lines as the controller drives
 * them (kit buffer, or 100 ohm with 100 ps edges). The tap is the real div20, so the kickback
 * meets its real source impedance on INP and the replica on INN. Load on OUT: 10 fF
@@ -17,16 +17,16 @@ VREFS VRS 0 0.8
 RREF VRS VREF 1k
 CREF VREF 0 10p
 XDIV TOP TAP REFR VREF 0 div20
-VCKM CKMS 0 PULSE(0 {vlogic} 0 0.1n 0.1n 2.4n 5n)
+VCKM CKMS 0 PULSE(0 {vlogic} 0 0.1n 0.1n 1.9n 4n)
 RCKM CKMS CKM 50
 VCLK CLKS 0 PULSE(0 {vlogic} 1n 0.1n 0.1n 9.9n 20n)
 RCLK CLKS CLK 50
 XBCAL CAL CALS VDDL 0 sg13g2_buf_1
 XBCKS CKSEL CKSS VDDL 0 sg13g2_buf_1
-XMUX VDDL 0 CAL TAP REFR INP CKSEL CKM CLK CKC cal_mux
-XCMP VDDL 0 CKC INP REFR TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT comparator
+XMUX VDDL 0 CAL TAP REFR INP INN CKSEL CKM CLK CKC cal_mux
+XCMP VDDL 0 CKC INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT comparator
 COUT OUT 0 10f
-.option method=gear abstol=1e-12 vntol=1e-6
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 .csparam vt={vlogic/2}
 VTOP RS 0 PWL(0.0000n 2.000000 100.0000n 1.800000 900.0000n 2.200000 1000.0000n 1.800000 1800.0000n 2.200000 1900.0000n 1.800000 2700.0000n 2.200000 2800.0000n 1.800000 3600.0000n 2.200000 3700.0000n 2.005000 3702.5000n 2.005000 3702.7000n 1.995000 3722.5000n 1.995000 3722.7000n 2.005000 3742.5000n 2.005000 3742.7000n 1.995000 3762.5000n 1.995000 3762.7000n 2.005000 3782.5000n 2.005000 3782.7000n 1.995000 3802.5000n 1.995000 3802.7000n 2.005000 3822.5000n 2.005000 3822.7000n 1.995000 3842.5000n 1.995000 3842.7000n 2.005000 3862.5000n 2.005000 3862.7000n 1.995000 3882.5000n 1.995000 3882.7000n 2.005000 4320.0000n 2.005000)
 VTR0 TRS0 0 PWL(0 0 950n 0 950.1n {vlogic} 1850n {vlogic} 1850.1n 0 2750n 0 2750.1n {vlogic} 3650n {vlogic} 3650.1n 0 3940n 0 3940.1n {vlogic} 4120n {vlogic} 4120.1n 0)
@@ -74,7 +74,7 @@ meas tran outcal0 max v(out) from=4150n to=4320n
 let cal_clk_mhz = 2e-6/ckcper
 print cal_clk_mhz outcal63 outcal0
 meas tran idd avg i(vdd) from=300n to=700n
-let idd_200mhz_ua = -1e6*idd
-print idd_200mhz_ua
+let idd_250mhz_ua = -1e6*idd
+print idd_250mhz_ua
 .endc
 .end

@@ -82,7 +82,7 @@ XDUT VDDL 0 RUN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T1
 CLA CKA 0 15f
 CLB CKB 0 15f
 CLM CKM 0 15f
-.option method=gear abstol=1e-12 vntol=1e-6
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 .csparam vt={vlogic/2}
 .tran 1n 5700n
 .control

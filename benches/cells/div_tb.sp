@@ -4,8 +4,8 @@
 * the tap's error 2 ns and 10 ns after the step, in percent of the tap's own step (ideal
 * ratio x 50 mV), and in mV.
 * Sources: rails through 1 ohm (the rail's own 400 pF makes it stiff); VREF through 1 kohm
-* with 10 pF of decoupling, as at the top level. Loads: each tap and each REFR carry 30 fF,
-* the comparator's input gate (an estimate).
+* with 10 pF of decoupling, as at the top level. Loads: each tap carries cal_mux's 150 fF
+* MIM (CI) and the comparator's input gate (~30 fF, an estimate); each REFR the 30 fF gate.
 VT20 S20 0 PWL(0 2.0 100n 2.0 101n 2.05)
 RT20 S20 TOP20 1
 VT13 S13 0 PWL(0 1.3 100n 1.3 101n 1.35)
@@ -16,8 +16,10 @@ CREF VREF 0 10p
 XD20 TOP20 TAP20 REFR20 VREF 0 div20
 XD13 TOP13 TAP13 REFR13 VREF 0 div13
 CL20 TAP20 0 30f
+XCI20 TAP20 0 cap_cmim w=10e-6 l=10e-6
 CR20 REFR20 0 30f
 CL13 TAP13 0 30f
+XCI13 TAP13 0 cap_cmim w=10e-6 l=10e-6
 CR13 REFR13 0 30f
 .tran 0.1n 200n
 .control

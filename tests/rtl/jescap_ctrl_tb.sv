@@ -23,7 +23,7 @@
 module jescap_ctrl_tb;
 
     localparam int  CAL_WAIT = 5, U = 2, PUSH = 4;
-    localparam int  CODE_START = 16, CODE_RESTART = 4, CODE_FIRSTHIGH = 8;
+    localparam int  CODE_START = 16, CODE_RESTART = 4, CODE_FIRSTHIGH = 8, CODE_MIN = 4;
     localparam time TCLK = 20000;           // 50 MHz
 
     logic CLK = 1'b0, EN = 1'b0;
@@ -101,8 +101,8 @@ module jescap_ctrl_tb;
                     code = rnd(real'(code) * k / (k - 1));
                     if (code > 31) code = 31;
                     k = k - 1;
-                end else if (k == 1 && code == 0) begin
-                    run = 0;
+                end else if (k == 1 && code < CODE_MIN) begin
+                    run = 0; code = 0;
                 end
             end
         end else begin
@@ -275,7 +275,7 @@ module jescap_ctrl_tb;
         hold(0, 0, 30);     // climb: +1 x4, then +4; gear up to k = 4; saturate at 31
         hold(1, 0, 1);      // cell 20: first high -> k = 1, code 8
         hold(0, 0, 12);
-        hold(1, 1, 60);     // down: gear downs, then stop at k = 1, code 0; stay stopped
+        hold(1, 1, 60);     // down: gear downs, then stop at k = 1 below CODE_MIN; stay stopped
         hold(0, 1, 3);      // cell 20 restarts at code 4; cell 13 stays stopped
         hold(1, 0, 2);
         // Seeded pseudo-random readings, biased runs of each.
