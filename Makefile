@@ -2,6 +2,10 @@
 #   make rtl        controller for ngspice's d_cosim: build/rtl/jescap_cosim.vvp
 #   make test-rtl   self-checking Icarus bench of the controller (tests/rtl/)
 #   make cosim      d_cosim smoke deck at tt (benches/cells/cosim_tb.sp)
+#   make regulation the main job: the regulation bench at tt, both rails at 1 mA, its figures
+#   make unit       unit tests: measurement code (tests/test_*.py) and the controller bench
+#   make test       what CI runs: clean build, unit tests, `signoff run` on each configuration
+#                   in signoff/ (whole), then signoff/pending
 #   make clean      remove what this Makefile builds
 #
 # Wrapper parameters can be overridden at build time, for example
@@ -16,7 +20,7 @@ BUILD      := build/rtl
 RTL_SRC    := rtl/jescap_ctrl.sv rtl/jescap_cosim.sv
 TB_SRC     := tests/rtl/jescap_ctrl_tb.sv
 
-.PHONY: all rtl test-rtl cosim clean
+.PHONY: all rtl test-rtl cosim clean regulation unit test
 
 all: rtl
 
@@ -40,3 +44,22 @@ $(BUILD):
 
 clean:
 	rm -rf $(BUILD) build/unit/cosim_tb_*
+
+regulation: rtl
+	signoff sim signoff/jescap.toml regulation --corner tt --samples 0 --at i20=1e-3 --at i13=1e-3
+
+unit: test-rtl
+	python3 tests/run_tests.py
+
+# Every configuration but the locked limits files; signoff's exit status decides, and the
+# pending list is printed whatever it says.
+test:
+	$(MAKE) clean
+	$(MAKE) all
+	$(MAKE) unit
+	status=0; for cfg in signoff/*.toml; do \
+	  case "$$cfg" in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$cfg"; signoff run "$$cfg" || status=1; \
+	done; \
+	echo "signoff/pending (what is not met or not built yet):"; cat signoff/pending; \
+	exit $$status

@@ -135,10 +135,6 @@ XN4S N4 BN VSS VSS sg13_lv_nmos w=1u l=1u
 
 * ---- ring clock, comparator tap --------------------------------------------------------
 * Two plain inverters square the starved ring's slow edges; RCK is high while halted.
-* XCR4: lv MOS capacitor (w 1 / l 1, about 12 fF) on R4, the node the first squaring inverter
-*       reads: its own gate-drain overlap kicks R4 back by 0.5 fF / 12 fF of RB's swing in
-*       place of a fifth of it, so the starved edge crosses the threshold once and cleanly.
-XCR4 VSS R4 VSS VSS sg13_lv_nmos w=1u l=1u
 XI1 RB R4 VDDL VSS sg13g2_inv_1
 XI2 RCK RB VDDL VSS sg13g2_inv_1
 * CKM = RCK inverted; inv_2 drives the cal_mux and its wire.

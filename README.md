@@ -29,7 +29,34 @@ power edge of its cell directly, so a packet is never sent into a rail that alre
 
 ## Results
 
-RESULTS_TABLE
+Status: every leaf block, the top level, the controller and every transistor bench exist; no
+whole-converter figure has been measured yet. A full-circuit run (about 1900 kit MOS devices, the
+controller in d_cosim) needs 7.5 minutes of one core for the 0.66 us of calibration alone and did
+not finish a 2.0 us regulation run in 30 minutes (tt, gear integration with reltol 1e-4); under
+the default integration it stops with "timestep too small" at the first power edges. Every row
+of the specification therefore stands in signoff/pending, with its reason. `signoff run` on a
+clean clone prints SIGNOFF OPEN, not SIGNOFF PASS: nothing is signed off.
+
+Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C), each from
+the block bench named (`tools/unitsim benches/cells/NAME.sp tt`):
+
+| Block | Figure | Value | Bench |
+|---|---|---|---|
+| sw_down / sw_up | on-resistance S1 / S2 / S3 / S4 | 301 / 278 / 278 / 85 ohm (down), 301 / 283 / 283 / 85 ohm (up) | sw_tb |
+| sw_down | lowest V(CB) in steady switching | -0.21 V | sw_tb |
+| nonoverlap | dead time at PA/PB (4 slices of load) | 1.43 to 1.86 ns (1.39 to 1.93 ns over tt, slow_cold, fast_hot) | nonoverlap_tb |
+| ls_hv | delay rise / fall | 0.83 / 0.95 ns (1.11 / 1.00 ns at slow_cold) | ls_tb |
+| both cells | gate drive and harness at k = 4, 30 MHz | 551 uW (down) + 755 uW (up) | drive_tb |
+| cfly_up / cfly_down | capacitance | 5.92 to 6.27 pF (CT-CB 0.7 to 2.0 V) / 6.01 pF | cfly_tb |
+| cout | capacitance at 30 MHz, 1.3 V / 2.0 V | 451 / 462 pF | cfly_tb |
+| dco | f_sw at code 31 / 24 / 16 / 8 / 4 | 90.8 / 72.9 / 49.7 / 25.8 / 14.7 MHz; 69.8 uA at code 31 | dco_tb (stops at 2.8 us, see docs/design-notes.md) |
+| comparator | trim range, LSB, systematic offset | +40.1 to -37.5 mV, 1.23 mV, about 0.5 mV | comparator_tb |
+| comparator | decision with +-2 mV at 250 MHz | 0.47 / 0.42 ns | comparator_tb |
+| div20 / div13 | divider current | 1.14 / 0.29 uA | div_tb |
+| controller | self-checking Icarus bench (make unit) | 7627 steps, 0 failures, 0 unknown outputs after reset, calibration 30 CLK | tests/rtl/jescap_ctrl_tb.sv |
+
+The whole-converter rows (regulation, startup, loadstep, noload, linestep, offset) and their
+status are in signoff/pending; docs/review.md says what shows each review finding closed or open.
 
 ## Two commands, on a fresh machine
 

@@ -32,6 +32,20 @@ kit models) unless said otherwise.
   (348 MOS) between the controller and the analog blocks; 1.9 against 3.6 ms an iteration without
   and with them (the same profiling runs). They stay: every controller output reaches an analog
   input through a transistor-level cell.
+- **Most time points go to the comparators' decisions.** With gear integration and reltol 1e-4
+  the chip takes a time point every 60 ps even in calibration, where only the two comparators
+  fire at 50 MHz (a diagnostic run of the regulation deck, tt, 100 to 140 ns: 720 points in
+  40 ns); the most active nodes are the comparators' latch and clock nodes. While the cells run,
+  each comparator fires at its DCO's ring rate (4 f_sw, 120 to 360 MHz), several times as often.
+  Not fixed: a whole-converter run does not yet fit a CI budget (calibration alone, 0.66 us, took
+  7.5 min of one core; a 2.0 us regulation run did not finish in 30 min). Comparing once per
+  switching cycle, or once per two power edges, would cut both this cost and the comparators'
+  power.
+- **Trapezoidal integration stops at the first power edges, gear at the default reltol stops in
+  calibration.** "Timestep too small" at 0.69 to 0.78 us (regulation deck, tt, trapezoidal, with
+  and without the varactors replaced by ideal capacitors in a diagnostic copy), and at 81 ns
+  with gear at reltol 1e-3. Gear with reltol 1e-4, as the kit's notes advise, ran 30 min without
+  stopping. signoff/jescap.toml uses it.
 
 ## Power stage
 - **Dead time 0.94 ns at tt, under the 1 ns floor** (benches/cells/nonoverlap_tb.sp), with delay
@@ -47,14 +61,43 @@ kit models) unless said otherwise.
   30 MHz and 1.3 V (benches/cells/cfly_tb.sp, tt).
 - **The varactor's operating point fails with CT and CB floating, and costs about ten Newton
   iterations a step while they float.** Fix in the cell benches: supplies ramped with `uic`.
+- **Halving the non-overlap generator's output stages cut about 100 uW a cell but raised the
+  slices' switching charge by about 8%** (benches/cells/drive_tb.sp and sw_tb.sp, tt): slower
+  PA/PB edges into one-stage NAND/NOR drivers conduct through longer. Open: taper the drivers.
+  Gate drive and harness at k = 4, 30 MHz: 551 uW (down) and 755 uW (up), against 520 uW
+  budgeted for both cells.
+- **The up cell's S2 gate swinging 0..V20 was rejected**: with V20 below V13 at start-up, S2
+  conducts from V13 through CB into V20. The up cell's S4 gate swings V13..VIN instead (lowest
+  CB in the up cell 1.17 V, sw_tb, tt).
 
 ## Sensing and timing
 - **The first DCO bias gave 293 MHz at code 31 and 274 uA** (benches/cells/dco_tb.sp, tt). Fix:
-  1.2 Mohm legs (rhigh l = 400 um) and a quarter mirror: 84 MHz and 68 uA.
+  1.2 Mohm legs (rhigh l = 400 um) and a smaller mirror: 90.8 MHz and 69.8 uA at code 31.
 - **Wide divider units (w 1 um, l 226 um) made the tap lag 4.2 % of a step at 10 ns**
   (benches/cells/div_tb.sp). Fix: units of a quarter of the area: 0.06 % (div20), 0.8 % (div13).
 - **The comparator's kickback pulled INP down 170 mV through cal_mux's gate, while REFR moved
   20 mV, so OUT stuck low** (benches/cells/comparator_tb.sp, tt). A 150 fF capacitor on INP and
   wider gates left 28.6 mV of systematic offset, beyond the trim range. Fix: INN reaches the
   comparator through a matched, always-closed gate in cal_mux, so both inputs see the same
-  source impedance and kickback.
+  source impedance and kickback (about 0.5 mV left at mid code, comparator_tb, tt).
+- **Comparator hysteresis of +-3.3 mV** (comparator_tb, tt): a NAND latch straight on P and Q
+  loads the side of the last decision more. Fix: an inverter on each of P and Q, then a NOR latch.
+- **Trim range stuck near 50 mV with trim units on one side only**: the imbalance never passes
+  about half of that side's load. Fix: trim units on both integrating nodes (the other side on
+  the inverted lines): +40.1 to -37.5 mV, LSB 1.23 mV (comparator_tb, tt).
+- **Trim centre shifted +7 mV**: the trim units' channel charge bounced an unbuffered line by
+  -140 mV while the other side sat on a stiff source. Fix: both sides driven through inverters
+  sized to the bit.
+- **After calibration no trip is found in a +-8 mV ramp through the divider** (benches/offset.sp,
+  tt, two mismatch samples; the raw trips were -4.2 and +1.0 mV, +3.4 and +0.2 mV). Cause, by
+  analysis: the charge each decision returns to its input depends on the decision, and on the
+  tap's 385 kohm it builds up over many decisions (1 fC at 50 MHz is 19 mV); a ramp that reads
+  the same way for a long time holds the comparator where it is, while calibration, with both
+  inputs on one node, never sees it. Not fixed: row offset_trimmed stands in signoff/pending.
+- **The DCO stops the transient with "timestep too small"** (benches/cells/dco_tb.sp, tt, at
+  1.6 to 2.8 us depending on the step limit): each captured stop falls where the starved last ring
+  node crosses the first squaring inverter's threshold, held there 1 to 2 ns by that inverter's
+  gate-drain coupling while its output switches; the flops and the leg feet were quiet. A
+  minimum-size squaring inverter and a 12 fF capacitor on that node each moved the stop but did
+  not remove it. The lowest codes are left unused (the controller stops a cell below code 4) and
+  two always-on unit legs set the floor, but the cause inside the models is not found.

@@ -5,4 +5,29 @@ plan (IDs R1 to R3), what shows it closed, or that it is still open and why. "Ru
 bench and corner; every figure is from the schematic (ngspice, kit models) unless said
 otherwise. Corners other than tt have not been run yet for any finding.
 
-REVIEW_TABLE
+| ID | Finding (short) | What is built | What shows it | Status |
+|---|---|---|---|---|
+| O1 | frequency alone cannot keep the charge per edge small | unit slices (k = 1..4 a phase, SLICE enables through ls_hv), gears in rtl/jescap_ctrl.sv, phases in quadrature (dco Johnson counter), edge skip | regulation bench: ripple at 3 corners, slices printed | open: no regulation run has finished (signoff/pending) |
+| O2 | comparators on free-running CLK sample the ripple at one phase | each comparator clocked by its own DCO tap CKM (midway between power edges) through cal_mux; CLK only while calibrating or stopped (CKSEL); two-flop synchronisers | regulation mean rows; the code-against-CLK sweep | open: no regulation run has finished; the sweep is not run |
+| O3 | one DCO code is 11-17% of f where the loop sits | gears keep the code >= 12 with k > 1; codes below 4 stop the cell (CODE_MIN) | regulation mean rows, code printed | open: no regulation run has finished |
+| O4 | kickback not calibrated out (stiff VREF against soft tap) | replica of the tap's R and C on REFR; INP and INN both reach the comparator through matched gates in cal_mux | offset bench (trip through the divider in operation) | open: after calibration no trip is found in a +-8 mV ramp (benches/offset.sp, tt, 2 samples): decision-dependent kickback on the 385 kohm tap holds the comparator; the raw trip was within +-3.5 mV |
+| O5 | hv pmos capacitor not in accumulation | cfly_up is sg13_hv_svaricap, gates on CT, well on CB | C-V of cfly_up: 5.92 to 6.27 pF over CT-CB 0.7 to 2.0 V (benches/cells/cfly_tb.sp, tt; 5.80 to 6.09 at slow_cold, 6.06 to 6.47 at fast_hot) | closed at the block (all three corners) |
+| L1 | one restart edge at light load overshoots 3% | one slice at light load; a high reading skips the next power edge in the DCO (SKIP) | regulation at i = 0; startup at no load | open: runs not finished |
+| L2 | EN could not build "switches open"; RUN reached only the DCO | kit AND of EN and RUN into ls_hv into nonoverlap's ENH (forces PA = PB = 0); SLICE enables level-shifted | nonoverlap_tb: ENH low keeps PA, PB at or below 1.4 mV; ls_tb: OUT low with VDDL = 0 | partly open: ls_hv keeps OUT high if VDDL is lost while IN is high (ls_tb); the startup bench with supply order is not run |
+| L3 | at fast_hot the loop sits at code 3-4 | gears; CODE_MIN = 4 | regulation at fast_hot, code printed | open: runs not finished |
+| L4 | up cell started after V13 forward-biases S2's well | both cells start together (controller); S2's and S3's n-wells on VIN (sw_up) | startup: well_margin_mv over every slice, row startup_well_margin | open: startup runs not finished |
+| L5 | first edges drive CB 1.3-1.8 V below VSS | S4 >= 3x S3's conductance (3.09x or more at every corner, sw_tb); start at one slice and a low code | startup: cb_min_mv over every slice, row startup_cb_min | open: startup runs not finished; steady switching gives -0.21 V (sw_tb, tt) |
+| B1 | ripple budget used a point PFM never reaches | budget from I/(4 f C) with gears; C_s 6 pF, 8 slices a cell | regulation ripple rows | open: runs not finished |
+| B2 | accuracy budget had no packet term | one slice at light load; edge skip | regulation mean rows at 0 mA | open: runs not finished |
+| B3 | start-up overshoot at no load cannot bleed off | first high reading drops to k = 1 at code 8 (controller, checked by tests/rtl/jescap_ctrl_tb.sv) | startup at no load | open: runs not finished |
+| B4 | CI time budget did not close | benches start from the running state; windows shortened; a 12-minute budget a run | each bench's run time | open: measured 7.5 min of one core for the 0.66 us of calibration and over 30 min for a 2.0 us regulation run (tt); the budget is not met |
+| B5 | load-step margin overstated | push-up after consecutive lows; edge skip | loadstep bench at 3 corners | open: runs not finished |
+
+## Second review of the plan (cases found by reading; each held for the plan as written)
+
+| ID | Case (short) | What is built | Status |
+|---|---|---|---|
+| R1 | removing both loads leaves the rails high for about 50 us, since the code falls one step at a time | a high comparator reading blocks the next power edge directly: the DCO's counter holds while SKIP (the comparator's latch) is high, before any synchroniser or code step | still open and listed (signoff/pending unload_step_rows): the 1-to-0 mA rows and their bench are not built, and no whole-circuit run has finished |
+| R2 | at light loads the code loop swings beyond 3%, and only 0 and 1 mA are simulated | the same edge skip: at one slice each decision passes or blocks the next edge | still open and listed (light_load_rows): rows at 0.05, 0.15 and 0.4 mA not built |
+| R3 | every start-up forward-biases switch junctions, and no row limits it | S2's (and S3's) n-well on VIN in sw_up; rows startup_cb_min (V(CB) >= -300 mV) and startup_well_margin (node at most 300 mV above its well) on the startup bench | still open and listed: the weak S3 of the down cell during start-up is not built (soft_start_s3), and the startup runs have not finished |
+
