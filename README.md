@@ -34,8 +34,10 @@ whole-converter figure has been measured yet. A full-circuit run (about 1900 kit
 controller in d_cosim) needs 7.5 minutes of one core for the 0.66 us of calibration alone and did
 not finish a 2.0 us regulation run in 30 minutes (tt, gear integration with reltol 1e-4); under
 the default integration it stops with "timestep too small" at the first power edges. Every row
-of the specification therefore stands in signoff/pending, with its reason. `signoff run` on a
-clean clone prints SIGNOFF OPEN, not SIGNOFF PASS: nothing is signed off.
+of the specification therefore stands in signoff/pending, with its reason. `make test` on a
+clean clone with an empty HOME (8 cores) took 37 minutes, 36 of them in `signoff run`, whose
+whole-converter runs each stop at their 12-minute budget; it printed SIGNOFF OPEN, not SIGNOFF
+PASS: nothing is signed off.
 
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C), each from
 the block bench named (`tools/unitsim benches/cells/NAME.sp tt`):

@@ -10,7 +10,7 @@ otherwise. Corners other than tt have not been run yet for any finding.
 | O1 | frequency alone cannot keep the charge per edge small | unit slices (k = 1..4 a phase, SLICE enables through ls_hv), gears in rtl/jescap_ctrl.sv, phases in quadrature (dco Johnson counter), edge skip | regulation bench: ripple at 3 corners, slices printed | open: no regulation run has finished (signoff/pending) |
 | O2 | comparators on free-running CLK sample the ripple at one phase | each comparator clocked by its own DCO tap CKM (midway between power edges) through cal_mux; CLK only while calibrating or stopped (CKSEL); two-flop synchronisers | regulation mean rows; the code-against-CLK sweep | open: no regulation run has finished; the sweep is not run |
 | O3 | one DCO code is 11-17% of f where the loop sits | gears keep the code >= 12 with k > 1; codes below 4 stop the cell (CODE_MIN) | regulation mean rows, code printed | open: no regulation run has finished |
-| O4 | kickback not calibrated out (stiff VREF against soft tap) | replica of the tap's R and C on REFR; INP and INN both reach the comparator through matched gates in cal_mux | offset bench (trip through the divider in operation) | open: after calibration no trip is found in a +-8 mV ramp (benches/offset.sp, tt, 2 samples): decision-dependent kickback on the 385 kohm tap holds the comparator; the raw trip was within +-3.5 mV |
+| O4 | kickback not calibrated out (stiff VREF against soft tap) | replica of the tap's R and C on REFR; INP and INN both reach the comparator through matched gates in cal_mux | offset bench (trip through the divider in operation) | open: after calibration no trip is found in a +-8 mV ramp (benches/offset.sp, signoff sim, tt, 2 samples): by analysis, decision-dependent kickback on the 385 kohm tap holds the comparator; the raw trips were -4.2 / +1.0 and +3.4 / +0.2 mV; in `signoff run` the row is refused because the bench has no VIN supply while the locked row's corners set vdd |
 | O5 | hv pmos capacitor not in accumulation | cfly_up is sg13_hv_svaricap, gates on CT, well on CB | C-V of cfly_up: 5.92 to 6.27 pF over CT-CB 0.7 to 2.0 V (benches/cells/cfly_tb.sp, tt; 5.80 to 6.09 at slow_cold, 6.06 to 6.47 at fast_hot) | closed at the block (all three corners) |
 | L1 | one restart edge at light load overshoots 3% | one slice at light load; a high reading skips the next power edge in the DCO (SKIP) | regulation at i = 0; startup at no load | open: runs not finished |
 | L2 | EN could not build "switches open"; RUN reached only the DCO | kit AND of EN and RUN into ls_hv into nonoverlap's ENH (forces PA = PB = 0); SLICE enables level-shifted | nonoverlap_tb: ENH low keeps PA, PB at or below 1.4 mV; ls_tb: OUT low with VDDL = 0 | partly open: ls_hv keeps OUT high if VDDL is lost while IN is high (ls_tb); the startup bench with supply order is not run |
@@ -20,7 +20,7 @@ otherwise. Corners other than tt have not been run yet for any finding.
 | B1 | ripple budget used a point PFM never reaches | budget from I/(4 f C) with gears; C_s 6 pF, 8 slices a cell | regulation ripple rows | open: runs not finished |
 | B2 | accuracy budget had no packet term | one slice at light load; edge skip | regulation mean rows at 0 mA | open: runs not finished |
 | B3 | start-up overshoot at no load cannot bleed off | first high reading drops to k = 1 at code 8 (controller, checked by tests/rtl/jescap_ctrl_tb.sv) | startup at no load | open: runs not finished |
-| B4 | CI time budget did not close | benches start from the running state; windows shortened; a 12-minute budget a run | each bench's run time | open: measured 7.5 min of one core for the 0.66 us of calibration and over 30 min for a 2.0 us regulation run (tt); the budget is not met |
+| B4 | CI time budget did not close | benches start from the running state; windows shortened; a 12-minute budget a run | each bench's run time | open: measured 7.5 min of one core for the 0.66 us of calibration and over 30 min for a 2.0 us regulation run (tt); with a 12-minute budget a run, CI (make test, 8 cores) took 37 min and every whole-converter run timed out |
 | B5 | load-step margin overstated | push-up after consecutive lows; edge skip | loadstep bench at 3 corners | open: runs not finished |
 
 ## Second review of the plan (cases found by reading; each held for the plan as written)
