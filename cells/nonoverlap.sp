@@ -20,7 +20,7 @@ X1 VIN VSS CKA ENH PA1 PA1B PB1 PB1B nonoverlap_phase
 X2 VIN VSS CKB ENH PA2 PA2B PB2 PB2B nonoverlap_phase
 .ends nonoverlap
 
-* one phase of nonoverlap (a private helper of this file)
+* one phase of nonoverlap (a subcircuit used only in this file)
 .subckt nonoverlap_phase VIN VSS CK ENH PA PAB PB PBB
 * CKN = not CK for the discharge side: minimum size (drives one NAND3 input pair).
 XCIP CKN CK VIN VIN sg13_hv_pmos w=0.6u l=0.40u
