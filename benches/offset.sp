@@ -101,11 +101,11 @@ let trim20_mv = 1e3 * trim20
 let trim13_mv = 1e3 * trim13
 * the worse comparator, as a magnitude
 let raw_offset_mv = abs(raw20_mv)
-if abs(raw13_mv) > raw_offset_mv
+if abs(raw13_mv) gt raw_offset_mv
   let raw_offset_mv = abs(raw13_mv)
 end
 let trimmed_offset_mv = abs(trim20_mv)
-if abs(trim13_mv) > trimmed_offset_mv
+if abs(trim13_mv) gt trimmed_offset_mv
   let trimmed_offset_mv = abs(trim13_mv)
 end
 echo "raw20_offset_mv = $&raw20_mv"

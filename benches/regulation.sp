@@ -1,12 +1,13 @@
 * regulation: both rails' cycle means, ripple and efficiency at loads {i20} and {i13}.
 * Begins from the running state (benches/running_ic.sp) with the loads off; EN rises at 20 ns;
 * the controller calibrates both comparators (0.63 us) and runs; the loads step in at 0.7 us,
-* once the rails have read high, with 10 ns edges; the window is 1.1 to 1.6 us (about 15
-* cycles at full load). The time step is adaptive; 2 ns is only its ceiling.
+* once the rails have read high, with 10 ns edges; the window is 1.5 to 2.0 us (about 15
+* cycles at full load), after the loop has caught the load (about 0.7 us at tt, from k = 1 and
+* code 16). The time step is adaptive; 2 ns is only its ceiling.
 * Prints (benches/measure.py): v20_mean_err_pct, v13_mean_err_pct, mean_err_pct (the worse),
 * v20_ripple_mv, v13_ripple_mv, efficiency_pct (all VIN and VDDL power plus the controller's
 * named 2 pJ per 50 MHz clock); and the slices and code each cell ends at.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.7u t0=1.1u t1=1.6u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.7u t0=1.5u t1=2.0u
 .csparam vlogic={vlogic} t0={t0} t1={t1}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp
@@ -40,8 +41,9 @@ echo "t1 = $&t1" >> cfg.txt
 echo "e_ctrl_pj = 2" >> cfg.txt
 echo "f_clk_mhz = 50" >> cfg.txt
 let n = length(v20) - 1
-let sl20 = (v(xdut.s20_0)[n] > 0.6) + (v(xdut.s20_1)[n] > 0.6) + (v(xdut.s20_2)[n] > 0.6) + (v(xdut.s20_3)[n] > 0.6)
-let sl13 = (v(xdut.s13_0)[n] > 0.6) + (v(xdut.s13_1)[n] > 0.6) + (v(xdut.s13_2)[n] > 0.6) + (v(xdut.s13_3)[n] > 0.6)
+* gt, not '>': in a control line '>' redirects the output to a file
+let sl20 = (v(xdut.s20_0)[n] gt 0.6) + (v(xdut.s20_1)[n] gt 0.6) + (v(xdut.s20_2)[n] gt 0.6) + (v(xdut.s20_3)[n] gt 0.6)
+let sl13 = (v(xdut.s13_0)[n] gt 0.6) + (v(xdut.s13_1)[n] gt 0.6) + (v(xdut.s13_2)[n] gt 0.6) + (v(xdut.s13_3)[n] gt 0.6)
 echo "v20_slices = $&sl20"
 echo "v13_slices = $&sl13"
 .endc

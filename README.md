@@ -39,6 +39,13 @@ clean clone with an empty HOME (8 cores) took 37 minutes, 36 of them in `signoff
 whole-converter runs each stop at their 12-minute budget; it printed SIGNOFF OPEN, not SIGNOFF
 PASS: nothing is signed off.
 
+One regulation run (tt, both rails at 1 mA, schematic) was run outside CI with a 110-minute
+budget: it took 63 minutes of one core for 1.6 us. The loop caught the 1 mA loads about 0.7 us
+after they stepped in; over the settled 1.42 to 1.6 us (4 to 6 cycles) the cycle means were 0.13%
+(V20) and 1.27% (V13) off target, the ripple 35 mV (V20) and 73 mV (V13, over its 60 mV row) and
+the efficiency 53.7% (under its 55% row); figures from benches/measure.py on that run's waveforms,
+docs/design-notes.md.
+
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C), each from
 the block bench named (`tools/unitsim benches/cells/NAME.sp tt`):
 

@@ -47,6 +47,18 @@ kit models) unless said otherwise.
   with gear at reltol 1e-3. Gear with reltol 1e-4, as the kit's notes advise, ran 30 min without
   stopping. signoff/jescap.toml uses it.
 
+- **The first finished whole-converter run was voided by a `>` in a control line** (regulation
+  deck, tt, run with a 110-minute budget outside CI: 63 min for 1.6 us). ngspice reads `>` in a
+  `let` or `if` as an output redirect (it wrote a file named "0.6)"). Fix: `gt`.
+- **After calibration the loop takes about 0.7 us to catch a 1 mA load on both rails** (the same
+  run): the loads step in at 0.7 us while each cell starts at one slice and code 16; V13 sags to
+  1.046 V and V20 to 1.69 V before the gears reach enough slices, and both are back by 1.4 us. The
+  bench's window (then 1.1 to 1.6 us) fell on that recovery, so it read 19.8% (V13) and 15.6%
+  (V20). Over the settled 1.42 to 1.6 us (4 to 6 cycles, measured with benches/measure.py on the
+  same waveforms) the cycle means are 0.13% (V20) and 1.27% (V13) off, ripple 35 mV (V20) and
+  73 mV (V13), efficiency 53.7%. Fix in the bench: window 1.5 to 2.0 us. Open: a faster gear-up
+  (the push-up steps the code, not the slices), the V13 ripple and the efficiency.
+
 ## Power stage
 - **Dead time 0.94 ns at tt, under the 1 ns floor** (benches/cells/nonoverlap_tb.sp), with delay
   inverters of l = 1 um. Fix: l = 1.9 um gives 1.56 to 1.96 ns at every corner.
