@@ -1,7 +1,7 @@
 # JESCAP build.
 #   make rtl        controller for ngspice's d_cosim: build/rtl/jescap_cosim.vvp
 #   make test-rtl   self-checking Icarus bench of the controller (tests/rtl/)
-#   make cosim      d_cosim smoke deck at tt (benches/cells/cosim_tb.sp)
+#   make cosim      d_cosim smoke deck at tt (benches/cells/cosim_tb.sp, signoff sim)
 #   make regulation the main job: the regulation bench at tt, both rails at 1 mA, its figures
 #   make unit       unit tests: measurement code (tests/test_*.py) and the controller bench
 #   make test       what CI runs: clean build, unit tests, `signoff run` on each configuration
@@ -37,13 +37,13 @@ test-rtl: $(BUILD)/jescap_ctrl_tb.vvp
 	$(VVP) -n $<
 
 cosim: rtl
-	tools/unitsim benches/cells/cosim_tb.sp tt
+	signoff sim benches/cells/blocks.toml cosim_tb --corner tt
 
 $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -rf $(BUILD) build/unit/cosim_tb_*
+	rm -rf $(BUILD)
 
 regulation: rtl
 	signoff sim signoff/jescap.toml regulation --corner tt --samples 0 --at i20=1e-3 --at i13=1e-3

@@ -10,7 +10,7 @@ cosim_tb: jescap_ctrl runs inside ngspice through d_cosim (Icarus) on real logic
 *     first high (k = 1, code 8), stepped down and stopped (RUN13 low, CKSEL13 high)
 *   at 2.01 us: cell 13 restarted at code 4 and climbs (+1 x 4, then +4): code 24
 * Prints each figure and mismatches (expectations missed, 0 when all hold).
-* Run: make rtl; tools/unitsim benches/cells/cosim_tb.sp tt
+* Run: make rtl; signoff sim benches/cells/blocks.toml cosim_tb --corner tt
 
 * VDDL: bench supply through 1 ohm, decoupled on chip.
 vddl vddl_src 0 {vlogic}

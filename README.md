@@ -47,7 +47,7 @@ the efficiency 53.7% (under its 55% row); figures from benches/measure.py on tha
 docs/design-notes.md.
 
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C), each from
-the block bench named (`tools/unitsim benches/cells/NAME.sp tt`):
+the block bench named (`signoff sim benches/cells/blocks.toml NAME --corner tt`):
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
@@ -92,7 +92,7 @@ that failed stands in signoff/pending). Also ngspice 45 with XSPICE d_cosim and 
 - `top/jescap.sp` the top level (ports VIN VDDL VSS VREF CLK EN V20 V13)
 - `rtl/` the controller and its d_cosim wrapper; `tests/rtl/` its Icarus bench
 - `benches/` the transient decks that signoff runs, their fixture and `measure.py` (the cycle
-  means, ripple, efficiency, settling); `benches/cells/` the block benches (`tools/unitsim`)
+  means, ripple, efficiency, settling); `benches/cells/` the block benches (benches/cells/blocks.toml, run with `signoff sim`)
 - `signoff/` the configuration, the locked limits, and `pending` (what is not met or not built)
 - `docs/` design notes (each failure with cause and fix), the review table
 - `tests/` unit tests of the measurement code (`tests/cases/` holds the project's test inputs)
