@@ -5,36 +5,36 @@
 //   in[0] CLK, in[1] EN, in[2] CMP20, in[3] CMP13
 //   out[0] CAL, out[6:1] TRIM20, out[12:7] TRIM13, out[13] RUN20, out[17:14] SLICE20,
 //   out[48:18] CODE20, out[49] RUN13, out[53:50] SLICE13, out[84:54] CODE13,
-//   out[85] CKSEL20, out[86] CKSEL13
+//   out[85] CKSEL20, out[86] CKSEL13, out[87] CMPCK20, out[88] CMPCK13
 //
 // The d_cosim node lists take each port MSB first, ports in declaration order:
-//   adut [CMP13 CMP20 EN CLK] [out86 out85 ... out1 out0] jescap
-// so list position j is in[3-j] and out[86-j].
+//   adut [CMP13 CMP20 EN CLK] [out88 out87 ... out1 out0] jescap
+// so list position j is in[3-j] and out[88-j].
 //
-// The output vector leaves the module as three port words, out[86:64],
+// The output vector leaves the module as three port words, out[88:64],
 // out[63:32] and out[31:0], declared in that order. The Icarus shim of d_cosim
-// moves one 32-bit word per port (a single 87-bit port reaches ngspice as all
+// moves one 32-bit word per port (a single 89-bit port reaches ngspice as all
 // zeros), and three words declared MSB word first give ngspice exactly the
-// 87-node list above: the deck sees one output vector.
+// 89-node list above: the deck sees one output vector.
 
 `timescale 1ps/1ps
 
 module jescap_cosim #(
     parameter int CAL_WAIT       = 5,
     parameter int U              = 2,
-    parameter int PUSH           = 4,
+    parameter int PUSH           = 3,
     parameter int CODE_START     = 16,
     parameter int CODE_RESTART   = 4,
-    parameter int CODE_FIRSTHIGH = 8,
-    parameter int CODE_MIN       = 4
+    parameter int CODE_MIN       = 4,
+    parameter int GEAR_DOWN      = 12
 ) (
     input  wire [3:0]  in,
-    output wire [86:64] out_hi,
+    output wire [88:64] out_hi,
     output wire [63:32] out_mid,
     output wire [31:0]  out_lo
 );
 
-    wire [86:0] out;
+    wire [88:0] out;
     assign {out_hi, out_mid, out_lo} = out;
 
     jescap_ctrl #(
@@ -43,8 +43,8 @@ module jescap_cosim #(
         .PUSH          (PUSH),
         .CODE_START    (CODE_START),
         .CODE_RESTART  (CODE_RESTART),
-        .CODE_FIRSTHIGH(CODE_FIRSTHIGH),
-        .CODE_MIN      (CODE_MIN)
+        .CODE_MIN      (CODE_MIN),
+        .GEAR_DOWN     (GEAR_DOWN)
     ) u_ctrl (
         .CLK    (in[0]),
         .EN     (in[1]),
@@ -60,7 +60,9 @@ module jescap_cosim #(
         .SLICE13(out[53:50]),
         .CODE13 (out[84:54]),
         .CKSEL20(out[85]),
-        .CKSEL13(out[86])
+        .CKSEL13(out[86]),
+        .CMPCK20(out[87]),
+        .CMPCK13(out[88])
     );
 
 endmodule

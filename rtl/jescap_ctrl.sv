@@ -21,22 +21,34 @@
 // CLK (0.60 us) after reset release. CAL_WAIT = 4 gives 24 CLK (0.48 us) with
 // 1 CLK of settling.
 //
+// The comparators decide only when a reading is needed. While a cell is not
+// running (calibration, stopped) its comparator is clocked by CMPCK, a flop
+// output high for one CLK period: once per trim trial in calibration (W-3 edges
+// after the trial is set, as above), and once per step while the cell is
+// stopped, 3 edges before the step that reads it. While a cell runs, CMPCK is
+// low and cal_mux clocks the comparator from the cell's DCO tap instead.
+//
 // Run (CAL low): every U clocks each cell reads its comparator (1 = rail high)
 // and steps its DCO code. Gears add or drop unit slices so that the code stays
-// in the upper half of its range, where one code step is a small part of f_sw,
+// in the upper part of its range, where one code step is a small part of f_sw,
 // and the charge per edge follows the load instead of the full headroom.
+// PUSH readings in a row on one side switch to fast steps until the reading
+// turns: low, one slice more per step at the same code (the code +4 at k = 4);
+// high, one slice fewer per step at the same code (the code -4 at k = 1, where a
+// code below CODE_MIN stops the cell). A single high reading after a climb keeps
+// the slices (the load still needs them); only a run of highs drops them.
 
 `timescale 1ps/1ps
 
 module jescap_ctrl #(
     parameter int CAL_WAIT       = 5,   // CLK per trim bit: settling + synchroniser (>= 4)
     parameter int U              = 2,   // CLK per code step
-    parameter int PUSH           = 4,   // consecutive low steps before the step becomes +4
+    parameter int PUSH           = 3,   // readings in a row on one side before fast steps
     parameter int CODE_START     = 16,  // code at the start of run, k = 1
     parameter int CODE_RESTART   = 4,   // code when a stopped cell restarts, k = 1
-    parameter int CODE_FIRSTHIGH = 8,   // code after the first high reading, k = 1
-    parameter int CODE_MIN       = 4    // at k = 1 a step below this code stops the cell:
+    parameter int CODE_MIN       = 4,   // at k = 1 a step below this code stops the cell:
                                         // the DCO's lowest codes are left unused
+    parameter int GEAR_DOWN      = 12   // with k > 1 a high step below this code drops a slice
 ) (
     input  logic        CLK,
     input  logic        EN,
@@ -49,11 +61,18 @@ module jescap_ctrl #(
     output logic [3:0]  SLICE20,
     output logic [30:0] CODE20,
     output logic        CKSEL20,
+    output logic        CMPCK20,
     output logic        RUN13,
     output logic [3:0]  SLICE13,
     output logic [30:0] CODE13,
-    output logic        CKSEL13
+    output logic        CKSEL13,
+    output logic        CMPCK13
 );
+
+    // The stopped comparator's fire must fall 3 edges before a step: U >= 2.
+    if (U < 2 || CAL_WAIT < 4) begin : g_bad_params
+        $error("jescap_ctrl: U must be >= 2 and CAL_WAIT >= 4");
+    end
 
     // ------------------------------------------------------------------
     // Reset synchroniser: asynchronous assertion, release after two edges.
@@ -129,6 +148,12 @@ module jescap_ctrl #(
         else                                 u_cnt <= u_cnt + 1'b1;
     end
     wire step = !cal_q && (u_cnt == UW'(U - 1));
+    // Edge at which a stopped cell's comparator fires: the step that reads it is 3 edges
+    // later (decision, two synchroniser flops).
+    localparam int FIRE_STOP = ((U - 4) % U + U) % U;
+    wire fire_stop = !cal_q && (u_cnt == UW'(FIRE_STOP));
+    // Edge at which a calibrating comparator fires: W-3 edges after the trial was set.
+    wire fire_cal  = cal_q && (cal_cnt == WW'(CAL_WAIT - 4));
 
     // ------------------------------------------------------------------
     // Per-cell trim and regulation loop (identical for both cells).
@@ -137,28 +162,31 @@ module jescap_ctrl #(
 
     wire [1:0]       cmp_c = cmp_sync;      // reading per cell, 1 = rail high
     wire [1:0][5:0]  trim_w;
-    wire [1:0]       run_w, cksel_w;
+    wire [1:0]       run_w, cksel_w, cmpck_w;
     wire [1:0][2:0]  k_w;
     wire [1:0][4:0]  code_w;
 
     for (genvar c = 0; c < 2; c++) begin : g_cell
         logic [5:0]    trim_q;
-        logic          run_q, first_q, cksel_q;
+        logic          run_q, cksel_q, cmpck_q;
         logic [2:0]    k_q;           // active unit slices, 1..4
         logic [4:0]    code_q;        // DCO code, 0..31
-        logic [PW-1:0] low_q;         // consecutive low steps, saturates at PUSH
+        logic [PW-1:0] low_q, high_q; // readings in a row on each side, saturate at PUSH
 
-        logic          run_d, first_d;
+        logic          run_d;
         logic [2:0]    k_d;
         logic [4:0]    code_d;
-        logic [PW-1:0] low_d;
+        logic [PW-1:0] low_d, high_d;
 
-        wire           high = cmp_c[c];
-        // Candidate codes: after a low step (+1, or +4 in push-up), clipped at
-        // 31, and after a high step (-1), clipped at 0.
-        wire [6:0]     up_raw = 7'(code_q) + ((low_q == PW'(PUSH)) ? 7'd4 : 7'd1);
-        wire [4:0]     up = (up_raw > 7'd31) ? 5'd31 : 5'(up_raw);
-        wire [4:0]     dn = (code_q == 5'd0) ? 5'd0 : code_q - 5'd1;
+        wire           high    = cmp_c[c];
+        wire           push_up = (low_q == PW'(PUSH));
+        wire           push_dn = (high_q == PW'(PUSH));
+        // Candidate codes: after a low step (+1, or +4 in push at k = 4), clipped at
+        // 31; after a high step (-1, or -4 in push at k = 1), clipped at 0.
+        wire [5:0]     up_raw = 6'(code_q) + (push_up ? 6'd4 : 6'd1);
+        wire [4:0]     up = (up_raw > 6'd31) ? 5'd31 : 5'(up_raw);
+        wire [4:0]     dn_step = push_dn ? 5'd4 : 5'd1;
+        wire [4:0]     dn = (code_q < dn_step) ? 5'd0 : code_q - dn_step;
 
         always_ff @(posedge CLK or negedge rst_n) begin
             if (!rst_n)        trim_q <= 6'b100000;   // mid-scale = the MSB's first trial
@@ -166,39 +194,38 @@ module jescap_ctrl #(
         end
 
         always_comb begin
-            run_d   = run_q;
-            k_d     = k_q;
-            code_d  = code_q;
-            low_d   = low_q;
-            first_d = first_q;
+            run_d  = run_q;
+            k_d    = k_q;
+            code_d = code_q;
+            low_d  = low_q;
+            high_d = high_q;
 
             if (cal_done) begin
                 // Both cells start together at one slice, so V20 stays above V13
                 // from the first edge.
-                run_d   = 1'b1;
-                k_d     = 3'd1;
-                code_d  = 5'(CODE_START);
-                low_d   = '0;
-                first_d = 1'b1;
+                run_d  = 1'b1;
+                k_d    = 3'd1;
+                code_d = 5'(CODE_START);
+                low_d  = '0;
+                high_d = '0;
             end else if (step && !run_q) begin
-                // Stopped (comparator clocked by CLK): a low reading restarts the
+                // Stopped (comparator clocked by CMPCK): a low reading restarts the
                 // cell at one slice and a low code, so the first packet is small.
                 if (!high) begin
                     run_d  = 1'b1;
                     k_d    = 3'd1;
                     code_d = 5'(CODE_RESTART);
                     low_d  = '0;
+                    high_d = '0;
                 end
             end else if (step && high) begin
                 // Rail high.
-                low_d = '0;
-                if (first_q) begin
-                    // First high reading after start: the start-up overshoot is cut
-                    // by going straight to one slice at a low code.
-                    first_d = 1'b0;
-                    k_d     = 3'd1;
-                    code_d  = 5'(CODE_FIRSTHIGH);
-                end else if (k_q > 3'd1 && dn < 5'd12) begin
+                low_d  = '0;
+                high_d = push_dn ? high_q : high_q + 1'b1;
+                if (push_dn && k_q > 3'd1) begin
+                    // A run of highs: one slice fewer at the same code.
+                    k_d = k_q - 3'd1;
+                end else if (k_q > 3'd1 && dn < 5'(GEAR_DOWN)) begin
                     // Gear down: one slice fewer, code raised to keep the current.
                     k_d    = k_q - 3'd1;
                     code_d = gear_down_code(k_q, dn);
@@ -213,9 +240,13 @@ module jescap_ctrl #(
                     code_d = dn;
                 end
             end else if (step) begin
-                // Rail low: +1, or +4 once PUSH low steps in a row have been taken.
-                low_d = (low_q == PW'(PUSH)) ? low_q : low_q + 1'b1;
-                if (code_q == 5'd31 && k_q < 3'd4) begin
+                // Rail low.
+                high_d = '0;
+                low_d  = push_up ? low_q : low_q + 1'b1;
+                if (push_up && k_q < 3'd4) begin
+                    // A run of lows: one slice more at the same code.
+                    k_d = k_q + 3'd1;
+                end else if (code_q == 5'd31 && k_q < 3'd4) begin
                     // Gear up: one slice more, code lowered to keep the current.
                     k_d    = k_q + 3'd1;
                     code_d = gear_up_code(k_q);
@@ -231,18 +262,21 @@ module jescap_ctrl #(
                 k_q     <= 3'd1;
                 code_q  <= 5'd0;
                 low_q   <= '0;
-                first_q <= 1'b0;
+                high_q  <= '0;
                 cksel_q <= 1'b1;
+                cmpck_q <= 1'b0;
             end else begin
                 run_q   <= run_d;
                 k_q     <= k_d;
                 code_q  <= code_d;
                 low_q   <= low_d;
-                first_q <= first_d;
-                // A flop of its own, not a decode: it selects the comparator's
-                // clock and must not glitch. CLK clocks the comparator whenever
-                // the cell is not running: during calibration and while stopped.
+                high_q  <= high_d;
+                // Flops of their own, not decodes: they select and make the
+                // comparator's clock and must not glitch. CMPCK clocks the
+                // comparator whenever the cell is not running: during calibration
+                // and while stopped; it stays low while the cell runs.
                 cksel_q <= !run_d;
+                cmpck_q <= fire_cal || (fire_stop && !run_d);
             end
         end
 
@@ -251,6 +285,7 @@ module jescap_ctrl #(
         assign k_w[c]     = k_q;
         assign code_w[c]  = code_q;
         assign cksel_w[c] = cksel_q;
+        assign cmpck_w[c] = cmpck_q;
     end
 
     // round(31 k / (k + 1)) for k = 1, 2, 3 (halves round up).
@@ -297,5 +332,7 @@ module jescap_ctrl #(
     assign CODE13  = therm31(code_w[1]);
     assign CKSEL20 = cksel_w[0];
     assign CKSEL13 = cksel_w[1];
+    assign CMPCK20 = cmpck_w[0];
+    assign CMPCK13 = cmpck_w[1];
 
 endmodule

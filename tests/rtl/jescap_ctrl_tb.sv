@@ -6,29 +6,33 @@
 //   1. Reset: EN low from time 0; from the first CLK edge on, no output is
 //      unknown and all hold their reset values (RUN 0, SLICE 0, codes 0, CAL 1,
 //      CKSEL 1, trims 100000). Checked again for a reset in the middle of a run.
-//   2. Calibration: each comparator model reads high when trim >= its threshold,
-//      but only once the trim has been stable for 2 CLK before the comparator's
-//      CLK edge (else it reads the wrong answer). The search must end at
-//      threshold - 1 for both cells, thresholds unequal in both orders
-//      (37/10 and 10/37) and at the ends (1/63), and CAL must fall 6 x CAL_WAIT
-//      CLK after reset release.
+//   2. Calibration: each comparator model decides at the rising edge of its own
+//      CMPCK and reads high when trim >= its threshold, but only once the trim
+//      has been stable for 2 CLK before that edge (else it reads the wrong
+//      answer). The search must end at threshold - 1 for both cells, thresholds
+//      unequal in both orders (37/10 and 10/37) and at the ends (1/63), each
+//      comparator must be clocked exactly 6 times, and CAL must fall
+//      6 x CAL_WAIT CLK after reset release.
 //   3. Run: directed and seeded pseudo-random comparator readings; after every
-//      CLK edge RUN, SLICE, CODE and CKSEL of both cells must equal the model.
-//      Directed phases cover push-up, gear up to k = 4, saturation at 31,
-//      the first high reading, gear down, stop, stay stopped, restart.
+//      CLK edge RUN, SLICE, CODE and CKSEL of both cells must equal the model;
+//      CMPCK stays low while a cell runs, and while a cell is stopped each step
+//      reads a decision clocked 3 CLK before it. Directed phases cover push-up
+//      by slices and by code, gear up to k = 4, saturation at 31, a single high
+//      after a climb (slices kept), gear down, push-down, stop, stay stopped,
+//      restart.
 // Prints `failures = N`, `unknown_outputs = N`, `cal_clk = N`; exits 1 on any failure.
 
 `timescale 1ps/1ps
 
 module jescap_ctrl_tb;
 
-    localparam int  CAL_WAIT = 5, U = 2, PUSH = 4;
-    localparam int  CODE_START = 16, CODE_RESTART = 4, CODE_FIRSTHIGH = 8, CODE_MIN = 4;
+    localparam int  CAL_WAIT = 5, U = 2, PUSH = 3;
+    localparam int  CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_DOWN = 12;
     localparam time TCLK = 20000;           // 50 MHz
 
     logic CLK = 1'b0, EN = 1'b0;
     logic CMP20, CMP13;
-    logic        CAL, RUN20, RUN13, CKSEL20, CKSEL13;
+    logic        CAL, RUN20, RUN13, CKSEL20, CKSEL13, CMPCK20, CMPCK13;
     logic [5:0]  TRIM20, TRIM13;
     logic [3:0]  SLICE20, SLICE13;
     logic [30:0] CODE20, CODE13;
@@ -46,8 +50,8 @@ module jescap_ctrl_tb;
 
     // ------------------------------------------------------------------
     // Comparator models and stimulus.
-    // cal phase: a StrongARM model clocked by CLK that reads the trim right only
-    // when the trim has been stable for >= 2 CLK periods.
+    // cal phase: a StrongARM model clocked by its CMPCK that reads the trim right
+    // only when the trim has been stable for >= 2 CLK periods.
     // run phase: readings set by the test (drive_cmp), changed away from CLK edges.
     // ------------------------------------------------------------------
     int   thr [2];                      // trim thresholds for calibration
@@ -60,16 +64,24 @@ module jescap_ctrl_tb;
     always @(TRIM20) trim_changed[0] = $time;
     always @(TRIM13) trim_changed[1] = $time;
 
-    always @(posedge CLK) begin
-        for (int c = 0; c < 2; c++) begin
-            logic [5:0] t;
-            logic right;
-            t = (c == 0) ? TRIM20 : TRIM13;
-            right = (t >= thr[c]);
-            // Decision a little after the edge, as a real comparator's.
-            cal_cmp[c] <= #(500) (($time - trim_changed[c]) >= 2 * TCLK) ? right : !right;
-        end
-    end
+    int  n_fire [2] = '{0, 0};          // comparator clocks during one calibration
+    time last_fire [2] = '{0, 0};       // last CMPCK rising edge of each cell
+    time prev_fire [2] = '{0, 0};       // the one before
+
+    task automatic decide(input int c);
+        logic [5:0] t;
+        logic right;
+        t = (c == 0) ? TRIM20 : TRIM13;
+        right = (t >= thr[c]);
+        n_fire[c]++;
+        prev_fire[c] = last_fire[c];
+        last_fire[c] = $time;
+        // Decision a little after the edge, as a real comparator's.
+        cal_cmp[c] <= #(500) (($time - trim_changed[c]) >= 2 * TCLK) ? right : !right;
+    endtask
+
+    always @(posedge CMPCK20) decide(0);
+    always @(posedge CMPCK13) decide(1);
 
     assign CMP20 = cal_mode ? cal_cmp[0] : run_cmp[0];
     assign CMP13 = cal_mode ? cal_cmp[1] : run_cmp[1];
@@ -78,26 +90,30 @@ module jescap_ctrl_tb;
     // Reference model of one cell's regulation loop.
     // ------------------------------------------------------------------
     // State of the model: index 0 = V20 cell, 1 = V13 cell.
-    int m_run [2], m_first [2], m_k [2], m_code [2], m_lows [2];
+    int m_run [2], m_k [2], m_code [2], m_lows [2], m_highs [2];
 
     function automatic int rnd(input real x);
         return $rtoi(x + 0.5);            // halves round up
     endfunction
 
-    // One step of one cell; run/first/k/code/lows in and out.
-    task automatic model_step(inout int run, inout int first, inout int k, inout int code,
-                              inout int lows, input bit high);
+    // One step of one cell; run/k/code/lows/highs in and out.
+    task automatic model_step(inout int run, inout int k, inout int code,
+                              inout int lows, inout int highs, input bit high);
         if (!run) begin
             if (!high) begin
-                run = 1; k = 1; code = CODE_RESTART; lows = 0;
+                run = 1; k = 1; code = CODE_RESTART; lows = 0; highs = 0;
             end
         end else if (high) begin
+            bit push;
+            push = (highs >= PUSH);
             lows = 0;
-            if (first) begin
-                first = 0; k = 1; code = CODE_FIRSTHIGH;
+            highs = push ? PUSH : highs + 1;
+            if (push && k > 1) begin
+                k = k - 1;
             end else begin
-                code = (code > 0) ? code - 1 : 0;
-                if (k > 1 && code < 12) begin
+                code = code - (push ? 4 : 1);
+                if (code < 0) code = 0;
+                if (k > 1 && code < GEAR_DOWN) begin
                     code = rnd(real'(code) * k / (k - 1));
                     if (code > 31) code = 31;
                     k = k - 1;
@@ -106,14 +122,19 @@ module jescap_ctrl_tb;
                 end
             end
         end else begin
-            if (code == 31 && k < 4) begin
+            bit push;
+            push = (lows >= PUSH);
+            highs = 0;
+            lows = push ? PUSH : lows + 1;
+            if (push && k < 4) begin
+                k = k + 1;
+            end else if (code == 31 && k < 4) begin
                 code = rnd(31.0 * k / (k + 1));
                 k = k + 1;
             end else begin
-                code = code + ((lows >= PUSH) ? 4 : 1);
+                code = code + (push ? 4 : 1);
                 if (code > 31) code = 31;
             end
-            lows = (lows >= PUSH) ? PUSH : lows + 1;
         end
     endtask
 
@@ -122,19 +143,22 @@ module jescap_ctrl_tb;
     endfunction
 
     // How often each case of the loop was reached (each must be, or the run fails).
-    int n_first = 0, n_push = 0, n_gear_up = 0, n_sat = 0, n_gear_down = 0;
-    int n_stop = 0, n_stay = 0, n_restart = 0;
+    int n_push_k = 0, n_push_code = 0, n_gear_up = 0, n_sat = 0, n_keep = 0, n_gear_down = 0;
+    int n_push_dn = 0, n_stop = 0, n_stay = 0, n_restart = 0;
 
-    task automatic count_case(input int run, input int first, input int k, input int code,
-                              input int n_run, input int n_k, input int n_code, input bit high);
-        if (run && first && high)                        n_first++;
-        if (run && !high && n_k == k && n_code == code + 4) n_push++;
-        if (run && !high && n_k > k)                     n_gear_up++;
-        if (run && !high && k == 4 && code == 31)        n_sat++;
-        if (run && !first && high && n_k < k)            n_gear_down++;
-        if (run && !n_run)                               n_stop++;
-        if (!run && high)                                n_stay++;
-        if (!run && n_run)                               n_restart++;
+    task automatic count_case(input int run, input int k, input int code, input int lows,
+                              input int highs, input int n_run, input int n_k, input int n_code,
+                              input bit high);
+        if (run && !high && lows >= PUSH && n_k == k + 1 && n_code == code) n_push_k++;
+        if (run && !high && lows >= PUSH && k == 4 && n_code == code + 4)   n_push_code++;
+        if (run && !high && code == 31 && n_k == k + 1 && n_code < code)    n_gear_up++;
+        if (run && !high && k == 4 && code == 31)                           n_sat++;
+        if (run && high && highs == 0 && lows >= PUSH && n_k == k && k > 1) n_keep++;
+        if (run && high && highs < PUSH && n_k == k - 1)                    n_gear_down++;
+        if (run && high && highs >= PUSH && n_k == k - 1 && n_code == code) n_push_dn++;
+        if (run && !n_run)                                                  n_stop++;
+        if (!run && high)                                                   n_stay++;
+        if (!run && n_run)                                                  n_restart++;
     endtask
 
     // Readings as the controller sees them: sampled at CLK edge e-2, used at e.
@@ -142,6 +166,7 @@ module jescap_ctrl_tb;
     int  clk_since_run;                 // CLK edges since CAL fell, -1 before
     int  steps;                         // model steps taken
     bit  checking = 0;
+    bit  was_stopped [2] = '{0, 0};
 
     always @(posedge CLK) begin
         logic [1:0] used;
@@ -154,10 +179,19 @@ module jescap_ctrl_tb;
             clk_since_run++;
             if (clk_since_run > 0 && clk_since_run % U == 0) begin
                 for (int c = 0; c < 2; c++) begin
-                    int run, first, k, code;
-                    run = m_run[c]; first = m_first[c]; k = m_k[c]; code = m_code[c];
-                    model_step(m_run[c], m_first[c], m_k[c], m_code[c], m_lows[c], used[c]);
-                    count_case(run, first, k, code, m_run[c], m_k[c], m_code[c], used[c]);
+                    int run, k, code, lows, highs;
+                    run = m_run[c]; k = m_k[c]; code = m_code[c];
+                    lows = m_lows[c]; highs = m_highs[c];
+                    // A cell stopped since the step before reads a decision that its
+                    // CMPCK clocked 3 CLK before this edge (one of its last two clocks,
+                    // since it is clocked once every U = 2 CLK).
+                    if (!run && was_stopped[c] && $time - last_fire[c] != 3 * TCLK
+                        && $time - prev_fire[c] != 3 * TCLK)
+                        fail($sformatf("cell %0d stopped: comparator last clocked %0t ps before the step",
+                                       c, $time - last_fire[c]));
+                    was_stopped[c] = !run;
+                    model_step(m_run[c], m_k[c], m_code[c], m_lows[c], m_highs[c], used[c]);
+                    count_case(run, k, code, lows, highs, m_run[c], m_k[c], m_code[c], used[c]);
                 end
                 steps++;
             end
@@ -169,31 +203,33 @@ module jescap_ctrl_tb;
         #(1000);
         // Reduction XOR: x or z on any bit gives x. ($isunknown on this
         // concatenation gave spurious hits in Icarus 13.)
-        if ((^{CAL, TRIM20, TRIM13, RUN20, SLICE20, CODE20, CKSEL20,
-               RUN13, SLICE13, CODE13, CKSEL13}) === 1'bx) begin
+        if ((^{CAL, TRIM20, TRIM13, RUN20, SLICE20, CODE20, CKSEL20, CMPCK20,
+               RUN13, SLICE13, CODE13, CKSEL13, CMPCK13}) === 1'bx) begin
             // Checked from the first CLK edge on, EN low since time 0.
             unknowns++;
-            fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b", CAL, TRIM20, TRIM13,
-                           RUN20, SLICE20, CODE20, CKSEL20, RUN13, SLICE13, CODE13, CKSEL13));
+            fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b", CAL, TRIM20,
+                           TRIM13, RUN20, SLICE20, CODE20, CKSEL20, CMPCK20, RUN13, SLICE13,
+                           CODE13, CKSEL13, CMPCK13));
         end
-        if (checking) check_cell(0, RUN20, SLICE20, CODE20, CKSEL20);
-        if (checking) check_cell(1, RUN13, SLICE13, CODE13, CKSEL13);
+        if (checking) check_cell(0, RUN20, SLICE20, CODE20, CKSEL20, CMPCK20);
+        if (checking) check_cell(1, RUN13, SLICE13, CODE13, CKSEL13, CMPCK13);
     end
 
     task automatic check_cell(input int c, input logic run, input logic [3:0] slice,
-                              input logic [30:0] code, input logic cksel);
+                              input logic [30:0] code, input logic cksel, input logic cmpck);
         logic [3:0] s_exp;
         for (int i = 0; i < 4; i++) s_exp[i] = m_run[c] && (i < m_k[c]);
         if (run !== 1'(m_run[c]) || slice !== s_exp || code !== therm31(m_code[c])
-            || cksel !== !m_run[c])
-            fail($sformatf("cell %0d: run %b slice %b code %0d cksel %b, model run %0d k %0d code %0d",
-                           c, run, slice, $countones(code), cksel, m_run[c], m_k[c], m_code[c]));
+            || cksel !== !m_run[c] || (m_run[c] && cmpck !== 1'b0))
+            fail($sformatf("cell %0d: run %b slice %b code %0d cksel %b cmpck %b, model run %0d k %0d code %0d",
+                           c, run, slice, $countones(code), cksel, cmpck, m_run[c], m_k[c], m_code[c]));
     endtask
 
     task automatic check_reset_values(input string when);
         if (CAL !== 1'b1 || TRIM20 !== 6'b100000 || TRIM13 !== 6'b100000 ||
             RUN20 !== 1'b0 || RUN13 !== 1'b0 || SLICE20 !== 4'b0 || SLICE13 !== 4'b0 ||
-            CODE20 !== 31'b0 || CODE13 !== 31'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1)
+            CODE20 !== 31'b0 || CODE13 !== 31'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1 ||
+            CMPCK20 !== 1'b0 || CMPCK13 !== 1'b0)
             fail({"reset values ", when});
     endtask
 
@@ -212,6 +248,7 @@ module jescap_ctrl_tb;
         @(negedge CLK);
         EN = 1'b1;
         cal_clk = 0;
+        n_fire = '{0, 0};
         // Count from the edge that releases reset (two edges after EN rises).
         repeat (2) @(posedge CLK);
         #(1000);
@@ -227,9 +264,13 @@ module jescap_ctrl_tb;
                            TRIM20, TRIM13, t20 - 1, t13 - 1));
         if (cal_clk != 6 * CAL_WAIT)
             fail($sformatf("calibration took %0d CLK, expected %0d", cal_clk, 6 * CAL_WAIT));
+        if (n_fire[0] != 6 || n_fire[1] != 6)
+            fail($sformatf("calibration clocked the comparators %0d/%0d times, expected 6",
+                           n_fire[0], n_fire[1]));
         // CAL fell at this edge: the model starts both cells now.
         for (int c = 0; c < 2; c++) begin
-            m_run[c] = 1; m_first[c] = 1; m_k[c] = 1; m_code[c] = CODE_START; m_lows[c] = 0;
+            m_run[c] = 1; m_k[c] = 1; m_code[c] = CODE_START; m_lows[c] = 0; m_highs[c] = 0;
+            was_stopped[c] = 0;
         end
         run_cmp  = {cal_cmp[1], cal_cmp[0]};    // the comparators' last decisions stay
         cal_mode = 1'b0;
@@ -272,10 +313,16 @@ module jescap_ctrl_tb;
         calibrate(1, 63, cal_clk);   if (cal_clk > cal_worst) cal_worst = cal_clk;
 
         // 3. Run, directed. Readings 20/13 unequal so the cells part.
-        hold(0, 0, 30);     // climb: +1 x4, then +4; gear up to k = 4; saturate at 31
-        hold(1, 0, 1);      // cell 20: first high -> k = 1, code 8
+        hold(0, 0, 30);     // climb: +1 x3, then a slice a step to k = 4, +4 to 31; saturate
+        hold(1, 0, 1);      // cell 20: one high after the climb keeps k = 4
         hold(0, 0, 12);
-        hold(1, 1, 60);     // down: gear downs, then stop at k = 1 below CODE_MIN; stay stopped
+        hold(1, 1, 60);     // down: push-down by slices, then by code, stop; stay stopped
+        hold(0, 0, 2);      // both restart at code 4 and climb +1
+        hold(1, 1, 4);      // push-down from k = 1: stop
+        hold(0, 0, 8);      // restart, +1 x3, push by slices to k = 4
+        hold(1, 0, 2);      // cell 20: gear downs by code below GEAR_DOWN follow
+        hold(0, 0, 20);     // cell 20 up to 31 and gear up by code (k < 4 at 31)
+        hold(1, 1, 2);
         hold(0, 1, 3);      // cell 20 restarts at code 4; cell 13 stays stopped
         hold(1, 0, 2);
         // Seeded pseudo-random readings, biased runs of each.
@@ -288,10 +335,11 @@ module jescap_ctrl_tb;
         calibrate(20, 45, cal_clk);
         hold(0, 1, 20);
 
-        $display("cases: first_high %0d, push %0d, gear_up %0d, saturated %0d, gear_down %0d, stop %0d, stay_stopped %0d, restart %0d",
-                 n_first, n_push, n_gear_up, n_sat, n_gear_down, n_stop, n_stay, n_restart);
-        if (n_first == 0 || n_push == 0 || n_gear_up == 0 || n_sat == 0 || n_gear_down == 0 ||
-            n_stop == 0 || n_stay == 0 || n_restart == 0)
+        $display("cases: push_k %0d, push_code %0d, gear_up %0d, saturated %0d, keep_slices %0d, gear_down %0d, push_down %0d, stop %0d, stay_stopped %0d, restart %0d",
+                 n_push_k, n_push_code, n_gear_up, n_sat, n_keep, n_gear_down, n_push_dn,
+                 n_stop, n_stay, n_restart);
+        if (n_push_k == 0 || n_push_code == 0 || n_gear_up == 0 || n_sat == 0 || n_keep == 0 ||
+            n_gear_down == 0 || n_push_dn == 0 || n_stop == 0 || n_stay == 0 || n_restart == 0)
             fail("a case of the loop was never reached");
         $display("steps = %0d", steps);
         $display("cal_clk = %0d", cal_worst);
