@@ -1,9 +1,11 @@
 * linestep: both rails' cycle means through a 300 mV input step of 100 ns, up and back down.
-* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 1.0 us and back in 100 ns at
-* 1.5 us, both rails at 1 mA from 0.7 us. Begins from the running state; EN at 20 ns; the
-* window is 1.0 to 2.2 us. Prints (benches/measure.py): mean_err_pct, the worst cycle mean of both rails.
-.param vin_lo=3.15 vin_hi=3.45 t_up=1.0u t_dn=1.5u t_en=20n t_load=0.7u t0=1.0u t1=2.2u
-.csparam vlogic={vlogic} t0={t0} t1={t1}
+* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 1.3 us and back in 100 ns at
+* 1.7 us, both rails at 1 mA from 0.7 us. Begins from the running state; EN at 20 ns; the loop
+* must have been settled (both rails' cycle means inside 3%) for 0.2 us before the first step,
+* else the run is void; the window is 1.3 to 2.1 us.
+* Prints (benches/measure.py): mean_err_pct, the worst cycle mean of both rails in the window.
+.param vin_lo=3.15 vin_hi=3.45 t_up=1.3u t_dn=1.7u t_en=20n t_load=0.7u t0=1.3u t1=2.1u
+.csparam vlogic={vlogic} t0={t0} t1={t1} t_up={t_up}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp
 VML20 V20 l20 0
@@ -14,6 +16,7 @@ IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+10n} 1m)
 .control
 save v(V20) v(V13) v(xdut.cka20) v(xdut.cka13)
 run
+rusage all
 let v20 = v(V20)
 let v13 = v(V13)
 let cka20 = v(xdut.cka20)
@@ -26,5 +29,7 @@ echo "v20_target = 2.0" >> cfg.txt
 echo "v13_target = 1.3" >> cfg.txt
 echo "t0 = $&t0" >> cfg.txt
 echo "t1 = $&t1" >> cfg.txt
+echo "t_up = $&t_up" >> cfg.txt
+echo "t_settled = 0.2e-6" >> cfg.txt
 .endc
 .end

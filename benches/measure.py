@@ -192,37 +192,66 @@ def rail_means(tab, cfg, rail, clock, t0, t1):
     return cycle_means(t, column(tab, rail), cycle_windows(edges, t0, t1))
 
 
+def stored_energy(tab, cfg, t):
+    """Energy held at time t by every capacitor the deck names: cfg keys `c_<column> = F`,
+    each the capacitance on (or across) that column's voltage, 1/2 C V^2 summed."""
+    caps = {k[2:]: v for k, v in cfg.items() if k.startswith("c_")}
+    if not caps:
+        raise MeasureError("cfg.txt names no storage capacitor (c_<column> = farads)")
+    tt = column(tab, "time")
+    return sum(0.5 * c * interp(tt, column(tab, name), t) ** 2 for name, c in caps.items())
+
+
 def efficiency_pct(tab, cfg, t0, t1):
-    """Output power over all input power: VIN and VDDL at the pins (sources' currents are
-    negative when they deliver, as ngspice counts them) plus the controller's named energy per
-    clock (cfg e_ctrl_pj at f_clk_mhz)."""
+    """Output power over input power, over whole cycles of the down cell (cka13) inside
+    [t0, t1]: VIN and VDDL at the pins (sources' currents are negative when they deliver, as
+    ngspice counts them) plus the controller's named energy per clock (cfg e_ctrl_pj at
+    f_clk_mhz), less the change of the energy stored in the capacitors the deck names
+    (cfg c_<column>): what the rails, decoupling and flying capacitors took up or gave back
+    over the window is neither output nor loss."""
     t = column(tab, "time")
+    edges = [e for e in rising_edges(t, column(tab, "cka13"), cfg["vlogic"] / 2) if t0 <= e <= t1]
+    if len(edges) < 2:
+        raise MeasureError(f"no whole down-cell cycle in [{t0:g}, {t1:g}] for the efficiency")
+    a, b = edges[0], edges[-1]
 
     def power(vname, iname, sign):
         v, i = column(tab, vname), column(tab, iname)
-        return mean(t, [sign * a * b for a, b in zip(v, i)], t0, t1)
+        return mean(t, [sign * x * y for x, y in zip(v, i)], a, b)
 
     p_out = power("v20", "il20", 1) + power("v13", "il13", 1)
     p_in = power("vinp", "ivin", -1) + power("vddlp", "ivddl", -1)
     p_in += cfg["e_ctrl_pj"] * 1e-12 * cfg["f_clk_mhz"] * 1e6
+    p_in -= (stored_energy(tab, cfg, b) - stored_energy(tab, cfg, a)) / (b - a)
     if p_in <= 0 or p_out <= 0:
         raise MeasureError(f"power in {p_in:g} W, out {p_out:g} W: a sign or a column is wrong")
     return 100.0 * p_out / p_in
 
 
+MIN_CYCLES = 8        # a regulation window holds at least this many cycles of each cell,
+MIN_STOPPED = 2e-6    # or, where a cell is stopped, this much time (two 1 us windows)
+
+
 def regulation(tab, cfg):
+    """Each rail's worst cycle mean and ripple over [t0, t1]; the efficiency where both rails
+    carry a load (cfg i20, i13 > 0)."""
     t0, t1 = cfg["t0"], cfg["t1"]
     out = {}
     errs = []
     for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
         means = rail_means(tab, cfg, rail, clock, t0, t1)
+        span = sum(b - a for a, b, _ in means)
+        if len(means) < MIN_CYCLES and span < MIN_STOPPED:
+            raise MeasureError(f"{rail}: {len(means)} cycles over {span * 1e6:.2f} us in the window, "
+                               f"fewer than {MIN_CYCLES} cycles or {MIN_STOPPED * 1e6:g} us stopped")
         err = worst_error_pct(means, target)
         errs.append(err)
         out[f"{rail}_mean_err_pct"] = err
         out[f"{rail}_ripple_mv"] = 1e3 * peak_to_peak(column(tab, "time"), column(tab, rail), t0, t1)
         out[f"{rail}_cycles"] = len(means)
     out["mean_err_pct"] = max(errs)
-    out["efficiency_pct"] = efficiency_pct(tab, cfg, t0, t1)
+    if cfg["i20"] > 0 and cfg["i13"] > 0:
+        out["efficiency_pct"] = efficiency_pct(tab, cfg, t0, t1)
     return out
 
 
@@ -254,11 +283,24 @@ def startup(tabs, cfg):
     return out
 
 
+def check_settled(tab, cfg, t_event, what):
+    """Both rails' cycle means within 3% over the cfg's t_settled before t_event, else the run
+    is void: a step must find the loop settled, not still catching its first load."""
+    for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
+        means = rail_means(tab, cfg, rail, clock, t_event - cfg["t_settled"], t_event)
+        err = worst_error_pct(means, target)
+        if err > 3.0:
+            raise MeasureError(f"{rail} not settled before the {what}: a cycle mean "
+                               f"{err:.2f}% off in the {cfg['t_settled'] * 1e6:g} us before it")
+
+
 def loadstep(tab, cfg):
-    """The 2.0 V rail's load steps at t_step: V13's largest excursion from its mean before
-    the step, and each rail's recovery (time until its cycle means stay within 3%)."""
+    """The 2.0 V rail's load steps at t_step, once both rails have been settled for t_settled:
+    V13's largest excursion from its mean over the t_before before the step, and each rail's
+    recovery (time until its cycle means stay within 3%)."""
     t = column(tab, "time")
     ts, t_end = cfg["t_step"], t[-1]
+    check_settled(tab, cfg, ts, "load step")
     before = rail_means(tab, cfg, "v13", "cka13", ts - cfg["t_before"], ts)
     m13 = sum((b - a) * m for a, b, m in before) / sum(b - a for a, b, _ in before)
     v13 = column(tab, "v13")
@@ -272,12 +314,36 @@ def loadstep(tab, cfg):
     return out
 
 
+def unload(tab, cfg):
+    """One rail's load is removed at t_step (cfg unload: 20 or 13), once both rails have been
+    settled for t_settled: the later rail's recovery, and the unloaded rail's largest rise
+    above its target after the step."""
+    t = column(tab, "time")
+    ts, t_end = cfg["t_step"], t[-1]
+    check_settled(tab, cfg, ts, "unload step")
+    rails = {20: ("v20", cfg["v20_target"]), 13: ("v13", cfg["v13_target"])}
+    if int(cfg["unload"]) not in rails:
+        raise MeasureError(f"unload = {cfg['unload']:g}: neither 20 nor 13")
+    worst = 0.0
+    for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
+        s = settle_time(rail_means(tab, cfg, rail, clock, ts, t_end), target, 3.0, ts)
+        if s is None:
+            raise MeasureError(f"{rail} is still outside 3% at the end of the run")
+        worst = max(worst, s)
+    rail, target = rails[int(cfg["unload"])]
+    rise = extreme(t, column(tab, rail), ts, t_end, max) - target
+    return {"recover_us": worst * 1e6, "excursion_mv": 1e3 * max(rise, 0.0)}
+
+
 def noload(tab, cfg):
     t = column(tab, "time")
     return {"iin_ua": -1e6 * mean(t, column(tab, "ivin"), cfg["t0"], cfg["t1"])}
 
 
 def linestep(tab, cfg):
+    """Worst cycle mean of both rails over [t0, t1], which holds the input steps; the loop must
+    have been settled for t_settled before the first step (t_up)."""
+    check_settled(tab, cfg, cfg["t_up"], "input step")
     errs = [worst_error_pct(rail_means(tab, cfg, rail, clock, cfg["t0"], cfg["t1"]), target)
             for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"]))]
     return {"mean_err_pct": max(errs)}
@@ -292,8 +358,8 @@ def run(bench, folder):
         tabs = [read_table(os.path.join(folder, f"wave{k}.txt")) for k in range(int(cfg["runs"]))]
         return startup(tabs, cfg)
     tab = read_table(os.path.join(folder, "wave.txt"))
-    benches = {"regulation": regulation, "loadstep": loadstep, "noload": noload,
-               "linestep": linestep}
+    benches = {"regulation": regulation, "lightload": regulation, "loadstep": loadstep,
+               "noload": noload, "linestep": linestep, "unload": unload}
     if bench not in benches:
         raise MeasureError(f"unknown bench {bench}")
     return benches[bench](tab, cfg)

@@ -120,7 +120,8 @@ class Benches(unittest.TestCase):
         self.dir = tempfile.TemporaryDirectory()
         self.d = self.dir.name
         self.cfg = {"vlogic": 1.2, "v20_target": 2.0, "v13_target": 1.3,
-                    "t0": 0.2e-6, "t1": 1.8e-6, "e_ctrl_pj": 1.0, "f_clk_mhz": 50.0}
+                    "t0": 0.2e-6, "t1": 1.8e-6, "e_ctrl_pj": 1.0, "f_clk_mhz": 50.0,
+                    "c_v20": 450e-12, "c_v13": 450e-12, "i20": 1e-3, "i13": 1e-3}
 
     def tearDown(self):
         self.dir.cleanup()
@@ -145,6 +146,46 @@ class Benches(unittest.TestCase):
         # out: 2.04*1m + 1.287*1m = 3.327 mW; in: 4.125 + 0.12 + 0.05 mW
         self.assertAlmostEqual(out["efficiency_pct"], 100 * 3.327 / 4.295, delta=0.05)
 
+    def test_efficiency_counts_stored_energy(self):
+        # V20 charges a 10 nF store from 2.00 to 2.05 V over 2 us while the source pays for it
+        # as well as for an 80%-efficient transfer: the stored part is neither output nor
+        # loss, so the efficiency must read 80% (91% without the term, 69% with its sign
+        # swapped).
+        t = grid(2e-6)
+        c = 10e-9
+        v20 = [2.0 + 0.05 * x / 2e-6 for x in t]
+        edges = [e for e in m.rising_edges(t, clock(t, phase=0.3), 0.6) if 0.2e-6 <= e <= 1.8e-6]
+        a, b = edges[0], edges[-1]
+        p_out = 1e-3 * (2.0 + 0.05 * (a + b) / 2 / 2e-6) + 1.287e-3  # V13: 1.287 V mean
+        v20a, v20b = (2.0 + 0.05 * x / 2e-6 for x in (a, b))
+        p_store = 0.5 * c * (v20b ** 2 - v20a ** 2) / (b - a)
+        wave = self.regulation_wave(i_vin=-(p_out / 0.8 + p_store) / 3.3)
+        wave["v20"] = v20
+        wave["ivddl"] = [0.0] * len(t)
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, e_ctrl_pj=0.0, c_v20=c))
+        self.assertAlmostEqual(m.run("regulation", self.d)["efficiency_pct"], 80.0, delta=0.05)
+
+    def test_efficiency_needs_stores(self):
+        write_wave(self.d, "wave.txt", self.regulation_wave())
+        write_cfg(self.d, {k: v for k, v in self.cfg.items() if not k.startswith("c_")})
+        with self.assertRaises(m.MeasureError):
+            m.run("regulation", self.d)
+
+    def test_regulation_too_few_cycles_is_void(self):
+        # 0.2 us holds 6 cycles at 30 MHz: fewer than 8, and far from 2 us stopped
+        write_wave(self.d, "wave.txt", self.regulation_wave())
+        write_cfg(self.d, dict(self.cfg, t0=0.2e-6, t1=0.4e-6))
+        with self.assertRaises(m.MeasureError):
+            m.run("regulation", self.d)
+
+    def test_regulation_no_efficiency_at_no_load(self):
+        write_wave(self.d, "wave.txt", self.regulation_wave())
+        write_cfg(self.d, dict(self.cfg, i20=0.0))
+        out = m.run("regulation", self.d)
+        self.assertNotIn("efficiency_pct", out)
+        self.assertAlmostEqual(out["v20_mean_err_pct"], 2.0, delta=0.02)
+
     def test_efficiency_sign_checked(self):
         write_wave(self.d, "wave.txt", self.regulation_wave(i_vin=+1.25e-3))
         write_cfg(self.d, self.cfg)
@@ -158,11 +199,63 @@ class Benches(unittest.TestCase):
         wave = {"time": t, "v20": [2.0] * len(t), "v13": v13,
                 "cka20": clock(t), "cka13": clock(t)}
         write_wave(self.d, "wave.txt", wave)
-        write_cfg(self.d, dict(self.cfg, t_step=ts, t_before=0.5e-6))
+        write_cfg(self.d, dict(self.cfg, t_step=ts, t_before=0.5e-6, t_settled=0.6e-6))
         out = m.run("loadstep", self.d)
         self.assertAlmostEqual(out["v13_excursion_mv"], 100.0, delta=0.5)
         self.assertAlmostEqual(out["v13_recover_us"], 0.5, delta=2 * T * 1e6)
         self.assertEqual(out["v20_recover_us"], 0.0)
+
+    def test_loadstep_unsettled_is_void(self):
+        # V13 still 5% low until 0.1 us before the step: the loop had not settled
+        t = grid(3e-6)
+        ts = 1e-6
+        v13 = [1.235 if x < ts - 0.1e-6 else 1.3 for x in t]
+        wave = {"time": t, "v20": [2.0] * len(t), "v13": v13,
+                "cka20": clock(t), "cka13": clock(t)}
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t_step=ts, t_before=0.1e-6, t_settled=0.3e-6))
+        with self.assertRaises(m.MeasureError):
+            m.run("loadstep", self.d)
+
+    def test_linestep_known_and_unsettled(self):
+        t = grid(3e-6)
+        v20 = [2.0 + (0.06 if 1.5e-6 <= x < 1.8e-6 else 0.0) for x in t]   # 3% high
+        wave = {"time": t, "v20": v20, "v13": [1.3] * len(t),
+                "cka20": clock(t), "cka13": clock(t)}
+        write_wave(self.d, "wave.txt", wave)
+        cfg = dict(self.cfg, t0=1.0e-6, t1=2.9e-6, t_up=1.0e-6, t_settled=0.5e-6)
+        write_cfg(self.d, cfg)
+        self.assertAlmostEqual(m.run("linestep", self.d)["mean_err_pct"], 3.0, delta=0.01)
+        wave["v13"] = [1.2 if x < 0.8e-6 else 1.3 for x in t]
+        write_wave(self.d, "wave.txt", wave)
+        with self.assertRaises(m.MeasureError):
+            m.run("linestep", self.d)
+
+    def unload_wave(self, rise20, rise13):
+        # settled at 2.0 / 1.3 V; after the step at 1 us the rail(s) rise for 0.6 us (V20 by
+        # 0.1 V, 5%) or 0.3 us (V13 by 0.06 V, 4.6%)
+        t = grid(3e-6)
+        ts = 1e-6
+        v20 = [2.0 + (rise20 if ts <= x < ts + 0.6e-6 else 0.0) for x in t]
+        v13 = [1.3 + (rise13 if ts <= x < ts + 0.3e-6 else 0.0) for x in t]
+        return {"time": t, "v20": v20, "v13": v13, "cka20": clock(t), "cka13": clock(t)}
+
+    def test_unload_known_both_orders(self):
+        cfg = dict(self.cfg, t_step=1e-6, t_settled=0.5e-6)
+        for unl, r20, r13, exc in ((20, 0.1, 0.06, 100.0), (13, 0.1, 0.06, 60.0),
+                                   (13, 0.0, 0.06, 60.0)):
+            write_wave(self.d, "wave.txt", self.unload_wave(r20, r13))
+            write_cfg(self.d, dict(cfg, unload=unl))
+            out = m.run("unload", self.d)
+            # the later rail: V20 back at 0.6 us when it rose, else V13 at 0.3 us
+            self.assertAlmostEqual(out["recover_us"], 0.6 if r20 else 0.3, delta=2 * T * 1e6)
+            self.assertAlmostEqual(out["excursion_mv"], exc, delta=0.5)
+
+    def test_unload_bad_rail(self):
+        write_wave(self.d, "wave.txt", self.unload_wave(0.1, 0.0))
+        write_cfg(self.d, dict(self.cfg, t_step=1e-6, t_settled=0.5e-6, unload=7))
+        with self.assertRaises(m.MeasureError):
+            m.run("unload", self.d)
 
     def test_noload_current(self):
         t = grid(1e-6)
