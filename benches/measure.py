@@ -335,9 +335,33 @@ def unload(tab, cfg):
     return {"recover_us": worst * 1e6, "excursion_mv": 1e3 * max(rise, 0.0)}
 
 
+PAUSE = 0.2e-6   # s: a gap between power edges longer than this ends a burst (a refresh)
+
+
+def bursts(edges, t0, t1):
+    """Bursts of power edges inside [t0, t1]: runs of edges with no gap over PAUSE. A cell
+    that never pauses is one burst."""
+    inside = [e for e in edges if t0 <= e <= t1]
+    if not inside:
+        return 0
+    return 1 + sum(1 for a, b in zip(inside, inside[1:]) if b - a > PAUSE)
+
+
 def noload(tab, cfg):
+    """Mean VIN current over [t0, t1]; each cell must either run through the window (one
+    burst, never pausing) or refresh at least twice in it, so that the mean holds refreshes."""
     t = column(tab, "time")
-    return {"iin_ua": -1e6 * mean(t, column(tab, "ivin"), cfg["t0"], cfg["t1"])}
+    t0, t1 = cfg["t0"], cfg["t1"]
+    out = {"iin_ua": -1e6 * mean(t, column(tab, "ivin"), t0, t1)}
+    for rail, clock in RAILS:
+        edges = rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
+        n = bursts(edges, t0, t1)
+        inside = [e for e in edges if t0 <= e <= t1]
+        runs_through = n == 1 and inside[0] - t0 <= PAUSE and t1 - inside[-1] <= PAUSE
+        if n < 2 and not runs_through:
+            raise MeasureError(f"{rail}: {n} refreshes in [{t0:g}, {t1:g}], fewer than two")
+        out[f"refreshes{rail[1:]}"] = n
+    return out
 
 
 def linestep(tab, cfg):

@@ -257,11 +257,30 @@ class Benches(unittest.TestCase):
         with self.assertRaises(m.MeasureError):
             m.run("unload", self.d)
 
-    def test_noload_current(self):
+    def burst_clock(self, t, starts, n_cycles=3):
+        """A 30 MHz clock that runs n_cycles from each start, low otherwise."""
+        return [1.2 if any(s <= x < s + n_cycles * T and ((x - s) * F) % 1.0 < 0.5
+                           for s in starts) else 0.0 for x in t]
+
+    def test_noload_current_and_refreshes(self):
         t = grid(1e-6)
-        write_wave(self.d, "wave.txt", {"time": t, "ivin": [-42e-6] * len(t)})
+        wave = {"time": t, "ivin": [-42e-6] * len(t),
+                "cka20": self.burst_clock(t, (0.15e-6, 0.55e-6, 0.85e-6)),
+                "cka13": clock(t)}
+        write_wave(self.d, "wave.txt", wave)
         write_cfg(self.d, dict(self.cfg, t0=0.1e-6, t1=0.9e-6))
-        self.assertAlmostEqual(m.run("noload", self.d)["iin_ua"], 42.0, places=6)
+        out = m.run("noload", self.d)
+        self.assertAlmostEqual(out["iin_ua"], 42.0, places=6)
+        self.assertEqual((out["refreshes20"], out["refreshes13"]), (3, 1))
+
+    def test_noload_one_refresh_is_void(self):
+        t = grid(1e-6)
+        wave = {"time": t, "ivin": [-42e-6] * len(t), "cka20": clock(t),
+                "cka13": self.burst_clock(t, (0.4e-6,))}
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t0=0.1e-6, t1=0.9e-6))
+        with self.assertRaises(m.MeasureError):
+            m.run("noload", self.d)
 
     def test_startup_picks_worst_run_and_cb(self):
         t = grid(3e-6)
