@@ -26,6 +26,7 @@ module jescap_cosim #(
     parameter int CODE_START     = 16,
     parameter int CODE_RESTART   = 4,
     parameter int CODE_MIN       = 4,
+    parameter int GEAR_UP        = 31,
     parameter int GEAR_DOWN      = 12
 ) (
     input  wire [3:0]  in,
@@ -44,6 +45,7 @@ module jescap_cosim #(
         .CODE_START    (CODE_START),
         .CODE_RESTART  (CODE_RESTART),
         .CODE_MIN      (CODE_MIN),
+        .GEAR_UP       (GEAR_UP),
         .GEAR_DOWN     (GEAR_DOWN)
     ) u_ctrl (
         .CLK    (in[0]),

@@ -48,6 +48,7 @@ module jescap_ctrl #(
     parameter int CODE_RESTART   = 4,   // code when a stopped cell restarts, k = 1
     parameter int CODE_MIN       = 4,   // at k = 1 a step below this code stops the cell:
                                         // the DCO's lowest codes are left unused
+    parameter int GEAR_UP        = 31,  // with k < 4 a low step at this code or above adds a slice
     parameter int GEAR_DOWN      = 12   // with k > 1 a high step below this code drops a slice
 ) (
     input  logic        CLK,
@@ -246,10 +247,10 @@ module jescap_ctrl #(
                 if (push_up && k_q < 3'd4) begin
                     // A run of lows: one slice more at the same code.
                     k_d = k_q + 3'd1;
-                end else if (code_q == 5'd31 && k_q < 3'd4) begin
+                end else if (code_q >= 5'(GEAR_UP) && k_q < 3'd4) begin
                     // Gear up: one slice more, code lowered to keep the current.
                     k_d    = k_q + 3'd1;
-                    code_d = gear_up_code(k_q);
+                    code_d = gear_up_code(k_q, code_q);
                 end else begin
                     code_d = up;
                 end
@@ -288,16 +289,18 @@ module jescap_ctrl #(
         assign cmpck_w[c] = cmpck_q;
     end
 
-    // round(31 k / (k + 1)) for k = 1, 2, 3 (halves round up).
-    function automatic logic [4:0] gear_up_code(input logic [2:0] k);
+    // round(code k / (k + 1)) for k = 1, 2, 3 (halves round up).
+    function automatic logic [4:0] gear_up_code(input logic [2:0] k, input logic [4:0] code);
+        logic [7:0] r;
         case (k)
-            3'd1:    return 5'd16;   // 15.5
-            3'd2:    return 5'd21;   // 20.67
-            default: return 5'd23;   // 23.25
+            3'd1:    r = (8'(code) + 8'd1) / 8'd2;
+            3'd2:    r = (8'(code) * 8'd4 + 8'd3) / 8'd6;
+            default: r = (8'(code) * 8'd6 + 8'd4) / 8'd8;
         endcase
+        return 5'(r);
     endfunction
 
-    // round(code k / (k - 1)) for k = 2, 3, 4 and code < 12, clipped to 31.
+    // round(code k / (k - 1)) for k = 2, 3, 4 and code < GEAR_DOWN, clipped to 31.
     function automatic logic [4:0] gear_down_code(input logic [2:0] k, input logic [4:0] code);
         logic [7:0] r;
         case (k)

@@ -24,10 +24,13 @@
 
 `timescale 1ps/1ps
 
-module jescap_ctrl_tb;
+// The controller's parameters, passed to the DUT; the defaults are the RTL's, and
+// `iverilog -Pjescap_ctrl_tb.NAME=VALUE` checks another setting.
+module jescap_ctrl_tb #(
+    parameter int CAL_WAIT = 5, U = 2, PUSH = 3,
+    parameter int CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_UP = 31, GEAR_DOWN = 12
+);
 
-    localparam int  CAL_WAIT = 5, U = 2, PUSH = 3;
-    localparam int  CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_DOWN = 12;
     localparam time TCLK = 20000;           // 50 MHz
 
     logic CLK = 1'b0, EN = 1'b0;
@@ -37,7 +40,9 @@ module jescap_ctrl_tb;
     logic [3:0]  SLICE20, SLICE13;
     logic [30:0] CODE20, CODE13;
 
-    jescap_ctrl dut (.*);
+    jescap_ctrl #(.CAL_WAIT(CAL_WAIT), .U(U), .PUSH(PUSH), .CODE_START(CODE_START),
+                  .CODE_RESTART(CODE_RESTART), .CODE_MIN(CODE_MIN), .GEAR_UP(GEAR_UP),
+                  .GEAR_DOWN(GEAR_DOWN)) dut (.*);
 
     always #(TCLK / 2) CLK = ~CLK;
 
@@ -128,8 +133,8 @@ module jescap_ctrl_tb;
             lows = push ? PUSH : lows + 1;
             if (push && k < 4) begin
                 k = k + 1;
-            end else if (code == 31 && k < 4) begin
-                code = rnd(31.0 * k / (k + 1));
+            end else if (code >= GEAR_UP && k < 4) begin
+                code = rnd(real'(code) * k / (k + 1));
                 k = k + 1;
             end else begin
                 code = code + (push ? 4 : 1);
@@ -151,7 +156,7 @@ module jescap_ctrl_tb;
                               input bit high);
         if (run && !high && lows >= PUSH && n_k == k + 1 && n_code == code) n_push_k++;
         if (run && !high && lows >= PUSH && k == 4 && n_code == code + 4)   n_push_code++;
-        if (run && !high && code == 31 && n_k == k + 1 && n_code < code)    n_gear_up++;
+        if (run && !high && lows < PUSH && code >= GEAR_UP && n_k == k + 1)  n_gear_up++;
         if (run && !high && k == 4 && code == 31)                           n_sat++;
         if (run && high && highs == 0 && lows >= PUSH && n_k == k && k > 1) n_keep++;
         if (run && high && highs < PUSH && n_k == k - 1)                    n_gear_down++;
