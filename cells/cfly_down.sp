@@ -1,13 +1,18 @@
-* cfly_down: flying capacitor of one down-cell slice, 6 pF, cap_cmim.
+* cfly_down: flying capacitor of one down-cell slice, 12 pF, cap_cmim.
 * Top plate (TopMetal1, PLUS) on CT, lower plate (Metal5, MINUS) on CB, so the plate with
 * the larger coupling to the substrate swings only between VSS and V13.
+* 12 pF, not the first cut's 6 pF: the cell's output resistance was mostly the flying
+* capacitor's (slow-switching limit); with twice the capacitance the switches of sw_down are
+* 0.55x as wide for a lower output resistance at the same 30 MHz (downcell_tb, tt: 153 ohm
+* against 178 ohm), and the gate drive falls with them.  MIM costs area only: two linear
+* capacitors a slice, whatever their size.
 .subckt cfly_down CT CB VSS
-* Two 44.72 um squares: 2 x 2000 um2 x 1.5 fF/um2 = 6.0 pF (two devices keep each plate
-* near the generator's usual size; one device a plate would do as well).
-XC1 CT CB cap_cmim w=44.72u l=44.72u
-XC2 CT CB cap_cmim w=44.72u l=44.72u
+* Two 63.25 um squares: 2 x 4000 um2 x 1.5 fF/um2 = 12.0 pF (each inside the kit's 7 to
+* 75 um range for w and l).
+XC1 CT CB cap_cmim w=63.25u l=63.25u
+XC2 CT CB cap_cmim w=63.25u l=63.25u
 * Lower-plate-to-substrate capacitance: estimate.  Metal5 area capacitance to substrate in
-* the kit's Magic extraction rules, 7.1 aF/um2, over 4000 um2 = 28 fF, plus the plate edges
-* and the CB strap: 35 fF.  Extraction replaces this estimate once the slice is drawn.
-XCBP CB VSS cparasitic c=35f
+* the kit's Magic extraction rules, 7.1 aF/um2, over 8000 um2 = 57 fF, plus the plate edges
+* and the CB strap: 70 fF.  Extraction replaces this estimate once the slice is drawn.
+XCBP CB VSS cparasitic c=70f
 .ends cfly_down

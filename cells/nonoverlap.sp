@@ -15,6 +15,10 @@
 * driver inputs of 8 slices) at 30 MHz, k = 0: 197 uW down, 224 uW up, from 295 / 325 uW
 * with the first cut's three-gate-deep delay chains and separate complement inverters
 * (benches/cells/drive_tb.sp, tt).
+* With the narrower slices (sw_down 0.55x, sw_up 0.6x) the outputs carry less load and the
+* dead time shrinks: PAn/PBn 1.25-1.53 ns at tt, 1.22-1.48 ns at slow_cold, 1.27-1.57 ns
+* at fast_hot; at the switch gates at least 1.12, 1.04 and 1.17 ns (nonoverlap_tb, trap
+* reltol 1e-3 on a copy).  1.04 ns at slow_cold is near the 1 ns floor: open.
 .subckt nonoverlap VIN VSS CKA CKB ENH PA1 PA1B PB1 PB1B PA2 PA2B PB2 PB2B
 X1 VIN VSS CKA ENH PA1 PA1B PB1 PB1B nonoverlap_phase
 X2 VIN VSS CKB ENH PA2 PA2B PB2 PB2B nonoverlap_phase

@@ -5,52 +5,58 @@
 * The n-wells of S2 and S3 sit on VIN, not on V20: at start-up CB can rise above V20, and a
 * well on V20 would forward-bias S2's drain-to-well junction.  The price is body effect:
 * Vsb = VIN - V20 = 1.3 V on both, sized for below.
-* Switch target: about 290 ohm each at tt.  On-resistance per um at the operating bias
+* Sizing: with 6 pF a slice the output resistance was mostly the flying capacitor's
+* (slow-switching limit about 174 ohm at 30 MHz, k = 4).  With 9.1 pF a slice (cfly_up,
+* 12 varactor units) the switches are 0.6x the first cut (about 480 ohm each at tt) and
+* the output resistance still falls; gate charge, drivers and their load on nonoverlap
+* fall with them.  On-resistance per um at the operating bias
 * (kit models, tt, Vds 50 mV):
 *   hv pmos l 0.40, Vgs -3.3 V, source and well on VIN:          ~4.3 kohm um
 *   hv pmos l 0.40, Vgs -2.0 V, source on V20, well on VIN:      ~10.3 kohm um
 *   hv nmos l 0.45, Vgs  2.0 V, source on V13 1.3 V, bulk VSS:   ~2.6 kohm um
-* Measured (benches/cells/sw_tb.sp, tt, schematic): S1 301, S2 283, S3 283, S4 85 ohm;
-* switching charge from VIN 0.66 pC a cycle (drivers, gates, CT junctions), 65 uW at
-* 30 MHz; lowest CB 1.17 V (0.91 V with S4's gate driven to VSS).
+* Measured (benches/cells/upcell_tb.sp, tt, schematic, 4 slices, 30 MHz, 1 mA, trap
+* reltol 1e-3): r_out 163 ohm, ripple 24.4 mV, efficiency 70.3% at V20 2.137 V (first
+* cut, 6 pF and the wider switches: 201 ohm, 31.8 mV, 63.4% at 2.098 V).
 * PAB is not used here (every phase-A gate is active low); the pin keeps the slices alike.
 .subckt sw_up VIN V20 V13 VSS CT CB PA PAB PB PBB SLICE
 * ---- power switches -------------------------------------------------------------------
-* S1: pmos, source VIN: 4.3 kohm um / 15 um = 290 ohm.
-XS1 CT GA VIN VIN sg13_hv_pmos w=15u l=0.40u ng=6
-* S2: pmos CB-V20, source near V20, well on VIN (body effect): 10.3 kohm um / 36 um = 290 ohm.
-XS2 CB GA V20 VIN sg13_hv_pmos w=36u l=0.40u ng=12
-* S3: pmos CT-V20, same bias as S2: 36 um.
-XS3 CT GB V20 VIN sg13_hv_pmos w=36u l=0.40u ng=12
-* S4: nmos CB-V13, source on V13: 29 um = 90 ohm, at least 3x S3's conductance at every
-*     corner (27 um gave 2.87x at fast_hot), so CB stays near V13 while S3/S4 divide the
-*     step across C_fly.
-XS4 CB G4 V13 VSS sg13_hv_nmos w=29u l=0.45u ng=10
+* S1: pmos, source VIN: 4.3 kohm um / 9 um = 480 ohm.
+XS1 CT GA VIN VIN sg13_hv_pmos w=9u l=0.40u ng=4
+* S2: pmos CB-V20, source near V20, well on VIN (body effect): 10.3 kohm um / 22 um = 470 ohm.
+XS2 CB GA V20 VIN sg13_hv_pmos w=22u l=0.40u ng=7
+* S3: pmos CT-V20, same bias as S2: 22 um.
+XS3 CT GB V20 VIN sg13_hv_pmos w=22u l=0.40u ng=7
+* S4: nmos CB-V13, source on V13: 18 um = 145 ohm, S3's width x 0.82 as in the first cut
+*     (29 um against 36 um gave at least 3x S3's conductance at every corner, 27 um 2.87x
+*     at fast_hot; benches/cells/sw_tb.sp prints ratio_g4_g3_up), so CB stays near V13
+*     while S3/S4 divide the step across C_fly.
+XS4 CB G4 V13 VSS sg13_hv_nmos w=18u l=0.45u ng=6
 * ---- final drivers (one stage from PA/PB to each gate) --------------------------------
+* Each 0.6x the first cut with its switches, so every gate edge keeps its first-cut time.
 * SLB: SLICE inverted for the NOR driver; static, small.
 XIP SLB SLICE VIN VIN sg13_hv_pmos w=0.6u l=0.40u
 XIN SLB SLICE VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-* GA = NAND(PA, SLICE): drives S1 and S2 together (~130 fF, they close and open on the same
-*      edges).  Series nmos 4 um each (~0.75 kohm, switches on); pmos 5 um (~0.9 kohm, off).
-XDAP1 GA PA    VIN VIN sg13_hv_pmos w=5u l=0.40u
-XDAP2 GA SLICE VIN VIN sg13_hv_pmos w=5u l=0.40u
-XDAN1 GA PA    DAM VSS sg13_hv_nmos w=4u l=0.45u
-XDAN2 DAM SLICE VSS VSS sg13_hv_nmos w=4u l=0.45u
-* GB = NAND(PB, SLICE): drives S3 (~90 fF).  Series nmos 3 um each; pmos 3.5 um.
-XDBP1 GB PB    VIN VIN sg13_hv_pmos w=3.5u l=0.40u
-XDBP2 GB SLICE VIN VIN sg13_hv_pmos w=3.5u l=0.40u
-XDBN1 GB PB    DBM VSS sg13_hv_nmos w=3u l=0.45u
-XDBN2 DBM SLICE VSS VSS sg13_hv_nmos w=3u l=0.45u
-* G4 = NOR(PBB, SLB) = PB and SLICE: drives S4 (~70 fF).  Series pmos 5 um each.
+* GA = NAND(PA, SLICE): drives S1 and S2 together (~80 fF, they close and open on the same
+*      edges).  Series nmos 2.4 um each (~1.25 kohm, switches on); pmos 3 um (~1.5 kohm).
+XDAP1 GA PA    VIN VIN sg13_hv_pmos w=3u l=0.40u
+XDAP2 GA SLICE VIN VIN sg13_hv_pmos w=3u l=0.40u
+XDAN1 GA PA    DAM VSS sg13_hv_nmos w=2.4u l=0.45u
+XDAN2 DAM SLICE VSS VSS sg13_hv_nmos w=2.4u l=0.45u
+* GB = NAND(PB, SLICE): drives S3 (~55 fF).  Series nmos 1.8 um each; pmos 2.1 um.
+XDBP1 GB PB    VIN VIN sg13_hv_pmos w=2.1u l=0.40u
+XDBP2 GB SLICE VIN VIN sg13_hv_pmos w=2.1u l=0.40u
+XDBN1 GB PB    DBM VSS sg13_hv_nmos w=1.8u l=0.45u
+XDBN2 DBM SLICE VSS VSS sg13_hv_nmos w=1.8u l=0.45u
+* G4 = NOR(PBB, SLB) = PB and SLICE: drives S4 (~42 fF).  Series pmos 3 um each.
 *      Lower swing: the pull-downs end on V13, not VSS, so G4 swings V13..VIN (2.0 V, not
 *      3.3 V).  S4's source is V13 and, with S4 open (phase A), CB sits near V20, above V13,
 *      so Vgs = 0 holds it open; the gate charge it takes from VIN drops by 40%, and it
 *      returns to V13 (the rail) in place of VSS.  Where CB dips below V13 in the dead time,
 *      S4 only conducts from V13 into CB, as it does in phase B.  At start-up V13 is near
-*      VSS and G4 low is VSS as before.  Pull-downs 2 um (Vgs 2.0 V with body effect, the
+*      VSS and G4 low is VSS as before.  Pull-downs 1.2 um (Vgs 2.0 V with body effect, the
 *      break edge).
-XD4P1 G4 PBB D4M VIN sg13_hv_pmos w=5u l=0.40u
-XD4P2 D4M SLB VIN VIN sg13_hv_pmos w=5u l=0.40u
-XD4N1 G4 PBB V13 VSS sg13_hv_nmos w=2u l=0.45u
-XD4N2 G4 SLB V13 VSS sg13_hv_nmos w=2u l=0.45u
+XD4P1 G4 PBB D4M VIN sg13_hv_pmos w=3u l=0.40u
+XD4P2 D4M SLB VIN VIN sg13_hv_pmos w=3u l=0.40u
+XD4N1 G4 PBB V13 VSS sg13_hv_nmos w=1.2u l=0.45u
+XD4N2 G4 SLB V13 VSS sg13_hv_nmos w=1.2u l=0.45u
 .ends sw_up

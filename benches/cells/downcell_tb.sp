@@ -8,6 +8,14 @@
 * v13_drift_mv (mean of the last 2 cycles minus the 2 before: settled if small),
 * r_out_ohm ((VIN/2 - V13) / I), p_in_uw (VIN and VDDL), p_out_uw, efficiency_pct.
 * Run time: "Total elapsed time" from rusage at the end of the log.
+* Measured (tt, schematic, 12 pF slices): gear reltol 1e-4 (this deck's option): V13
+* 1.4195 V, ripple 17.2 mV, r_out 153.4 ohm, efficiency 72.86%; 12784 accepted / 5315
+* rejected points, 63386 iterations (178 points a power edge, 5.0 iterations a point).
+* Looser tolerances on copies of this deck: gear reltol 1e-3: 1.4194 V, 16.5 mV, 153.4 ohm,
+* 72.86%, 5571 points, 27724 iterations; trap reltol 1e-3: 1.4194 V, 14.4 mV (also with a
+* 0.25 ns step cap), 153.4 ohm, 72.76%, 4216 points, 20800 iterations.  Mean, r_out and
+* efficiency hold within 0.2% at either; the ripple does not (trap -16%, gear -4%), so the
+* deck keeps reltol 1e-4 until the cause of that difference is known.
 .param tper=33.333n iload=1.5m
 VVIN vin_s 0 dc {vdd}
 RVIN vin_s vin_l 1

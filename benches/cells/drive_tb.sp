@@ -6,7 +6,15 @@
 * from 50 ohm sources with 100 ps edges through kit buffers (sg13g2_buf_1 on VDDL), as in
 * the top level.  Slice 1 of both phases is enabled at 112 ns, slices 2-4 at 212 ns.
 * Windows: two whole cycles from the first rise of PA1 after 30 ns (k = 0), 140 ns (k = 1)
-* and 240 ns (k = 4).  Default reltol (1e-3): 1e-4 took about 12 min.
+* and 240 ns (k = 4).  This deck sets no tolerance: blocks.toml's gear reltol 1e-4 applies
+* (about 12 min); the figures below are from copies run at a looser tolerance.
+* Measured (tt, schematic), p_tot k = 1 / k = 4, down and up cell:
+*   first cut (6 pF slices, gear reltol 1e-3):        290 / 569 uW, 355 / 758 uW (1328 both)
+*   12 pF / 9.1 pF slices, 0.55x / 0.6x switches (trap reltol 1e-3):
+*                                                      224 / 367 uW, 270 / 502 uW (869 both)
+*   switching charge a slice a cycle 0.43 -> 0.22 pC (down), 0.62 -> 0.35 pC (up).
+*   The first-cut cells stopped this deck at trap reltol 1e-3 (212 ns, timestep too small
+*   at an up slice's CT probe as slices 2-4 were enabled).
 * Slice power = power from the slices' VIN source minus VIN x the charge S1 moves into CT
 * (0 V probe between each slice and its flying capacitor, positive part summed over the
 * slices of a phase): what is left is the final drivers, the switch gates and the CT

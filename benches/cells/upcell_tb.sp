@@ -8,6 +8,12 @@
 * r_out_ohm (((VIN + V13)/2 - V20) / I), i13_ua (current the cell draws from V13),
 * p_in_uw (VIN + V13 + VDDL), p_out_uw, efficiency_pct (of this cell alone).
 * Run time: "Total elapsed time" from rusage at the end of the log.
+* Measured (tt, schematic, 9.1 pF slices): gear reltol 1e-4 (this deck's option): V20
+* 2.1369 V, ripple 24.1 mV, drift 5.9 mV, r_out 162.5 ohm, efficiency 70.58%; 13764
+* accepted / 6000 rejected points, 68136 iterations.  Trap reltol 1e-3 on a copy: 2.1368 V,
+* 24.4 mV, 162.6 ohm, 70.31%, 4656 points, 22393 iterations: within 1.2% on every figure.
+* The run ends before V20 has settled (drift 5.9 mV over two cycles): the flying capacitors
+* start from 0 V.
 VV13 v13_s 0 dc 1.3
 RV13 v13_s v13 1
 XC13 v13 0 cout
