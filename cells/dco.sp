@@ -1,18 +1,41 @@
 * dco: thermometer-coded, resistor-biased, current-starved ring oscillator, VDDL domain.
-* The ring runs at 4 f_sw; a two-flop Johnson counter on the ring clock's rising edge gives
-* two 50% clocks CKA, CKB at f_sw, CKB a quarter period after CKA. Each counter step is one
-* power edge; SKIP high at a ring rising edge holds the counter (the edge is skipped) through
-* the kit's latch clock gate. CKM is the ring clock inverted: its rising edge lies midway
-* between two possible power edges and clocks the rail's comparator.
-* RUN low: the ring halts (NAND stage), the bias legs turn off, CKA = CKB = 0, CKM low.
+* The ring runs at 2 f_sw (five stages). Two latches, each opened in a window taken from two
+* adjacent ring phases, form a divide-by-two Johnson counter: CKA, CKB are 50% clocks at f_sw,
+* CKB a quarter period after CKA. Each step of CKA or CKB is a power edge. SKIP high closes
+* the slave's window: CKA holds, and CKB, which copies CKA, holds too (the edges are skipped).
+* CKM = R2 AND RUN rises once a ring period, twice a switching cycle, midway between power
+* edges (after CKB's step, before CKA's), and keeps rising while SKIP holds the counter.
+* Timing: with the ring's stage delay d (a tenth of a ring period), CKB steps as the master
+* window opens (R0 rising), CKM rises 2 d later (R2 rising), and CKA steps 5 d after CKB as
+* the slave window opens (R0 falling): SKIP must settle within about 3 d of CKM's rise (0.15
+* of a switching period: 1.7 ns at code 31 tt, 1.2 ns at fast_hot) to block the next CKA
+* step; a later SKIP blocks the one after. dco_tb raises SKIP asynchronously (not checked:
+* SKIP changing inside a slave window).
+* RUN low: the ring halts in a forced state (R0, R2, R4 high; R1, R3 low), the bias legs turn
+* off, CKA = CKB = CKM = 0.
+*
+* There is no edge-triggered flop: the first build's flops took their two clock lines from an
+* inverter chain, and while both were low the D -> Q loop raced through, so at loose tolerance
+* the counter dropped ring edges. Here master and slave windows are a half ring period apart.
 *
 * Bias: the diode MPB sinks I = (VDDL - Vsg)/R_leg through each selected rhigh leg (T_i high
 * closes its nmos foot switch). Two always-on legs on RUN keep the low codes defined, so
 * f_sw ~ (code + 2) x slope. MPB's gate BP starves the ring's pmos directly; MPC/MNB mirror
-* it to BN for the ring's nmos. Pull-up and pull-down currents are 1/4 of the leg current.
+* it to BN for the ring's nmos.
 * Corner spread: rhigh is +25% at wcs and -2300 ppm/K, and Vsg rises at ss/cold while VDDL
 * falls, so the leg current at slow_cold is about half of tt; the tt slope is set so that
 * code 31 still reaches 40 MHz at slow_cold.
+*
+* Measured (benches/cells/dco_tb.sp: the chip's VDDL package and 100 pF decoupling, 15 fF
+* loads; see the figures in the bench's header):
+*   f_sw at codes 31 / 24 / 16 / 8 / 4, trap reltol 1e-3 xtrtol 7 rshunt 1e10, schematic:
+*     tt 89.9 / 71.6 / 49.5 / 27.4 / 16.4 MHz, slow_cold 58.7 / 48.6 / 35.5 / 20.9 / 12.9,
+*     fast_hot 121.4 / 94.9 / 65.0 / 35.9 / 21.6; gear 1e-3 and trap 1e-3 within 0.5% of
+*     gear 1e-4 at every code and corner.
+*   CKA duty 49.7-50.5%, CKB lag 0.252-0.260 of a period, CKM rise at 0.45-0.50 of the way
+*   from CKB's rise to CKA's fall, twice a cycle; SKIP high: CKA, CKB move < 3 mV, CKM runs on.
+*   Supply at code 31: 38.8 uA tt (42.6 with the decoupling's 3.8 uA gate leakage).
+*   Devices: 106 lv MOS, 2 kit inv_1, 33 rhigh.
 .subckt dco VDDL VSS RUN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 SKIP CKA CKB CKM
 
@@ -20,31 +43,31 @@
 * MPB: wide, long diode (w 8 / l 1): weak inversion keeps Vsg near |Vt| (~0.55 V at tt),
 *      leaving the most headroom across the legs; long l for mirror accuracy.
 XMPB BP BP VDDL VDDL sg13_lv_pmos w=8u l=1u ng=4
-* unit legs: rhigh w 0.5 u, l 400 u (~1.2 Mohm, ~0.55 uA at tt), one per code bit; bn to VSS.
-*   Longer legs (less current) settle slower: a leg's plate capacitance charges through its
-*   own resistance when its foot opens, and l 800 u (4x the RC) left f_sw still drifting
-*   300 ns after a code step (code 16 -> 8 on dco_tb's sources, tt, schematic).
+* unit legs: rhigh w 0.5 u, l 400 u (~1.2 Mohm, ~0.5 uA at tt), one per code bit; bn to VSS.
+*   A leg's plate (about 20 fF) charges BP through R_leg/(code + 2) after a code step: about
+*   84 ns at code 8 and 140 ns at code 4, so f_sw settles within 250 ns at the low codes.
+*   Longer legs settle slower (l 800 u still drifted 300 ns after a step, first build).
 * Foot switches: minimum lv nmos (a few kohm on, negligible beside the leg).
-XR0  BP L0 VSS rhigh w=0.5e-6 l=400e-6
-XS0  L0 T0 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR1  BP L1 VSS rhigh w=0.5e-6 l=400e-6
-XS1  L1 T1 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR2  BP L2 VSS rhigh w=0.5e-6 l=400e-6
-XS2  L2 T2 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR3  BP L3 VSS rhigh w=0.5e-6 l=400e-6
-XS3  L3 T3 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR4  BP L4 VSS rhigh w=0.5e-6 l=400e-6
-XS4  L4 T4 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR5  BP L5 VSS rhigh w=0.5e-6 l=400e-6
-XS5  L5 T5 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR6  BP L6 VSS rhigh w=0.5e-6 l=400e-6
-XS6  L6 T6 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR7  BP L7 VSS rhigh w=0.5e-6 l=400e-6
-XS7  L7 T7 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR8  BP L8 VSS rhigh w=0.5e-6 l=400e-6
-XS8  L8 T8 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-XR9  BP L9 VSS rhigh w=0.5e-6 l=400e-6
-XS9  L9 T9 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR0 BP L0 VSS rhigh w=0.5e-6 l=400e-6
+XS0 L0 T0 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR1 BP L1 VSS rhigh w=0.5e-6 l=400e-6
+XS1 L1 T1 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR2 BP L2 VSS rhigh w=0.5e-6 l=400e-6
+XS2 L2 T2 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR3 BP L3 VSS rhigh w=0.5e-6 l=400e-6
+XS3 L3 T3 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR4 BP L4 VSS rhigh w=0.5e-6 l=400e-6
+XS4 L4 T4 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR5 BP L5 VSS rhigh w=0.5e-6 l=400e-6
+XS5 L5 T5 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR6 BP L6 VSS rhigh w=0.5e-6 l=400e-6
+XS6 L6 T6 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR7 BP L7 VSS rhigh w=0.5e-6 l=400e-6
+XS7 L7 T7 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR8 BP L8 VSS rhigh w=0.5e-6 l=400e-6
+XS8 L8 T8 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR9 BP L9 VSS rhigh w=0.5e-6 l=400e-6
+XS9 L9 T9 FT VSS sg13_lv_nmos w=0.3u l=0.13u
 XR10 BP L10 VSS rhigh w=0.5e-6 l=400e-6
 XS10 L10 T10 FT VSS sg13_lv_nmos w=0.3u l=0.13u
 XR11 BP L11 VSS rhigh w=0.5e-6 l=400e-6
@@ -90,103 +113,112 @@ XS30 L30 T30 FT VSS sg13_lv_nmos w=0.3u l=0.13u
 * XSR: common foot of the code legs, open while RUN is low, so a halted DCO draws no bias
 *      whatever its code (w 2: ~1 kohm, 20 uA at most).
 XSR  FT RUN VSS VSS sg13_lv_nmos w=2u l=0.13u
-* always-on floor of two unit legs, switched by RUN so a halted DCO draws nothing: the ring
-* never runs starved below two units' current, where its slow edges sat at the squaring
-* inverter's threshold and stopped the transient (dco_tb, tt, near code 2 with a quarter leg).
-* f_sw ~ (code + 2) x slope; the light-load packets are set by the edge skip, not by f_sw.
+* always-on floor of two unit legs, switched by RUN: the ring never runs starved below two
+* units' current. f_sw ~ (code + 2) x slope; light load is set by the edge skip, not by f_sw.
 XRA1 BP LA VSS rhigh w=0.5e-6 l=400e-6
 XRA2 BP LA VSS rhigh w=0.5e-6 l=400e-6
 XSA  LA RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* MPC/MNB: BP -> BN mirror: MPC (w 0.5 / l 1) copies 1/16 of the leg current into the nmos
-*          diode MNB (w 0.25 / l 1), a quarter of the starve nmos, which therefore carries
-*          1/4 of the leg current, as the starve pmos does: pull-down equals pull-up. A 1:1
-*          branch (w 2 / w 1) cost 1/4 of the leg current, 4 uA at code 31, for nothing.
+* MPC/MNB: BP -> BN. MPC (w 0.5 / l 1) copies 1/16 of the leg current into the nmos diode
+*          MNB (w 0.5 / l 1); the starve nmos (w 1.3 / l 1) then carries 1.3/0.5 x 1/16 of
+*          the leg current, as the starve pmos (w 1.3 / l 1 against MPB's 8) does: pull-down
+*          equals pull-up, so the ring nodes' duty stays near 50% at every code.
 XMPC BN BP VDDL VDDL sg13_lv_pmos w=0.5u l=1u
-XMNB BN BN VSS VSS sg13_lv_nmos w=0.25u l=1u
+XMNB BN BN VSS VSS sg13_lv_nmos w=0.5u l=1u
 
-* ---- ring: one starved NAND (RUN) and four starved inverters ---------------------------
-* starve pmos w 2 / l 1 = 1/4 of MPB; starve nmos w 1 / l 1 = 4 MNB: 1/4 of the leg current each.
-* The ratio sets code 31 near 80 MHz at tt, so that slow_cold (about 0.55 x tt) still reaches 40.
+* ---- ring: one starved NAND (RUN) and four starved inverters, 2 f_sw -------------------
+* starve pmos w 1.3 / l 1, starve nmos w 1.3 / l 1: 0.163 of the leg current each; the width
+* sets code 31 near 90 MHz at tt (w 1.2: 80 MHz, 1.35: 95, 1.5: 112; dco_tb, tt, trap 1e-3),
+* and slow_cold (0.65 x tt) still reaches 40.
 * switching devices minimum size: the ring's node capacitance sets the current per MHz.
-* stage 0: NAND(R4, RUN) -> R0; XP0R pulls R0 to VDDL while RUN is low (halt state R0 high).
-XP0S P0 BP VDDL VDDL sg13_lv_pmos w=2u l=1u
+* stage 0: NAND(R4, RUN) -> R0; XP0R pulls R0 to VDDL while RUN is low.
+XP0S P0 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
 XP0  R0 R4 P0 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XP0R R0 RUN VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
 XN0  R0 R4 N0A VSS sg13_lv_nmos w=0.3u l=0.13u
 XN0R N0A RUN N0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN0S N0 BN VSS VSS sg13_lv_nmos w=1u l=1u
+XN0S N0 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
 * stages 1..4: starved inverters
-XP1S P1 BP VDDL VDDL sg13_lv_pmos w=2u l=1u
+XP1S P1 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
 XP1  R1 R0 P1 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN1  R1 R0 N1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN1S N1 BN VSS VSS sg13_lv_nmos w=1u l=1u
-XP2S P2 BP VDDL VDDL sg13_lv_pmos w=2u l=1u
+XN1S N1 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
+XP2S P2 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
 XP2  R2 R1 P2 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN2  R2 R1 N2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN2S N2 BN VSS VSS sg13_lv_nmos w=1u l=1u
-XP3S P3 BP VDDL VDDL sg13_lv_pmos w=2u l=1u
+XN2S N2 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
+XP3S P3 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
 XP3  R3 R2 P3 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN3  R3 R2 N3 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN3S N3 BN VSS VSS sg13_lv_nmos w=1u l=1u
-XP4S P4 BP VDDL VDDL sg13_lv_pmos w=2u l=1u
+XN3S N3 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
+XP4S P4 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
 XP4  R4 R3 P4 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN4  R4 R3 N4 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN4S N4 BN VSS VSS sg13_lv_nmos w=1u l=1u
+XN4S N4 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
+* halt state forced (floating ring nodes drifted to mid-rail and drew 1.2 uA through the
+* squarers, candidate v1): R1, R3 pulled low by RST, R2, R4 high by RUN (minimum devices).
+XH1 R1 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XH2 R2 RUN VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
+XH3 R3 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XH4 R4 RUN VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
 
-* ---- ring clock, comparator tap --------------------------------------------------------
-* Two plain inverters square the starved ring's slow edges; RCK is high while halted.
-XI1 RB R4 VDDL VSS sg13g2_inv_1
-XI2 RCK RB VDDL VSS sg13g2_inv_1
-* CKM = RCK inverted; inv_2 drives the cal_mux and its wire.
-XI3 CKM RCK VDDL VSS sg13g2_inv_2
+* ---- squaring: minimum inverters on R0, R1, R2 (their input is one more ring load) ------
+XRAP RA R0 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XRAN RA R0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XR1P R1N R1 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XR1N R1N R1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XR2P R2N R2 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XR2N R2N R2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* CKM = NOR(R2N, RST) = R2 AND RUN: 1.2 / 0.5 drive 15 fF (cal_mux and comparator clock
+* buffer) with edges near those of a kit inv_1.
+XM1 M1 R2N VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u
+XM2 CKM RST M1 VDDL sg13_lv_pmos w=1.2u l=0.13u
+XM3 CKM R2N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM4 CKM RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XIR RST RUN VDDL VSS sg13g2_inv_1
+XIS SKIPB SKIP VDDL VSS sg13g2_inv_1
 
-* ---- edge skip and divide-by-4 ---------------------------------------------------------
-* lgcp latches GATE = not SKIP while RCK is low; a skipped edge never reaches the counter.
-XI4 SKIPB SKIP VDDL VSS sg13g2_inv_1
-XCG GCK RCK SKIPB VDDL VSS sg13g2_lgcp_1
-* Johnson counter 00 -> 10 -> 11 -> 01: CKA = Q1, CKB = Q2 (a quarter period later).
-* RUN low clears both (RB input). The flops are dco_dff below; their clock inverters are
-* shared: GN = not GCK, GP = GCK buffered.
-XI5 GN GCK VDDL VSS sg13g2_inv_1
-XI6 GP GN VDDL VSS sg13g2_inv_1
-XI7 RST RUN VDDL VSS sg13g2_inv_1
-XF1 VDDL VSS Q2N GP GN RUN RST CKA Q1N dco_dff
-XF2 VDDL VSS CKA GP GN RUN RST CKB Q2N dco_dff
-* estimated wire load of the ring clock to the gate and the buffers
-CW1 RCK VSS 2f
+* ---- windows ---------------------------------------------------------------------------
+* slave window G = R0 low AND R1 low AND SKIP low (GN = NAND3(RA, R1N, SKIPB)): one stage
+* delay after R0 falls. Series nmos w 0.5 keep GN's fall near a single device's.
+XG1 GN RA VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
+XG2 GN R1N VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
+XG3 GN SKIPB VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
+XG4 GN RA G4 VSS sg13_lv_nmos w=0.5u l=0.13u
+XG5 G4 R1N G5 VSS sg13_lv_nmos w=0.5u l=0.13u
+XG6 G5 SKIPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XG7 G GN VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XG8 G GN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* master window ME = R0 high AND R1 high (NOR2(RA, R1N)): one stage delay after R0 rises,
+* half a ring period from the slave's window, so the two never open together.
+XE1 E1 RA VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u
+XE2 ME R1N E1 VDDL sg13_lv_pmos w=0.6u l=0.13u
+XE3 ME RA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XE4 ME R1N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XE5 MEB ME VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XE6 MEB ME VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* ---- counter: two latches, minimum pass gates ------------------------------------------
+* slave (window G): S <- CKB; CKA = NOR(S, RST); SF = not CKA; S <- SF outside the window.
+* So CKA = not CKB after each slave window. NOR 1.2 / 0.5: 15 fF of level shifter and wire.
+XA1 S G CKB VSS sg13_lv_nmos w=0.3u l=0.13u
+XA2 S GN CKB VDDL sg13_lv_pmos w=0.3u l=0.13u
+XA3 S GN SF VSS sg13_lv_nmos w=0.3u l=0.13u
+XA4 S G SF VDDL sg13_lv_pmos w=0.3u l=0.13u
+XA9 A9 S VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u
+XA10 CKA RST A9 VDDL sg13_lv_pmos w=1.2u l=0.13u
+XA11 CKA S VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XA12 CKA RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XA13 SF CKA VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XA14 SF CKA VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* master (window ME): M <- SF; CKB = NOR(M, RST) = CKA after each master window.
+XB1 M ME SF VSS sg13_lv_nmos w=0.3u l=0.13u
+XB2 M MEB SF VDDL sg13_lv_pmos w=0.3u l=0.13u
+XB3 M MEB MF VSS sg13_lv_nmos w=0.3u l=0.13u
+XB4 M ME MF VDDL sg13_lv_pmos w=0.3u l=0.13u
+XB9 B9 M VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u
+XB10 CKB RST B9 VDDL sg13_lv_pmos w=1.2u l=0.13u
+XB11 CKB M VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB12 CKB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XB13 MF CKB VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XB14 MF CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends dco
-
-* dco_dff: static positive-edge master-slave flop with asynchronous clear, for the DCO's
-* counter (transistor level: 20 devices). CP/CN are the clock and its inverse; RB low and
-* R high clear it. The master's NAND and the slave's NOR both clear, so master and slave
-* agree while the clock is high and a clear released with the clock high leaves Q = 0.
-* Output Q: NOR2 sized for 15 fF of level-shifter input and wire plus the other flop's D;
-* QN = not Q.
-.subckt dco_dff VDD VSS D CP CN RB R Q QN
-* TG1 D -> M while CP is low
-XT1N D CN M VSS sg13_lv_nmos w=0.3u l=0.13u
-XT1P D CP M VDD sg13_lv_pmos w=0.3u l=0.13u
-* MB = NAND(M, RB)
-XA1 MB M VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XA2 MB RB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XA3 MB M A3 VSS sg13_lv_nmos w=0.3u l=0.13u
-XA4 A3 RB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* MF = not MB, back to M while CP is high (TG2)
-XB1 MF MB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XB2 MF MB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XT2N MF CP M VSS sg13_lv_nmos w=0.3u l=0.13u
-XT2P MF CN M VDD sg13_lv_pmos w=0.3u l=0.13u
-* TG3 MB -> S while CP is high
-XT3N MB CP S VSS sg13_lv_nmos w=0.3u l=0.13u
-XT3P MB CN S VDD sg13_lv_pmos w=0.3u l=0.13u
-* Q = NOR(S, R)
-XO1 O1 S VDD VDD sg13_lv_pmos w=1.2u l=0.13u
-XO2 Q R O1 VDD sg13_lv_pmos w=1.2u l=0.13u
-XO3 Q S VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XO4 Q R VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* QN = not Q, back to S while CP is low (TG4)
-XC1 QN Q VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XC2 QN Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XT4N QN CN S VSS sg13_lv_nmos w=0.3u l=0.13u
-XT4P QN CP S VDD sg13_lv_pmos w=0.3u l=0.13u
-.ends dco_dff
