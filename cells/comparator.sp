@@ -1,7 +1,27 @@
-* comparator: StrongARM latch with 6-bit capacitive offset trim and SR output latch, VDDL.
+* comparator: StrongARM latch behind a sample-and-hold input, with 6-bit capacitive offset trim
+* and an SR output latch, VDDL.
 * Evaluates while CLK is high, resets while it is low; a NOR SR latch behind two inverters
-* holds OUT between decisions. OUT = 1 when V(INP) + trim > V(INN); INP is the divider tap (OUT high = rail high).
+* holds OUT between decisions. OUT = 1 when V(INP) + trim > V(INN); INP is the divider tap
+* (OUT high = rail high).
+* Input sampling: INP and INN reach the input pair's gates GP and GN through transmission gates
+* that close only while the latch has been in reset for a while (CLK low and the reset clock
+* CKR low) and open as soon as CLK rises, before the tail turns on. Each gate node carries a
+* hold capacitor. The latch's kickback (the tail falling, the drains regenerating) then lands
+* on the hold capacitor alone, and the reset (P, Q, X, Y and the tail T to VDDL) takes it all
+* back before the gates close again, so the charge the tap and REFR exchange with the
+* comparator does not depend on the decision, nor on how often or how long it decides.
+* Without it, the pair's gate charge (about 18 fC a side in evaluation) came from the tap and
+* REFR: the sampling instant saw them raised by the mean held charge over C (+6 mV on REFR at
+* 200 MHz, rising with the clock's duty), so calibration (CMPCK, rare decisions, both inputs
+* on REFR) and operation (DCO tap, 50% duty, INP on the tap) trimmed different offsets
+* (benches/offset.sp, tt, sample 2: no trip in the +-4 mV trimmed ramp).
 * Offset budget: raw sigma <= 5 mV; trim range >= +-25 mV, LSB <= 1.5 mV (architecture.md).
+* Measured with the sampled input (150 fF hold): benches/offset.sp, tt, 20 samples, gear 1e-4:
+* trimmed offset at the tap 0.19 to 1.80 mV in the 18 runs that finished, raw rms 4.3 mV;
+* benches/cells/comparator_tb.sp, tt, trips read from the rail's timing: range 90.4 mV
+* (+48.2 / -42.2), LSB 1.43 mV mean, 1.60 mV from code 31 to 32 (before: 77.6 mV, 1.23 and
+* 0.81 mV), 60 uA from VDDL at 250 MHz (43 uA before). The rail-timed trips include the hold's
+* lag; the bench now reads V(TAP) - V(REFR) at the sampling edge, not yet run.
 * Trim: offset-binary code TRIM5..TRIM0. Each bit is an lv nmos capacitor, gate on the INP
 * side's integrating node X, source and drain on its (buffered) TRIM line: a low line leaves
 * the channel inverted while X falls (full gate capacitance), a high line keeps it off
@@ -11,28 +31,57 @@
 * 32 units on and Y 31, at code 32 the reverse, so the trim is zero between codes 31 and 32.
 .subckt comparator VDDL VSS CLK INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
 
-* clock buffer: CLK -> CKN -> CKI; inv_4 drives the tail and the four reset gates (~15 fF).
+* clock: CLK -> CKN -> CKD -> CKDN -> CKI, four stages (~100 ps at tt) so that the input
+* gates are open before the tail turns on; inv_4 drives the tail and the five reset gates.
 XB1 CKN CLK VDDL VSS sg13g2_inv_1
-XB2 CKI CKN VDDL VSS sg13g2_inv_4
+XB2 CKD CKN VDDL VSS sg13g2_inv_1
+XB3 CKDN CKD VDDL VSS sg13g2_inv_1
+XB4 CKI CKDN VDDL VSS sg13g2_inv_4
+* reset clock CKR: CKI two stages later, so the gates close only once the reset pmos have
+* pulled P, Q, X, Y and T most of the way to VDDL
+XB5 CKRN CKI VDDL VSS sg13g2_inv_1
+XB6 CKR CKRN VDDL VSS sg13g2_inv_1
+* sample enable S = CLK nor CKR (high while sampling), SB its inverse for the pmos
+XS1 S CLK CKR VDDL VSS sg13g2_nor2_1
+XS2 SB S VDDL VSS sg13g2_inv_1
+* input transmission gates, l 0.13: nmos w 1, pmos w 2 (at 0.8 V the pmos, |Vgs| 0.8 V, does
+* the conduction: 2.4 kohm at 0.8 V, tt; the nmos adds little, 1.5 Mohm, but balances the pmos's
+* charge injection); one per side, drawn alike
+XSN1 INP S GP VSS sg13_lv_nmos w=1u l=0.13u
+XSP1 INP SB GP VDDL sg13_lv_pmos w=2u l=0.13u
+XSN2 INN S GN VSS sg13_lv_nmos w=1u l=0.13u
+XSP2 INN SB GN VDDL sg13_lv_pmos w=2u l=0.13u
+* hold capacitors: 150 fF MIM (10 um square) a side, six times the pair's gate capacitance
+* that shares the held difference as the tail falls (about 25 fF). With the 2.4 kohm gate the
+* held value lags a 0.1 mV/ns input by 3.3 ns at 250 MHz (4.7 ns with 300 fF; inputs through
+* 1 kohm and 150 fF, tt); 300 fF also moved the trip at code 32 from +1.8 to +3.4 mV in the
+* rail-timed ramps of benches/cells/comparator_tb.sp (tt, schematic) and did not improve the
+* offset bench.
+XCHP GP VSS cap_cmim w=10e-6 l=10e-6
+XCHN GN VSS cap_cmim w=10e-6 l=10e-6
 
 * M0 tail: w 4 / l 0.13, sets the integration current (~150 uA peak at tt) and hence speed.
 XM0 T CKI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 * M1/M2 input pair: w 10 / l 0.3 each (WL 3 um2): sigma(dVt) = 3.9 mV/sqrt(WL) = 2.25 mV per
 *       device from the kit's mismatch coefficient, 3.2 mV for the pair; drawn one by one.
 *       Input common mode 0.8 V leaves ~0.5 V Vgs at the start of integration.
-XM1 X INP T VSS sg13_lv_nmos w=10u l=0.3u ng=2
-XM2 Y INN T VSS sg13_lv_nmos w=10u l=0.3u ng=2
+XM1 X GP T VSS sg13_lv_nmos w=10u l=0.3u ng=2
+XM2 Y GN T VSS sg13_lv_nmos w=10u l=0.3u ng=2
 * M3/M4 cross-coupled nmos: w 2 / l 0.2; their offset is divided by the pair's gain.
 XM3 P Q X VSS sg13_lv_nmos w=2u l=0.2u
 XM4 Q P Y VSS sg13_lv_nmos w=2u l=0.2u
 * M5/M6 cross-coupled pmos: w 2 / l 0.2, they regenerate once P/Q fall below VDDL - |Vtp|.
 XM5 P Q VDDL VDDL sg13_lv_pmos w=2u l=0.2u
 XM6 Q P VDDL VDDL sg13_lv_pmos w=2u l=0.2u
-* reset pmos: P, Q, X, Y to VDDL while CLK is low (w 1 / l 0.13: ~1 ns reset at 200 MHz).
+* reset pmos: P, Q, X, Y to VDDL while CKI is low (w 1 / l 0.13: ~0.3 ns).
 XR1 P CKI VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 XR2 Q CKI VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 XR3 X CKI VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 XR4 Y CKI VDDL VDDL sg13_lv_pmos w=1u l=0.13u
+* tail reset: T to VDDL too (w 1 / l 0.13), so every decision starts from the same state,
+* however long the latch has rested; a floating T crept up through the pair and set the
+* gates' charge by the time since the last decision.
+XR5 T CKI VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 
 * Trim, differential: bit i is 2^i units on X (source and drain on TRIMi, buffered) and 2^i
 * units on Y (on TRIMi inverted). Unit = lv nmos w 0.15 / l 0.13 (w 0.2 gave 86 mV of range,

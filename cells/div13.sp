@@ -4,8 +4,8 @@
 * own (bn on VSS). Thirteen units: 4.2 Mohm, 0.31 uA at tt, 0.48 uA at fast_hot.
 * Thevenin source at the tap: 5 Ru || 8 Ru = 3.08 Ru (~985 kohm).
 * Speed-up: CT across the top five units, CB from the tap to VSS, CT x 5 Ru = CB_total x 8 Ru.
-* CB_total = CB + about 60 fF of other tap load (comparator gate through cal_mux, the units'
-* own plate capacitance, wire), 500 fF in all.
+* CB_total = CB + about 60 fF of other tap load (cal_mux's gates and the comparator's
+* sampling switch, the units' own plate capacitance, wire), 500 fF in all.
 * Replica: VREF reaches REFR through 3 Ru (2.5% below the tap's 3.08 Ru; only the time
 * constant of the kickback recovery depends on it) and sees CR = CT + CB; cal_mux gives INN
 * the same gate and hold capacitor as INP.

@@ -6,8 +6,8 @@
 * Thevenin source at the tap: 3 Ru || 2 Ru = 1.2 Ru (~385 kohm).
 * Speed-up: CT across the top three units and CB from the tap to VSS hold the same ratio as
 * the resistors (CT x 3 Ru = CB_total x 2 Ru), so the tap follows rail ripple at once.
-* CB_total = CB + the tap's other load (comparator gate through cal_mux, the units' own
-* plate capacitance, wire): about 60 fF by estimate, 600 fF in all.
+* CB_total = CB + the tap's other load (cal_mux's gates and the comparator's sampling switch,
+* the units' own plate capacitance, wire): about 60 fF by estimate, 600 fF in all.
 * Replica: VREF reaches REFR through 1.2 Ru (one unit and five in parallel) and sees CR =
 * CT + CB; cal_mux gives INN the same gate and hold capacitor as INP, so the comparator's
 * kickback on INN meets the same R and C as on INP.

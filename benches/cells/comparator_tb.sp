@@ -1,14 +1,15 @@
 * comparator_tb: comparator with cal_mux and div20 as its source (benches/cells/comparator_tb.sp)
-* What it measures: the trip point (tap minus REFR, in mV, when OUT first reads high) while
-* the rail ramps up through the trip, at several trim codes: it gives trim range, LSB and the
-* code of zero offset; the decision time (comparator CLK rising to OUT at 50%) with the tap
-* 2 mV above and below REFR at code 32; then CAL and CKSEL high: INP = REFR, the comparator
-* clocked from CLK, OUT high at code 63 and low at code 0.
+* What it measures: the trip point (tap minus REFR, in mV, at the clock edge whose decision
+* first reads high) while the rail ramps up through the trip, at several trim codes: it gives
+* trim range, LSB and the code of zero offset; the decision time (comparator CLK rising to
+* OUT at 50%) with the tap 5 mV above and below REFR at code 32 (the trip at code 32 lay
+* near +2 mV in the rail-timed reading once the comparator sampled its inputs); then CAL and
+* CKSEL high: INP = REFR, the comparator clocked from CLK, OUT high at code 63 and low at code 0.
 * Sources: VDDL through 0.5 ohm; the rail V20 through 1 ohm; VREF through 1 kohm with 10 pF;
 * the cell's mid tap CKM at 250 MHz (the ring's rate at code 31, 4 f_sw) and CLK at 50 MHz, both
 * through 50 ohm with 100 ps edges; CAL, CKSEL and the trim lines as the controller drives
-* them (kit buffer, or 100 ohm with 100 ps edges). The tap is the real div20, so the kickback
-* meets its real source impedance on INP and the replica on INN. Load on OUT: 10 fF
+* them (kit buffer, or 100 ohm with 100 ps edges). The tap is the real div20, so the sampling
+* charge meets its real source impedance on INP and the replica on INN. Load on OUT: 10 fF
 * (synchroniser flop input and wire, an estimate).
 VDD VDDS 0 {vlogic}
 RDD VDDS VDDL 0.5
@@ -28,7 +29,7 @@ XCMP VDDL 0 CKC INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT comparator
 COUT OUT 0 10f
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
 .csparam vt={vlogic/2}
-VTOP RS 0 PWL(0.0000n 2.000000 100.0000n 1.800000 900.0000n 2.200000 1000.0000n 1.800000 1800.0000n 2.200000 1900.0000n 1.800000 2700.0000n 2.200000 2800.0000n 1.800000 3600.0000n 2.200000 3700.0000n 2.005000 3702.5000n 2.005000 3702.7000n 1.995000 3722.5000n 1.995000 3722.7000n 2.005000 3742.5000n 2.005000 3742.7000n 1.995000 3762.5000n 1.995000 3762.7000n 2.005000 3782.5000n 2.005000 3782.7000n 1.995000 3802.5000n 1.995000 3802.7000n 2.005000 3822.5000n 2.005000 3822.7000n 1.995000 3842.5000n 1.995000 3842.7000n 2.005000 3862.5000n 2.005000 3862.7000n 1.995000 3882.5000n 1.995000 3882.7000n 2.005000 4320.0000n 2.005000)
+VTOP RS 0 PWL(0.0000n 2.000000 100.0000n 1.800000 900.0000n 2.200000 1000.0000n 1.800000 1800.0000n 2.200000 1900.0000n 1.800000 2700.0000n 2.200000 2800.0000n 1.800000 3600.0000n 2.200000 3700.0000n 2.012500 3702.5000n 2.012500 3702.7000n 1.987500 3722.5000n 1.987500 3722.7000n 2.012500 3742.5000n 2.012500 3742.7000n 1.987500 3762.5000n 1.987500 3762.7000n 2.012500 3782.5000n 2.012500 3782.7000n 1.987500 3802.5000n 1.987500 3802.7000n 2.012500 3822.5000n 2.012500 3822.7000n 1.987500 3842.5000n 1.987500 3842.7000n 2.012500 3862.5000n 2.012500 3862.7000n 1.987500 3882.5000n 1.987500 3882.7000n 2.012500 4320.0000n 2.012500)
 VTR0 TRS0 0 PWL(0 0 950n 0 950.1n {vlogic} 1850n {vlogic} 1850.1n 0 2750n 0 2750.1n {vlogic} 3650n {vlogic} 3650.1n 0 3940n 0 3940.1n {vlogic} 4120n {vlogic} 4120.1n 0)
 RTR0 TRS0 TRIM0 100
 VTR1 TRS1 0 PWL(0 0 950n 0 950.1n {vlogic} 1850n {vlogic} 1850.1n 0 2750n 0 2750.1n {vlogic} 3650n {vlogic} 3650.1n 0 3940n 0 3940.1n {vlogic} 4120n {vlogic} 4120.1n 0)
@@ -48,20 +49,33 @@ VCKS CKSS 0 PWL(0 0 3920n 0 3920.1n {vlogic})
 set noaskquit
 save v(out) v(ckc) v(top) v(tap) v(refr) i(vdd)
 run
+* each trip: the first rising output in the ramp, and V(TAP) - V(REFR) at the clock edge that
+* sampled it (the rail-timed reading also counts the divider's and the hold's lag)
+let dtr = v(tap) - v(refr)
 meas tran tt0 when v(out)=vt rise=1 td=120n
-let trip0_mv = -80 + (160)*(tt0*1e9 - 100)/800
+meas tran ck0 when v(ckc)=vt rise=last from=110n to=$&tt0
+meas tran d0 find dtr at=$&ck0
 meas tran tt1 when v(out)=vt rise=1 td=1020n
-let trip31_mv = -80 + (160)*(tt1*1e9 - 1000)/800
+meas tran ck1 when v(ckc)=vt rise=last from=1010n to=$&tt1
+meas tran d1 find dtr at=$&ck1
 meas tran tt2 when v(out)=vt rise=1 td=1920n
-let trip32_mv = -80 + (160)*(tt2*1e9 - 1900)/800
+meas tran ck2 when v(ckc)=vt rise=last from=1910n to=$&tt2
+meas tran d2 find dtr at=$&ck2
 meas tran tt3 when v(out)=vt rise=1 td=2820n
-let trip63_mv = -80 + (160)*(tt3*1e9 - 2800)/800
+meas tran ck3 when v(ckc)=vt rise=last from=2810n to=$&tt3
+meas tran d3 find dtr at=$&ck3
+let trip0_mv = 1e3*d0
+let trip31_mv = 1e3*d1
+let trip32_mv = 1e3*d2
+let trip63_mv = 1e3*d3
+let railtrip32_mv = -80 + (160)*(tt2*1e9 - 1900)/800
+print railtrip32_mv
 * decision segment from 3700 ns, calibration path from 3920 ns
 let trim_range_mv = trip0_mv - trip63_mv
 let lsb_avg_mv = trim_range_mv/63
 let lsb_mid_mv = trip31_mv - trip32_mv
 print trip0_mv trip31_mv trip32_mv trip63_mv trim_range_mv lsb_avg_mv lsb_mid_mv
-* decision time: CKC rising to OUT, tap +2 mV (OUT rises) and -2 mV (OUT falls)
+* decision time: CKC rising to OUT, tap +5 mV (OUT rises) and -5 mV (OUT falls)
 meas tran dr trig v(ckc) val=vt rise=1 td=3723n targ v(out) val=vt rise=1 td=3723n
 meas tran df trig v(ckc) val=vt rise=1 td=3703n targ v(out) val=vt fall=1 td=3703n
 let decide_rise_ns = 1e9*dr
