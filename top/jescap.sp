@@ -13,12 +13,25 @@
 XBCLK CLKI CLK VDDL VSS sg13g2_buf_2
 XBEN ENI EN VDDL VSS sg13g2_buf_1
 * on-chip decoupling. VIN: one more output-capacitor cell (about 450 pF, hv MOS, rated for
-* VIN), so the supply's bond wire (about 1 nH) and the chip form a damped tank (Z0 1.5 ohm,
-* Q about 1 with the wire's 1 ohm) instead of ringing at 800 MHz with Q 5 on the switching
-* edges. VDDL: 100 pF of lv MOS capacitance (w 4150 / l 2 um, about 12 fF/um2), Z0 3 ohm.
+* VIN), so the supply's bond wire (about 1 nH) and the chip form a tank of low Q instead of
+* ringing at 800 MHz with Q 5 on the switching edges. VDDL: 100 pF of MIM, twelve 75 um
+* squares (8.4 pF each): the first cut's lv MOS capacitor (w 4150 / l 2 um) leaked 3.8 uA of
+* gate current at tt and 27.5 uA at fast_hot (benches/cells/dco_tb.sp before RUN), more than
+* a DCO draws at code 31; MIM leaks nothing and is linear. Z0 with the wire: 3 ohm.
 * VREF: 10 pF MIM (with the bench's 1 kohm the reference is filtered at 16 MHz).
 XCDVIN VIN VSS cout
-XCDVDL VSS VDDL VSS VSS sg13_lv_nmos w=4150u l=2u ng=50
+XCDL1 VDDL VSS cap_cmim w=75u l=75u
+XCDL2 VDDL VSS cap_cmim w=75u l=75u
+XCDL3 VDDL VSS cap_cmim w=75u l=75u
+XCDL4 VDDL VSS cap_cmim w=75u l=75u
+XCDL5 VDDL VSS cap_cmim w=75u l=75u
+XCDL6 VDDL VSS cap_cmim w=75u l=75u
+XCDL7 VDDL VSS cap_cmim w=75u l=75u
+XCDL8 VDDL VSS cap_cmim w=75u l=75u
+XCDL9 VDDL VSS cap_cmim w=75u l=75u
+XCDL10 VDDL VSS cap_cmim w=75u l=75u
+XCDL11 VDDL VSS cap_cmim w=75u l=75u
+XCDL12 VDDL VSS cap_cmim w=75u l=75u
 XCDREF VREF VSS cap_cmim w=60u l=111u
 
 * ---- controller: one input vector in[3:0] = {CMP13 CMP20 EN CLK}, one output vector out[88:0]

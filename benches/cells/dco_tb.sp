@@ -8,8 +8,9 @@
 * current (the decoupling's gate leakage included: idd_h0_ua, before the first RUN, is that
 * leakage plus the DCO's halt current).
 * Supply: the chip's VDDL as the DCO sees it: the fixture's package (benches/fixture.sp: 1 ohm
-* source, 1 nH bond wire with 3 ohm across it) into the chip's 100 pF VDDL decoupling (the lv
-* nmos XCDVDL of top/jescap.sp). Code lines through 100 ohm with 100 ps edges; RUN and SKIP from
+* source, 1 nH bond wire with 3 ohm across it) into the chip's 100 pF VDDL decoupling (twelve
+* 75 um MIM squares, XCDL1..12 of top/jescap.sp; the figures below were taken with the first
+* cut's lv nmos capacitor there, whose gate leakage idd_h0_ua then held). Code lines through 100 ohm with 100 ps edges; RUN and SKIP from
 * kit buffers (as the controller and the comparator drive them). Loads: CKA, CKB 15 fF
 * (level-shifter input 5 fF + 10 fF wire, estimate), CKM 15 fF (cal_mux and comparator clock
 * buffer, estimate).
@@ -41,7 +42,18 @@ VDD VDDS 0 {vlogic}
 RDD VDDS VDDW 1
 LDD VDDW VDDL 1n
 RPDD VDDW VDDL 3
-XCDVDL 0 VDDL 0 0 sg13_lv_nmos w=4150u l=2u ng=50
+XCDL1 VDDL 0 cap_cmim w=75u l=75u
+XCDL2 VDDL 0 cap_cmim w=75u l=75u
+XCDL3 VDDL 0 cap_cmim w=75u l=75u
+XCDL4 VDDL 0 cap_cmim w=75u l=75u
+XCDL5 VDDL 0 cap_cmim w=75u l=75u
+XCDL6 VDDL 0 cap_cmim w=75u l=75u
+XCDL7 VDDL 0 cap_cmim w=75u l=75u
+XCDL8 VDDL 0 cap_cmim w=75u l=75u
+XCDL9 VDDL 0 cap_cmim w=75u l=75u
+XCDL10 VDDL 0 cap_cmim w=75u l=75u
+XCDL11 VDDL 0 cap_cmim w=75u l=75u
+XCDL12 VDDL 0 cap_cmim w=75u l=75u
 VRUNS RUNS 0 PWL(0 0 50n 0 50.1n {vlogic} 2050n {vlogic} 2050.1n 0)
 XBR RUN RUNS VDDL 0 sg13g2_buf_1
 VSKS SKS 0 PWL(0 0 400n 0 400.1n {vlogic} 500n {vlogic} 500.1n 0)

@@ -1,0 +1,89 @@
+* regulation_body: the transient of the regulation and lightload benches (benches/regulation.sp,
+* benches/lightload.sp), which set the loads ld20 and ld13 before including it.
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.7u t_catch=0.35u
+.param light={min(ld20, ld13) < 0.5m}
+.param t0={t_load + t_catch} t1={t0 + (light ? 2.2u : 0.4u)}
+.csparam vlogic={vlogic} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
+* stored-energy estimates: cout on each rail at low frequency (benches/cells/cfly_tb.sp,
+* 515 / 501 pF at 2.0 / 1.3 V), the same cell on VIN, 100 pF on VDDL, and each flying capacitor
+* at its cell's size (cfly_up 9.1 pF, cfly_down 12 pF)
+.csparam crail=0.5n cvin=0.5n cvddl=100p cfly20=9.1p cfly13=12p
+.include $ROOT/benches/fixture.sp
+.include $ROOT/benches/running_ic.sp
+VML20 V20 l20 0
+IL20 l20 0 pwl(0 0 {t_load} 0 {t_load+10n} {ld20})
+VML13 V13 l13 0
+IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+10n} {ld13})
+.tran 2n {t1} 0 0.15n
+.control
+save v(V20) v(V13) v(VINP) v(VDDLP) i(VVIN) i(VVDDL) i(VML20) i(VML13) v(xdut.cka20) v(xdut.cka13)
++ v(xdut.s20_0) v(xdut.s20_1) v(xdut.s20_2) v(xdut.s20_3) v(xdut.s13_0) v(xdut.s13_1) v(xdut.s13_2) v(xdut.s13_3)
++ v(xdut.ct20_10) v(xdut.cb20_10) v(xdut.ct20_11) v(xdut.cb20_11) v(xdut.ct20_12) v(xdut.cb20_12) v(xdut.ct20_13) v(xdut.cb20_13) v(xdut.ct20_20) v(xdut.cb20_20) v(xdut.ct20_21) v(xdut.cb20_21) v(xdut.ct20_22) v(xdut.cb20_22) v(xdut.ct20_23) v(xdut.cb20_23) v(xdut.ct13_10) v(xdut.cb13_10) v(xdut.ct13_11) v(xdut.cb13_11) v(xdut.ct13_12) v(xdut.cb13_12) v(xdut.ct13_13) v(xdut.cb13_13) v(xdut.ct13_20) v(xdut.cb13_20) v(xdut.ct13_21) v(xdut.cb13_21) v(xdut.ct13_22) v(xdut.cb13_22) v(xdut.ct13_23) v(xdut.cb13_23)
+run
+rusage all
+let v20 = v(V20)
+let v13 = v(V13)
+let vinp = v(VINP)
+let vddlp = v(VDDLP)
+let ivin = i(VVIN)
+let ivddl = i(VVDDL)
+let il20 = i(VML20)
+let il13 = i(VML13)
+let cka20 = v(xdut.cka20)
+let cka13 = v(xdut.cka13)
+let fly20_10 = v(xdut.ct20_10) - v(xdut.cb20_10)
+let fly20_11 = v(xdut.ct20_11) - v(xdut.cb20_11)
+let fly20_12 = v(xdut.ct20_12) - v(xdut.cb20_12)
+let fly20_13 = v(xdut.ct20_13) - v(xdut.cb20_13)
+let fly20_20 = v(xdut.ct20_20) - v(xdut.cb20_20)
+let fly20_21 = v(xdut.ct20_21) - v(xdut.cb20_21)
+let fly20_22 = v(xdut.ct20_22) - v(xdut.cb20_22)
+let fly20_23 = v(xdut.ct20_23) - v(xdut.cb20_23)
+let fly13_10 = v(xdut.ct13_10) - v(xdut.cb13_10)
+let fly13_11 = v(xdut.ct13_11) - v(xdut.cb13_11)
+let fly13_12 = v(xdut.ct13_12) - v(xdut.cb13_12)
+let fly13_13 = v(xdut.ct13_13) - v(xdut.cb13_13)
+let fly13_20 = v(xdut.ct13_20) - v(xdut.cb13_20)
+let fly13_21 = v(xdut.ct13_21) - v(xdut.cb13_21)
+let fly13_22 = v(xdut.ct13_22) - v(xdut.cb13_22)
+let fly13_23 = v(xdut.ct13_23) - v(xdut.cb13_23)
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v20 v13 vinp vddlp ivin ivddl il20 il13 cka20 cka13 fly20_10 fly20_11 fly20_12 fly20_13 fly20_20 fly20_21 fly20_22 fly20_23 fly13_10 fly13_11 fly13_12 fly13_13 fly13_20 fly13_21 fly13_22 fly13_23
+echo "vlogic = $&vlogic" > cfg.txt
+echo "v20_target = 2.0" >> cfg.txt
+echo "v13_target = 1.3" >> cfg.txt
+echo "t0 = $&t0" >> cfg.txt
+echo "t1 = $&t1" >> cfg.txt
+echo "i20 = $&ld20" >> cfg.txt
+echo "i13 = $&ld13" >> cfg.txt
+echo "e_ctrl_pj = 2" >> cfg.txt
+echo "f_clk_mhz = 50" >> cfg.txt
+echo "c_v20 = $&crail" >> cfg.txt
+echo "c_v13 = $&crail" >> cfg.txt
+echo "c_vinp = $&cvin" >> cfg.txt
+echo "c_vddlp = $&cvddl" >> cfg.txt
+echo "c_fly20_10 = $&cfly20" >> cfg.txt
+echo "c_fly20_11 = $&cfly20" >> cfg.txt
+echo "c_fly20_12 = $&cfly20" >> cfg.txt
+echo "c_fly20_13 = $&cfly20" >> cfg.txt
+echo "c_fly20_20 = $&cfly20" >> cfg.txt
+echo "c_fly20_21 = $&cfly20" >> cfg.txt
+echo "c_fly20_22 = $&cfly20" >> cfg.txt
+echo "c_fly20_23 = $&cfly20" >> cfg.txt
+echo "c_fly13_10 = $&cfly13" >> cfg.txt
+echo "c_fly13_11 = $&cfly13" >> cfg.txt
+echo "c_fly13_12 = $&cfly13" >> cfg.txt
+echo "c_fly13_13 = $&cfly13" >> cfg.txt
+echo "c_fly13_20 = $&cfly13" >> cfg.txt
+echo "c_fly13_21 = $&cfly13" >> cfg.txt
+echo "c_fly13_22 = $&cfly13" >> cfg.txt
+echo "c_fly13_23 = $&cfly13" >> cfg.txt
+let n = length(v20) - 1
+* gt, not '>': in a control line '>' redirects the output to a file
+let sl20 = (v(xdut.s20_0)[n] gt 0.6) + (v(xdut.s20_1)[n] gt 0.6) + (v(xdut.s20_2)[n] gt 0.6) + (v(xdut.s20_3)[n] gt 0.6)
+let sl13 = (v(xdut.s13_0)[n] gt 0.6) + (v(xdut.s13_1)[n] gt 0.6) + (v(xdut.s13_2)[n] gt 0.6) + (v(xdut.s13_3)[n] gt 0.6)
+echo "v20_slices = $&sl20"
+echo "v13_slices = $&sl13"
+.endc
+.end

@@ -3,6 +3,40 @@
 Each entry names the bench or run that showed it. All figures are from the schematic (ngspice,
 kit models) unless said otherwise.
 
+## Second build: numerics of the whole converter
+- **"Timestep too small" in the whole converter was a NaN in a failed Newton attempt, not a
+  stiff node** (benches/cells/dco_tb.sp with `set ngdebug`: "non-convergence, node ... is
+  nan", every node NaN; each device evaluated alone at the last accepted voltages gave finite
+  results). The kit's PSP and r3_cmc models run through ngspice's OSDI interface and have no
+  voltage limiting; when a Newton attempt diverges to a NaN, ngspice shortens the step but
+  starts the next attempt from that NaN, so the step falls to 1e-21 s whatever the tolerance
+  (why itl4 and gmin did nothing). The attempts that diverge are the large steps (200 to
+  1500 ps) taken across a slow ring edge of a DCO, inside which a squarer, a gate and a latch
+  all switch. Seen in the whole converter under trap 1e-3 (0.694 us), gear 1e-3 (0.735 us with
+  the second build's power stage; 0.805 us with kit flops in the DCO counter; 0.689 us with the
+  two DCOs made unequal), and gear 1e-3 with the step capped at 0.5 ns (1.078 us): always just
+  as a DCO's ring edge triggered its squarer or counter (regulation deck copies saving the DCO
+  nodes, tt). Fix: every transient deck caps the step (`.tran` tmax) at 0.15 ns, which the
+  DCO bench showed to run at every code and corner (0.2 ns stopped); while the cells switch,
+  the converter's steps are 25 to 30 ps anyway.
+- **The DCO's first counter raced at loose tolerance** (dco_tb, trap 1e-3, tt: CKA made 29
+  rising edges where the ring clock made 128). Cause: the flops' two clock lines came from an
+  inverter chain; while both were low, master and slave gates conducted together and the
+  Johnson loop raced through. Fix: a counter of two latches opened in windows taken from ring
+  phases half a ring period apart (cells/dco.sp).
+- **The up cell's varactor returned NaN above about 52 C with bn on VSS**: the kit diode's
+  junction potential (vj 0.1 V) falls through zero between 50 and 55 C, and its depletion
+  capacitance is then NaN at any reverse bias. Fix: bn on the well (CB), so the diode is at
+  zero bias in every state; the bottom plate is the named estimate in cfly_up.
+- **Floating flying-capacitor nodes do not set the time step** (upcell_tb idle for 300 ns, trap
+  1e-3, tt: 2935 points with the varactors, 3025 with MIM capacitors in their place). What the
+  varactors cost is per iteration: about 19 us a unit, nearly three kit MOS.
+- **The supply pins' bond wires rang on every clock edge while nothing switched**
+  (calibration to 0.6 us, tt, trap 1e-3). The 1 nH wires with the chip's decoupling form tanks
+  at 240 and 500 MHz; the package model now carries 3 ohm across each wire (benches/fixture.sp),
+  an estimate of its loss there: 1669 points with it, 1358 with the wires shorted.
+
+
 ## Controller and co-simulation
 - **An 87-bit d_cosim output reached ngspice as all zeros.** Cause: the Icarus link of d_cosim
   moves one 32-bit word per port. Fix: rtl/jescap_cosim.sv exposes the output vector as three
