@@ -12,9 +12,14 @@
 * static current takes a supply detector, which this cell does not have.
 * Delay target <= 2 ns at slow_cold (ss, VIN 3.15 V, VDDL 1.14 V, -40 C), load: a
 * nonoverlap input or two slices' SLICE pins.
-* Measured (benches/cells/ls_tb.sp, schematic): delay rise/fall 0.83/0.95 ns at tt,
-* 1.11/1.00 ns at slow_cold, 0.68/0.92 ns at fast_hot; OUT stays low with VDDL = 0 at all
-* three (vin_first_out_v, vddl_late_out_v).
+* Measured (benches/cells/ls_tb.sp, schematic, gear reltol 1e-3 on a copy): delay
+* rise/fall 0.63/0.73 ns at tt, 0.81/0.78 ns at slow_cold, 0.52/0.70 ns at fast_hot
+* (first-round sizes at slow_cold: 0.95/0.91 ns); OUT stays low with VDDL = 0 at all
+* three (vin_first_out_v, vddl_late_out_v: below 1 mV at 290 ns, at most 12 mV on the
+* way).  Energy: a CK shifter at 30 MHz draws 16 uW from VIN (tt, gear reltol 1e-3, a
+* bench copy with the pair on its own VIN source: 42.4 -> 32.1 uW the pair, from MCQ
+* halved and the output inverter at 0.7x).  MN1/MN2 at 2 um saved little more and made
+* the rise delay 1.83 ns at slow_cold: they stay 3 um.
 .subckt ls_hv VDDL VIN VSS IN OUT
 * lv input inverter: small, the controller's buffer drives IN and MN1's gate directly.
 XIIP INB IN VDDL VDDL sg13_lv_pmos w=1.0u l=0.13u
@@ -34,10 +39,13 @@ XMP2 Q2 Q1 VIN VIN sg13_hv_pmos w=0.3u l=1.2u
 *     once MN1 pulls Q1 down.
 XMK Q2 Q1 VSS VSS sg13_hv_nmos w=0.3u l=2u
 * MCQ: hv pmos used as capacitor between Q1 and VIN (gate on Q1, body/source/drain on VIN):
-*      inverted and largest while Q1 is low, so a rising VIN drags Q1 up with it.
-XMCQ VIN Q1 VIN VIN sg13_hv_pmos w=2u l=1u
-* output inverter: drives a nonoverlap input (~10 fF) or two SLICE pins (~50 fF) in under
-* 1 ns; 2 um / 1 um (half the first cut: less charge on Q1 and OUT each edge).
-XOP OUT Q1 VIN VIN sg13_hv_pmos w=2u l=0.40u
-XON OUT Q1 VSS VSS sg13_hv_nmos w=1u l=0.45u
+*      inverted and largest while Q1 is low, so a rising VIN drags Q1 up with it.  1 um x
+*      1 um (half the first cut: it is charged every edge); with MP1 four times MP2 it
+*      still brings OUT up low (ls_tb vin_first_out_max_v 11 mV at slow_cold).
+XMCQ VIN Q1 VIN VIN sg13_hv_pmos w=1u l=1u
+* output inverter: drives a nonoverlap input (~8 fF) or two SLICE pins (~30 fF with the
+* smaller make-edge drivers of the slices) in under 1 ns; 1.4 um / 0.7 um (0.35x the first
+* cut: less charge on Q1 and OUT each edge).
+XOP OUT Q1 VIN VIN sg13_hv_pmos w=1.4u l=0.40u
+XON OUT Q1 VSS VSS sg13_hv_nmos w=0.7u l=0.45u
 .ends ls_hv

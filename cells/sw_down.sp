@@ -13,7 +13,10 @@
 *   hv nmos l 0.45, Vgs  2.0 V, source on V13 1.3 V: ~2.6 kohm um (body effect, bulk on VSS)
 * Measured (benches/cells/downcell_tb.sp, tt, schematic, 4 slices, 30 MHz, 1.5 mA, trap
 * reltol 1e-3): r_out 153 ohm, ripple 14.4 mV, efficiency 72.8% at V13 1.419 V (first cut
-* with 6 pF and the wider switches: 178 ohm, 22.2 mV, 66.1% at 1.382 V).
+* with 6 pF and the wider switches: 178 ohm, 22.2 mV, 66.1% at 1.382 V).  With the
+* make-edge drivers halved and the harness of the same round (gear reltol 1e-3 on a copy):
+* r_out 153.4 -> 156.3 ohm, ripple 16.5 -> 14.7 mV, efficiency 72.86 -> 73.92% at V13
+* 1.4194 -> 1.4152 V; the slower closing edges cost a little conduction time.
 * Not done: S3 on a gate of its own swinging V13..VIN (its source sits on V13).  It saves
 * about 0.1 pJ a slice a cycle at these widths (S3 gate about 16 fF, 1.3 V less swing) for
 * four more devices a slice (a second NOR), about +25% of the slice's simulation cost.
@@ -35,26 +38,34 @@ XS3 CT G34 V13 VSS sg13_hv_nmos w=5u l=0.45u ng=2
 *     coupling).
 XS4 CB G34 VSS VSS sg13_hv_nmos w=10u l=0.45u ng=4
 * ---- final drivers (one stage from PA/PB to each gate) --------------------------------
-* Each 0.55x the first cut with its switch, so every gate edge keeps its first-cut time.
+* Break edges (a switch opening) keep the first cut's time scaled with the switch (0.55x):
+* they must end well inside the dead time.  Make edges (a switch closing) are half that
+* again: a closing edge only has to finish well inside the 16.7 ns phase, and a slower one
+* loads PA/PAB/PBB less (the nonoverlap outputs' energy a cycle), softens the current step
+* into the flying capacitor, and widens the break-before-make gap at the gates
+* (benches/cells/nonoverlap_tb.sp, gate_gap_min_ns, slow_cold: 1.05 -> 1.41 ns with the
+* nonoverlap changes of the same round).
 * SLB: SLICE inverted for the NOR drivers; static, small.
 XIP SLB SLICE VIN VIN sg13_hv_pmos w=0.6u l=0.40u
 XIN SLB SLICE VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-* G1 = NAND(PA, SLICE): drives S1's gate (~22 fF).  Pull-down (S1 on) is two series nmos
-*      0.88 um each (~3.5 kohm); pull-up (S1 off, the break edge) one pmos 1.1 um (~4 kohm).
+* G1 = NAND(PA, SLICE): drives S1's gate (~22 fF).  Pull-down (S1 on, make) two series
+*      nmos 0.45 um each (~7 kohm, about 0.15 ns RC); pull-up (S1 off, the break edge) one
+*      pmos 1.1 um (~4 kohm).
 XD1P1 G1 PA    VIN VIN sg13_hv_pmos w=1.1u l=0.40u
 XD1P2 G1 SLICE VIN VIN sg13_hv_pmos w=1.1u l=0.40u
-XD1N1 G1 PA    D1M VSS sg13_hv_nmos w=0.88u l=0.45u
-XD1N2 D1M SLICE VSS VSS sg13_hv_nmos w=0.88u l=0.45u
-* G2 = NOR(PAB, SLB) = PA and SLICE: drives S2's gate (~14 fF).  Series pmos 1.65 um each
-*      (~5 kohm, S2 on); pull-down nmos 0.44 um (~3.5 kohm, S2 off, the break edge).
-XD2P1 G2 PAB D2M VIN sg13_hv_pmos w=1.65u l=0.40u
-XD2P2 D2M SLB VIN VIN sg13_hv_pmos w=1.65u l=0.40u
+XD1N1 G1 PA    D1M VSS sg13_hv_nmos w=0.45u l=0.45u
+XD1N2 D1M SLICE VSS VSS sg13_hv_nmos w=0.45u l=0.45u
+* G2 = NOR(PAB, SLB) = PA and SLICE: drives S2's gate (~14 fF).  Series pmos 0.8 um each
+*      (~11 kohm, S2 on, make); pull-down nmos 0.44 um (~3.5 kohm, S2 off, the break edge).
+XD2P1 G2 PAB D2M VIN sg13_hv_pmos w=0.8u l=0.40u
+XD2P2 D2M SLB VIN VIN sg13_hv_pmos w=0.8u l=0.40u
 XD2N1 G2 PAB VSS VSS sg13_hv_nmos w=0.44u l=0.45u
 XD2N2 G2 SLB VSS VSS sg13_hv_nmos w=0.44u l=0.45u
 * G34 = NOR(PBB, SLB) = PB and SLICE: drives S3 and S4 together (~36 fF; they close and
-*      open on the same edges).  Series pmos 2.75 um each (~3 kohm); pull-down 0.88 um.
-XD3P1 G34 PBB D3M VIN sg13_hv_pmos w=2.75u l=0.40u
-XD3P2 D3M SLB VIN VIN sg13_hv_pmos w=2.75u l=0.40u
+*      open on the same edges).  Series pmos 1.4 um each (~6 kohm, make); pull-down
+*      0.88 um (break).
+XD3P1 G34 PBB D3M VIN sg13_hv_pmos w=1.4u l=0.40u
+XD3P2 D3M SLB VIN VIN sg13_hv_pmos w=1.4u l=0.40u
 XD3N1 G34 PBB VSS VSS sg13_hv_nmos w=0.88u l=0.45u
 XD3N2 G34 SLB VSS VSS sg13_hv_nmos w=0.88u l=0.45u
 .ends sw_down

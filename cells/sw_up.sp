@@ -16,7 +16,10 @@
 *   hv nmos l 0.45, Vgs  2.0 V, source on V13 1.3 V, bulk VSS:   ~2.6 kohm um
 * Measured (benches/cells/upcell_tb.sp, tt, schematic, 4 slices, 30 MHz, 1 mA, trap
 * reltol 1e-3): r_out 163 ohm, ripple 24.4 mV, efficiency 70.3% at V20 2.137 V (first
-* cut, 6 pF and the wider switches: 201 ohm, 31.8 mV, 63.4% at 2.098 V).
+* cut, 6 pF and the wider switches: 201 ohm, 31.8 mV, 63.4% at 2.098 V).  With the GA/GB
+* make-edge drivers halved and the harness of the same round (gear reltol 1e-3 on a copy):
+* r_out 162.6 -> 165.4 ohm, ripple 23.7 -> 22.2 mV, efficiency 70.59 -> 71.29% at V20
+* 2.1368 -> 2.1340 V.
 * PAB is not used here (every phase-A gate is active low); the pin keeps the slices alike.
 .subckt sw_up VIN V20 V13 VSS CT CB PA PAB PB PBB SLICE
 * ---- power switches -------------------------------------------------------------------
@@ -32,29 +35,34 @@ XS3 CT GB V20 VIN sg13_hv_pmos w=22u l=0.40u ng=7
 *     while S3/S4 divide the step across C_fly.
 XS4 CB G4 V13 VSS sg13_hv_nmos w=18u l=0.45u ng=6
 * ---- final drivers (one stage from PA/PB to each gate) --------------------------------
-* Each 0.6x the first cut with its switches, so every gate edge keeps its first-cut time.
+* Break edges (a switch opening) keep the first cut's time scaled with the switches (0.6x):
+* they must end well inside the dead time.  Make edges (a switch closing) are half that
+* again: they load PA/PB/PBB less (the nonoverlap outputs' energy a cycle), soften the
+* current step into the flying capacitor and widen the break-before-make gap at the gates
+* (benches/cells/nonoverlap_tb.sp, gate_gap_up_ba_ns, slow_cold: 1.05 -> 1.41 ns with the
+* nonoverlap changes of the same round).
 * SLB: SLICE inverted for the NOR driver; static, small.
 XIP SLB SLICE VIN VIN sg13_hv_pmos w=0.6u l=0.40u
 XIN SLB SLICE VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 * GA = NAND(PA, SLICE): drives S1 and S2 together (~80 fF, they close and open on the same
-*      edges).  Series nmos 2.4 um each (~1.25 kohm, switches on); pmos 3 um (~1.5 kohm).
+*      edges).  Series nmos 1.2 um each (~2.5 kohm, switches on, make); pmos 3 um
+*      (~1.5 kohm, break).
 XDAP1 GA PA    VIN VIN sg13_hv_pmos w=3u l=0.40u
 XDAP2 GA SLICE VIN VIN sg13_hv_pmos w=3u l=0.40u
-XDAN1 GA PA    DAM VSS sg13_hv_nmos w=2.4u l=0.45u
-XDAN2 DAM SLICE VSS VSS sg13_hv_nmos w=2.4u l=0.45u
-* GB = NAND(PB, SLICE): drives S3 (~55 fF).  Series nmos 1.8 um each; pmos 2.1 um.
+XDAN1 GA PA    DAM VSS sg13_hv_nmos w=1.2u l=0.45u
+XDAN2 DAM SLICE VSS VSS sg13_hv_nmos w=1.2u l=0.45u
+* GB = NAND(PB, SLICE): drives S3 (~55 fF).  Series nmos 0.9 um each (make); pmos 2.1 um
+*      (break).
 XDBP1 GB PB    VIN VIN sg13_hv_pmos w=2.1u l=0.40u
 XDBP2 GB SLICE VIN VIN sg13_hv_pmos w=2.1u l=0.40u
-XDBN1 GB PB    DBM VSS sg13_hv_nmos w=1.8u l=0.45u
-XDBN2 DBM SLICE VSS VSS sg13_hv_nmos w=1.8u l=0.45u
-* G4 = NOR(PBB, SLB) = PB and SLICE: drives S4 (~42 fF).  Series pmos 3 um each.
-*      Lower swing: the pull-downs end on V13, not VSS, so G4 swings V13..VIN (2.0 V, not
-*      3.3 V).  S4's source is V13 and, with S4 open (phase A), CB sits near V20, above V13,
-*      so Vgs = 0 holds it open; the gate charge it takes from VIN drops by 40%, and it
-*      returns to V13 (the rail) in place of VSS.  Where CB dips below V13 in the dead time,
-*      S4 only conducts from V13 into CB, as it does in phase B.  At start-up V13 is near
-*      VSS and G4 low is VSS as before.  Pull-downs 1.2 um (Vgs 2.0 V with body effect, the
-*      break edge).
+XDBN1 GB PB    DBM VSS sg13_hv_nmos w=0.9u l=0.45u
+XDBN2 DBM SLICE VSS VSS sg13_hv_nmos w=0.9u l=0.45u
+* G4 = NOR(PBB, SLB) = PB and SLICE: drives S4 (~42 fF).  Series pmos 3 um each (make).
+*      Not halved with the other make edges: G4 rising is not a gap edge, so it gives no
+*      gate-gap margin, and the variant with it halved was the slowest to simulate
+*      (benches/cells/sw_tb.sp at fast_hot, gear reltol 1e-3, stopped after 5 min; 172 s
+*      as drawn here, 2773 of its 4648 points under 1 ps at 6.3 ns, the first phase-B
+*      closure after the bench's uic start; about 40 s with the first-round drivers).
 XD4P1 G4 PBB D4M VIN sg13_hv_pmos w=3u l=0.40u
 XD4P2 D4M SLB VIN VIN sg13_hv_pmos w=3u l=0.40u
 XD4N1 G4 PBB V13 VSS sg13_hv_nmos w=1.2u l=0.45u

@@ -16,6 +16,12 @@
 * 0.25 ns step cap), 153.4 ohm, 72.76%, 4216 points, 20800 iterations.  Mean, r_out and
 * efficiency hold within 0.2% at either; the ripple does not (trap -16%, gear -4%), so the
 * deck keeps reltol 1e-4 until the cause of that difference is known.
+* Gear reltol 1e-3 on a copy, first-round drivers -> make-edge drivers halved with the
+* smaller harness: V13 1.4194 -> 1.4152 V, ripple 16.5 -> 14.7 mV, r_out 153.4 -> 156.3 ohm,
+* efficiency 72.86 -> 73.92%; 5571 -> 5395 accepted / 1943 -> 1864 rejected points, 27724
+* -> 27131 iterations (5.0 a point both); 77 -> 75 points a power edge (72 edges in
+* 600 ns; about 2 points a ns between edges are the 0.5 ns step cap); 1.7 ms an iteration
+* (matrix load) both.
 .param tper=33.333n iload=1.5m
 VVIN vin_s 0 dc {vdd}
 RVIN vin_s vin_l 1

@@ -13,6 +13,19 @@
 *   12 pF / 9.1 pF slices, 0.55x / 0.6x switches (trap reltol 1e-3):
 *                                                      224 / 367 uW, 270 / 502 uW (869 both)
 *   switching charge a slice a cycle 0.43 -> 0.22 pC (down), 0.62 -> 0.35 pC (up).
+*   gear reltol 1e-3 on a copy (the converter's setting), k = 0 / 1 / 4:
+*     first-round harness and drivers  harness 173 / 179 / 193 uW (down), 191 / 200 /
+*                                      221 uW (up); p_tot 174 / 223 / 371 uW (down), 191 /
+*                                      271 / 509 uW (up); both at k = 4 879 uW
+*     make edges halved, smaller       harness 145 / 150 / 154 uW (down), 164 / 172 /
+*     harness (this round)             184 uW (up); p_tot 145 / 191 / 318 uW (down), 164 /
+*                                      241 / 461 uW (up); both at k = 4 779 uW
+*   At this setting the run is slow: 383 s, 88366 iterations for 5141 points (first round),
+*   837 s, 197391 iterations for 7783 points (this round), against 57 s and 5.3 iterations
+*   a point at trap 1e-3 (this round at trap 1e-3: 117 s, 2833 points, 28480
+*   iterations, both at k = 4 779 uW).  Where the gear run spends its iterations was not
+*   located in this deck (in sw_tb at fast_hot it was the first phase-B closure after the
+*   uic start, flying capacitors at 0 V).
 *   The first-cut cells stopped this deck at trap reltol 1e-3 (212 ns, timestep too small
 *   at an up slice's CT probe as slices 2-4 were enabled).
 * Slice power = power from the slices' VIN source minus VIN x the charge S1 moves into CT

@@ -8,6 +8,8 @@
 *   gate_gap_min_ns: break-before-make at the switch gates of slice 1 of each phase
 *                    (S2/S1 gate crossing VIN/2 off to S3/S4 gate crossing VIN/2 on)
 *   enh_off_max_v: highest PA/PB from 10 ns after EN goes low to the end (20 ns)
+* Measured (schematic, gear reltol 1e-3 on a copy): see cells/nonoverlap.sp; gate_gap_min_ns
+* 1.42 / 1.34 / 1.47 ns at tt / slow_cold / fast_hot (first-round sizes 1.15 / 1.05 / 1.18).
 .param tper=33.333n
 VVIN vin_s 0 pwl(0 0 5n {vdd})
 RVIN vin_s vin 1

@@ -12,6 +12,13 @@
 * the switch gates and the CT node's junctions.  Window: two cycles from 90 ns on.
 * Prints: r_<cell>_s<n>_ohm, e_sw_<cell>_pj, q_sw_<cell>_pc (energy / VIN),
 *         p_sw_<cell>_uw (at 30 MHz), vcb_min_<cell>_v (phase B, window), ratio_g4_g3.
+* Measured (schematic, gear reltol 1e-3 on a copy), make-edge drivers halved (sw_up G4 not):
+*   ratio_g4_g3 dw / up 3.45 / 3.37 at tt, 3.63 / 3.79 at slow_cold, 3.28 / 3.15 at
+*   fast_hot (the switches are unchanged from the first round); vcb_min_dw_v -0.117,
+*   -0.109, -0.130 V (first-round drivers -0.113, -0.106, -0.122 V); e_sw_dw_pj 0.80 ->
+*   0.75, e_sw_up_pj 1.36 -> 1.33 at tt.  At fast_hot this deck took 15-40 s or 170-400 s
+*   depending on the driver sizes: the time went into the first phase-B closure after the
+*   uic start (6.3 ns, flying capacitors at 0 V), not the switching window.
 .param tper=33.333n
 VVIN vin_s 0 pwl(0 0 5n {vdd})
 RVIN vin_s vin 1

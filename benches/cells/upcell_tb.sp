@@ -14,6 +14,12 @@
 * 24.4 mV, 162.6 ohm, 70.31%, 4656 points, 22393 iterations: within 1.2% on every figure.
 * The run ends before V20 has settled (drift 5.9 mV over two cycles): the flying capacitors
 * start from 0 V.
+* Gear reltol 1e-3 on a copy (the converter's setting), first-round drivers -> make-edge
+* drivers halved (GA, GB) with the smaller harness: V20 2.1368 -> 2.1340 V, ripple 23.7 ->
+* 22.2 mV, r_out 162.6 -> 165.4 ohm, efficiency 70.59 -> 71.29%; 5691 -> 5631 accepted /
+* 2094 -> 2025 rejected points, 28052 -> 28490 iterations (4.9 -> 5.1 a point; 79 -> 78
+* points a power edge, 72 edges in 600 ns); 2.3 -> 1.6 ms an iteration, which followed the
+* machine's load, not the circuit (same device count).
 VV13 v13_s 0 dc 1.3
 RV13 v13_s v13 1
 XC13 v13 0 cout
