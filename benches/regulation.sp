@@ -1,8 +1,9 @@
 * regulation: both rails' cycle means, ripple and efficiency at loads {i20} and {i13}.
 * Begins from the running state (benches/running_ic.sp) with the loads off; EN rises at 20 ns;
 * the controller calibrates both comparators (CAL falls near 0.64 us) and starts both cells at
-* one slice; the loads step in at 0.7 us with 10 ns edges. The window starts t_catch after the
-* step, once the loop has caught the load, and holds at least 8 cycles of each cell, or, where a
+* one slice; the loads ramp in from 0.7 us over 0.2 us (the loop follows a ramp with a small
+* dip where a step from one slice sags the rails by 15%). The window starts 0.45 us after the
+* ramp begins, once the loop has caught the load, and holds at least 8 cycles of each cell, or, where a
 * rail is lightly loaded and its cell stops, at least two of the 1 us windows that the mean
 * takes while a cell is stopped (benches/measure.py voids the run otherwise). The time step is
 * adaptive; 2 ns is only its ceiling.

@@ -26,8 +26,8 @@ module jescap_cosim #(
     parameter int CODE_START     = 16,
     parameter int CODE_RESTART   = 4,
     parameter int CODE_MIN       = 4,
-    parameter int GEAR_UP        = 31,
-    parameter int GEAR_DOWN      = 12
+    parameter int GEAR_UP        = 20,
+    parameter int GEAR_DOWN      = 6
 ) (
     input  wire [3:0]  in,
     output wire [88:64] out_hi,

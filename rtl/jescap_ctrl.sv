@@ -48,8 +48,8 @@ module jescap_ctrl #(
     parameter int CODE_RESTART   = 4,   // code when a stopped cell restarts, k = 1
     parameter int CODE_MIN       = 4,   // at k = 1 a step below this code stops the cell:
                                         // the DCO's lowest codes are left unused
-    parameter int GEAR_UP        = 31,  // with k < 4 a low step at this code or above adds a slice
-    parameter int GEAR_DOWN      = 12   // with k > 1 a high step below this code drops a slice
+    parameter int GEAR_UP        = 20,  // with k < 4 a low step at this code or above adds a slice
+    parameter int GEAR_DOWN      = 6    // with k > 1 a high step below this code drops a slice
 ) (
     input  logic        CLK,
     input  logic        EN,
