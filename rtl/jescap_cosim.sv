@@ -20,7 +20,7 @@
 `timescale 1ps/1ps
 
 module jescap_cosim #(
-    parameter int CAL_WAIT       = 5,
+    parameter int CAL_WAIT       = 4,
     parameter int U              = 2,
     parameter int PUSH           = 3,
     parameter int CODE_START     = 16,

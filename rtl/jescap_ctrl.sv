@@ -9,17 +9,16 @@
 // Every flop has an asynchronous active-low reset from that synchroniser.
 //
 // Calibration (CAL high): the comparators' inputs are held on the reference by
-// the cal_mux and the comparators are clocked by CLK. Both 6-bit trims are found
-// at once by successive approximation, MSB first. A trial bit is set at one edge,
-// and read CAL_WAIT edges later through the comparator synchroniser:
+// the cal_mux and the comparators are clocked by CMPCK, a flop output of this
+// controller, so each decision is synchronous to CLK and settled (about 2 ns)
+// long before the next edge: one flop (the synchroniser's first) reads it. Both
+// 6-bit trims are found at once by successive approximation, MSB first:
 //   edge n       trim trial changes
-//   edge n+W-3   comparator fires with (W-3) CLK of trim settling
-//   edge n+W-2   first synchroniser flop samples it
-//   edge n+W-1   second synchroniser flop
+//   edge n+W-2   CMPCK rises: the comparator decides with W-2 CLK of trim settling
+//   edge n+W-1   the synchroniser's first flop samples the decision
 //   edge n+W     the reading is used (and the next trial set)
-// CAL_WAIT = 5 gives the >= 2 CLK settling; calibration then takes 6 x 5 = 30
-// CLK (0.60 us) after reset release. CAL_WAIT = 4 gives 24 CLK (0.48 us) with
-// 1 CLK of settling.
+// CAL_WAIT = W = 4 gives the >= 2 CLK of settling and a calibration of 6 x 4 =
+// 24 CLK (0.48 us) after reset release.
 //
 // The comparators decide only when a reading is needed. While a cell is not
 // running (calibration, stopped) its comparator is clocked by CMPCK, a flop
@@ -41,7 +40,7 @@
 `timescale 1ps/1ps
 
 module jescap_ctrl #(
-    parameter int CAL_WAIT       = 5,   // CLK per trim bit: settling + synchroniser (>= 4)
+    parameter int CAL_WAIT       = 4,   // CLK per trim bit: settling + one flop (>= 4)
     parameter int U              = 2,   // CLK per code step
     parameter int PUSH           = 3,   // readings in a row on one side before fast steps
     parameter int CODE_START     = 16,  // code at the start of run, k = 1
@@ -153,8 +152,8 @@ module jescap_ctrl #(
     // later (decision, two synchroniser flops).
     localparam int FIRE_STOP = ((U - 4) % U + U) % U;
     wire fire_stop = !cal_q && (u_cnt == UW'(FIRE_STOP));
-    // Edge at which a calibrating comparator fires: W-3 edges after the trial was set.
-    wire fire_cal  = cal_q && (cal_cnt == WW'(CAL_WAIT - 4));
+    // Edge at which a calibrating comparator fires: W-2 edges after the trial was set.
+    wire fire_cal  = cal_q && (cal_cnt == WW'(CAL_WAIT - 3));
 
     // ------------------------------------------------------------------
     // Per-cell trim and regulation loop (identical for both cells).
@@ -191,7 +190,7 @@ module jescap_ctrl #(
 
         always_ff @(posedge CLK or negedge rst_n) begin
             if (!rst_n)        trim_q <= 6'b100000;   // mid-scale = the MSB's first trial
-            else if (cal_read) trim_q <= sar_next(trim_q, cal_bit, high);
+            else if (cal_read) trim_q <= sar_next(trim_q, cal_bit, cmp_meta[c]);
         end
 
         always_comb begin

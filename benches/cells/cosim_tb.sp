@@ -3,10 +3,10 @@ cosim_tb: jescap_ctrl runs inside ngspice through d_cosim (Icarus) on real logic
 * the fixed vector map reaches its own node through the connect element of top/jescap.sp (a
 * dac_bridge and the kit buffer's output resistance, benches/cells/connect_tb.sp). Stimulus:
 * CMP20 held low (rail low) and CMP13 held high until 1.6 us, then low. Expected from the
-* controller's rules (rtl/jescap_ctrl.sv, default parameters: U = 2, PUSH = 3):
-*   calibration: trim20 = 63 (never high), trim13 = 0 (always high); CAL falls 32 CLK
-*     after the first CLK edge with EN high (2 reset-release + 6 bits x 5): EN at 40 ns,
-*     that edge at 50 ns, CAL at 670 ns plus output delays, so cal_us 0.62 to 0.64; each
+* controller's rules (rtl/jescap_ctrl.sv, default parameters: U = 2, PUSH = 3, CAL_WAIT = 4):
+*   calibration: trim20 = 63 (never high), trim13 = 0 (always high); CAL falls 26 CLK
+*     after the first CLK edge with EN high (2 reset-release + 6 bits x 4): EN at 40 ns,
+*     that edge at 50 ns, CAL at 550 ns plus output delays, so cal_us 0.50 to 0.52; each
 *     comparator clock CMPCK pulses 6 times in calibration (one a trim trial)
 *   at 1.55 us: cell 20 climbed (+1 x 3, then a slice a step to k = 4, then +4) to k = 4,
 *     code 31, its CMPCK never pulsed after calibration; cell 13 stepped down (-1 x 3, then
@@ -361,7 +361,7 @@ let mismatches = (trim20_code ne 63) + (trim13_code ne 0) + (k20_slices ne 4)
 let mismatches = mismatches + (code20_code ne 31) + (run13_stop_v gt vth)
 let mismatches = mismatches + (cksel13_stop_v lt vth) + (cksel20_run_v gt vth)
 let mismatches = mismatches + (k13_restart_slices ne 4) + (run13_restart_v lt vth)
-let mismatches = mismatches + (cal_us lt 0.62) + (cal_us gt 0.64)
+let mismatches = mismatches + (cal_us lt 0.50) + (cal_us gt 0.52)
 let mismatches = mismatches + (n20_cal ne 6) + (n13_cal ne 6) + (n20_run ne 0)
 let mismatches = mismatches + (n13_stop lt 12) + (n13_stop gt 13)
 print mismatches

@@ -27,7 +27,7 @@
 // The controller's parameters, passed to the DUT; the defaults are the RTL's, and
 // `iverilog -Pjescap_ctrl_tb.NAME=VALUE` checks another setting.
 module jescap_ctrl_tb #(
-    parameter int CAL_WAIT = 5, U = 2, PUSH = 3,
+    parameter int CAL_WAIT = 4, U = 2, PUSH = 3,
     parameter int CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_UP = 20, GEAR_DOWN = 6
 );
 
