@@ -1,15 +1,15 @@
 * noload: mean current from the 3.3 V supply with no load on either rail, after calibration.
 * Begins from the running state (benches/running_ic.sp); EN at 20 ns; with no load the cells
-* skip edges and stop, and restart when a rail reads low (refreshes). The window, 1.0 to 4.0 us,
+* skip edges and stop, and restart when a rail reads low (refreshes). The window, 0.9 to 3.9 us,
 * must hold at least two refreshes of each cell that stops (benches/measure.py voids the run
 * otherwise), so that the figure carries the refresh charge, not leakage alone.
 * Prints (benches/measure.py): iin_ua, the VIN source's mean current over the window, and
 * refreshes20, refreshes13 (bursts of power edges after a pause in the window).
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t0=1.0u t1=4.0u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t0=0.9u t1=3.9u
 .csparam vlogic={vlogic} t0={t0} t1={t1}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp
-.tran 2n {t1}
+.tran 2n {t1} 0 0.05n
 .control
 save i(VVIN) v(V20) v(V13) v(xdut.cka20) v(xdut.cka13)
 run

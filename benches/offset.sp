@@ -30,6 +30,12 @@
 * (5 CLK). The old bench (2.4 us, every CLK a decision, kit buffers) took about 3.8 min.
 * At trap with reltol 1e-3 a sample takes 31 s (6.1 k points) but calibration picks wrong codes:
 * the comparator's decisions are not yet well-behaved at that tolerance.
+* Integration: gear with reltol 1e-4 whatever the configuration's options (the whole-converter
+* benches run at gear 1e-3, at which the latch's regeneration is not resolved: see
+* cells/comparator.sp), and the step capped at 150 ps: the kit's OSDI models have no voltage
+* limiting, so a Newton attempt over a long step across the regenerating latch can diverge to a
+* NaN from which every shorter attempt restarts ("timestep too small", docs/design-notes.md).
+.option method=gear reltol=1e-4
 .param t_raw=340n
 .csparam vhalf={vlogic/2}
 VVDDL vddl_s 0 {vlogic}
@@ -114,7 +120,7 @@ RC_CKS20 a_cks20 CKS20 {rcon}
 RC_CKS13 a_cks13 CKS13 {rcon}
 RC_CMPCK20 a_cmpck20 CMPCK20 {rcon}
 RC_CMPCK13 a_cmpck13 CMPCK13 {rcon}
-.tran 1n 1325n
+.tran 1n 1325n 0 150p
 .control
 save v(TAP20) v(REFR20) v(TAP13) v(REFR13) v(CMP20) v(CMP13) v(CKC20) v(CKC13)
 run

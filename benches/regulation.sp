@@ -1,12 +1,13 @@
 * regulation: both rails' cycle means, ripple and efficiency at loads {i20} and {i13}.
 * Begins from the running state (benches/running_ic.sp) with the loads off; EN rises at 20 ns;
-* the controller calibrates both comparators (CAL falls near 0.64 us) and starts both cells at
-* one slice; the loads ramp in from 0.7 us over 0.2 us (the loop follows a ramp with a small
+* the controller calibrates both comparators (CAL falls near 0.53 us) and starts both cells at
+* one slice; the loads ramp in from 0.58 us over 0.2 us (the loop follows a ramp with a small
 * dip where a step from one slice sags the rails by 15%). The window starts 0.45 us after the
 * ramp begins, once the loop has caught the load, and holds at least 8 cycles of each cell, or, where a
 * rail is lightly loaded and its cell stops, at least two of the 1 us windows that the mean
 * takes while a cell is stopped (benches/measure.py voids the run otherwise). The time step is
-* adaptive; 2 ns is only its ceiling.
+* capped at 50 ps (docs/design-notes.md: a longer step across a DCO's or comparator's fast
+* stages lets a Newton attempt diverge to a NaN that stops the run).
 * Prints (benches/measure.py): v20_mean_err_pct, v13_mean_err_pct, mean_err_pct (the worse),
 * v20_ripple_mv, v13_ripple_mv, and with both rails loaded efficiency_pct: all VIN and VDDL power
 * at the pins plus the controller's named 2 pJ per 50 MHz clock, over whole down-cell cycles,

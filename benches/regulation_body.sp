@@ -1,6 +1,6 @@
 * regulation_body: the transient of the regulation and lightload benches (benches/regulation.sp,
 * benches/lightload.sp), which set the loads ld20 and ld13 before including it.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.7u t_ramp=0.2u t_catch=0.45u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_ramp=0.2u t_catch=0.45u
 .param light={min(ld20, ld13) < 0.5m}
 .param t0={t_load + t_catch} t1={t0 + (light ? 2.2u : 0.4u)}
 .csparam vlogic={vlogic} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
@@ -14,7 +14,7 @@ VML20 V20 l20 0
 IL20 l20 0 pwl(0 0 {t_load} 0 {t_load+t_ramp} {ld20})
 VML13 V13 l13 0
 IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+t_ramp} {ld13})
-.tran 2n {t1} 0 0.15n
+.tran 2n {t1} 0 0.05n
 .control
 save v(V20) v(V13) v(VINP) v(VDDLP) i(VVIN) i(VVDDL) i(VML20) i(VML13) v(xdut.cka20) v(xdut.cka13)
 + v(xdut.s20_0) v(xdut.s20_1) v(xdut.s20_2) v(xdut.s20_3) v(xdut.s13_0) v(xdut.s13_1) v(xdut.s13_2) v(xdut.s13_3)

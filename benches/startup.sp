@@ -14,7 +14,7 @@ RL20 V20 0 {full > 0.5 ? 2k : 1e9}
 RL13 V13 0 {full > 0.5 ? 1.3k : 1e9}
 .ic v(V20)=0 v(V13)=0
 .ic v(xdut.ct13_10)=0 v(xdut.cb13_10)=0 v(xdut.ct13_11)=0 v(xdut.cb13_11)=0 v(xdut.ct13_12)=0 v(xdut.cb13_12)=0 v(xdut.ct13_13)=0 v(xdut.cb13_13)=0 v(xdut.ct13_20)=0 v(xdut.cb13_20)=0 v(xdut.ct13_21)=0 v(xdut.cb13_21)=0 v(xdut.ct13_22)=0 v(xdut.cb13_22)=0 v(xdut.ct13_23)=0 v(xdut.cb13_23)=0 v(xdut.ct20_10)=0 v(xdut.cb20_10)=0 v(xdut.ct20_11)=0 v(xdut.cb20_11)=0 v(xdut.ct20_12)=0 v(xdut.cb20_12)=0 v(xdut.ct20_13)=0 v(xdut.cb20_13)=0 v(xdut.ct20_20)=0 v(xdut.cb20_20)=0 v(xdut.ct20_21)=0 v(xdut.cb20_21)=0 v(xdut.ct20_22)=0 v(xdut.cb20_22)=0 v(xdut.ct20_23)=0 v(xdut.cb20_23)=0
-.tran 2n {t_end}
+.tran 2n {t_end} 0 0.05n
 .control
 save v(V20) v(V13) v(VINP) v(xdut.cka20) v(xdut.cka13)
 + v(xdut.cb13_10) v(xdut.ct13_10) v(xdut.cb13_11) v(xdut.ct13_11) v(xdut.cb13_12) v(xdut.ct13_12) v(xdut.cb13_13) v(xdut.ct13_13) v(xdut.cb13_20) v(xdut.ct13_20) v(xdut.cb13_21) v(xdut.ct13_21) v(xdut.cb13_22) v(xdut.ct13_22) v(xdut.cb13_23) v(xdut.ct13_23) v(xdut.cb20_10) v(xdut.ct20_10) v(xdut.cb20_11) v(xdut.ct20_11) v(xdut.cb20_12) v(xdut.ct20_12) v(xdut.cb20_13) v(xdut.ct20_13) v(xdut.cb20_20) v(xdut.ct20_20) v(xdut.cb20_21) v(xdut.ct20_21) v(xdut.cb20_22) v(xdut.ct20_22) v(xdut.cb20_23) v(xdut.ct20_23)
