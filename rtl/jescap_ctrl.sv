@@ -27,8 +27,8 @@
 // stopped, 3 edges before the step that reads it. While a cell runs, CMPCK is
 // low and cal_mux clocks the comparator from the cell's DCO tap instead.
 //
-// Run (CAL low): every U clocks each cell reads its comparator (1 = rail high)
-// and steps its DCO code. Gears add or drop unit slices so that the code stays
+// Run (CAL low): every U clocks each cell reads its comparator (1 = rail high at
+// any of the U edges since the last step) and steps its DCO code. Gears add or drop unit slices so that the code stays
 // in the upper part of its range, where one code step is a small part of f_sw,
 // and the charge per edge follows the load instead of the full headroom.
 // PUSH readings in a row on one side switch to fast steps until the reading
@@ -178,7 +178,13 @@ module jescap_ctrl #(
         logic [4:0]    code_d;
         logic [PW-1:0] low_d, high_d;
 
-        wire           high    = cmp_c[c];
+        // A step reads high if its comparator read high at any CLK edge since the last
+        // step: while the skip regulates, every high decision has blocked a power edge,
+        // so "high at any sample" means the cell had more than the load needs, and the
+        // code settles where edges are rarely skipped (the lowest f_sw that carries the
+        // load) instead of drifting up on the lows between skips.
+        logic          seen_q;
+        wire           high    = cmp_c[c] | seen_q;
         wire           push_up = (low_q == PW'(PUSH));
         wire           push_dn = (high_q == PW'(PUSH));
         // Candidate codes: after a low step (+1, or +4 in push at k = 4), clipped at
@@ -187,6 +193,12 @@ module jescap_ctrl #(
         wire [4:0]     up = (up_raw > 6'd31) ? 5'd31 : 5'(up_raw);
         wire [4:0]     dn_step = push_dn ? 5'd4 : 5'd1;
         wire [4:0]     dn = (code_q < dn_step) ? 5'd0 : code_q - dn_step;
+
+        always_ff @(posedge CLK or negedge rst_n) begin
+            if (!rst_n)             seen_q <= 1'b0;
+            else if (cal_q || step) seen_q <= 1'b0;
+            else if (cmp_c[c])      seen_q <= 1'b1;
+        end
 
         always_ff @(posedge CLK or negedge rst_n) begin
             if (!rst_n)        trim_q <= 6'b100000;   // mid-scale = the MSB's first trial

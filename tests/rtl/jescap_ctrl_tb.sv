@@ -14,7 +14,8 @@
 //      comparator must be clocked exactly 6 times, and CAL must fall
 //      6 x CAL_WAIT CLK after reset release.
 //   3. Run: directed and seeded pseudo-random comparator readings; after every
-//      CLK edge RUN, SLICE, CODE and CKSEL of both cells must equal the model;
+//      CLK edge RUN, SLICE, CODE and CKSEL of both cells must equal the model (a
+//      step reads high if the reading was high at any edge since the last step);
 //      CMPCK stays low while a cell runs, and while a cell is stopped each step
 //      reads a decision clocked 3 CLK before it. Directed phases cover push-up
 //      by slices and by code, gear up to k = 4, saturation at 31, a single high
@@ -168,6 +169,7 @@ module jescap_ctrl_tb #(
 
     // Readings as the controller sees them: sampled at CLK edge e-2, used at e.
     logic [1:0] seen1, seen2;
+    logic [1:0] acc = 2'b00;            // readings seen since the last step, or-ed
     int  clk_since_run;                 // CLK edges since CAL fell, -1 before
     int  steps;                         // model steps taken
     bit  checking = 0;
@@ -180,9 +182,13 @@ module jescap_ctrl_tb #(
         seen1 = {CMP13, CMP20};
         if (!checking) begin
             clk_since_run = -1;
+            acc = 2'b00;
         end else begin
             clk_since_run++;
+            if (!(clk_since_run > 0 && clk_since_run % U == 0)) acc = acc | used;
             if (clk_since_run > 0 && clk_since_run % U == 0) begin
+                used = used | acc;      // high at any edge since the last step
+                acc  = 2'b00;
                 for (int c = 0; c < 2; c++) begin
                     int run, k, code, lows, highs;
                     run = m_run[c]; k = m_k[c]; code = m_code[c];
