@@ -131,29 +131,29 @@ XMNB BN BN VSS VSS sg13_lv_nmos w=0.5u l=1u
 * and slow_cold (0.65 x tt) still reaches 40.
 * switching devices minimum size: the ring's node capacitance sets the current per MHz.
 * stage 0: NAND(R4, RUN) -> R0; XP0R pulls R0 to VDDL while RUN is low.
-XP0S P0 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
+XP0S P0 BP VDDL VDDL sg13_lv_pmos w=0.9u l=1u
 XP0  R0 R4 P0 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XP0R R0 RUN VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
 XN0  R0 R4 N0A VSS sg13_lv_nmos w=0.3u l=0.13u
 XN0R N0A RUN N0 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN0S N0 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
+XN0S N0 BN VSS VSS sg13_lv_nmos w=0.9u l=1u
 * stages 1..4: starved inverters
-XP1S P1 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
+XP1S P1 BP VDDL VDDL sg13_lv_pmos w=0.9u l=1u
 XP1  R1 R0 P1 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN1  R1 R0 N1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN1S N1 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
-XP2S P2 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
+XN1S N1 BN VSS VSS sg13_lv_nmos w=0.9u l=1u
+XP2S P2 BP VDDL VDDL sg13_lv_pmos w=0.9u l=1u
 XP2  R2 R1 P2 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN2  R2 R1 N2 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN2S N2 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
-XP3S P3 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
+XN2S N2 BN VSS VSS sg13_lv_nmos w=0.9u l=1u
+XP3S P3 BP VDDL VDDL sg13_lv_pmos w=0.9u l=1u
 XP3  R3 R2 P3 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN3  R3 R2 N3 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN3S N3 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
-XP4S P4 BP VDDL VDDL sg13_lv_pmos w=1.3u l=1u
+XN3S N3 BN VSS VSS sg13_lv_nmos w=0.9u l=1u
+XP4S P4 BP VDDL VDDL sg13_lv_pmos w=0.9u l=1u
 XP4  R4 R3 P4 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN4  R4 R3 N4 VSS sg13_lv_nmos w=0.3u l=0.13u
-XN4S N4 BN VSS VSS sg13_lv_nmos w=1.3u l=1u
+XN4S N4 BN VSS VSS sg13_lv_nmos w=0.9u l=1u
 * halt state forced (floating ring nodes drifted to mid-rail and drew 1.2 uA through the
 * squarers, candidate v1): R1, R3 pulled low by RST, R2, R4 high by RUN (minimum devices).
 XH1 R1 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u

@@ -33,9 +33,11 @@
 // and the charge per edge follows the load instead of the full headroom.
 // PUSH readings in a row on one side switch to fast steps until the reading
 // turns: low, one slice more per step at the same code (the code +4 at k = 4);
-// high, one slice fewer per step at the same code (the code -4 at k = 1, where a
-// code below CODE_MIN stops the cell). A single high reading after a climb keeps
-// the slices (the load still needs them); only a run of highs drops them.
+// high, the code -4 a step (slices drop only through the gear-down rule, and a
+// code below CODE_MIN at k = 1 stops the cell). A high reading after a climb
+// keeps the slices: the load still needs them. Dropping a slice on a run of
+// highs made a limit cycle of slices (regulation bench, tt), since with the edge
+// skip a run of highs is common at full load.
 
 `timescale 1ps/1ps
 
@@ -234,10 +236,7 @@ module jescap_ctrl #(
                 // Rail high.
                 low_d  = '0;
                 high_d = push_dn ? high_q : high_q + 1'b1;
-                if (push_dn && k_q > 3'd1) begin
-                    // A run of highs: one slice fewer at the same code.
-                    k_d = k_q - 3'd1;
-                end else if (k_q > 3'd1 && dn < 5'(GEAR_DOWN)) begin
+                if (k_q > 3'd1 && dn < 5'(GEAR_DOWN)) begin
                     // Gear down: one slice fewer, code raised to keep the current.
                     k_d    = k_q - 3'd1;
                     code_d = gear_down_code(k_q, dn);

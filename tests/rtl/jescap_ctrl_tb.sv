@@ -19,7 +19,7 @@
 //      CMPCK stays low while a cell runs, and while a cell is stopped each step
 //      reads a decision clocked 3 CLK before it. Directed phases cover push-up
 //      by slices and by code, gear up to k = 4, saturation at 31, a single high
-//      after a climb (slices kept), gear down, push-down, stop, stay stopped,
+//      after a climb (slices kept), gear down, push-down by code, stop, stay stopped,
 //      restart.
 // Prints `failures = N`, `unknown_outputs = N`, `cal_clk = N`; exits 1 on any failure.
 
@@ -114,9 +114,7 @@ module jescap_ctrl_tb #(
             push = (highs >= PUSH);
             lows = 0;
             highs = push ? PUSH : highs + 1;
-            if (push && k > 1) begin
-                k = k - 1;
-            end else begin
+            begin
                 code = code - (push ? 4 : 1);
                 if (code < 0) code = 0;
                 if (k > 1 && code < GEAR_DOWN) begin
@@ -161,7 +159,7 @@ module jescap_ctrl_tb #(
         if (run && !high && k == 4 && code == 31)                           n_sat++;
         if (run && high && highs == 0 && lows >= PUSH && n_k == k && k > 1) n_keep++;
         if (run && high && highs < PUSH && n_k == k - 1)                    n_gear_down++;
-        if (run && high && highs >= PUSH && n_k == k - 1 && n_code == code) n_push_dn++;
+        if (run && high && highs >= PUSH && n_k == k && n_code == code - 4)  n_push_dn++;
         if (run && !n_run)                                                  n_stop++;
         if (!run && high)                                                   n_stay++;
         if (!run && n_run)                                                  n_restart++;
@@ -333,7 +331,14 @@ module jescap_ctrl_tb #(
         hold(0, 0, 8);      // restart, +1 x3, push by slices to k = 4
         hold(1, 0, 2);      // cell 20: gear downs by code below GEAR_DOWN follow
         hold(0, 0, 20);     // cell 20 up to 31 and gear up by code (k < 4 at 31)
-        hold(1, 1, 2);
+        hold(1, 1, 40);     // both down by code and stop
+        hold(0, 0, 1);      // restart at code 4, k = 1
+        // three lows and a high, again and again: the code climbs a round with no push,
+        // so it reaches GEAR_UP at k < 4 and gears up by code
+        repeat (40) begin
+            hold(0, 0, 3);
+            hold(1, 1, 1);
+        end
         hold(0, 1, 3);      // cell 20 restarts at code 4; cell 13 stays stopped
         hold(1, 0, 2);
         // Seeded pseudo-random readings, biased runs of each.
