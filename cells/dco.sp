@@ -23,18 +23,23 @@
 * f_sw ~ (code + 2) x slope. MPB's gate BP starves the ring's pmos directly; MPC/MNB mirror
 * it to BN for the ring's nmos.
 * Corner spread: rhigh is +25% at wcs and -2300 ppm/K, and Vsg rises at ss/cold while VDDL
-* falls, so the leg current at slow_cold is about half of tt; the tt slope is set so that
-* code 31 still reaches 40 MHz at slow_cold.
+* falls, so the leg current at slow_cold is about two thirds of tt. The top code is set by
+* the power stage: with 12 pF slices its cells gain no current above about 30 MHz (downcell_tb,
+* tt, k = 4: 155 ohm at 30 and 40 MHz), and a DCO that reached 90 MHz let the loop push the
+* down cell to where its dead times and switch edges ate half of each phase (V13 settled 3%
+* low at 90 MHz, regulation bench, tt); code 31 is now 55 MHz at tt, 37 at slow_cold.
 *
 * Measured (benches/cells/dco_tb.sp: the chip's VDDL package and 100 pF decoupling, 15 fF
 * loads; see the figures in the bench's header):
-*   f_sw at codes 31 / 24 / 16 / 8 / 4, trap reltol 1e-3 xtrtol 7 rshunt 1e10, schematic:
-*     tt 89.9 / 71.6 / 49.5 / 27.4 / 16.4 MHz, slow_cold 58.7 / 48.6 / 35.5 / 20.9 / 12.9,
-*     fast_hot 121.4 / 94.9 / 65.0 / 35.9 / 21.6; gear 1e-3 and trap 1e-3 within 0.5% of
-*     gear 1e-4 at every code and corner.
+*   f_sw at codes 31 / 24 / 16 / 8 / 4, gear reltol 1e-4 xtrtol 7 rshunt 1e10, schematic,
+*   starve w 0.9: tt 55.1 / 44.2 / 31.0 / 17.6 / 10.7 MHz; slow_cold 37.4 (31) / 22.1 (16) /
+*   8.0 (4); fast_hot 74.6 / 42.1 / 14.8. With starve w 1.3 (tt 89.9 / 71.6 / 49.5 / 27.4 /
+*   16.4 MHz, slow_cold 58.7, fast_hot 121.4 at code 31) gear 1e-3 and trap 1e-3 were within
+*   0.5% of gear 1e-4 at every code and corner.
 *   CKA duty 49.7-50.5%, CKB lag 0.252-0.260 of a period, CKM rise at 0.45-0.50 of the way
 *   from CKB's rise to CKA's fall, twice a cycle; SKIP high: CKA, CKB move < 3 mV, CKM runs on.
-*   Supply at code 31: 38.8 uA tt (42.6 with the decoupling's 3.8 uA gate leakage).
+*   Supply at code 31: 38.8 uA tt with starve w 1.3 (less with w 0.9: the legs' current is
+*   the same, the ring's is 0.7x).
 *   Devices: 106 lv MOS, 2 kit inv_1, 33 rhigh.
 .subckt dco VDDL VSS RUN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
 + T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 SKIP CKA CKB CKM
@@ -119,16 +124,16 @@ XRA1 BP LA VSS rhigh w=0.5e-6 l=400e-6
 XRA2 BP LA VSS rhigh w=0.5e-6 l=400e-6
 XSA  LA RUN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * MPC/MNB: BP -> BN. MPC (w 0.5 / l 1) copies 1/16 of the leg current into the nmos diode
-*          MNB (w 0.5 / l 1); the starve nmos (w 1.3 / l 1) then carries 1.3/0.5 x 1/16 of
-*          the leg current, as the starve pmos (w 1.3 / l 1 against MPB's 8) does: pull-down
+*          MNB (w 0.5 / l 1); the starve nmos (w 0.9 / l 1) then carries 0.9/0.5 x 1/16 of
+*          the leg current, as the starve pmos (w 0.9 / l 1 against MPB's 8) does: pull-down
 *          equals pull-up, so the ring nodes' duty stays near 50% at every code.
 XMPC BN BP VDDL VDDL sg13_lv_pmos w=0.5u l=1u
 XMNB BN BN VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * ---- ring: one starved NAND (RUN) and four starved inverters, 2 f_sw -------------------
-* starve pmos w 1.3 / l 1, starve nmos w 1.3 / l 1: 0.163 of the leg current each; the width
-* sets code 31 near 90 MHz at tt (w 1.2: 80 MHz, 1.35: 95, 1.5: 112; dco_tb, tt, trap 1e-3),
-* and slow_cold (0.65 x tt) still reaches 40.
+* starve pmos w 0.9 / l 1, starve nmos w 0.9 / l 1: 0.11 of the leg current each; the width
+* sets code 31 near 55 MHz at tt (w 1.2: 80 MHz, 1.3: 90, 1.5: 112; dco_tb, tt, trap 1e-3),
+* 37 MHz at slow_cold, 75 at fast_hot (dco_tb, gear 1e-4).
 * switching devices minimum size: the ring's node capacitance sets the current per MHz.
 * stage 0: NAND(R4, RUN) -> R0; XP0R pulls R0 to VDDL while RUN is low.
 XP0S P0 BP VDDL VDDL sg13_lv_pmos w=0.9u l=1u

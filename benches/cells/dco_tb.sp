@@ -22,7 +22,9 @@
 * fail, and once a failed attempt holds a NaN every retry starts from it (ngspice evaluates
 * the kit's OSDI models at the last iterate, not at the last accepted point): "timestep too
 * small" at any tolerance. 200 ps still stopped (350 ns, tt, trap 1e-3); 50 ps costs twice the points.
-* Figures (cells/dco.sp as committed, schematic; f_sw at codes 31/24/16/8/4 in MHz):
+* Figures with the ring's starve devices at w 1.3 (schematic; f_sw at codes 31/24/16/8/4 in
+* MHz; with w 0.9, as committed now, gear 1e-4: tt 55.1/44.2/31.0/17.6/10.7, slow_cold 37.4
+* at code 31, fast_hot 74.6 at code 31, duty 50.0-50.1%):
 *   tt        trap 1e-3  89.92 71.57 49.54 27.36 16.42  23674 points, 315 rejected, 47 s
 *             gear 1e-3  89.56 71.31 49.43 27.34 16.42  24498 points, 1651 rejected, 52 s
 *             gear 1e-4  89.94 71.43 49.46 27.33 16.42  34867 points, 9436 rejected, 90 s
