@@ -20,19 +20,23 @@
 * decision and high after its last, or the trip lies outside the ramp and the run is void.
 * Prints raw_offset_mv and trimmed_offset_mv, the worse comparator (magnitudes), and each
 * comparator's signed values.
-* Measured (signoff sim signoff/jescap.toml offset --corner tt --samples 20, gear 1e-4): 18 of
-* 20 samples ran, trimmed 0.19 to 1.80 mV (all positive: the binary search leaves the trip
-* between 0 and +1 LSB), raw rms 4.3 mV over 40 comparators, largest 14.1 mV; samples 9 and 12
-* stopped with "timestep too small" in the trimmed ramp (1.185 and 1.005 us), not yet traced.
-* Cost at tt, one core: 15.5 to 15.8 k accepted and 4.8 to 5.2 k rejected points, 75 to 79 k
-* iterations (4.9 a point), 80 to 105 s a sample (1.05 to 1.3 ms an iteration, the machine
-* shared); about 130 points a decision at 200 MHz, 150 at 100 MHz, 370 a calibration trial
-* (5 CLK). The old bench (2.4 us, every CLK a decision, kit buffers) took about 3.8 min.
-* At trap with reltol 1e-3 a sample takes 31 s (6.1 k points) but calibration picks wrong codes:
-* the comparator's decisions are not yet well-behaved at that tolerance.
+* Measured (signoff sim signoff/jescap.toml offset --samples 20, gear 1e-4, step cap 150 ps,
+* comparator with 20 fF on P and Q and skewed output inverters):
+*   fast_hot: 20 of 20 ran; trimmed 0.53 to 1.49 mV (worse comparator; each comparator 0.15 to
+*     1.49 mV, all positive), raw up to 15.3 mV (sigma 4.3 mV for V20's comparator, 6.8 mV
+*     for V13's, divider ratio error included);
+*     98 to 160 s a sample on the shared machine.
+*   slow_cold: samples 1 to 6 only (the 20-sample run was not completed): trimmed 0.21 to
+*     0.82 mV, raw up to 14.5 mV.
+*   tt: not yet run with this comparator. With the previous latch (no P/Q capacitors, kit
+*     inverters): 18 of 20 uncapped (trimmed 0.19 to 1.80 mV, raw rms 4.3 mV), and samples 9 and
+*     12, which had stopped with "timestep too small" uncapped, ran with the cap (trimmed 1.07
+*     and 0.59 mV; 21.3 and 21.6 k accepted points, 88.5 and 89.5 k iterations, 105 and 109 s,
+*     against 15.5 to 15.8 k points and 75 to 79 k iterations uncapped).
+* The trimmed offset is one-sided: the binary search ends on the highest code that reads low,
+* so the trip lies between 0 and +1 LSB (1.38 to 1.44 mV at fast_hot, comparator_tb).
 * Integration: gear with reltol 1e-4 whatever the configuration's options (the whole-converter
-* benches run at gear 1e-3, at which the latch's regeneration is not resolved: see
-* cells/comparator.sp), and the step capped at 150 ps: the kit's OSDI models have no voltage
+* benches run at gear 1e-3; the offset row is read at 1e-4), and the step capped at 150 ps: the kit's OSDI models have no voltage
 * limiting, so a Newton attempt over a long step across the regenerating latch can diverge to a
 * NaN from which every shorter attempt restarts ("timestep too small", docs/design-notes.md).
 .option method=gear reltol=1e-4

@@ -2,7 +2,7 @@
 * benches/lightload.sp), which set the loads ld20 and ld13 before including it.
 .param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_ramp=0.2u t_catch=0.45u
 .param light={min(ld20, ld13) < 0.5m}
-.param t0={t_load + t_catch} t1={t0 + (light ? 2.2u : 0.4u)}
+.param t0={t_load + t_catch} t1={t0 + (light ? 2.0u : 0.6u)}
 .csparam vlogic={vlogic} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
 * stored-energy estimates: cout on each rail at low frequency (benches/cells/cfly_tb.sp,
 * 515 / 501 pF at 2.0 / 1.3 V), the same cell on VIN, 100 pF on VDDL, and each flying capacitor
