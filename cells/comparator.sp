@@ -16,12 +16,20 @@
 * on REFR) and operation (DCO tap, 50% duty, INP on the tap) trimmed different offsets
 * (benches/offset.sp, tt, sample 2: no trip in the +-4 mV trimmed ramp).
 * Offset budget: raw sigma <= 5 mV; trim range >= +-25 mV, LSB <= 1.5 mV (architecture.md).
-* Measured with the sampled input (150 fF hold): benches/offset.sp, tt, 20 samples, gear 1e-4:
-* trimmed offset at the tap 0.19 to 1.80 mV in the 18 runs that finished, raw rms 4.3 mV;
-* benches/cells/comparator_tb.sp, tt, trips read from the rail's timing: range 90.4 mV
-* (+48.2 / -42.2), LSB 1.43 mV mean, 1.60 mV from code 31 to 32 (before: 77.6 mV, 1.23 and
-* 0.81 mV), 60 uA from VDDL at 250 MHz (43 uA before). The rail-timed trips include the hold's
-* lag; the bench now reads V(TAP) - V(REFR) at the sampling edge, not yet run.
+* Measured (benches/cells/comparator_tb.sp, schematic, gear reltol 1e-4, step cap 150 ps; trips
+* read as V(TAP) - V(REFR) at the sampling edge):
+*   corner     range (code 0 / 63)        LSB mean / 31-32   trip at 32   decision  I(VDDL)
+*   slow_cold  41.7 mV (+21.8 / -19.9)    0.66 / 0.74 mV     -0.25 mV     1.35 ns   70 uA
+*   tt         63.3 mV (+33.1 / -30.2)    1.00 / 1.21 mV     -0.32 mV     1.21 ns   72 uA
+*   fast_hot   86.8 mV (+45.2 / -41.6)    1.38 / 1.44 mV     -0.58 mV     0.84 ns   87 uA
+* (tt from the bench's earlier timeline, 0.8 mV a decision at codes 31 and 32; decision time:
+* CKC rising to OUT at 50% with the tap 5 mV from REFR, the slower edge; I(VDDL) at 250 MHz,
+* 60 uA at tt before CPP/CPQ and the skewed inverters.)
+* The range at slow_cold falls short of +-25 mV: the trim's effect scales with the input pair's
+* overdrive and with the part of X's fall during which the trim channels stay inverted, both
+* smallest at slow_cold, and the LSB at fast_hot leaves no room to enlarge the unit (open).
+* At the whole converter's tolerance (gear reltol 1e-3, xtrtol 7, rshunt 1e10, 150 ps cap) the
+* decisions matched those at reltol 1e-4 (see CPP/CPQ below).
 * Trim: offset-binary code TRIM5..TRIM0. Each bit is an lv nmos capacitor, gate on the INP
 * side's integrating node X, source and drain on its (buffered) TRIM line: a low line leaves
 * the channel inverted while X falls (full gate capacitance), a high line keeps it off
@@ -73,6 +81,21 @@ XM4 Q P Y VSS sg13_lv_nmos w=2u l=0.2u
 * M5/M6 cross-coupled pmos: w 2 / l 0.2, they regenerate once P/Q fall below VDDL - |Vtp|.
 XM5 P Q VDDL VDDL sg13_lv_pmos w=2u l=0.2u
 XM6 Q P VDDL VDDL sg13_lv_pmos w=2u l=0.2u
+* CPP/CPQ: 20 fF MIM (3.65 um square, bottom plate on VSS) on P and Q. They slow the latch's
+* regeneration so that the whole converter's integration (gear reltol 1e-3, xtrtol 7, rshunt
+* 1e10, 150 ps step cap) follows it: without them the latch regenerates with a 35 to 40 ps time
+* constant; the last accepted steps were 50 to 54 ps while P - Q grew 16 -> 66 -> 310 mV, and
+* the next, longer attempt diverged to a NaN ("timestep too small" at 288.6 ns, about 70
+* decisions into a 0.05 mV-a-decision ramp at code 32, tt; a copy of comparator_tb's source
+* chain; with a 50 ps cap it ran, at 101 points a decision). With 20 fF that ramp ran at tt,
+* slow_cold and fast_hot and every decision matched reltol 1e-4 (trip within 0.05 mV, output
+* rising once); comparator_tb at fast_hot under those options gave the same trips as at 1e-4
+* at all four codes (within 0.01 mV) at 70 points a decision in place of 148. 10 fF also ran
+* (fast_hot, the ramp; not tried further); 37.5 fF decided alike but slower. Cost: the trim
+* range at slow_cold fell from 51.5 to 41.7 mV (44.2 mV with 10 fF) and I(VDDL) rose by about
+* 12 uA at 250 MHz (comparator_tb).
+XCPP P VSS cap_cmim w=3.65e-6 l=3.65e-6
+XCPQ Q VSS cap_cmim w=3.65e-6 l=3.65e-6
 * reset pmos: P, Q, X, Y to VDDL while CKI is low (w 1 / l 0.13: ~0.3 ns).
 XR1 P CKI VDDL VDDL sg13_lv_pmos w=1u l=0.13u
 XR2 Q CKI VDDL VDDL sg13_lv_pmos w=1u l=0.13u
@@ -123,11 +146,18 @@ XD4 TB4 Y TB4 VSS sg13_lv_nmos w=2.4u l=0.13u ng=16
 XD5 TB5 Y TB5 VSS sg13_lv_nmos w=4.8u l=0.13u ng=32
 
 * P and Q each drive one inverter, whose input load does not depend on the latch state.
-* A NAND SR latch straight on P and Q loaded the side of the last decision more (its NAND
-* was the active one), a hysteresis of +-3.3 mV (trip 3.0 mV rising, -3.5 mV falling,
-* a ramp on stiff inputs at code 32, tt, schematic).
-XIP PB P VDDL VSS sg13g2_inv_1
-XIQ QB Q VDDL VSS sg13g2_inv_1
+* The inverters are skewed (nmos w 4 / l 0.13, pmos w 0.5 / l 0.5: threshold 0.42 V at tt,
+* 0.46 V at ss, 0.38 V at ff, DC sweep at 27 C) so that only the side that falls to VSS turns
+* its inverter over. Near the trip P and Q both sag to 0.53 to 0.54 V before they part (the
+* 0.05 mV ramp at tt, with and without 37.5 fF on P and Q); kit inverters (threshold about
+* 0.6 V) then raised PB and QB together and the NOR latch dropped OUT for a moment between two
+* high decisions (to 0 V with 37.5 fF on P and Q, to 1.08 V without). With the skewed pair OUT
+* stayed at VDDL (within 1 mV) over the high decisions of comparator_tb's code-32 ramp at
+* slow_cold and fast_hot. A pmos of w 0.15 / l 1 pulled up too slowly (1.55 ns to decide, tt).
+XNP PB P VSS VSS sg13_lv_nmos w=4u l=0.13u
+XPP PB P VDDL VDDL sg13_lv_pmos w=0.5u l=0.5u
+XNQ QB Q VSS VSS sg13_lv_nmos w=4u l=0.13u
+XPQ QB Q VDDL VDDL sg13_lv_pmos w=0.5u l=0.5u
 * SR latch of two NORs: PB high (P fell, INP won) sets OUT, QB high resets it; both low
 * while the StrongARM resets, so OUT holds between decisions.
 XL1 OUTB PB OUT VDDL VSS sg13g2_nor2_1
