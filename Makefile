@@ -3,6 +3,8 @@
 #   make test-rtl   self-checking Icarus bench of the controller (tests/rtl/)
 #   make cosim      d_cosim smoke deck at tt (benches/cells/cosim_tb.sp, signoff sim)
 #   make regulation the main job: the regulation bench at tt, both rails at 1 mA, its figures
+#   make lightload  the second review's light loads at tt (benches/review.toml), outside CI
+#   make unload     the second review's 1-to-0 mA steps at tt (benches/review.toml), outside CI
 #   make unit       unit tests: measurement code (tests/test_*.py) and the controller bench
 #   make test       what CI runs: clean build, unit tests, `signoff run` on each configuration
 #                   in signoff/ (whole), then signoff/pending
@@ -20,7 +22,7 @@ BUILD      := build/rtl
 RTL_SRC    := rtl/jescap_ctrl.sv rtl/jescap_cosim.sv
 TB_SRC     := tests/rtl/jescap_ctrl_tb.sv
 
-.PHONY: all rtl test-rtl cosim clean regulation unit test
+.PHONY: all rtl test-rtl cosim clean regulation lightload unload unit test
 
 all: rtl
 
@@ -47,6 +49,14 @@ clean:
 
 regulation: rtl
 	signoff sim signoff/jescap.toml regulation --corner tt --samples 0 --at i20=1e-3 --at i13=1e-3
+
+lightload: rtl
+	for i in 5e-5 1.5e-4 4e-4; do \
+	  signoff sim benches/review.toml lightload --corner tt --samples 0 --at ild=$$i || exit 1; done
+
+unload: rtl
+	for r in 20 13; do \
+	  signoff sim benches/review.toml unload --corner tt --samples 0 --at unload=$$r || exit 1; done
 
 unit: test-rtl
 	python3 tests/run_tests.py
