@@ -9,7 +9,7 @@ four unit slices; a thermometer-coded current-starved ring DCO clocks each cell,
 comparator with a 6-bit capacitive offset trim watches each rail through an rhigh divider, and
 one SystemVerilog controller calibrates both comparators, sets the DCO codes and the number of
 slices (gears), and stops a cell at light load. A high comparator reading also skips the next
-power edge of its cell directly, so a packet is never sent into a rail that already reads high.
+power edges of its cell directly, so a packet is never sent into a rail that already reads high.
 
 ```
                  VIN 3.3 V
@@ -29,43 +29,45 @@ power edge of its cell directly, so a packet is never sent into a rail that alre
 
 ## Results
 
-Status: every leaf block, the top level, the controller and every transistor bench exist; no
-whole-converter figure has been measured yet. A full-circuit run (about 1900 kit MOS devices, the
-controller in d_cosim) needs 7.5 minutes of one core for the 0.66 us of calibration alone and did
-not finish a 2.0 us regulation run in 30 minutes (tt, gear integration with reltol 1e-4); under
-the default integration it stops with "timestep too small" at the first power edges. Every row
-of the specification therefore stands in signoff/pending, with its reason. `make test` on a
-clean clone with an empty HOME (8 cores) took 37 minutes, 36 of them in `signoff run`, whose
-whole-converter runs each stop at their 12-minute budget; it printed SIGNOFF OPEN, not SIGNOFF
-PASS: nothing is signed off.
+Status: every leaf block, the top level, the controller and every transistor bench exist, and
+the whole converter regulates both rails from enable at tt on the schematic; no whole
+`signoff run` of signoff/jescap.toml has been recorded for this build, so every specification
+row stands in signoff/pending with its best figure, and nothing is signed off (only the last
+line SIGNOFF PASS would be). `make test` prints SIGNOFF OPEN while the rows are pending.
 
-One regulation run (tt, both rails at 1 mA, schematic) was run outside CI with a 110-minute
-budget: it took 63 minutes of one core for 1.6 us. The loop caught the 1 mA loads about 0.7 us
-after they stepped in; over the settled 1.42 to 1.6 us (4 to 6 cycles) the cycle means were 0.13%
-(V20) and 1.27% (V13) off target, the ripple 35 mV (V20) and 73 mV (V13, over its 60 mV row) and
-the efficiency 53.7% (under its 55% row); figures from benches/measure.py on that run's waveforms,
-docs/design-notes.md.
+Whole converter, regulation bench (`signoff sim signoff/jescap.toml regulation --corner tt
+--samples 0 --at i20=1e-3 --at i13=1e-3`), tt, schematic, both rails at 1 mA, from enable with
+calibration; two runs, of the build before and after the comparator's P/Q capacitors
+(docs/design-notes.md):
 
-Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C), each from
-the block bench named (`signoff sim benches/cells/blocks.toml NAME --corner tt`):
+| Figure | Row | Run A (50 ps step cap) | Run B (0.1 ns step cap) |
+|---|---|---|---|
+| worst cycle mean off target, V13 / V20 | within 3% | 1.89% / 0.89% | 2.71% / 2.35% |
+| efficiency | at least 55% | 64.2% | 66.7% |
+| ripple V20 / V13 | at most 80 / 60 mV | 65 / 106 mV | 103 / 144 mV |
+| run time, one core | bar 8 min | 16.9 min (1.43 us) | 14.3 min (1.63 us) |
+
+Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C) unless a
+corner is named, each from the block bench named (`signoff sim benches/cells/blocks.toml NAME
+--corner tt`):
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
-| sw_down / sw_up | on-resistance S1 / S2 / S3 / S4 | 301 / 278 / 278 / 85 ohm (down), 301 / 283 / 283 / 85 ohm (up) | sw_tb |
-| sw_down | lowest V(CB) in steady switching | -0.21 V | sw_tb |
-| nonoverlap | dead time at PA/PB (4 slices of load) | 1.43 to 1.86 ns (1.39 to 1.93 ns over tt, slow_cold, fast_hot) | nonoverlap_tb |
-| ls_hv | delay rise / fall | 0.83 / 0.95 ns (1.11 / 1.00 ns at slow_cold) | ls_tb |
-| both cells | gate drive and harness at k = 4, 30 MHz | 551 uW (down) + 755 uW (up) | drive_tb |
-| cfly_up / cfly_down | capacitance | 5.92 to 6.27 pF (CT-CB 0.7 to 2.0 V) / 6.01 pF | cfly_tb |
-| cout | capacitance at 30 MHz, 1.3 V / 2.0 V | 451 / 462 pF | cfly_tb |
-| dco | f_sw at code 31 / 24 / 16 / 8 / 4 | 90.8 / 72.9 / 49.7 / 25.8 / 14.7 MHz; 69.8 uA at code 31 | dco_tb (stops at 2.8 us, see docs/design-notes.md) |
-| comparator | trim range, LSB, systematic offset | +40.1 to -37.5 mV, 1.23 mV, about 0.5 mV | comparator_tb |
-| comparator | decision with +-2 mV at 250 MHz | 0.47 / 0.42 ns | comparator_tb |
-| div20 / div13 | divider current | 1.14 / 0.29 uA | div_tb |
-| controller | self-checking Icarus bench (make unit) | 7627 steps, 0 failures, 0 unknown outputs after reset, calibration 30 CLK | tests/rtl/jescap_ctrl_tb.sv |
+| down cell, open loop, k = 4, 30 MHz, 1.5 mA | efficiency, output resistance, ripple | 73.9%, 156 ohm, 14.7 mV | downcell_tb (gear 1e-3) |
+| up cell, open loop, k = 4, 30 MHz, 1 mA | efficiency, output resistance, ripple | 71.3%, 165 ohm, 22.2 mV | upcell_tb (gear 1e-3) |
+| both cells | gate drive and harness at k = 4, 30 MHz | 779 uW | drive_tb (gear 1e-3) |
+| sw_down / sw_up | S4 / S3 conductance, lowest V(CB) | 3.28 to 3.79 over three corners, -0.13 V or above | sw_tb |
+| nonoverlap | dead time | 1.37 to 1.84 ns over three corners | nonoverlap_tb |
+| ls_hv | delay rise / fall at slow_cold | 0.81 / 0.78 ns | ls_tb |
+| dco | f_sw at code 31 / 16 / 4 | 55.1 / 31.0 / 10.7 MHz (slow_cold 37.4 at 31, fast_hot 74.6) | dco_tb (gear 1e-4) |
+| comparator | trim range, LSB, decision time | 41.7 to 86.8 mV, 0.66 to 1.44 mV, 0.81 to 1.35 ns over three corners | comparator_tb |
+| comparator | trimmed offset through the divider (20 samples) | 0.53 to 1.49 mV at fast_hot | `signoff sim signoff/jescap.toml offset --corner fast_hot --samples 20` |
+| connect element | kit buffer's output resistance rise / fall | 4.0 / 3.2 kohm (tt) | connect_tb |
+| controller | self-checking Icarus bench (make unit) | 0 failures, 0 unknown outputs, calibration 24 CLK | tests/rtl/jescap_ctrl_tb.sv |
 
-The whole-converter rows (regulation, startup, loadstep, noload, linestep, offset) and their
-status are in signoff/pending; docs/review.md says what shows each review finding closed or open.
+The corners, the loss table and the rows that signoff/pending lists are open; docs/review.md
+says what shows each review finding closed or open, docs/design-notes.md each failure met and
+each run's cost.
 
 ## Two commands, on a fresh machine
 
@@ -75,7 +77,8 @@ figures:
     make regulation
 
 The tests (what `.ci/run` calls): builds everything from source, runs the unit tests, runs
-`signoff run` whole on each configuration in signoff/, and prints signoff/pending:
+`signoff run` whole on each configuration in signoff/, and prints signoff/pending (about an hour
+and a half on 8 cores by estimate: whole-converter runs have a 20-minute budget each):
 
     make test
 
@@ -93,6 +96,7 @@ that failed stands in signoff/pending). Also ngspice 45 with XSPICE d_cosim and 
 - `rtl/` the controller and its d_cosim wrapper; `tests/rtl/` its Icarus bench
 - `benches/` the transient decks that signoff runs, their fixture and `measure.py` (the cycle
   means, ripple, efficiency, settling); `benches/cells/` the block benches (benches/cells/blocks.toml, run with `signoff sim`)
-- `signoff/` the configuration, the locked limits, and `pending` (what is not met or not built)
+- `signoff/` the configuration, the locked limits, and `pending` (what is not met or not built);
+  `benches/review.toml` the second review's light-load and unload benches, run outside CI
 - `docs/` design notes (each failure with cause and fix), the review table
 - `tests/` unit tests of the measurement code (`tests/cases/` holds the project's test inputs)

@@ -3,6 +3,59 @@
 Each entry names the bench or run that showed it. All figures are from the schematic (ngspice,
 kit models) unless said otherwise.
 
+## Second build: power stage, loop and sensing
+- **6 pF slices left the switches wider than the flying capacitors could use** (downcell_tb /
+  upcell_tb, tt, 4 slices, 30 MHz: output resistance mostly the slow-switching limit). Fix:
+  12 pF (down) and 9.1 pF (up) a slice, switches and drivers at 0.55x / 0.6x, the drivers'
+  closing edges halved: gate drive and harness 779 uW for both cells at k = 4, 30 MHz (drive_tb,
+  gear 1e-3; 1328 uW before); open loop 73.9% (down, 1.5 mA) and 71.3% (up, 1 mA).
+- **The loop pushed the down cell to 90 MHz, where it gains no current** (regulation bench, tt,
+  gear 1e-3, 50 ps cap: V13 settled 3 to 4% low at code 31 with 4 slices). Cause: with 12 pF
+  and the narrower switches the cell is limited by its switches above about 30 MHz (downcell_tb:
+  155 ohm at 30 and at 40 MHz), and at 90 MHz the dead times and switch edges take half of each
+  phase; a low reading still asked for more code. Fix: DCO starve devices w 0.9 (code 31 at
+  55 MHz tt, 37 slow_cold, 75 fast_hot), gears at code 20 up and 6 down.
+- **The code drifted up while the edge skip regulated** (the same run): a reading between two
+  skips is low half the time, and push-up (+4) outweighed a high step (-1). Fix: a step reads
+  high if the comparator read high at any edge since the last step.
+- **Dropping a slice on a run of highs made a limit cycle of slices** (regulation, tt: the
+  window's last cycles 3.1% low). Fix: a run of highs steps the code by -4; slices drop only by
+  the gear-down rule. Efficiency then 64.2% at tt (1 mA / 1 mA), worst cycle mean 1.9% (V13).
+- **The ripple rows are not met** (same runs: V13 106 to 144 mV, V20 65 to 103 mV). Cause: a
+  power edge of 3 to 4 slices of 12 pF moves 25 to 30 mV into 450 pF, and the skip removes edges
+  in pairs so the next packets come together. Open (pending v13_ripple).
+- **Start-up at no load stops with V13 about 6% low** (startup bench, tt, 3.0 us: V13 1.22 to
+  1.23 V from 1.2 us on, V20 at target; 30 to 38 minutes of one core). Not traced yet.
+- **The comparator's gate charge moved the tap with the clock's duty** (offset bench, tt): F7's
+  cause. Fix: the inputs are sampled onto 150 fF hold capacitors reset with the latch
+  (cells/comparator.sp); trimmed offsets 0.53 to 1.49 mV at fast_hot (20 samples).
+- **The latch regenerated faster than a 150 ps step resolves** (comparator_tb at gear 1e-3: the
+  step diverged to a NaN at 288 ns). Fix: 20 fF on P and Q and skewed inverters behind them;
+  trips within 0.05 mV of gear 1e-4 at three corners.
+- **Calibration took 30 CLK with two synchroniser flops on a CLK-synchronous decision.** Fix:
+  calibration reads its CMPCK-clocked decision through one flop: 24 CLK (0.48 us) with 2 CLK of
+  trim settling (tests/rtl/jescap_ctrl_tb.sv, benches/cells/cosim_tb.sp).
+
+## Second build: cost of a whole-converter run (tt, one core, regulation bench)
+Each row changes one thing from the row above (figures from `rusage all`; the machine ran
+other jobs beside, so times are upper bounds).
+
+| Run | Simulated | Accepted / rejected | Iterations (a point) | Time |
+|---|---|---|---|---|
+| first build, as in CI (gear 1e-4; architecture.md's profile) | 0.9 us | 21495 / 10557 | - | 27.8 min |
+| connect elements for the 87 buffers, comparators clocked only when a reading is needed (gear 1e-4) | 0.9 us | 18074 / 8397 | 85331 (4.7) | 11.7 min |
+| the same, gear 1e-3 | 0.9 us | 6022 / 2140 | 33277 (5.5) | 4.5 min |
+| second-build cells, gear 1e-3, 0.15 ns step cap | stopped at 1.36 us | 16609 / 4782 | 183398 (11) | 11.7 min |
+| the same, 50 ps step cap (full regulation deck) | 1.45 us | 34468 / 2721 | 130511 (3.8) | 19.6 min |
+| the same, trapezoidal | 1.45 us | 32476 / 730 | 116050 (3.6) | 17.5 min |
+| slower DCO, new loop rules, 50 ps cap | 1.43 us | 31010 / 1524 | 107068 (3.5) | 16.9 min |
+| comparator with P/Q capacitors, 0.1 ns cap | 1.63 us | 21610 / - | 101471 (4.7) | 14.3 min |
+
+What sets the cost now: the step cap (50 ps gives 20 points a ns everywhere, calibration and
+stopped cells included) and about 6.5 ms an iteration (about 930 kit MOS and 96 varactor
+units at about 19 us each). The bar of 8 minutes for a regulation run is not met; start-up
+(3.0 us: 30 and 38 min), no-load, load-step and zero-load regulation runs exceed 20 minutes.
+
 ## Second build: numerics of the whole converter
 - **"Timestep too small" in the whole converter was a NaN in a failed Newton attempt, not a
   stiff node** (benches/cells/dco_tb.sp with `set ngdebug`: "non-convergence, node ... is

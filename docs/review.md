@@ -31,3 +31,20 @@ otherwise. Corners other than tt have not been run yet for any finding.
 | R2 | at light loads the code loop swings beyond 3%, and only 0 and 1 mA are simulated | the same edge skip: at one slice each decision passes or blocks the next edge | still open and listed (light_load_rows): rows at 0.05, 0.15 and 0.4 mA not built |
 | R3 | every start-up forward-biases switch junctions, and no row limits it | S2's (and S3's) n-well on VIN in sw_up; rows startup_cb_min (V(CB) >= -300 mV) and startup_well_margin (node at most 300 mV above its well) on the startup bench | still open and listed: the weak S3 of the down cell during start-up is not built (soft_start_s3), and the startup runs have not finished |
 
+
+## Review of the first build (F1 to F9)
+
+Figures from `signoff sim` runs of single benches at tt on the schematic (docs/design-notes.md
+names each); no whole `signoff run` of the configuration has been recorded for them yet.
+
+| ID | Finding (short) | What was done | What shows it | Status |
+|---|---|---|---|---|
+| F1 | a whole-converter run costs about 50 min of one core per us | connect elements in place of 87 buffers; comparators clocked only when a reading is needed (CMPCK in calibration and while stopped, the DCO's tap twice a cycle while running); DCO ring at 2 f_sw; calibration 24 CLK; damped package; gear reltol 1e-3 with a 50 ps step cap (the cause of "timestep too small" found: NaN in failed Newton attempts) | cost table in docs/design-notes.md: regulation 27.8 min for 0.9 us -> 14 to 17 min for 1.4 to 1.6 us | open: the 8-minute bar is missed, start-up, load-step, no-load and zero-load runs exceed 20 minutes (pending sim_cost) |
+| F2 | gate drive 1.31 mW, efficiency 53.7% | 12 / 9.1 pF slices, narrower switches and drivers; DCO top at 55 MHz and new gear rules so full load runs near 25 to 30 MHz | drive_tb 779 uW at k = 4, 30 MHz; regulation efficiency 64.2% and 66.7% at tt | open at the corners (not run); no loss table yet |
+| F3 | steps taken while the loop still catches its load | loads ramp in after calibration; loadstep, linestep and unload check in measure.py that both rails were inside 3% for 0.2 us before the step, else the run is void | tests/test_measure.py (unsettled step is void) | built; the runs exceed their budget (no figure) |
+| F4 | efficiency window ignores stored energy | whole down-cell cycles; change of 1/2 C V^2 of rails, decoupling and every flying capacitor subtracted | tests/test_measure.py known-answer case (80% with 10 nF charging) | closed in the measurement |
+| F5 | no-load means not measurable in 0.5 us | windows of at least 8 cycles or 2 us of stopped 1 us windows (checked, else void); noload window must hold two refreshes of each stopping cell; light-load and unload benches (benches/review.toml); stopped comparators fire once a step | tests/test_measure.py | open: those runs exceed 20 minutes; no rows for R1/R2 yet (pending) |
+| F6 | first high reading drops to one slice | removed: a high reading after a climb keeps the slices; a run of highs steps the code by -4 | tests/rtl/jescap_ctrl_tb.sv (keep_slices case) | built; start-up at full load not yet settled (pending startup) |
+| F7 | decision-dependent kickback on the tap | sample-and-hold input reset with the latch | offset bench: fast_hot 20 of 20 samples 0.53 to 1.49 mV; slow_cold 6 samples 0.21 to 0.82 mV | open: tt and the rest of slow_cold not run with the final latch |
+| F8 | offset rows and line_step refused | lock copied again | `signoff lock`: LOCK PASS | closed |
+| F9 | unitsim a second source of corners | block benches in benches/cells/blocks.toml run by `signoff sim`; tools/unitsim removed | block bench runs in this build | closed |
