@@ -268,6 +268,10 @@ XSW13_22 VIN V13 VSS CT13_22 CB13_22 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_2 sw_do
 XCF13_22 CT13_22 CB13_22 VSS cfly_down
 XSW13_23 VIN V13 VSS CT13_23 CB13_23 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_3 sw_down
 XCF13_23 CT13_23 CB13_23 VSS cfly_down
+* two output-capacitor cells on V13 (about 900 pF): with one, a packet of 12 pF slices at
+* k = 3 to 4 moved the rail 25 to 30 mV an edge and the ripple read 106 to 144 mV against the
+* 60 mV row (regulation, tt); area is not a row, and a cout cell is one device to simulate.
 XCO13 V13 VSS cout
+XCO13B V13 VSS cout
 
 .ends jescap

@@ -57,6 +57,15 @@ units at about 19 us each). The bar of 8 minutes for a regulation run is not met
 (3.0 us: 30 and 38 min), no-load, load-step and zero-load regulation runs exceed 20 minutes.
 
 ## Second build: numerics of the whole converter
+- **A time point every 50 ps only while a DCO runs did not make the regulation run cheaper.**
+  Tried: the decks' step cap raised to 150 ps (calibration, stopped cells) and, in the bench
+  fixture, an XSPICE `square` model fed by max(RUN20, RUN13) whose corners (temporary
+  breakpoints, which carry no post-breakpoint step cut; ngspice's dctran) fall every 50 ps while
+  either DCO runs. A one-node deck showed the corners every 50 ps as meant; the regulation bench
+  at tt (1 mA / 1 mA, `signoff sim`, two runs, with one and two cout cells on V13) then did not
+  finish in its 20 minutes, against 14 to 17 minutes with the plain 50 ps cap. Not analysed
+  further (each XSPICE temporary breakpoint also cuts the integration order to 1 for the next
+  step, one likely cause). Withdrawn; the 50 ps cap stands (pending sim_cost).
 - **"Timestep too small" in the whole converter was a NaN in a failed Newton attempt, not a
   stiff node** (benches/cells/dco_tb.sp with `set ngdebug`: "non-convergence, node ... is
   nan", every node NaN; each device evaluated alone at the last accepted voltages gave finite
@@ -147,6 +156,11 @@ units at about 19 us each). The bar of 8 minutes for a regulation run is not met
   (the push-up steps the code, not the slices), the V13 ripple and the efficiency.
 
 ## Power stage
+- **V13 ripple 106 to 144 mV against the 60 mV row with one cout cell (about 450 pF at 30 MHz)**
+  (regulation, tt, runs A and B). Cause: 12 pF slices at k = 3 to 4 move the rail 25 to 30 mV a
+  power edge, and edges skipped in pairs double the packet. Change: a second cout cell on V13
+  (about 900 pF; area is not a row, and the cell is one device to simulate). Its figure comes from
+  the next whole `signoff run` (pending v13_ripple until a run shows it).
 - **Dead time 0.94 ns at tt, under the 1 ns floor** (benches/cells/nonoverlap_tb.sp), with delay
   inverters of l = 1 um. Fix: l = 1.9 um gives 1.56 to 1.96 ns at every corner.
 - **S4 at exactly 3x S3's conductance at tt fell to 2.94x at fast_hot** (benches/cells/sw_tb.sp).
