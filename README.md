@@ -17,7 +17,7 @@ power edges of its cell directly, so a packet is never sent into a rail that alr
   +-----------------+--------------------------------+
   | UP CELL   2 phases x 4 slices (sw_up + cfly_up)  |--> V20 --+-- cout 400 pF, load
   |           between VIN and V13                    |          +-- div20 ---------------+
-  | DOWN CELL 2 phases x 4 slices (sw_down+cfly_down)|--> V13 --+-- cout 400 pF, load    |
+  | DOWN CELL 2 phases x 4 slices (sw_down+cfly_down)|--> V13 --+-- 2 x cout 900 pF, load|
   |           between VIN and VSS                    |          +-- div13 -----------+   |
   +------^---------------^---------------------------+                             |   |
    PA/PB | 0..VIN   SLICE| enables (ls_hv)                                         |   |
