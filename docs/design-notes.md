@@ -57,6 +57,12 @@ units at about 19 us each). The bar of 8 minutes for a regulation run is not met
 (3.0 us: 30 and 38 min), no-load, load-step and zero-load regulation runs exceed 20 minutes.
 
 ## Second build: numerics of the whole converter
+- **The regulation window of 0.6 us holds only 6 to 7 cycles of the up cell at full load**
+  (CI signoff run of 2026-12-22, schematic: tt, fast_hot and mismatch samples 1, 4 and 5 voided by
+  benches/measure.py's 8-cycle check; the up cell's switching rate with its skipped pairs is 11 to
+  14 MHz there, not the 15 MHz the window assumed). Open: a 0.8 us window holds 8 cycles but adds
+  about 3 minutes to a run that already takes 16 to 18, against the 20-minute budget (pending
+  function_typical, sim_cost).
 - **A time point every 50 ps only while a DCO runs did not make the regulation run cheaper.**
   Tried: the decks' step cap raised to 150 ps (calibration, stopped cells) and, in the bench
   fixture, an XSPICE `square` model fed by max(RUN20, RUN13) whose corners (temporary

@@ -45,6 +45,6 @@ names each); no whole `signoff run` of the configuration has been recorded for t
 | F4 | efficiency window ignores stored energy | whole down-cell cycles; change of 1/2 C V^2 of rails, decoupling and every flying capacitor subtracted | tests/test_measure.py known-answer case (80% with 10 nF charging) | closed in the measurement |
 | F5 | no-load means not measurable in 0.5 us | windows of at least 8 cycles or 2 us of stopped 1 us windows (checked, else void); noload window must hold two refreshes of each stopping cell; light-load and unload benches (benches/review.toml); stopped comparators fire once a step | tests/test_measure.py | open: those runs exceed 20 minutes; no rows for R1/R2 yet (pending) |
 | F6 | first high reading drops to one slice | removed: a high reading after a climb keeps the slices; a run of highs steps the code by -4 | tests/rtl/jescap_ctrl_tb.sv (keep_slices case) | built; start-up at full load not yet settled (pending startup) |
-| F7 | decision-dependent kickback on the tap | sample-and-hold input reset with the latch | offset bench: fast_hot 20 of 20 samples 0.53 to 1.49 mV; slow_cold 6 samples 0.21 to 0.82 mV | open: tt and the rest of slow_cold not run with the final latch |
+| F7 | decision-dependent kickback on the tap | sample-and-hold input reset with the latch | offset bench in the CI signoff run of 2026-12-22 (schematic, gear 1e-4, 20 fixed-seed samples a corner): trimmed offset at most 1.29 mV at tt, 0.82 mV at slow_cold, 1.49 mV at fast_hot (limit 2); raw up to 15.3 mV | closed at three corners (row offset_trimmed met) |
 | F8 | offset rows and line_step refused | lock copied again | `signoff lock`: LOCK PASS | closed |
 | F9 | unitsim a second source of corners | block benches in benches/cells/blocks.toml run by `signoff sim`; tools/unitsim removed | block bench runs in this build | closed |
