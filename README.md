@@ -47,6 +47,16 @@ calibration; two runs, of the build before and after the comparator's P/Q capaci
 | ripple V20 / V13 | at most 80 / 60 mV | 65 / 106 mV | 103 / 144 mV |
 | run time, one core | bar 8 min | 16.9 min (1.43 us) | 14.3 min (1.63 us) |
 
+The whole `signoff run` of signoff/jescap.toml in CI (2026-12-22, clean clone, schematic, with two
+cout cells on V13, 50 ps step cap) gave, at 1 mA / 1 mA: slow_cold 3.80% / 2.14% (V13 / V20),
+efficiency 64.1%, ripple 90 / 92 mV (V13 / V20); tt mismatch samples 3 and 2: 1.34% / 0.61% and
+2.39% / 5.83%, efficiency 63.9% and 64.5%, V13 ripple 59.9 and 93.8 mV, V20 ripple 95 and 161 mV.
+The tt run itself, fast_hot and three mismatch samples were voided by the measurement's 8-cycle
+window check (the up cell made 6 to 7 cycles in the 0.6 us window), so function_typical is not
+met; each regulation run took 980 to 1075 s of analysis. The offset row is met at all three
+corners (60 samples, trimmed at most 1.49 mV). Zero-load regulation points, start-up, load-step,
+no-load and line-step runs did not finish inside their 20 minutes. signoff/pending lists each row.
+
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C) unless a
 corner is named, each from the block bench named (`signoff sim benches/cells/blocks.toml NAME
 --corner tt`):
