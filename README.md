@@ -56,8 +56,9 @@ window check (the up cell made 6 to 7 cycles in the 0.6 us window), so function_
 met; each regulation run took 980 to 1075 s of analysis. The offset row is met at all three
 corners (60 samples, trimmed at most 1.49 mV). The load step at tt: V13 excursion 71.6 mV, recovery
 0.40 us (V13) and 0.32 us (V20); at slow_cold and fast_hot it was voided (no whole cycle before
-the step). Zero-load regulation points, start-up, load-step at the corners,
-no-load and line-step runs did not finish inside their 20 minutes. signoff/pending lists each row.
+the step). The line step at tt was voided (V13 6.13% off before the step). Zero-load regulation
+points, start-up, no-load and the line step at slow_cold and fast_hot did not finish inside their
+20 minutes. signoff/pending lists each row.
 
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C) unless a
 corner is named, each from the block bench named (`signoff sim benches/cells/blocks.toml NAME
