@@ -5,8 +5,8 @@
 .param t0={t_load + t_catch} t1={t0 + (light ? 2.0u : 0.6u)}
 .csparam vlogic={vlogic} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
 * stored-energy estimates: cout at low frequency (benches/cells/cfly_tb.sp, 515 / 501 pF at
-* 2.0 / 1.3 V), one on V20 and two on V13, the same cell on VIN, 100 pF on VDDL, and each flying capacitor
-* at its cell's size (cfly_up 9.1 pF, cfly_down 12 pF)
+* 2.0 / 1.3 V), one on V20 and two on V13, the same cell on VIN, 100 pF on VDDL, and each
+* flying capacitor at its cell's size (cfly_up 9.1 pF, cfly_down 12 pF)
 .csparam crail=0.5n crail13=1n cvin=0.5n cvddl=100p cfly20=9.1p cfly13=12p
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp

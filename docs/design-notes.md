@@ -56,6 +56,23 @@ stopped cells included) and about 6.5 ms an iteration (about 930 kit MOS and 96 
 units at about 19 us each). The bar of 8 minutes for a regulation run is not met; start-up
 (3.0 us: 30 and 38 min), no-load, load-step and zero-load regulation runs exceed 20 minutes.
 
+## Whole-converter run times in the CI signoff run of 2026-12-22 (schematic, 8 runs at once on 8 cores)
+From each run's `rusage all` (analysis time; regulation simulates 1.63 us, loadstep and linestep
+2.0 us): about 23 points a ns at every corner (the 50 ps cap), 3.3 to 3.5 iterations a point,
+7.7 to 8.4 ms an iteration with eight runs sharing the machine.
+
+| Bench | Corner | Points / iterations | Analysis time |
+|---|---|---|---|
+| regulation 1 mA / 1 mA | tt | 37205 / 123400 | 989 s |
+| regulation 1 mA / 1 mA | slow_cold | 36263 / 119142 | 981 s |
+| regulation 1 mA / 1 mA | fast_hot | 38451 / 132067 | 1074 s |
+| regulation, 5 mismatch samples | tt | 37147 to 37713 / 123199 to 128975 | 982 to 1055 s |
+| loadstep | tt / slow_cold / fast_hot | 45469 / 44572 / 46315 points | 1133 / 1125 / 1180 s |
+| linestep | tt | 46284 / 160542 | 1155 s |
+
+Regulation at zero load (3.0 us), startup, noload, and linestep at slow_cold and fast_hot did not
+finish inside their 20 minutes.
+
 ## Second build: numerics of the whole converter
 - **The regulation window of 0.6 us holds only 6 to 7 cycles of the up cell at full load**
   (CI signoff run of 2026-12-22, schematic: tt, fast_hot and mismatch samples 1, 4 and 5 voided by
