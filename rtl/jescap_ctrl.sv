@@ -33,11 +33,16 @@
 // and the charge per edge follows the load instead of the full headroom.
 // PUSH readings in a row on one side switch to fast steps until the reading
 // turns: low, one slice more per step at the same code (the code +4 at k = 4);
-// high, the code -4 a step (slices drop only through the gear-down rule, and a
-// code below CODE_MIN at k = 1 stops the cell). A high reading after a climb
-// keeps the slices: the load still needs them. Dropping a slice on a run of
-// highs made a limit cycle of slices (regulation bench, tt), since with the edge
-// skip a run of highs is common at full load.
+// full-high, the code -4 a step (slices drop only through the gear-down rule, and
+// a code below CODE_MIN at k = 1 stops the cell). A step is full-high when the
+// comparator read high at every CLK edge since the last step: the skip then held
+// the cell for the whole step, which under load happens only when the rail stands
+// well above its target (a load released). A step that is high at some edges
+// only, as when the skip trims a loaded cell's edges, steps the code by -1: fast
+// steps on those drove the code and the slices far below the load's need and the
+// rails sagged 15% (regulation bench, tt). A high reading after a climb keeps the
+// slices: the load still needs them. Dropping a slice on a run of highs made a
+// limit cycle of slices (regulation bench, tt).
 
 `timescale 1ps/1ps
 
@@ -187,10 +192,14 @@ module jescap_ctrl #(
         // load) instead of drifting up on the lows between skips.
         logic          seen_q;
         wire           high    = cmp_c[c] | seen_q;
+        // Full-high: high at every CLK edge since the last step (the skip held the
+        // cell the whole step). Only full-high steps count towards a push down.
+        logic          all_q;
+        wire           full    = cmp_c[c] & all_q;
         wire           push_up = (low_q == PW'(PUSH));
-        wire           push_dn = (high_q == PW'(PUSH));
+        wire           push_dn = (high_q == PW'(PUSH)) && full;
         // Candidate codes: after a low step (+1, or +4 in push at k = 4), clipped at
-        // 31; after a high step (-1, or -4 in push at k = 1), clipped at 0.
+        // 31; after a high step (-1, or -4 in a push of full-high steps), clipped at 0.
         wire [5:0]     up_raw = 6'(code_q) + (push_up ? 6'd4 : 6'd1);
         wire [4:0]     up = (up_raw > 6'd31) ? 5'd31 : 5'(up_raw);
         wire [4:0]     dn_step = push_dn ? 5'd4 : 5'd1;
@@ -200,6 +209,12 @@ module jescap_ctrl #(
             if (!rst_n)             seen_q <= 1'b0;
             else if (cal_q || step) seen_q <= 1'b0;
             else if (cmp_c[c])      seen_q <= 1'b1;
+        end
+
+        always_ff @(posedge CLK or negedge rst_n) begin
+            if (!rst_n)             all_q <= 1'b1;
+            else if (cal_q || step) all_q <= 1'b1;
+            else if (!cmp_c[c])     all_q <= 1'b0;
         end
 
         always_ff @(posedge CLK or negedge rst_n) begin
@@ -235,7 +250,7 @@ module jescap_ctrl #(
             end else if (step && high) begin
                 // Rail high.
                 low_d  = '0;
-                high_d = push_dn ? high_q : high_q + 1'b1;
+                high_d = !full ? '0 : (push_dn ? high_q : high_q + 1'b1);
                 if (k_q > 3'd1 && dn < 5'(GEAR_DOWN)) begin
                     // Gear down: one slice fewer, code raised to keep the current.
                     k_d    = k_q - 3'd1;

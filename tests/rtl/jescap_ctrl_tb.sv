@@ -15,11 +15,13 @@
 //      6 x CAL_WAIT CLK after reset release.
 //   3. Run: directed and seeded pseudo-random comparator readings; after every
 //      CLK edge RUN, SLICE, CODE and CKSEL of both cells must equal the model (a
-//      step reads high if the reading was high at any edge since the last step);
+//      step reads high if the reading was high at any edge since the last step,
+//      and full-high if at every edge; only full-high steps push the code down);
 //      CMPCK stays low while a cell runs, and while a cell is stopped each step
 //      reads a decision clocked 3 CLK before it. Directed phases cover push-up
 //      by slices and by code, gear up to k = 4, saturation at 31, a single high
-//      after a climb (slices kept), gear down, push-down by code, stop, stay stopped,
+//      after a climb (slices kept), steps high at some edges only (-1, no push),
+//      gear down, push-down by code, stop, stay stopped,
 //      restart.
 // Prints `failures = N`, `unknown_outputs = N`, `cal_clk = N`; exits 1 on any failure.
 
@@ -104,16 +106,17 @@ module jescap_ctrl_tb #(
 
     // One step of one cell; run/k/code/lows/highs in and out.
     task automatic model_step(inout int run, inout int k, inout int code,
-                              inout int lows, inout int highs, input bit high);
+                              inout int lows, inout int highs, input bit high,
+                              input bit full);
         if (!run) begin
             if (!high) begin
                 run = 1; k = 1; code = CODE_RESTART; lows = 0; highs = 0;
             end
         end else if (high) begin
             bit push;
-            push = (highs >= PUSH);
+            push = full && (highs >= PUSH);
             lows = 0;
-            highs = push ? PUSH : highs + 1;
+            highs = !full ? 0 : ((highs >= PUSH) ? PUSH : highs + 1);
             begin
                 code = code - (push ? 4 : 1);
                 if (code < 0) code = 0;
@@ -148,18 +151,19 @@ module jescap_ctrl_tb #(
 
     // How often each case of the loop was reached (each must be, or the run fails).
     int n_push_k = 0, n_push_code = 0, n_gear_up = 0, n_sat = 0, n_keep = 0, n_gear_down = 0;
-    int n_push_dn = 0, n_stop = 0, n_stay = 0, n_restart = 0;
+    int n_push_dn = 0, n_part_hi = 0, n_stop = 0, n_stay = 0, n_restart = 0;
 
     task automatic count_case(input int run, input int k, input int code, input int lows,
                               input int highs, input int n_run, input int n_k, input int n_code,
-                              input bit high);
+                              input bit high, input bit full);
         if (run && !high && lows >= PUSH && n_k == k + 1 && n_code == code) n_push_k++;
         if (run && !high && lows >= PUSH && k == 4 && n_code == code + 4)   n_push_code++;
         if (run && !high && lows < PUSH && code >= GEAR_UP && n_k == k + 1)  n_gear_up++;
         if (run && !high && k == 4 && code == 31)                           n_sat++;
         if (run && high && highs == 0 && lows >= PUSH && n_k == k && k > 1) n_keep++;
         if (run && high && highs < PUSH && n_k == k - 1)                    n_gear_down++;
-        if (run && high && highs >= PUSH && n_k == k && n_code == code - 4)  n_push_dn++;
+        if (run && full && highs >= PUSH && n_k == k && n_code == code - 4)  n_push_dn++;
+        if (run && high && !full && highs >= PUSH && n_k == k && n_code == code - 1) n_part_hi++;
         if (run && !n_run)                                                  n_stop++;
         if (!run && high)                                                   n_stay++;
         if (!run && n_run)                                                  n_restart++;
@@ -168,6 +172,7 @@ module jescap_ctrl_tb #(
     // Readings as the controller sees them: sampled at CLK edge e-2, used at e.
     logic [1:0] seen1, seen2;
     logic [1:0] acc = 2'b00;            // readings seen since the last step, or-ed
+    logic [1:0] acc_all = 2'b11;        // the same, and-ed
     int  clk_since_run;                 // CLK edges since CAL fell, -1 before
     int  steps;                         // model steps taken
     bit  checking = 0;
@@ -181,12 +186,19 @@ module jescap_ctrl_tb #(
         if (!checking) begin
             clk_since_run = -1;
             acc = 2'b00;
+            acc_all = 2'b11;
         end else begin
+            logic [1:0] full;
             clk_since_run++;
-            if (!(clk_since_run > 0 && clk_since_run % U == 0)) acc = acc | used;
+            if (!(clk_since_run > 0 && clk_since_run % U == 0)) begin
+                acc = acc | used;
+                acc_all = acc_all & used;
+            end
             if (clk_since_run > 0 && clk_since_run % U == 0) begin
+                full = used & acc_all;  // high at every edge since the last step
                 used = used | acc;      // high at any edge since the last step
                 acc  = 2'b00;
+                acc_all = 2'b11;
                 for (int c = 0; c < 2; c++) begin
                     int run, k, code, lows, highs;
                     run = m_run[c]; k = m_k[c]; code = m_code[c];
@@ -199,8 +211,10 @@ module jescap_ctrl_tb #(
                         fail($sformatf("cell %0d stopped: comparator last clocked %0t ps before the step",
                                        c, $time - last_fire[c]));
                     was_stopped[c] = !run;
-                    model_step(m_run[c], m_k[c], m_code[c], m_lows[c], m_highs[c], used[c]);
-                    count_case(run, k, code, lows, highs, m_run[c], m_k[c], m_code[c], used[c]);
+                    model_step(m_run[c], m_k[c], m_code[c], m_lows[c], m_highs[c], used[c],
+                               full[c]);
+                    count_case(run, k, code, lows, highs, m_run[c], m_k[c], m_code[c], used[c],
+                               full[c]);
                 end
                 steps++;
             end
@@ -247,6 +261,18 @@ module jescap_ctrl_tb #(
         @(negedge CLK);
         run_cmp = {r13, r20};
         repeat (n * U) @(negedge CLK);
+    endtask
+
+    // For n steps, each reading high at one CLK edge of every U and low at the others
+    // (the skip trimming some edges of a loaded cell): high but not full-high steps.
+    task automatic hold_part(input logic r20, input logic r13, input int n);
+        repeat (n) begin
+            @(negedge CLK);
+            run_cmp = {r13, r20};
+            @(negedge CLK);
+            run_cmp = 2'b00;
+            repeat (U - 1) @(negedge CLK);
+        end
     endtask
 
     // One calibration from EN rising: returns the CLK count until CAL fell.
@@ -325,6 +351,8 @@ module jescap_ctrl_tb #(
         hold(0, 0, 30);     // climb: +1 x3, then a slice a step to k = 4, +4 to 31; saturate
         hold(1, 0, 1);      // cell 20: one high after the climb keeps k = 4
         hold(0, 0, 12);
+        hold_part(1, 1, 8); // high at some edges only: -1 a step, no push, slices kept
+        hold(0, 0, 12);
         hold(1, 1, 60);     // down: push-down by slices, then by code, stop; stay stopped
         hold(0, 0, 2);      // both restart at code 4 and climb +1
         hold(1, 1, 4);      // push-down from k = 1: stop
@@ -351,11 +379,11 @@ module jescap_ctrl_tb #(
         calibrate(20, 45, cal_clk);
         hold(0, 1, 20);
 
-        $display("cases: push_k %0d, push_code %0d, gear_up %0d, saturated %0d, keep_slices %0d, gear_down %0d, push_down %0d, stop %0d, stay_stopped %0d, restart %0d",
+        $display("cases: push_k %0d, push_code %0d, gear_up %0d, saturated %0d, keep_slices %0d, gear_down %0d, push_down %0d, part_high %0d, stop %0d, stay_stopped %0d, restart %0d",
                  n_push_k, n_push_code, n_gear_up, n_sat, n_keep, n_gear_down, n_push_dn,
-                 n_stop, n_stay, n_restart);
+                 n_part_hi, n_stop, n_stay, n_restart);
         if (n_push_k == 0 || n_push_code == 0 || n_gear_up == 0 || n_sat == 0 || n_keep == 0 ||
-            n_gear_down == 0 || n_push_dn == 0 || n_stop == 0 || n_stay == 0 || n_restart == 0)
+            n_gear_down == 0 || n_push_dn == 0 || n_part_hi == 0 || n_stop == 0 || n_stay == 0 || n_restart == 0)
             fail("a case of the loop was never reached");
         $display("steps = %0d", steps);
         $display("cal_clk = %0d", cal_worst);
