@@ -66,12 +66,12 @@ module jescap_ctrl #(
     output logic [5:0]  TRIM13,
     output logic        RUN20,
     output logic [3:0]  SLICE20,
-    output logic [30:0] CODE20,
+    output logic [4:0]  CODE20,
     output logic        CKSEL20,
     output logic        CMPCK20,
     output logic        RUN13,
     output logic [3:0]  SLICE13,
-    output logic [30:0] CODE13,
+    output logic [4:0]  CODE13,
     output logic        CKSEL13,
     output logic        CMPCK13
 );
@@ -337,14 +337,11 @@ module jescap_ctrl #(
     endfunction
 
     // ------------------------------------------------------------------
-    // Outputs: thermometer decodes of the state registers. A decode may
-    // glitch briefly as a code steps; its loads (DCO legs, slice enables
+    // Outputs. CODE is the code register itself, in binary (the DCO's legs
+    // are binary-weighted). SLICE is a thermometer decode of the slice count,
+    // which may glitch briefly as the count steps; its loads (slice enables
     // through level shifters) are levels, not clocks. CKSEL is a flop.
     // ------------------------------------------------------------------
-    function automatic logic [30:0] therm31(input logic [4:0] n);
-        for (int i = 0; i < 31; i++) therm31[i] = (i < n);
-    endfunction
-
     function automatic logic [3:0] therm4(input logic on, input logic [2:0] k);
         for (int i = 0; i < 4; i++) therm4[i] = on && (i < k);
     endfunction
@@ -356,8 +353,8 @@ module jescap_ctrl #(
     assign RUN13   = run_w[1];
     assign SLICE20 = therm4(run_w[0], k_w[0]);
     assign SLICE13 = therm4(run_w[1], k_w[1]);
-    assign CODE20  = therm31(code_w[0]);
-    assign CODE13  = therm31(code_w[1]);
+    assign CODE20  = code_w[0];
+    assign CODE13  = code_w[1];
     assign CKSEL20 = cksel_w[0];
     assign CKSEL13 = cksel_w[1];
     assign CMPCK20 = cmpck_w[0];

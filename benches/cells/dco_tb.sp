@@ -1,9 +1,12 @@
 * dco_tb: DCO f_sw against code, duty, quadrature, CKM position, edge skip, halt
 * (benches/cells/dco_tb.sp). Run: signoff sim benches/cells/blocks.toml dco_tb --corner CORNER
-* What it measures: f_sw from CKA's period at codes 31, 24, 16, 8, 4 (one transient, the
-* thermometer code stepped down), CKA duty and CKB's lag (fraction of a period) at codes 31
-* and 16, CKM's rising edge between CKB's rise and CKA's fall (ckm_pos, 0.5 = midway) and its
-* period against f_sw (ckm_per_frac 0.5 = twice a cycle), that CKA and CKB hold while SKIP is
+* What it measures: f_sw from CKA's period at codes 31, 24, 16, 15, 8, 4 (one transient, the
+* binary code stepped down; 16 -> 15 toggles every bit), the step between each printed code and
+* the next lower one (stepA_B_mhz; nonmonotonic_steps counts those not positive, 0 when the
+* DCO is monotonic across the major carry 15 -> 16 and the others), CKA duty and CKB's lag
+* (fraction of a period) at codes 31 and 16, CKM's rising edge between CKB's rise and CKA's
+* fall (ckm_pos, 0.5 = midway) and its period against f_sw (ckm_per_frac 0.5 = twice a
+* cycle), that CKA and CKB hold while SKIP is
 * high and CKM keeps running, the halt state (RUN low: CKA = CKB = CKM = 0) and the supply
 * current (the decoupling's gate leakage included: idd_h0_ua, before the first RUN, is that
 * leakage plus the DCO's halt current).
@@ -14,17 +17,31 @@
 * kit buffers (as the controller and the comparator drive them). Loads: CKA, CKB 15 fF
 * (level-shifter input 5 fF + 10 fF wire, estimate), CKM 15 fF (cal_mux and comparator clock
 * buffer, estimate).
-* Schedule: RUN low until 50 ns; code 31 to 550 ns with SKIP high 400-500 ns; 24 to 800 ns,
-* 16 to 1.1 us, 8 to 1.55 us (windows of at least 250 ns at codes 8 and 4: the bias settles in
-* about 84 / 140 ns there), 4 to 2.05 us; RUN low from 2.05 us to the end (2.35 us).
+* Schedule: RUN low until 50 ns; code 31 to 550 ns with SKIP high 400-500 ns; 24 to 850 ns,
+* 16 to 1.2 us, 15 to 1.6 us, 8 to 2.15 us, 4 to 2.7 us; RUN low from 2.7 us to the end (3 us).
+* Each period is measured from 150 ns after its code step (250 to 280 ns at codes 8 and 4: the
+* bias settles in about 84 / 140 ns there) and ends before the next step at every corner (the
+* windows of the 31-unit-leg bench, 2.35 us, ran past the next step at slow_cold: code 16's
+* by 27 ns).
 * Time step: at most 100 ps (.tran's tmax). Without it the step grows to 200-400 ps on the
 * slow ring nodes, a squarer or latch then switches inside one step, half the Newton attempts
 * fail, and once a failed attempt holds a NaN every retry starts from it (ngspice evaluates
 * the kit's OSDI models at the last iterate, not at the last accepted point): "timestep too
 * small" at any tolerance. 200 ps still stopped (350 ns, tt, trap 1e-3); 50 ps costs twice the points.
-* Figures with the ring's starve devices at w 1.3 (schematic; f_sw at codes 31/24/16/8/4 in
-* MHz; with w 0.9, as committed now, gear 1e-4: tt 55.1/44.2/31.0/17.6/10.7, slow_cold 37.4
-* at code 31, fast_hot 74.6 at code 31, duty 50.0-50.1%):
+* Figures with the binary legs (schematic; gear 1e-4, xtrtol 7, rshunt 1e10, 3000 ns; f_sw in
+* MHz at codes 31 / 24 / 16 / 15 / 8 / 4, then the 15 -> 16 step):
+*   tt        55.06 44.10 31.01 29.34 17.56 10.70   +1.67   38594 points, 7110 rejected, 65 s
+*   slow_cold 37.44 30.69 22.29 21.18 13.01  7.98   +1.11   34678 points, 4285 rejected, 56 s
+*   fast_hot  74.62 59.69 42.14 39.92 24.11 14.82   +2.23   43918 points, 10773 rejected, 88 s
+*   nonmonotonic_steps 0 at each corner. With 31 unit legs (the bench at 2.35 us, no code 15):
+*   tt 55.06 44.16 31.03 - 17.57 10.72, slow_cold 37.43 30.81 22.11 - 13.02 8.00, fast_hot
+*   74.61 59.70 42.14 - 24.11 14.83. Legs drawn at w = 0.5 n u (1.09 to 1.18 units each, see
+*   cells/dco.sp) gave at tt 62.53 50.72 35.73 32.82 19.82 11.69 (+2.91).
+*   Duty 50.04-50.09%, lag 0.255-0.259, ckm_pos 0.48-0.50, ckm_per_frac 0.50, skip swings
+*   < 2.2 mV, halt_max_v < 8 uV; idd31_ua 31.1 tt, 18.0 slow_cold, 54.6 fast_hot.
+* Earlier figures, 31 unit legs, with the ring's starve devices at w 1.3 (schematic; f_sw at
+* codes 31/24/16/8/4 in MHz; with w 0.9, gear 1e-4: tt 55.1/44.2/31.0/17.6/10.7, slow_cold
+* 37.4 at code 31, fast_hot 74.6 at code 31, duty 50.0-50.1%):
 *   tt        trap 1e-3  89.92 71.57 49.54 27.36 16.42  23674 points, 315 rejected, 47 s
 *             gear 1e-3  89.56 71.31 49.43 27.34 16.42  24498 points, 1651 rejected, 52 s
 *             gear 1e-4  89.94 71.43 49.46 27.33 16.42  34867 points, 9436 rejected, 90 s
@@ -56,79 +73,32 @@ XCDL9 VDDL 0 cap_cmim w=75u l=75u
 XCDL10 VDDL 0 cap_cmim w=75u l=75u
 XCDL11 VDDL 0 cap_cmim w=75u l=75u
 XCDL12 VDDL 0 cap_cmim w=75u l=75u
-VRUNS RUNS 0 PWL(0 0 50n 0 50.1n {vlogic} 2050n {vlogic} 2050.1n 0)
+VRUNS RUNS 0 PWL(0 0 50n 0 50.1n {vlogic} 2700n {vlogic} 2700.1n 0)
 XBR RUN RUNS VDDL 0 sg13g2_buf_1
 VSKS SKS 0 PWL(0 0 400n 0 400.1n {vlogic} 500n {vlogic} 500.1n 0)
 XBS SKIP SKS VDDL 0 sg13g2_buf_1
-VT0 TS0 0 PWL(0 {vlogic})
+* the code in binary (T0 the LSB): 31 until 550 ns, 24, 16 from 850 ns, 15 from 1.2 us
+* (every bit toggles: the major carry), 8 from 1.6 us, 4 from 2.15 us
+VT0 TS0 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0
++ 1200n 0 1200.1n {vlogic} 1600n {vlogic} 1600.1n 0)
 RT0 TS0 T0 100
-VT1 TS1 0 PWL(0 {vlogic})
+VT1 TS1 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0
++ 1200n 0 1200.1n {vlogic} 1600n {vlogic} 1600.1n 0)
 RT1 TS1 T1 100
-VT2 TS2 0 PWL(0 {vlogic})
+VT2 TS2 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0
++ 1200n 0 1200.1n {vlogic} 1600n {vlogic} 1600.1n 0 2150n 0 2150.1n {vlogic})
 RT2 TS2 T2 100
-VT3 TS3 0 PWL(0 {vlogic})
+VT3 TS3 0 PWL(0 {vlogic} 850n {vlogic} 850.1n 0
++ 1200n 0 1200.1n {vlogic} 2150n {vlogic} 2150.1n 0)
 RT3 TS3 T3 100
-VT4 TS4 0 PWL(0 {vlogic} 1550n {vlogic} 1550.1n 0)
+VT4 TS4 0 PWL(0 {vlogic} 1200n {vlogic} 1200.1n 0)
 RT4 TS4 T4 100
-VT5 TS5 0 PWL(0 {vlogic} 1550n {vlogic} 1550.1n 0)
-RT5 TS5 T5 100
-VT6 TS6 0 PWL(0 {vlogic} 1550n {vlogic} 1550.1n 0)
-RT6 TS6 T6 100
-VT7 TS7 0 PWL(0 {vlogic} 1550n {vlogic} 1550.1n 0)
-RT7 TS7 T7 100
-VT8 TS8 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT8 TS8 T8 100
-VT9 TS9 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT9 TS9 T9 100
-VT10 TS10 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT10 TS10 T10 100
-VT11 TS11 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT11 TS11 T11 100
-VT12 TS12 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT12 TS12 T12 100
-VT13 TS13 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT13 TS13 T13 100
-VT14 TS14 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT14 TS14 T14 100
-VT15 TS15 0 PWL(0 {vlogic} 1100n {vlogic} 1100.1n 0)
-RT15 TS15 T15 100
-VT16 TS16 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT16 TS16 T16 100
-VT17 TS17 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT17 TS17 T17 100
-VT18 TS18 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT18 TS18 T18 100
-VT19 TS19 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT19 TS19 T19 100
-VT20 TS20 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT20 TS20 T20 100
-VT21 TS21 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT21 TS21 T21 100
-VT22 TS22 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT22 TS22 T22 100
-VT23 TS23 0 PWL(0 {vlogic} 800n {vlogic} 800.1n 0)
-RT23 TS23 T23 100
-VT24 TS24 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
-RT24 TS24 T24 100
-VT25 TS25 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
-RT25 TS25 T25 100
-VT26 TS26 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
-RT26 TS26 T26 100
-VT27 TS27 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
-RT27 TS27 T27 100
-VT28 TS28 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
-RT28 TS28 T28 100
-VT29 TS29 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
-RT29 TS29 T29 100
-VT30 TS30 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
-RT30 TS30 T30 100
-XDUT VDDL 0 RUN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18
-+ T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 SKIP CKA CKB CKM dco
+XDUT VDDL 0 RUN T0 T1 T2 T3 T4 SKIP CKA CKB CKM dco
 CLA CKA 0 15f
 CLB CKB 0 15f
 CLM CKM 0 15f
 .csparam vt={vlogic/2}
-.tran 1n 2350n 0 100p
+.tran 1n 3000n 0 100p
 .control
 set noaskquit
 save v(cka) v(ckb) v(ckm) v(skip) i(vdd)
@@ -143,18 +113,20 @@ meas tran tm31 when v(ckm)=vt td=tb31 rise=1
 meas tran ta31 when v(cka)=vt td=tb31 fall=1
 meas tran ckmper31 trig v(ckm) val=vt td=150n rise=1 targ v(ckm) val=vt td=150n rise=17
 meas tran per24 trig v(cka) val=vt td=650n rise=1 targ v(cka) val=vt td=650n rise=5
-meas tran per16 trig v(cka) val=vt td=950n rise=1 targ v(cka) val=vt td=950n rise=4
-meas tran ta16r when v(cka)=vt td=950n rise=1
-meas tran hi16 trig v(cka) val=vt td=950n rise=1 targ v(cka) val=vt td=ta16r fall=1
-meas tran lag16 trig v(cka) val=vt td=950n rise=1 targ v(ckb) val=vt td=ta16r rise=1
-meas tran tb16 when v(ckb)=vt td=950n rise=1
+meas tran per16 trig v(cka) val=vt td=1000n rise=1 targ v(cka) val=vt td=1000n rise=4
+meas tran ta16r when v(cka)=vt td=1000n rise=1
+meas tran hi16 trig v(cka) val=vt td=1000n rise=1 targ v(cka) val=vt td=ta16r fall=1
+meas tran lag16 trig v(cka) val=vt td=1000n rise=1 targ v(ckb) val=vt td=ta16r rise=1
+meas tran tb16 when v(ckb)=vt td=1000n rise=1
 meas tran tm16 when v(ckm)=vt td=tb16 rise=1
 meas tran ta16 when v(cka)=vt td=tb16 fall=1
-meas tran per8 trig v(cka) val=vt td=1380n rise=1 targ v(cka) val=vt td=1380n rise=3
-meas tran per4 trig v(cka) val=vt td=1800n rise=1 targ v(cka) val=vt td=1800n rise=2
+meas tran per15 trig v(cka) val=vt td=1350n rise=1 targ v(cka) val=vt td=1350n rise=4
+meas tran per8 trig v(cka) val=vt td=1880n rise=1 targ v(cka) val=vt td=1880n rise=3
+meas tran per4 trig v(cka) val=vt td=2400n rise=1 targ v(cka) val=vt td=2400n rise=2
 let f31_mhz = 8e-6/per31
 let f24_mhz = 4e-6/per24
 let f16_mhz = 3e-6/per16
+let f15_mhz = 3e-6/per15
 let f8_mhz = 2e-6/per8
 let f4_mhz = 1e-6/per4
 let duty31_pct = 100*hi31/(per31/8)
@@ -164,7 +136,19 @@ let lag16_frac = lag16/(per16/3)
 let ckm_pos31 = (tm31-tb31)/(ta31-tb31)
 let ckm_pos16 = (tm16-tb16)/(ta16-tb16)
 let ckm_per_frac = (ckmper31/16)/(per31/8)
-print f31_mhz f24_mhz f16_mhz f8_mhz f4_mhz duty31_pct lag31_frac duty16_pct lag16_frac ckm_pos31 ckm_pos16 ckm_per_frac
+print f31_mhz f24_mhz f16_mhz f15_mhz f8_mhz f4_mhz
+* monotonicity: each printed code's f_sw above the next lower one's, across the major carry
+* (15 -> 16) and the other printed steps; nonmonotonic_steps counts the steps that are not
+* positive (0 when all hold)
+let step31_24_mhz = f31_mhz - f24_mhz
+let step24_16_mhz = f24_mhz - f16_mhz
+let step16_15_mhz = f16_mhz - f15_mhz
+let step15_8_mhz = f15_mhz - f8_mhz
+let step8_4_mhz = f8_mhz - f4_mhz
+let nonmonotonic_steps = (step31_24_mhz le 0) + (step24_16_mhz le 0) + (step16_15_mhz le 0)
+let nonmonotonic_steps = nonmonotonic_steps + (step15_8_mhz le 0) + (step8_4_mhz le 0)
+print step31_24_mhz step24_16_mhz step16_15_mhz step15_8_mhz step8_4_mhz nonmonotonic_steps
+print duty31_pct lag31_frac duty16_pct lag16_frac ckm_pos31 ckm_pos16 ckm_per_frac
 meas tran cka_skmax max v(cka) from=420n to=500n
 meas tran cka_skmin min v(cka) from=420n to=500n
 meas tran ckb_skmax max v(ckb) from=420n to=500n
@@ -177,13 +161,13 @@ print skip_cka_swing_v skip_ckb_swing_v skip_ckm_mhz
 meas tran cka_h0 max v(cka) from=10n to=50n
 meas tran ckb_h0 max v(ckb) from=10n to=50n
 meas tran ckm_h0 max v(ckm) from=10n to=50n
-meas tran cka_h1 max v(cka) from=2250n to=2350n
-meas tran ckb_h1 max v(ckb) from=2250n to=2350n
-meas tran ckm_h1 max v(ckm) from=2250n to=2350n
+meas tran cka_h1 max v(cka) from=2900n to=3000n
+meas tran ckb_h1 max v(ckb) from=2900n to=3000n
+meas tran ckm_h1 max v(ckm) from=2900n to=3000n
 meas tran idd_h0 avg i(vdd) from=20n to=50n
-meas tran idd_halt avg i(vdd) from=2250n to=2350n
+meas tran idd_halt avg i(vdd) from=2900n to=3000n
 meas tran idd31 avg i(vdd) from=150n to=400n
-meas tran idd16 avg i(vdd) from=900n to=1050n
+meas tran idd16 avg i(vdd) from=950n to=1100n
 let halt_max_v = max(vector(1)*cka_h0, ckb_h0)
 let halt_max_v = max(halt_max_v, ckm_h0)
 let halt_max_v = max(halt_max_v, cka_h1)

@@ -14,9 +14,10 @@
 //      comparator must be clocked exactly 6 times, and CAL must fall
 //      6 x CAL_WAIT CLK after reset release.
 //   3. Run: directed and seeded pseudo-random comparator readings; after every
-//      CLK edge RUN, SLICE, CODE and CKSEL of both cells must equal the model (a
-//      step reads high if the reading was high at any edge since the last step,
-//      and full-high if at every edge; only full-high steps push the code down);
+//      CLK edge RUN, SLICE (thermometer), CODE (binary, 0..31) and CKSEL of both
+//      cells must equal the model (a step reads high if the reading was high at
+//      any edge since the last step, and full-high if at every edge; only
+//      full-high steps push the code down);
 //      CMPCK stays low while a cell runs, and while a cell is stopped each step
 //      reads a decision clocked 3 CLK before it. Directed phases cover push-up
 //      by slices and by code, gear up to k = 4, saturation at 31, a single high
@@ -41,7 +42,7 @@ module jescap_ctrl_tb #(
     logic        CAL, RUN20, RUN13, CKSEL20, CKSEL13, CMPCK20, CMPCK13;
     logic [5:0]  TRIM20, TRIM13;
     logic [3:0]  SLICE20, SLICE13;
-    logic [30:0] CODE20, CODE13;
+    logic [4:0]  CODE20, CODE13;
 
     jescap_ctrl #(.CAL_WAIT(CAL_WAIT), .U(U), .PUSH(PUSH), .CODE_START(CODE_START),
                   .CODE_RESTART(CODE_RESTART), .CODE_MIN(CODE_MIN), .GEAR_UP(GEAR_UP),
@@ -145,10 +146,6 @@ module jescap_ctrl_tb #(
         end
     endtask
 
-    function automatic logic [30:0] therm31(input int n);
-        for (int i = 0; i < 31; i++) therm31[i] = (i < n);
-    endfunction
-
     // How often each case of the loop was reached (each must be, or the run fails).
     int n_push_k = 0, n_push_code = 0, n_gear_up = 0, n_sat = 0, n_keep = 0, n_gear_down = 0;
     int n_push_dn = 0, n_part_hi = 0, n_stop = 0, n_stay = 0, n_restart = 0;
@@ -239,19 +236,20 @@ module jescap_ctrl_tb #(
     end
 
     task automatic check_cell(input int c, input logic run, input logic [3:0] slice,
-                              input logic [30:0] code, input logic cksel, input logic cmpck);
+                              input logic [4:0]  code, input logic cksel, input logic cmpck);
         logic [3:0] s_exp;
         for (int i = 0; i < 4; i++) s_exp[i] = m_run[c] && (i < m_k[c]);
-        if (run !== 1'(m_run[c]) || slice !== s_exp || code !== therm31(m_code[c])
+        if (run !== 1'(m_run[c]) || slice !== s_exp || code !== 5'(m_code[c])
+            || m_code[c] < 0 || m_code[c] > 31
             || cksel !== !m_run[c] || (m_run[c] && cmpck !== 1'b0))
             fail($sformatf("cell %0d: run %b slice %b code %0d cksel %b cmpck %b, model run %0d k %0d code %0d",
-                           c, run, slice, $countones(code), cksel, cmpck, m_run[c], m_k[c], m_code[c]));
+                           c, run, slice, code, cksel, cmpck, m_run[c], m_k[c], m_code[c]));
     endtask
 
     task automatic check_reset_values(input string when);
         if (CAL !== 1'b1 || TRIM20 !== 6'b100000 || TRIM13 !== 6'b100000 ||
             RUN20 !== 1'b0 || RUN13 !== 1'b0 || SLICE20 !== 4'b0 || SLICE13 !== 4'b0 ||
-            CODE20 !== 31'b0 || CODE13 !== 31'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1 ||
+            CODE20 !== 5'b0 || CODE13 !== 5'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1 ||
             CMPCK20 !== 1'b0 || CMPCK13 !== 1'b0)
             fail({"reset values ", when});
     endtask

@@ -73,6 +73,31 @@ From each run's `rusage all` (analysis time; regulation simulates 1.63 us, loads
 Regulation at zero load (3.0 us), startup, noload, and linestep at slow_cold and fast_hot did not
 finish inside their 20 minutes.
 
+## Binary-weighted DCO code (cells/dco.sp)
+Each DCO's 31 unit bias legs became five legs of 1, 2, 4, 8 and 16 units on a 5-bit binary
+code (CODE20, CODE13 are the controller's code registers; the d_cosim output vector is 37 bits
+in place of 89): 52 fewer kit MOS, 52 fewer rhigh and 52 fewer connect elements in the whole
+converter. All figures from the schematic.
+- **Cost per Newton iteration** (a 60 ns copy of the regulation deck under build/, tt, 1 mA /
+  1 mA, gear 1e-3 with the 50 ps cap, `rusage all` after `run`; both DCOs are halted in those
+  60 ns, calibration, but every device is loaded in every iteration): 1251 points and 2662 /
+  2665 iterations both ways; transient load time 5.22 to 5.60 ms an iteration (median 5.33)
+  with the unit legs, 4.41 to 5.72 (median 4.68) with the binary legs, 12% less at the median;
+  transient analysis 6.93 -> 6.10 ms an iteration (medians). Four runs each, one at a time,
+  alternating, on the shared machine; runs of the two copies side by side were too noisy to
+  read (5.56 to 6.53 against 5.45 to 5.95 ms). The regulation bench itself was not run.
+- **Monotonicity** (benches/cells/dco_tb.sp, gear 1e-4, f_sw at codes 31 / 24 / 16 / 15 / 8 /
+  4 in MHz): tt 55.06 / 44.10 / 31.01 / 29.34 / 17.56 / 10.70, slow_cold 37.44 / 30.69 / 22.29
+  / 21.18 / 13.01 / 7.98, fast_hot 74.62 / 59.69 / 42.14 / 39.92 / 24.11 / 14.82. The major
+  carry 15 -> 16 is +1.67 MHz at tt, +1.11 at slow_cold, +2.23 at fast_hot, and every printed
+  step is positive at each corner. The unit legs gave the same f_sw within 0.8% at each code
+  the old bench printed (31, 24, 16, 8, 4) at each corner.
+- **Legs drawn at w = 0.5 n um were 1.09 to 1.18 units each** (dco_tb, tt: 62.53 / 50.72 /
+  35.73 / 32.82 / 19.82 / 11.69 MHz, code 31 13.6% above the unit legs' 55.06). Cause: the
+  kit's rhigh conducts as w - 0.08 um (0.04 um off in its subcircuit, 0.04 um more through the
+  model's xw), so a unit of w 0.5 conducts as 0.42 and a wider leg gains. Fix: leg n at
+  w = 0.42 n + 0.08 um (a DC check at tt: 2.000 / 4.000 / 8.000 / 16.00 units).
+
 ## Second build: numerics of the whole converter
 - **The regulation window of 0.6 us holds only 6 to 7 cycles of the up cell at full load**
   (CI signoff run of 2026-12-22, schematic: tt, fast_hot and mismatch samples 1, 4 and 5 voided by
