@@ -5,6 +5,8 @@
 #   make regulation the main job: the regulation bench at tt, both rails at 1 mA, its figures
 #   make lightload  the second review's light loads at tt (benches/review.toml), outside CI
 #   make unload     the second review's 1-to-0 mA steps at tt (benches/review.toml), outside CI
+#   make plots      docs/regulation_tt.png from the regulation run (`make regulation` first;
+#                   needs numpy and matplotlib, which CI does not use)
 #   make unit       unit tests: measurement code (tests/test_*.py) and the controller bench
 #   make test       what CI runs: clean build, unit tests, `signoff run` on each configuration
 #                   in signoff/ (whole), then signoff/pending
@@ -22,7 +24,7 @@ BUILD      := build/rtl
 RTL_SRC    := rtl/jescap_ctrl.sv rtl/jescap_cosim.sv
 TB_SRC     := tests/rtl/jescap_ctrl_tb.sv
 
-.PHONY: all rtl test-rtl cosim clean regulation lightload unload unit test
+.PHONY: all rtl test-rtl cosim clean regulation lightload unload plots unit test
 
 all: rtl
 
@@ -49,6 +51,11 @@ clean:
 
 regulation: rtl
 	signoff sim signoff/jescap.toml regulation --corner tt --samples 0 --at i20=1e-3 --at i13=1e-3
+
+REG_TT := build/signoff/jescap.sim.regulation/spec/regulation/tt_i13_0.001_i20_0.001
+plots:
+	python3 benches/plot_regulation.py $(REG_TT) docs/regulation_tt.png \
+	  "regulation bench, tt, 1 mA / 1 mA, schematic: V20, V13 and active slices (window shaded)"
 
 lightload: rtl
 	for i in 5e-5 1.5e-4 4e-4; do \

@@ -1,10 +1,11 @@
 * linestep: both rails' cycle means through a 300 mV input step of 100 ns, up and back down.
-* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 1.2 us and back in 100 ns at
-* 1.6 us, both rails at 1 mA, ramped in from 0.58 us over 0.2 us. Begins from the running state; EN at 20 ns; the loop
-* must have been settled (both rails' cycle means inside 3%) for 0.2 us before the first step,
-* else the run is void; the window is 1.2 to 2.0 us.
+* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 1.3 us and back in 100 ns at
+* 1.7 us, both rails at 1 mA, ramped in from 0.58 us over 0.2 us. Begins from the running state;
+* EN at 20 ns; the loop must have been settled (both rails' cycle means inside 3%) for 0.2 us
+* before the first step, else the run is void (the loop catches the loads by about 1.1 us at
+* slow_cold, regulation bench); the window is 1.3 to 2.1 us.
 * Prints (benches/measure.py): mean_err_pct, the worst cycle mean of both rails in the window.
-.param vin_lo=3.15 vin_hi=3.45 t_up=1.2u t_dn=1.6u t_en=20n t_load=0.58u t0=1.2u t1=2.0u
+.param vin_lo=3.15 vin_hi=3.45 t_up=1.3u t_dn=1.7u t_en=20n t_load=0.58u t0=1.3u t1=2.1u
 .csparam vlogic={vlogic} t0={t0} t1={t1} t_up={t_up}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp

@@ -1,13 +1,13 @@
 * loadstep: with the 1.3 V rail at 1 mA, the 2.0 V rail's load steps from 0.1 to 1 mA in 10 ns.
 * Begins from the running state (benches/running_ic.sp); EN at 20 ns; calibration; loads in at
-* 0.58 us, ramped over 0.2 us (V13 1 mA, V20 0.1 mA); the step at 1.2 us, once both rails' cycle means have been
+* 0.58 us, ramped over 0.2 us (V13 1 mA, V20 0.1 mA); the step at 1.3 us, once both rails' cycle means have been
 * inside 3% for 0.2 us (benches/measure.py checks it: else the run is void); the run ends 0.8 us
 * after the step (a rail still outside 3% at the end voids the run, so a recovery is never read
 * as shorter than it was).
 * Prints (benches/measure.py): v13_excursion_mv (V13's largest excursion after the step from its
 * mean over the 0.2 us before it), v13_recover_us and v20_recover_us (from the step until the
 * rail's cycle means are within 3% and stay there).
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_step=1.2u t_end=2.0u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_step=1.3u t_end=2.1u
 .csparam vlogic={vlogic} t_step={t_step}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp

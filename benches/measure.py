@@ -285,9 +285,18 @@ def startup(tabs, cfg):
 
 def check_settled(tab, cfg, t_event, what):
     """Both rails' cycle means within 3% over the cfg's t_settled before t_event, else the run
-    is void: a step must find the loop settled, not still catching its first load."""
+    is void: a step must find the loop settled, not still catching its first load. A lightly
+    loaded cell may switch less often than once in t_settled: its last whole cycle before
+    t_event is then taken as well, wherever it starts, so that every rail has at least one
+    cycle mean to judge (none at all still voids the run)."""
+    t = column(tab, "time")
     for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
-        means = rail_means(tab, cfg, rail, clock, t_event - cfg["t_settled"], t_event)
+        start = t_event - cfg["t_settled"]
+        before = [e for e in rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
+                  if e <= t_event]
+        if len(before) >= 2:
+            start = min(start, before[-2])
+        means = rail_means(tab, cfg, rail, clock, start, t_event)
         err = worst_error_pct(means, target)
         if err > 3.0:
             raise MeasureError(f"{rail} not settled before the {what}: a cycle mean "

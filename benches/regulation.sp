@@ -1,11 +1,12 @@
 * regulation: both rails' cycle means, ripple and efficiency at loads {i20} and {i13}.
 * Begins from the running state (benches/running_ic.sp) with the loads off; EN rises at 20 ns;
 * the controller calibrates both comparators (CAL falls near 0.53 us) and starts both cells at
-* one slice; the loads ramp in from 0.58 us over 0.2 us (the loop follows a ramp with a small
-* dip where a step from one slice sags the rails by 15%). The window starts 0.45 us after the
-* ramp begins, once the loop has caught the load, and holds at least 8 cycles of each cell, or, where a
-* rail is lightly loaded and its cell stops, at least two of the 1 us windows that the mean
-* takes while a cell is stopped (benches/measure.py voids the run otherwise). The time step is
+* one slice; the loads ramp in from 0.58 us over 0.2 us (the rails dip 5 to 10% while the loop
+* adds slices, and are back inside 3% by about 1.0 us at tt and 1.1 us at slow_cold). The window
+* starts 0.55 us after the ramp begins, once the loop has caught the load, and lasts 0.8 us: at
+* least 8 cycles of each cell (the up cell makes 9 to 11 at full load), or, where a rail is
+* lightly loaded and its cell stops, 2 us: at least two of the 1 us windows that the mean takes
+* while a cell is stopped (benches/measure.py voids the run otherwise). The time step is
 * capped at 50 ps (docs/design-notes.md: a longer step across a DCO's or comparator's fast
 * stages lets a Newton attempt diverge to a NaN that stops the run).
 * Prints (benches/measure.py): v20_mean_err_pct, v13_mean_err_pct, mean_err_pct (the worse),

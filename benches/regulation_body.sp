@@ -1,8 +1,8 @@
 * regulation_body: the transient of the regulation and lightload benches (benches/regulation.sp,
 * benches/lightload.sp), which set the loads ld20 and ld13 before including it.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_ramp=0.2u t_catch=0.45u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_ramp=0.2u t_catch=0.55u
 .param light={min(ld20, ld13) < 0.5m}
-.param t0={t_load + t_catch} t1={t0 + (light ? 2.0u : 0.6u)}
+.param t0={t_load + t_catch} t1={t0 + (light ? 2.0u : 0.8u)}
 .csparam vlogic={vlogic} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
 * stored-energy estimates: cout at low frequency (benches/cells/cfly_tb.sp, 515 / 501 pF at
 * 2.0 / 1.3 V), one on V20 and two on V13, the same cell on VIN, 100 pF on VDDL, and each
@@ -18,6 +18,7 @@ IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+t_ramp} {ld13})
 .control
 save v(V20) v(V13) v(VINP) v(VDDLP) i(VVIN) i(VVDDL) i(VML20) i(VML13) v(xdut.cka20) v(xdut.cka13)
 + v(xdut.s20_0) v(xdut.s20_1) v(xdut.s20_2) v(xdut.s20_3) v(xdut.s13_0) v(xdut.s13_1) v(xdut.s13_2) v(xdut.s13_3)
++ v(xdut.c20_0) v(xdut.c20_1) v(xdut.c20_2) v(xdut.c20_3) v(xdut.c20_4) v(xdut.c13_0) v(xdut.c13_1) v(xdut.c13_2) v(xdut.c13_3) v(xdut.c13_4)
 + v(xdut.ct20_10) v(xdut.cb20_10) v(xdut.ct20_11) v(xdut.cb20_11) v(xdut.ct20_12) v(xdut.cb20_12) v(xdut.ct20_13) v(xdut.cb20_13) v(xdut.ct20_20) v(xdut.cb20_20) v(xdut.ct20_21) v(xdut.cb20_21) v(xdut.ct20_22) v(xdut.cb20_22) v(xdut.ct20_23) v(xdut.cb20_23) v(xdut.ct13_10) v(xdut.cb13_10) v(xdut.ct13_11) v(xdut.cb13_11) v(xdut.ct13_12) v(xdut.cb13_12) v(xdut.ct13_13) v(xdut.cb13_13) v(xdut.ct13_20) v(xdut.cb13_20) v(xdut.ct13_21) v(xdut.cb13_21) v(xdut.ct13_22) v(xdut.cb13_22) v(xdut.ct13_23) v(xdut.cb13_23)
 run
 rusage all
@@ -31,6 +32,11 @@ let il20 = i(VML20)
 let il13 = i(VML13)
 let cka20 = v(xdut.cka20)
 let cka13 = v(xdut.cka13)
+* each cell's active slices and DCO code over time (for the plots; benches/plot_regulation.py)
+let k20 = (v(xdut.s20_0) gt 0.6) + (v(xdut.s20_1) gt 0.6) + (v(xdut.s20_2) gt 0.6) + (v(xdut.s20_3) gt 0.6)
+let k13 = (v(xdut.s13_0) gt 0.6) + (v(xdut.s13_1) gt 0.6) + (v(xdut.s13_2) gt 0.6) + (v(xdut.s13_3) gt 0.6)
+let code20 = (v(xdut.c20_0) gt 0.6) + 2 * (v(xdut.c20_1) gt 0.6) + 4 * (v(xdut.c20_2) gt 0.6) + 8 * (v(xdut.c20_3) gt 0.6) + 16 * (v(xdut.c20_4) gt 0.6)
+let code13 = (v(xdut.c13_0) gt 0.6) + 2 * (v(xdut.c13_1) gt 0.6) + 4 * (v(xdut.c13_2) gt 0.6) + 8 * (v(xdut.c13_3) gt 0.6) + 16 * (v(xdut.c13_4) gt 0.6)
 let fly20_10 = v(xdut.ct20_10) - v(xdut.cb20_10)
 let fly20_11 = v(xdut.ct20_11) - v(xdut.cb20_11)
 let fly20_12 = v(xdut.ct20_12) - v(xdut.cb20_12)
@@ -49,7 +55,7 @@ let fly13_22 = v(xdut.ct13_22) - v(xdut.cb13_22)
 let fly13_23 = v(xdut.ct13_23) - v(xdut.cb13_23)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v20 v13 vinp vddlp ivin ivddl il20 il13 cka20 cka13 fly20_10 fly20_11 fly20_12 fly20_13 fly20_20 fly20_21 fly20_22 fly20_23 fly13_10 fly13_11 fly13_12 fly13_13 fly13_20 fly13_21 fly13_22 fly13_23
+wrdata wave.txt v20 v13 vinp vddlp ivin ivddl il20 il13 cka20 cka13 k20 k13 code20 code13 fly20_10 fly20_11 fly20_12 fly20_13 fly20_20 fly20_21 fly20_22 fly20_23 fly13_10 fly13_11 fly13_12 fly13_13 fly13_20 fly13_21 fly13_22 fly13_23
 echo "vlogic = $&vlogic" > cfg.txt
 echo "v20_target = 2.0" >> cfg.txt
 echo "v13_target = 1.3" >> cfg.txt

@@ -217,6 +217,36 @@ class Benches(unittest.TestCase):
         with self.assertRaises(m.MeasureError):
             m.run("loadstep", self.d)
 
+    def test_settled_sparse_cell_uses_its_last_cycle(self):
+        # V20's cell switches every 0.3 us (a light load), longer than t_settled = 0.2 us: its
+        # last whole cycle before the step (0.6 to 0.9 us) is judged. In band: a figure; 5%
+        # low in that cycle only: void.
+        t = grid(3e-6)
+        ts = 1e-6
+        slow = clock(t, f=1 / 0.3e-6, duty=0.1)
+        for low, void in ((0.0, False), (0.1, True)):
+            v20 = [2.0 - (low if 0.6e-6 <= x < 0.9e-6 else 0.0) for x in t]
+            wave = {"time": t, "v20": v20, "v13": [1.3] * len(t), "cka20": slow,
+                    "cka13": clock(t)}
+            write_wave(self.d, "wave.txt", wave)
+            write_cfg(self.d, dict(self.cfg, t_step=ts, t_before=0.2e-6, t_settled=0.2e-6))
+            if void:
+                with self.assertRaises(m.MeasureError):
+                    m.run("loadstep", self.d)
+            else:
+                self.assertEqual(m.run("loadstep", self.d)["v13_excursion_mv"], 0.0)
+
+    def test_settled_no_cycle_at_all_is_void(self):
+        # V20's cell never switched before the step: nothing to judge, the run is void
+        t = grid(3e-6)
+        ts = 1e-6
+        wave = {"time": t, "v20": [2.0] * len(t), "v13": [1.3] * len(t),
+                "cka20": [0.0 if x < 1.5e-6 else 1.2 for x in t], "cka13": clock(t)}
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t_step=ts, t_before=0.2e-6, t_settled=0.2e-6))
+        with self.assertRaises(m.MeasureError):
+            m.run("loadstep", self.d)
+
     def test_linestep_known_and_unsettled(self):
         t = grid(3e-6)
         v20 = [2.0 + (0.06 if 1.5e-6 <= x < 1.8e-6 else 0.0) for x in t]   # 3% high
