@@ -68,6 +68,14 @@ once; figures by benches/measure.py on sub-windows of the same waveforms; schema
   at full load (the 0.6 us window held 6 to 7): over 1.13 to 1.93 us the same waveforms read
   1.14% / 0.63% at tt, 1.56% / 1.17% at slow_cold and 2.99% / 0.94% at fast_hot (V13 / V20).
   The load- and line-step benches move their steps from 1.2 to 1.3 us for the same reason.
+- **Gears at higher codes (GEAR_UP 26, GEAR_DOWN 11, in place of 20 and 6) were tried and not
+  taken** (regulation bench with the binary DCO and the windows above, 1 mA / 1 mA, three runs
+  at once, the controller built with `make rtl RTL_PARAMS=...`; the controller bench passes
+  with them). The up cell then carries its load on 2 to 3 slices at a higher rate: 13 up-cell
+  cycles in the window at tt and fast_hot (12 and 8 with the present gears) and V20 ripple
+  84.6 mV at fast_hot (104.8), but 82.7 mV at tt (75.4) and efficiency 61.9% at fast_hot
+  (64.0%); slow_cold never geared down (the same figures). The present gears meet more rows.
+
 - **A 0.1 ns step cap changed the regulation figures by more than 1%** (tt, same fixed loop:
   V13 2.34% against 1.17% over 1.03 to 1.83 us, V13 ripple 94 against 53 mV; 34440 against
   47010 points, 144855 against 163492 iterations, 1092 against 1203 s, four runs sharing the
