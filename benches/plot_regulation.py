@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""plot_regulation: V20, V13 and each cell's active slices over time, from one regulation run.
+"""plot_regulation: V20, V13, each cell's active slices and DCO code over time, from one regulation run.
 
     python3 benches/plot_regulation.py RUN_FOLDER OUT.png [TITLE]
 
 RUN_FOLDER is a regulation run's folder (build/signoff/.../regulation/<corner>_...), holding the
-wave.txt that benches/regulation_body.sp writes (columns time, v20, v13, k20, k13, ...). The
+wave.txt that benches/regulation_body.sp writes (columns time, v20, v13, k20, k13, code20,
+code13, ...). The
 plot marks each rail's target and its 3% band, and the measurement window t0..t1 of cfg.txt.
 Needs numpy and matplotlib (not used by CI). docs/regulation_tt.png is made by this script
 (`make plots`).
@@ -27,7 +28,7 @@ def main(argv):
         names = [n.lower() for n in f.readline().split()]
         data = np.loadtxt(f)
     col = {n: data[:, i] for i, n in enumerate(names)}
-    for need in ("time", "v20", "v13", "k20", "k13"):
+    for need in ("time", "v20", "v13", "k20", "k13", "code20", "code13"):
         if need not in col:
             sys.exit(f"plot_regulation: {run}/wave.txt has no column {need}")
     cfg = {}
@@ -36,7 +37,7 @@ def main(argv):
             k, _, v = line.partition("=")
             cfg[k.strip()] = float(v)
     t = col["time"] * 1e6
-    fig, ax = plt.subplots(3, 1, figsize=(8, 6), sharex=True)
+    fig, ax = plt.subplots(4, 1, figsize=(8, 7.5), sharex=True)
     for a, name, target in ((ax[0], "v20", 2.0), (ax[1], "v13", 1.3)):
         a.plot(t, col[name], lw=0.6)
         a.axhline(target, color="k", lw=0.8)
@@ -47,7 +48,12 @@ def main(argv):
     ax[2].set_ylabel("active slices")
     ax[2].set_ylim(-0.2, 4.4)
     ax[2].legend(loc="lower right", fontsize=8)
-    ax[2].set_xlabel("time (us)")
+    ax[3].step(t, col["code20"], where="post", label="up cell (V20)")
+    ax[3].step(t, col["code13"], where="post", label="down cell (V13)")
+    ax[3].set_ylabel("DCO code")
+    ax[3].set_ylim(-1, 32)
+    ax[3].legend(loc="lower right", fontsize=8)
+    ax[3].set_xlabel("time (us)")
     for a in ax:
         a.axvspan(cfg["t0"] * 1e6, cfg["t1"] * 1e6, color="b", alpha=0.05)
         a.grid(True, lw=0.3)

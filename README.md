@@ -5,10 +5,10 @@ converter that makes a 2.0 V rail (V20) and a 1.3 V rail (V13), each regulated f
 1 mA, from one 3.3 V supply, with no inductor and no extra supply pin. It stacks two 2:1 cells
 4-to-3: a down cell makes V13 from VIN and VSS, and an up cell between VIN and V13 makes V20, so
 V13 also carries half of V20's load. Each cell has two phases a quarter period apart, each of
-four unit slices; a thermometer-coded current-starved ring DCO clocks each cell, a StrongARM
-comparator with a 6-bit capacitive offset trim watches each rail through an rhigh divider, and
-one SystemVerilog controller calibrates both comparators, sets the DCO codes and the number of
-slices (gears), and stops a cell at light load. A high comparator reading also skips the next
+four unit slices; a current-starved ring DCO with a 5-bit binary-weighted bias code clocks each
+cell, a StrongARM comparator with a 6-bit capacitive offset trim watches each rail through an
+rhigh divider, and one SystemVerilog controller calibrates both comparators, sets the DCO codes
+and the number of slices (gears), and stops a cell at light load. A high comparator reading also skips the next
 power edges of its cell directly, so a packet is never sent into a rail that already reads high.
 
 ```
@@ -72,7 +72,7 @@ corner is named, each from the block bench named (`signoff sim benches/cells/blo
 | sw_down / sw_up | S4 / S3 conductance, lowest V(CB) | 3.28 to 3.79 over three corners, -0.13 V or above | sw_tb |
 | nonoverlap | dead time | 1.37 to 1.84 ns over three corners | nonoverlap_tb |
 | ls_hv | delay rise / fall at slow_cold | 0.81 / 0.78 ns | ls_tb |
-| dco | f_sw at code 31 / 16 / 4 | 55.1 / 31.0 / 10.7 MHz (slow_cold 37.4 at 31, fast_hot 74.6) | dco_tb (gear 1e-4) |
+| dco | f_sw at code 31 / 16 / 15 / 4, binary legs | 55.1 / 31.0 / 29.3 / 10.7 MHz (slow_cold 37.4 at 31, fast_hot 74.6); every printed step positive at three corners | dco_tb (gear 1e-4) |
 | comparator | trim range, LSB, decision time | 41.7 to 86.8 mV, 0.66 to 1.44 mV, 0.81 to 1.35 ns over three corners | comparator_tb |
 | comparator | trimmed offset through the divider (20 samples) | 0.53 to 1.49 mV at fast_hot | `signoff sim signoff/jescap.toml offset --corner fast_hot --samples 20` |
 | connect element | kit buffer's output resistance rise / fall | 4.0 / 3.2 kohm (tt) | connect_tb |
