@@ -123,9 +123,11 @@ def rising_edges(t, v, threshold):
 
 
 def _split(a, b, longest):
+    """[a, b] as equal windows of at most `longest`; the last ends at b exactly (a + n step can
+    round past b, and past the waveform's last point when b is the end of the run)."""
     n = max(1, math.ceil((b - a) / longest - 1e-9))
     step = (b - a) / n
-    return [(a + k * step, a + (k + 1) * step) for k in range(n)]
+    return [(a + k * step, b if k == n - 1 else a + (k + 1) * step) for k in range(n)]
 
 
 def cycle_windows(edges, t0, t1, stop=STOP_WINDOW):

@@ -85,6 +85,17 @@ class Means(unittest.TestCase):
         self.assertAlmostEqual(means[0][2], 1.3, places=6)
         self.assertGreater(means[3][2], 1.39)
 
+    def test_stopped_windows_end_at_the_run_end(self):
+        # 1.13 + 2 x 1.0 us rounds to 3.1300000000000005 us: the last window must end at the
+        # waveform's last point (3.13 us), not past it
+        a, b = 1.13e-6, 3.13e-6
+        wins = m.cycle_windows([], a, b)
+        self.assertEqual(len(wins), 2)
+        self.assertEqual(wins[-1][1], b)
+        t = [a + k * (b - a) / 1000 for k in range(1000)] + [b]
+        means = m.cycle_means(t, [1.3] * len(t), wins)
+        self.assertAlmostEqual(means[-1][2], 1.3, places=9)
+
     def test_partial_cycles_at_ends_left_out(self):
         wins = m.cycle_windows([0.15, 0.25, 0.35], 0.1, 0.4, stop=1.0)
         self.assertEqual(wins, [(0.15, 0.25), (0.25, 0.35)])
