@@ -29,36 +29,48 @@ power edges of its cell directly, so a packet is never sent into a rail that alr
 
 ## Results
 
-Status: every leaf block, the top level, the controller and every transistor bench exist, and
-the whole converter regulates both rails from enable at tt on the schematic; no whole
-`signoff run` of signoff/jescap.toml has been recorded for this build, so every specification
-row stands in signoff/pending with its best figure, and nothing is signed off (only the last
-line SIGNOFF PASS would be). `make test` prints SIGNOFF OPEN while the rows are pending.
+Status: every leaf block, the top level, the controller and every transistor bench exist. In
+the whole `signoff run` of signoff/jescap.toml in CI (2026-12-22, clean clone, schematic; the
+third build: binary-weighted DCO code, the code loop's push-down on full-high steps only, the
+0.8 us regulation window) both rails regulate from enable, calibration included, at every
+corner: 8 of 22 specification items passed, among them function_typical. The run ends SIGNOFF
+OPEN: every other row stands in signoff/pending with its figure, and nothing is signed off (only
+the last line SIGNOFF PASS would be).
 
-Whole converter, regulation bench (`signoff sim signoff/jescap.toml regulation --corner tt
---samples 0 --at i20=1e-3 --at i13=1e-3`), tt, schematic, both rails at 1 mA, from enable with
-calibration; two runs, of the build before and after the comparator's P/Q capacitors
-(docs/design-notes.md):
+Whole converter, from that run (each bench at the corners named; schematic):
 
-| Figure | Row | Run A (50 ps step cap) | Run B (0.1 ns step cap) |
-|---|---|---|---|
-| worst cycle mean off target, V13 / V20 | within 3% | 1.89% / 0.89% | 2.71% / 2.35% |
-| efficiency | at least 55% | 64.2% | 66.7% |
-| ripple V20 / V13 | at most 80 / 60 mV | 65 / 106 mV | 103 / 144 mV |
-| run time, one core | bar 8 min | 16.9 min (1.43 us) | 14.3 min (1.63 us) |
+| Row (limit) | Bench, load | tt | slow_cold | fast_hot | tt mismatch, 5 samples |
+|---|---|---|---|---|---|
+| function_typical / function_corners / function_mismatch (worst cycle mean within 3%) | regulation, 1 mA / 1 mA | 1.81% (V13), 0.55% (V20): met | 1.51% / 1.07%: met | 1.64% / 0.90%: met | 1.36 to 2.43%: met |
+| efficiency (at least 55%) | regulation, 1 mA / 1 mA | 65.0%: met | 66.1%: met | 64.0%: met | 64.6 to 66.2% |
+| v13_ripple (at most 60 mV) | regulation, 1 mA / 1 mA | 70.8 mV: missed | 56.3 mV: met | 75.7 mV: missed | 58.9 to 79.3 mV |
+| v20_ripple (at most 80 mV) | regulation, 1 mA / 1 mA | 75.4 mV: met | 54.6 mV: met | 104.8 mV: missed | 75.8 to 95.1 mV |
+| v20_mean / v13_mean at zero load | regulation, 0 / 0 | no figure (see below) | no figure | no figure | |
+| loadstep_excursion (at most 200 mV) | loadstep, V20 0.1 to 1 mA | 50.8 mV: met | 34.8 mV: met | 52.2 mV: met | |
+| loadstep_recovery / loop_stability (within 2 us) | loadstep | 0 / 0.35 us: met | 0 / 0.37 us: met | 0 / 0.39 us: met | |
+| line_step (stretch, within 5%) | linestep, VIN 3.15 to 3.45 V | void: V13 4.2% off before the step | 1.48% | did not finish in 20 min | |
+| offset_trimmed (at most 2 mV) | offset, 20 samples a corner | at most 1.29 mV: met | 0.82 mV: met | 1.49 mV: met | raw up to 15.3 mV |
 
-The whole `signoff run` of signoff/jescap.toml in CI (2026-12-22, clean clone, schematic, with two
-cout cells on V13, 50 ps step cap) gave, at 1 mA / 1 mA: slow_cold 3.80% / 2.14% (V13 / V20),
-efficiency 64.1%, ripple 90 / 92 mV (V13 / V20); tt mismatch samples 3 and 2: 1.34% / 0.61% and
-2.39% / 5.83%, efficiency 63.9% and 64.5%, V13 ripple 59.9 and 93.8 mV, V20 ripple 95 and 161 mV.
-The tt run itself, fast_hot and three mismatch samples were voided by the measurement's 8-cycle
-window check (the up cell made 6 to 7 cycles in the 0.6 us window), so function_typical is not
-met; each regulation run took 980 to 1075 s of analysis. The offset row is met at all three
-corners (60 samples, trimmed at most 1.49 mV). The load step at tt: V13 excursion 71.6 mV, recovery
-0.40 us (V13) and 0.32 us (V20); at slow_cold and fast_hot it was voided (no whole cycle before
-the step). The line step at tt was voided (V13 6.13% off before the step). Zero-load regulation
-points, start-up, no-load and the line step at slow_cold and fast_hot did not finish inside their
-20 minutes. signoff/pending lists each row.
+The zero-load regulation points finished (1045 to 1157 s) but the measurement voided them by a
+rounding error at the window's end, since fixed in benches/measure.py (tests/test_measure.py);
+the same waveforms re-measured with the fixed script read 1.23% / 1.39% (V20 / V13) at tt and
+1.04% / 1.36% at slow_cold, and at fast_hot the point is void (the up cell refreshes every
+0.8 us or so: neither 8 cycles nor 2 us stopped in the window). The regulation points with one
+rail at 0 mA and the other at 1 mA, start-up, no-load and the line step at fast_hot did not
+finish inside their 20 minutes.
+
+Run times in that run (analysis time from each run's `rusage all`, eight runs at once on 8
+cores): regulation at 1 mA / 1 mA 959 to 1039 s (1.93 us simulated, about 23 points a ns),
+zero-load regulation 1045 to 1157 s, load step 1065 to 1161 s, line step 1115 to 1184 s, the
+offset bench 143 to 255 s a sample (60 samples); the spec checks took 5387 s and the whole of
+`make test` about 92 minutes of wall time (the aim is 60; the bar of 8 minutes of one core for
+a regulation run is missed: signoff/pending sim_cost).
+
+![regulation at tt](docs/regulation_tt.png)
+
+docs/regulation_tt.png: V20, V13, each cell's active slices and DCO code over time in that
+run's regulation bench at tt, 1 mA / 1 mA (made by benches/plot_regulation.py, `make plots`);
+the shaded span is the measurement window.
 
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C) unless a
 corner is named, each from the block bench named (`signoff sim benches/cells/blocks.toml NAME
@@ -91,7 +103,8 @@ figures:
 
 The tests (what `.ci/run` calls): builds everything from source, runs the unit tests, runs
 `signoff run` whole on each configuration in signoff/, and prints signoff/pending (about an hour
-and a half on 8 cores by estimate: whole-converter runs have a 20-minute budget each):
+and a half on 8 cores: 92 minutes in the CI run above; whole-converter runs have a 20-minute
+budget each):
 
     make test
 
