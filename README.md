@@ -62,7 +62,7 @@ finish inside their 20 minutes.
 Run times in that run (analysis time from each run's `rusage all`, eight runs at once on 8
 cores): regulation at 1 mA / 1 mA 959 to 1039 s (1.93 us simulated, about 23 points a ns),
 zero-load regulation 1045 to 1157 s, load step 1065 to 1161 s, line step 1115 to 1184 s, the
-offset bench 143 to 255 s a sample (60 samples); the spec checks took 5387 s and the whole of
+offset bench 90 to 118 s of wall time a sample (from its run folders' file times; 60 samples); the spec checks took 5387 s and the whole of
 `make test` about 92 minutes of wall time (the aim is 60; the bar of 8 minutes of one core for
 a regulation run is missed: signoff/pending sim_cost).
 
