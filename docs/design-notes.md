@@ -119,6 +119,22 @@ From each run's `rusage all` (analysis time; regulation simulates 1.63 us, loads
 Regulation at zero load (3.0 us), startup, noload, and linestep at slow_cold and fast_hot did not
 finish inside their 20 minutes.
 
+## Whole-converter run times in the CI signoff run of the third build (2026-12-22, schematic, 8 runs at once)
+Binary DCO code, 50 ps step cap, regulation window 1.13 to 1.93 us (zero load: to 3.13 us),
+load and line steps at 1.3 us (runs to 2.1 us). From each run's `rusage all`:
+
+| Bench | Corner | Points / iterations | Analysis time |
+|---|---|---|---|
+| regulation 1 mA / 1 mA | tt / slow_cold / fast_hot | 44819 / 155406, 43482 / 149328, 46590 / 165937 | 969 / 959 / 1039 s |
+| regulation, 5 mismatch samples | tt | 44667 to 45278 / 155256 to 159804 | 961 to 996 s |
+| regulation 0 / 0 mA | tt / slow_cold / fast_hot | 67488 / 160107, 67115 / 160553, 68165 / 171622 | 1045 / 1078 / 1157 s |
+| loadstep | tt / slow_cold / fast_hot | 47558 / 159051, 47130 / 160268, 48946 / 167291 | 1065 / 1091 / 1161 s |
+| linestep | tt / slow_cold | 49171 / 174350, 47178 / 161233 | 1184 / 1115 s |
+
+Did not finish inside 20 minutes: the regulation points with one rail at 0 mA and the other at
+1 mA (3.13 us, one cell running throughout), start-up (3.0 us), no-load (3.9 us) and the line
+step at fast_hot. The spec checks took 5387 s, `make test` about 92 minutes of wall time.
+
 ## Binary-weighted DCO code (cells/dco.sp)
 Each DCO's 31 unit bias legs became five legs of 1, 2, 4, 8 and 16 units on a 5-bit binary
 code (CODE20, CODE13 are the controller's code registers; the d_cosim output vector is 37 bits
