@@ -120,8 +120,8 @@ that failed stands in signoff/pending). Also ngspice 45 with XSPICE d_cosim and 
 - `cells/` leaf subcircuits, one block a file, each size with its reason
 - `top/jescap.sp` the top level (ports VIN VDDL VSS VREF CLK EN V20 V13)
 - `rtl/` the controller and its d_cosim wrapper; `tests/rtl/` its Icarus bench
-- `benches/` the transient decks that signoff runs, their fixture and `measure.py` (the cycle
-  means, ripple, efficiency, settling); `benches/cells/` the block benches (benches/cells/blocks.toml, run with `signoff sim`)
+- `benches/` the transient decks that signoff runs, their fixture, `measure.py` (the cycle
+  means, ripple, efficiency, settling) and `plot_regulation.py` (docs/regulation_tt.png); `benches/cells/` the block benches (benches/cells/blocks.toml, run with `signoff sim`)
 - `signoff/` the configuration, the locked limits, and `pending` (what is not met or not built);
   `benches/review.toml` the second review's light-load and unload benches, run outside CI
 - `docs/` design notes (each failure with cause and fix), the review table
