@@ -76,6 +76,19 @@ once; figures by benches/measure.py on sub-windows of the same waveforms; schema
   84.6 mV at fast_hot (104.8), but 82.7 mV at tt (75.4) and efficiency 61.9% at fast_hot
   (64.0%); slow_cold never geared down (the same figures). The present gears meet more rows.
 
+- **More output capacitance meets both ripple rows at tt and fast_hot; measured, not yet
+  taken** (regulation bench, 1 mA / 1 mA, copies of the decks of the CI signoff run's build
+  with cout cells added in top/jescap.sp and the stored-energy estimates raised to match, run
+  by ngspice from `signoff sim` run folders, four at once, after the CI run). A second cout
+  cell on V20 (about 1 nF): V20 ripple 41.8 mV at tt and 60.7 at fast_hot (75.4 and 104.8 in
+  CI), V13 62.3 and 68.0 mV. With it and a third cout cell on V13 (about 1.35 nF): V20 46.8 /
+  60.2 mV, V13 50.8 / 48.1 mV (tt / fast_hot; rows 80 and 60), cycle means 1.07% / 1.54%
+  (V13) and 0.44% / 0.63% (V20), efficiency 65.3% / 62.0%; 153637 / 170807 iterations, 1032 /
+  1150 s. Cause of the ripple, from the CI run's waveforms: each up-cell edge at four slices
+  moves its packet out of V13 into V20 (V13 down 30 to 50 mV in 15 ns at fast_hot). Not in the
+  build yet: the whole configuration has not been run with it (signoff/pending v20_ripple,
+  v13_ripple).
+
 - **A 0.1 ns step cap changed the regulation figures by more than 1%** (tt, same fixed loop:
   V13 2.34% against 1.17% over 1.03 to 1.83 us, V13 ripple 94 against 53 mV; 34440 against
   47010 points, 144855 against 163492 iterations, 1092 against 1203 s, four runs sharing the
