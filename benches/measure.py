@@ -293,12 +293,12 @@ def check_settled(tab, cfg, t_event, what):
     cycle mean to judge (none at all still voids the run)."""
     t = column(tab, "time")
     for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
+        edges = rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
         start = t_event - cfg["t_settled"]
-        before = [e for e in rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
-                  if e <= t_event]
+        before = [e for e in edges if e <= t_event]
         if len(before) >= 2:
             start = min(start, before[-2])
-        means = rail_means(tab, cfg, rail, clock, start, t_event)
+        means = cycle_means(t, column(tab, rail), cycle_windows(edges, start, t_event))
         err = worst_error_pct(means, target)
         if err > 3.0:
             raise MeasureError(f"{rail} not settled before the {what}: a cycle mean "
