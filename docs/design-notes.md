@@ -89,6 +89,17 @@ once; figures by benches/measure.py on sub-windows of the same waveforms; schema
   build yet: the whole configuration has not been run with it (signoff/pending v20_ripple,
   v13_ripple).
 
+- **The measurement voided the zero-load regulation points of the CI signoff run** ("time
+  3.13e-06 outside the waveform [0, 3.13e-06]" at tt and slow_cold, though the runs finished).
+  Cause: benches/measure.py cut a stopped stretch into equal windows as a + (k + 1) step, and
+  1.13 + 2 x 1.0 us rounds to 3.1300000000000005 us, past the run's last point. Fix: the last
+  window ends at the stretch's end exactly (tests/test_measure.py); the CI run's waveforms
+  re-measured: 1.23% / 1.39% (V20 / V13) at tt, 1.04% / 1.36% at slow_cold.
+- **The load step was voided where V20's cell, at 0.1 mA, switches less than once in the
+  0.2 us settle window** (loadstep runs outside CI from `signoff sim` run folders, third build, tt: "no whole cycle or stopped
+  window in [1.1e-06, 1.3e-06]"). Fix: the settled check also judges that cell's last whole
+  cycle before the step (tests/test_measure.py, in band and 5% low); the load step then reads
+  50.8 mV and 0.35 us at tt.
 - **A 0.1 ns step cap changed the regulation figures by more than 1%** (tt, same fixed loop:
   V13 2.34% against 1.17% over 1.03 to 1.83 us, V13 ripple 94 against 53 mV; 34440 against
   47010 points, 144855 against 163492 iterations, 1092 against 1203 s, four runs sharing the
@@ -146,7 +157,8 @@ load and line steps at 1.3 us (runs to 2.1 us). From each run's `rusage all`:
 
 Did not finish inside 20 minutes: the regulation points with one rail at 0 mA and the other at
 1 mA (3.13 us, one cell running throughout), start-up (3.0 us), no-load (3.9 us) and the line
-step at fast_hot. The spec checks took 5387 s, `make test` about 92 minutes of wall time.
+step at fast_hot.
+Profile from the same figures: regulation 1 mA / 1 mA tt 23.2 points a ns, 3.47 iterations a point, 6.2 ms an iteration; regulation 1 mA / 1 mA slow_cold 22.5 points a ns, 3.43 iterations a point, 6.4 ms an iteration; regulation 1 mA / 1 mA fast_hot 24.1 points a ns, 3.56 iterations a point, 6.3 ms an iteration; regulation 0 / 0 tt 21.6 points a ns, 2.37 iterations a point, 6.5 ms an iteration; regulation 0 / 0 fast_hot 21.8 points a ns, 2.52 iterations a point, 6.7 ms an iteration; loadstep tt 22.6 points a ns, 3.34 iterations a point, 6.7 ms an iteration; loadstep fast_hot 23.3 points a ns, 3.42 iterations a point, 6.9 ms an iteration; linestep tt 23.4 points a ns, 3.55 iterations a point, 6.8 ms an iteration. Every run takes 22 to 24 points a ns (the 50 ps cap); with both cells stopped (zero load) a point takes 2.4 to 2.5 iterations against 3.3 to 3.6 while the cells switch. The spec checks took 5387 s, `make test` about 92 minutes of wall time.
 
 ## Binary-weighted DCO code (cells/dco.sp)
 Each DCO's 31 unit bias legs became five legs of 1, 2, 4, 8 and 16 units on a 5-bit binary
