@@ -5,7 +5,7 @@
 #   make regulation the main job: the regulation bench at tt, both rails at 1 mA, its figures
 #   make lightload  the second review's light loads at tt (benches/review.toml), outside CI
 #   make unload     the second review's 1-to-0 mA steps at tt (benches/review.toml), outside CI
-#   make plots      docs/regulation_tt.png from the regulation run (`make regulation` first;
+#   make plots      doc/regulation_tt.png from the regulation run (`make regulation` first;
 #                   needs numpy and matplotlib, which CI does not use)
 #   make unit       unit tests: measurement code (tests/test_*.py) and the controller bench
 #   make test       what CI runs: clean build, unit tests, `signoff run` on each configuration
@@ -54,7 +54,7 @@ regulation: rtl
 
 REG_TT := build/signoff/jescap.sim.regulation/spec/regulation/tt_i13_0.001_i20_0.001
 plots:
-	python3 benches/plot_regulation.py $(REG_TT) docs/regulation_tt.png \
+	python3 benches/plot_regulation.py $(REG_TT) doc/regulation_tt.png \
 	  "regulation bench, tt, 1 mA / 1 mA, schematic: V20, V13 and active slices (window shaded)"
 
 lightload: rtl

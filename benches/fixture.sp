@@ -7,7 +7,7 @@
 * VDDL) the wire forms a tank of 240 / 500 MHz and 1.5 / 3.2 ohm, which the 3 ohm damps to a Q
 * near 1, so a clock edge no longer rings for tens of time points while nothing switches
 * (calibration to 0.6 us, tt, trap 1e-3: 1669 points with the 3 ohm, 1358 with the wires
-* shorted; docs/design-notes.md). The deck sets t_en (when EN rises) and the VIN source: vin_lo, stepping in
+* shorted; doc/design-notes.md). The deck sets t_en (when EN rises) and the VIN source: vin_lo, stepping in
 * 100 ns to vin_hi at t_up and back at t_dn (a steady VIN: vin_lo = vin_hi = {vdd}). VIN and VDDL are measured at the pins (VINP, VDDLP) and by their sources' currents.
 VVIN vin_s 0 pwl(0 {vin_lo} {t_up} {vin_lo} {t_up+100n} {vin_hi} {t_dn} {vin_hi} {t_dn+100n} {vin_lo})
 RVIN vin_s vin_l 1

@@ -38,7 +38,7 @@
 * Integration: gear with reltol 1e-4 whatever the configuration's options (the whole-converter
 * benches run at gear 1e-3; the offset row is read at 1e-4), and the step capped at 150 ps: the kit's OSDI models have no voltage
 * limiting, so a Newton attempt over a long step across the regenerating latch can diverge to a
-* NaN from which every shorter attempt restarts ("timestep too small", docs/design-notes.md).
+* NaN from which every shorter attempt restarts ("timestep too small", doc/design-notes.md).
 .option method=gear reltol=1e-4
 .param t_raw=340n
 .csparam vhalf={vlogic/2}

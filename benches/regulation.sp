@@ -7,7 +7,7 @@
 * least 8 cycles of each cell (the up cell makes 9 to 11 at full load), or, where a rail is
 * lightly loaded and its cell stops, 2 us: at least two of the 1 us windows that the mean takes
 * while a cell is stopped (benches/measure.py voids the run otherwise). The time step is
-* capped at 50 ps (docs/design-notes.md: a longer step across a DCO's or comparator's fast
+* capped at 50 ps (doc/design-notes.md: a longer step across a DCO's or comparator's fast
 * stages lets a Newton attempt diverge to a NaN that stops the run).
 * Prints (benches/measure.py): v20_mean_err_pct, v13_mean_err_pct, mean_err_pct (the worse),
 * v20_ripple_mv, v13_ripple_mv, and with both rails loaded efficiency_pct: all VIN and VDDL power

@@ -66,9 +66,9 @@ offset bench 90 to 118 s of wall time a sample (from its run folders' file times
 `make test` about 92 minutes of wall time (the aim is 60; the bar of 8 minutes of one core for
 a regulation run is missed: signoff/pending sim_cost).
 
-![regulation at tt](docs/regulation_tt.png)
+![regulation at tt](doc/regulation_tt.png)
 
-docs/regulation_tt.png: V20, V13, each cell's active slices and DCO code over time in that
+doc/regulation_tt.png: V20, V13, each cell's active slices and DCO code over time in that
 run's regulation bench at tt, 1 mA / 1 mA (made by benches/plot_regulation.py, `make plots`);
 the shaded span is the measurement window.
 
@@ -90,8 +90,8 @@ corner is named, each from the block bench named (`signoff sim benches/cells/blo
 | connect element | kit buffer's output resistance rise / fall | 4.0 / 3.2 kohm (tt) | connect_tb |
 | controller | self-checking Icarus bench (make unit) | 0 failures, 0 unknown outputs, calibration 24 CLK | tests/rtl/jescap_ctrl_tb.sv |
 
-The corners, the loss table and the rows that signoff/pending lists are open; docs/review.md
-says what shows each review finding closed or open, docs/design-notes.md each failure met and
+The corners, the loss table and the rows that signoff/pending lists are open; doc/review.md
+says what shows each review finding closed or open, doc/design-notes.md each failure met and
 each run's cost.
 
 ## Two commands, on a fresh machine
@@ -121,8 +121,8 @@ that failed stands in signoff/pending). Also ngspice 45 with XSPICE d_cosim and 
 - `top/jescap.sp` the top level (ports VIN VDDL VSS VREF CLK EN V20 V13)
 - `rtl/` the controller and its d_cosim wrapper; `tests/rtl/` its Icarus bench
 - `benches/` the transient decks that signoff runs, their fixture, `measure.py` (the cycle
-  means, ripple, efficiency, settling) and `plot_regulation.py` (docs/regulation_tt.png); `benches/cells/` the block benches (benches/cells/blocks.toml, run with `signoff sim`)
+  means, ripple, efficiency, settling) and `plot_regulation.py` (doc/regulation_tt.png); `benches/cells/` the block benches (benches/cells/blocks.toml, run with `signoff sim`)
 - `signoff/` the configuration, the locked limits, and `pending` (what is not met or not built);
   `benches/review.toml` the second review's light-load and unload benches, run outside CI
-- `docs/` design notes (each failure with cause and fix), the review table
+- `doc/` design notes (each failure with cause and fix), the review table
 - `tests/` unit tests of the measurement code (`tests/cases/` holds the project's test inputs)
