@@ -1,14 +1,9 @@
 * cfly_down: flying capacitor of one down-cell slice, 12 pF, cap_cmim.
 * Top plate (TopMetal1, PLUS) on CT, lower plate (Metal5, MINUS) on CB, so the plate with
 * the larger coupling to the substrate swings only between VSS and V13.
-* 12 pF, not the first cut's 6 pF: the cell's output resistance was mostly the flying
-* capacitor's (slow-switching limit); with twice the capacitance the switches of sw_down are
-* 0.55x as wide for a lower output resistance at the same 30 MHz (downcell_tb, tt: 153 ohm
-* against 178 ohm), and the gate drive falls with them.  MIM costs area only: two linear
-* capacitors a slice, whatever their size.
 .subckt cfly_down CT CB VSS
-* Two 63.25 um squares: 2 x 4000 um2 x 1.5 fF/um2 = 12.0 pF (each inside the kit's 7 to
-* 75 um range for w and l).
+* Two 63.25 um squares: 2 x 4000 um2 x 1.5 fF/um2 = 12.0 pF, the slow-switching limit of
+* the slice at 30 MHz (each square inside the kit's 7 to 75 um range for w and l).
 XC1 CT CB cap_cmim w=63.25u l=63.25u
 XC2 CT CB cap_cmim w=63.25u l=63.25u
 * Lower-plate-to-substrate capacitance: estimate.  Metal5 area capacitance to substrate in

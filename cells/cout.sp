@@ -3,10 +3,9 @@
 * At 1.3 V the gate is about 0.6 V above threshold, so C is near Cox (4.7 fF/um2) on both
 * rails; the hv oxide takes the 2.0 V rail with margin.
 .subckt cout RAIL VSS
-* l 1 um: a long channel rolls C off within the switching band (l 10 um: -3 dB near 3 MHz,
-* l 2 um near 40 MHz, l 1 um near 70 MHz; a one-off AC sweep of this device at tt, not
-* kept as a bench).  At 30 MHz: 451 pF at 1.3 V, 462 pF at 2.0 V (1 MHz: 501/515 pF),
-* 440 pF at 1.3 V at slow_cold (benches/cells/cfly_tb.sp, schematic).
+* l 1 um: a shorter channel keeps C flat through the switching band (-3 dB near 70 MHz).
+* At 30 MHz: 451 pF at 1.3 V, 462 pF at 2.0 V (1 MHz: 501/515 pF), 440 pF at 1.3 V at
+* slow_cold (benches/cells/cfly_tb.sp, schematic).
 * w 11000 um in 550 fingers of 20 um, 10 in parallel (not matched: m): 110000 um2 of gate,
 * about 0.15 mm2 drawn (finger pitch 1.38 um per um of l).  Not one device of w 110 mm:
 * the finger count stays inside what the kit's generator draws.

@@ -1,35 +1,7 @@
 * nonoverlap: two-phase non-overlap generator for both phases of one cell, VIN domain.
-* Phase n (1 from CKA, 2 from CKB): PAn high while CKx is high (charge), PBn high while
-* CKx is low (discharge); PAnB/PBnB are their complements.  PAn and PBn are never high
-* together: each side's NAND3 waits until the other side's output has fallen and one slow
-* inverter has followed it, so the dead time is that slow inverter plus one NAND3 and one
-* output inverter (target 1 to 3 ns at every corner).  ENH low forces PAn = PBn = low.
-* Energy per clock edge is kept low: every internal node drives only the next small gate,
-* the NAND3 outputs are themselves PAnB/PBnB (no separate complement inverters), and each
-* delay is one inverter of small w and long l (1 stage, a few fF) in place of a chain.
-* Outputs drive 4 slices' driver inputs (heaviest, 4 up slices: PA ~45 fF, PBB ~40 fF,
-* PB ~30 fF; PAB ~15 fF from 4 down slices), each plus an estimated wire load of 20 fF.
-* History: the first cut's three-gate-deep delay chains and separate complement inverters
-* took 295 / 325 uW of harness power a cell (down / up, k = 0, 30 MHz, drive_tb, tt); one
-* slow inverter a side and NAND3 outputs as PAnB/PBnB brought that to 197 / 224 uW.
-* With the narrower slices (sw_down 0.55x, sw_up 0.6x) the dead time had shrunk to 1.05 ns
-* at the switch gates at slow_cold.  Margin is now taken from slower make edges, which also
-* cost less energy: the PA/PB inverters' pull-ups (A or B closing) and the NAND3 stacks (A
-* or B closing after the dead time) are smaller, and so are the slices' make-edge devices;
-* the break edges (PAB/PBB rising through the CK pmos, PA/PB falling) stay fast, and the
-* delay inverters are unchanged (l 4 um in place of 2.5 um gave the same margin for +7 uW
-* a cell: more gate on PA/PB; a restoring inverter pair after a sharper delay stage cost
-* +3.6 uW more).
-* Energy: at k = 0 this cell is mostly CV^2 of its 8 outputs; the 20 fF wire estimates are
-* 80 of about 140 fF a phase, and what is left was cut: this cell alone with its wire
-* estimates and no slices 90.8 -> 79.4 uW at 30 MHz (tt, gear reltol 1e-3, a bench copy
-* with separate VIN sources; the two CK ls_hv 42.4 -> 32.1 uW).
-* Measured (benches/cells/nonoverlap_tb.sp, schematic, gear reltol 1e-3 on a copy):
-*                 dead time PAn/PBn   gate gap (min, at VIN/2)
-*   tt            1.37 - 1.81 ns      1.42 ns   (first-round sizes: 1.27 - 1.55, 1.15)
-*   slow_cold     1.38 - 1.78 ns      1.34 ns   (                   1.24 - 1.50, 1.05)
-*   fast_hot      1.37 - 1.84 ns      1.47 ns   (                   1.29 - 1.59, 1.18)
-* The smallest gap is the up slice's S3/S4 off -> S1/S2 on (gate_gap_up_ba_ns).
+* Phase n (1 from CKA, 2 from CKB): PAn high while CKx is high, PBn while it is low, never
+* together; ENH low forces PAn = PBn = low. Dead time 1 to 3 ns at every corner: measured
+* 1.37 to 1.84 ns, gate gap at least 1.34 ns (benches/cells/nonoverlap_tb.sp, three corners).
 .subckt nonoverlap VIN VSS CKA CKB ENH PA1 PA1B PB1 PB1B PA2 PA2B PB2 PB2B
 X1 VIN VSS CKA ENH PA1 PA1B PB1 PB1B nonoverlap_phase
 X2 VIN VSS CKB ENH PA2 PA2B PB2 PB2B nonoverlap_phase

@@ -348,3 +348,54 @@ converter. All figures from the schematic.
   minimum-size squaring inverter and a 12 fF capacitor on that node each moved the stop but did
   not remove it. The lowest codes are left unused (the controller stops a cell below code 4) and
   two always-on unit legs set the floor, but the cause inside the models is not found.
+
+## Cells: sizing history (moved from the cell files)
+The cell files keep their title, function and the reason for each size; how the sizes were
+reached is here. Schematic figures, each from the bench named.
+- **nonoverlap.** The first cut's three-gate-deep delay chains and separate complement inverters
+  took 295 / 325 uW of harness power a cell (down / up, k = 0, 30 MHz, drive_tb, tt); one slow
+  inverter a side and the NAND3 outputs used as PAnB/PBnB brought that to 197 / 224 uW. With the
+  narrower slices (sw_down 0.55x, sw_up 0.6x) the dead time at the switch gates had shrunk to
+  1.05 ns at slow_cold; margin was then taken from slower make edges (the PA/PB inverters'
+  pull-ups, the NAND3 stacks, the slices' make-edge devices), which also cost less energy. Delay
+  inverters of l 4 um in place of 2.5 um gave the same margin for +7 uW a cell; a restoring
+  inverter pair after a sharper delay stage cost +3.6 uW more; neither was kept. This cell alone
+  with its wire estimates and no slices: 90.8 -> 79.4 uW at 30 MHz (tt, gear 1e-3, a bench copy
+  with separate VIN sources). nonoverlap_tb with the first-round sizes: dead time 1.27 to 1.55 /
+  1.24 to 1.50 / 1.29 to 1.59 ns and gate gap 1.15 / 1.05 / 1.18 ns (tt / slow_cold / fast_hot);
+  now 1.37 to 1.81 / 1.38 to 1.78 / 1.37 to 1.84 ns and 1.42 / 1.34 / 1.47 ns.
+- **ls_hv.** Delay with the first-round sizes 0.95 / 0.91 ns at slow_cold, now 0.81 / 0.78 ns
+  (ls_tb, gear 1e-3 on a copy); 0.63 / 0.73 ns at tt, 0.52 / 0.70 ns at fast_hot; OUT stays low
+  with VDDL = 0 at all three (below 1 mV at 290 ns, at most 12 mV on the way). The pair of CK
+  shifters drew 42.4 uW from VIN at 30 MHz, 32.1 uW after MCQ was halved and the output inverter
+  taken to 0.35x of the first cut. MN1/MN2 at 2 um saved little more and made the rise delay
+  1.83 ns at slow_cold: they stay 3 um.
+- **sw_up.** With 6 pF a slice the output resistance was mostly the flying capacitor's; with
+  9.1 pF (cfly_up, 12 varactor units) the switches went to 0.6x the first cut (about 480 ohm each
+  at tt) and the output resistance still fell: upcell_tb (tt, 4 slices, 30 MHz, 1 mA, trap 1e-3)
+  r_out 163 ohm, ripple 24.4 mV, efficiency 70.3% at 2.137 V, against the first cut's 201 ohm,
+  31.8 mV, 63.4%. With the GA/GB make-edge drivers halved (gear 1e-3 on a copy): r_out 162.6 ->
+  165.4 ohm, ripple 23.7 -> 22.2 mV, efficiency 70.59 -> 71.29%. S4 at 29 um against S3's 36 um
+  gave at least 3x S3's conductance at every corner, 27 um 2.87x at fast_hot (sw_tb); the 0.6x
+  slice keeps S3's width x 0.82. G4's make edge was not halved: a variant with it halved was the
+  slowest to simulate (sw_tb at fast_hot, gear 1e-3: stopped after 5 min, 2773 of 4648 points
+  under 1 ps at the first phase-B closure after the uic start; 172 s as drawn). The nonoverlap
+  changes of the same round took gate_gap_up_ba_ns at slow_cold from 1.05 to 1.41 ns.
+- **cfly_up.** 9.1 pF, not the first cut's 6 pF: the cell's output resistance was mostly the
+  flying capacitor's (slow-switching limit); with 1.5x the capacitance the switches of sw_up are
+  0.6x as wide for a lower output resistance at the same 30 MHz (upcell_tb, tt: 163 against 201
+  ohm). Floating CT/CB do not set the time step (300 ns with all up slices idle: 2935 accepted
+  points with these varactors, 3025 with MIM capacitors in their place, trap 1e-3, tt). One unit
+  costs about 19 us a Newton iteration (two mosvar, the diode, the well's behavioural resistor),
+  nearly three kit MOS. The diode with bn on VSS: cd 37 fF at 50 C, NaN at 55, 60 and 85 C (a
+  one-off operating point of one unit, well at 1.3 V). The bottom-plate estimate: the kit's
+  varactor diode parameters (cjp 1.12 nF/m over the well edge, 47 um a unit) give about 37 fF a
+  unit at 1.3 V, 450 fF for 12; an area estimate gives 210 fF; the larger is kept.
+- **cfly_down.** 12 pF, not the first cut's 6 pF: with twice the capacitance the switches of
+  sw_down are 0.55x as wide for a lower output resistance at the same 30 MHz (downcell_tb, tt:
+  153 against 178 ohm), and the gate drive falls with them. MIM costs area only: two linear
+  capacitors a slice. Its lower-plate estimate: Metal5 area capacitance to substrate in the kit's
+  Magic extraction rules, 7.1 aF/um2, over 8000 um2 = 57 fF, plus the plate edges and the CB
+  strap: 70 fF.
+- **cout.** l 1 um: a long channel rolls C off within the switching band (l 10 um: -3 dB near
+  3 MHz, l 2 um near 40 MHz, l 1 um near 70 MHz; a one-off AC sweep of the device at tt).
