@@ -1,0 +1,304 @@
+JESCAP design review table
+==========================
+
+One row for every finding of the design reviews: the plan's review (O ordinary operation,
+L limits and mode changes, B budgets), the second review of the plan (R), the review of the
+first build (F) and the review of the third build (G). Each row gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and its status.
+Every figure is from the schematic (ngspice, kit models) unless it says otherwise. "The CI
+signoff run" is the whole ``signoff run`` of signoff/jescap.toml in CI on a clean clone named
+in the status; doc/design-notes.md gives each failure's cause and fix.
+
+Severity: *high* breaks a binding row or risks the silicon (junctions, lost control);
+*medium* breaks a row at some corner or load, or hides a figure; *low* costs time or clarity;
+*spec* departs from the specification's words; *CI* threatens CI's verdict or time.
+
+The plan's review
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 22 22 22 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - O1
+     - high
+     - Frequency alone cannot keep the charge per edge small: both rails at 1 mA, V13 ripple
+       about 100 to 170 mV and V20 80 to 135 mV against 60 / 80 mV.
+     - Unit slices (k = 1..4 a phase, SLICE enables through ls_hv), gears in the controller,
+       phases in quadrature, the edge skip.
+     - regulation bench, ripple rows at three corners and five mismatch samples; slices printed.
+     - @@O1
+   * - O2
+     - medium
+     - Comparators on a free-running CLK sample the ripple at one phase: cycle means shift up to
+       +-2.3% (V13).
+     - Each comparator clocked by its own DCO's mid tap through cal_mux; CLK only while
+       calibrating or stopped; two-flop synchronisers.
+     - regulation mean rows over the load plane; the code-against-CLK sweep is not run.
+     - @@O2
+   * - O3
+     - medium
+     - One DCO code is 11 to 17% of f where the loop sits: V13 cycle means swing +-2.7 to +-11%.
+     - Gears keep the code in the upper half at full load; codes below 4 stop the cell.
+     - regulation mean rows; the code in the regulation waveforms (doc/regulation_tt.png).
+     - @@O3
+   * - O4
+     - medium
+     - Calibration on stiff VREF, operation on a soft tap: kickback not calibrated out.
+     - Replica of the tap's R and C on REFR; INP and INN reach the comparator through matched
+       gates in cal_mux; sample-and-hold inputs (F7).
+     - offset bench, trip through the divider in operation, 20 samples at three corners.
+     - closed at three corners with F7 (offset_trimmed met in the CI signoff run).
+   * - O5
+     - medium
+     - An hv pmos capacitor is not in accumulation: C 55 to 85% of Cox, 1.6:1 over a cycle.
+     - cfly_up is sg13_hv_svaricap, gates on CT, well on CB.
+     - benches/cells/cfly_tb.sp, C-V at three corners: 5.92 to 6.27 pF a 6 pF unit group at tt.
+     - closed at the block (three corners).
+   * - L1
+     - high
+     - One restart edge at light load overshoots 3%; no-load means stay out for 10 to 30 us.
+     - One slice at light load; a high reading skips the next power edge in the DCO.
+     - regulation at i20 = 0 and i13 = 0 at three corners; startup at no load.
+     - @@L1
+   * - L2
+     - high
+     - EN at 1.2 V could not force the VIN-domain switches open; a stopped cell kept a phase
+       closed.
+     - Kit AND of EN and RUN into ls_hv into the nonoverlap's force-open input; SLICE enables
+       level-shifted; ls_hv low while VDDL is low.
+     - nonoverlap_tb (ENH low: PA, PB at or below 1.4 mV); ls_tb (OUT low with VDDL = 0).
+     - partly open: ls_hv keeps OUT high if VDDL is lost while IN is high (pending
+       ls_hv_vddl_loss); the start-up with the supplies in either order is not run (pending
+       supply_order).
+   * - L3
+     - medium
+     - At fast_hot the loop runs near code 3 to 4, where one code is 20 to 30% of f.
+     - Gears; the lowest codes unused (CODE_MIN 4).
+     - regulation at fast_hot, code in the waveforms.
+     - @@L3
+   * - L4
+     - high
+     - Starting the up cell after V13 is up forward-biases S2's drain-to-well junction.
+     - Both cells start together; S2's and S3's n-wells on VIN (sw_up).
+     - startup bench: well_margin_mv over every slice, row startup_well_margin, three corners.
+     - @@L4
+   * - L5
+     - high
+     - The first edges after enable drive CB 1.3 to 1.8 V below VSS.
+     - S4 at least 3x S3's conductance (sw_tb, every corner); start at one slice and a low
+       code; @@L5fix
+     - startup bench: cb_min_mv over every slice, row startup_cb_min, three corners.
+     - @@L5
+   * - B1
+     - medium
+     - The ripple budget used a point PFM never reaches: V13 ripple 96 to 139 mV.
+     - Budget from I / (4 f C) with gears; 12 / 9.1 pF slices, eight a cell.
+     - regulation ripple rows.
+     - @@B1
+   * - B2
+     - medium
+     - The accuracy budget had no packet term: worst 1 us mean +9 to +12% on V13 at no load.
+     - One slice at light load; the edge skip.
+     - regulation mean rows at 0 mA.
+     - @@B2
+   * - B3
+     - medium
+     - Start-up overshoot at no load cannot bleed off within 4 us.
+     - A full-high run of steps pushes the code down by 4 a step (tests/rtl/jescap_ctrl_tb.sv).
+     - startup at no load, three corners.
+     - @@B3
+   * - B4
+     - CI
+     - The CI time budget did not close.
+     - Benches start from the running state; connect elements; windows as long as a figure
+       needs; a 20-minute budget a run.
+     - each bench's run time in CI's run (doc/design-notes.md).
+     - @@B4
+   * - B5
+     - medium
+     - The load-step margin was overstated: V13 excursion 150 to 230 mV.
+     - Push-up after consecutive lows; edge skip.
+     - loadstep bench at three corners.
+     - @@B5
+
+The second review of the plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 22 22 22 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - medium
+     - Removing both loads leaves the rails high for about 50 us, since the code falls one step
+       at a time.
+     - A high comparator reading blocks the next power edge directly (the DCO's counter holds
+       while SKIP is high).
+     - unload bench, 1 to 0 mA on each rail, tt (rows unload20, unload13).
+     - @@R1
+   * - R2
+     - medium
+     - At light loads the code loop swings beyond 3%, and only 0 and 1 mA are simulated.
+     - The same edge skip: at one slice each decision passes or blocks the next edge.
+     - lightload bench at 0.05, 0.15 and 0.4 mA on both rails, tt (rows light_*).
+     - @@R2
+   * - R3
+     - high
+     - Every start-up forward-biases switch junctions, and no row limits it.
+     - S2's and S3's n-wells on VIN in sw_up; rows startup_cb_min and startup_well_margin;
+       @@R3fix
+     - startup bench at three corners.
+     - @@R3
+
+The review of the first build
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 22 22 22 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - F1
+     - high
+     - A whole-converter run costs about 50 min of one core per us; every run timed out in CI.
+     - Connect elements in place of 87 buffers; comparators clocked only when a reading is
+       needed; the DCO ring at 2 f_sw; gear reltol 1e-3 with a 50 ps step cap (the cause of
+       "timestep too small" found: NaN in failed Newton attempts); shorter benches.
+     - each bench's run time and profile in CI's run (doc/design-notes.md).
+     - @@F1
+   * - F2
+     - high
+     - Gate drive and harness 1.31 mW at k = 4, 30 MHz; efficiency 53.7% at tt.
+     - 12 / 9.1 pF slices with narrower switches and drivers; DCO top near 55 MHz at tt.
+     - drive_tb (779 uW); efficiency row at three corners and five mismatch samples.
+     - @@F2
+   * - F3
+     - medium
+     - The load- and line-step benches stepped while the loop still caught its first load.
+     - The step only after both rails' cycle means were inside 3% for 0.2 us, checked in
+       benches/measure.py (else void).
+     - tests/test_measure.py; loadstep and linestep at three corners.
+     - @@F3
+   * - F4
+     - medium
+     - The efficiency window ignored the energy stored on the capacitors (+-1.3 to +-3.6
+       points).
+     - Whole cycles, less the change of 1/2 C V^2 of every capacitor that stores energy.
+     - tests/test_measure.py known-answer case.
+     - closed in the measurement.
+   * - F5
+     - medium
+     - No-load means not measurable in a 0.5 us window (a stopped cell refreshes every 4 to 6
+       us).
+     - Windows of whole cycles or of the specification's 1 us windows while stopped, checked
+       (else void); the noload window holds a refresh of each stopping cell.
+     - tests/test_measure.py; regulation at zero load, noload at tt.
+     - @@F5
+   * - F6
+     - medium
+     - The first high reading dropped to one slice at code 8 whatever the load.
+     - Removed: a high reading after a climb keeps the slices.
+     - tests/rtl/jescap_ctrl_tb.sv (keep_slices, part_high cases); startup at full load.
+     - @@F6
+   * - F7
+     - high
+     - The comparator's decision-dependent kickback built up on the divider tap.
+     - Sample-and-hold input reset with the latch.
+     - offset bench through the divider, 20 fixed-seed samples at three corners.
+     - closed at three corners: trimmed offset at most 1.29 mV (tt), 0.82 (slow_cold), 1.49
+       (fast_hot) in the CI signoff run of 2026-12-22; @@F7
+   * - F8
+     - medium
+     - signoff refused the offset rows and line_step (no {vdd}, no reason).
+     - The lock gives each its reason; the project copies the lock.
+     - ``signoff lock``.
+     - closed.
+   * - F9
+     - low
+     - A second source of the corners in a home-made runner.
+     - Block benches in benches/cells/blocks.toml, run with ``signoff sim``.
+     - the block benches.
+     - closed.
+
+The review of the third build
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 22 22 22 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - G1
+     - high
+     - After enable the down cell's comparator tripped about 13% low and recovered with tau
+       near 1.5 us: startup void at every corner (V13 at 1.22 V at tt).
+     - @@G1fix
+     - startup at three corners with REFR and TAP saved; the re-enable run at tt.
+     - @@G1
+   * - G2
+     - medium
+     - A restarted cell stepped on a stale decision for two to four steps; at slow_cold a
+       refresh added a slice and lasted nine steps.
+     - @@G2fix
+     - tests/rtl/jescap_ctrl_tb.sv; a light-load refresh at slow_cold.
+     - @@G2
+   * - G3
+     - medium
+     - 59% of a regulation run came before its window (calibration 17%, the catch 30%).
+     - @@G3fix
+     - each run's analysis time in CI's run.
+     - @@G3
+   * - G4
+     - spec
+     - The DCO was binary-weighted; the specification names a thermometer-coded DCO.
+     - @@G4fix
+     - dco_tb at three corners; the cost per iteration before and after.
+     - @@G4
+   * - G5
+     - spec
+     - V13 has two output-capacitor cells (about 0.9 nF); the specification gives 400 pF a rail.
+     - One output capacitor a rail, changed together with smaller packets (the power stage and
+       the loop) so that every met row stays met.
+     - cfly_tb; ripple rows at three corners.
+     - open: the next step of the work (pending v13_ripple, v20_ripple, output_capacitance).
+   * - G6
+     - CI
+     - A regulation run used 16 to 17 of its 20 minutes with eight at once.
+     - Every whole-converter run at most 70% of its budget.
+     - each run's analysis time in CI's run.
+     - @@G6
+   * - G7
+     - doc
+     - The review table lacked a severity column and was not where the specification puts it.
+     - This file, doc/design_review.rst.
+     - the file.
+     - closed.
+   * - G8
+     - medium
+     - The regulation window was read while both codes still walked down.
+     - @@G8fix
+     - tests/test_measure.py known-answer cases; the code in the regulation plot.
+     - @@G8
