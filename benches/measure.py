@@ -24,6 +24,15 @@ class MeasureError(Exception):
     """A figure that cannot be measured: a missing file, column or event."""
 
 
+class PartlyVoid(MeasureError):
+    """Some of a bench's figures stand (self.figures) and one is void (the message): the
+    figures are printed, the void one is not, so its row has no figure."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 # ---------------------------------------------------------------- reading
 def read_table(path):
     """Columns of a wrdata file as {name: [floats]}; the first line names the columns."""
@@ -258,20 +267,13 @@ def regulation(tab, cfg):
 
 
 def startup(tabs, cfg):
-    """Worst settling time of the runs (no load, full load); the lowest V(CB) of every slice
-    (columns cb_*), and the least margin of a pmos switch's drain below its n-well (columns
-    cbw_*, each a node less its well: well_margin_mv is minus their highest value)."""
+    """The lowest V(CB) of every slice (columns cb_*) and the least margin of a pmos switch's
+    drain below its n-well (columns cbw_*, each a node less its well: well_margin_mv is minus
+    their highest value), over every run (no load, full load); then the worst settling time of
+    the runs. The junction figures come first and stand whatever the settling check finds: a
+    run whose rail is still outside 3% at its end raises PartlyVoid with them, and no
+    settle_us."""
     out = {}
-    worst = 0.0
-    for k, tab in enumerate(tabs):
-        t_en, t_end = cfg["t_en"], column(tab, "time")[-1]
-        for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
-            means = rail_means(tab, cfg, rail, clock, t_en, t_end)
-            s = settle_time(means, target, 3.0, t_en)
-            if s is None:
-                raise MeasureError(f"run {k}: {rail} is still outside 3% at the end of the run")
-            worst = max(worst, s)
-    out["settle_us"] = worst * 1e6
     # cb_*: V(CB) of each slice; cbw_*: a node less the n-well of the pmos switch on it
     for name, fig, pick, sign in (("cb_", "cb_min_mv", min, 1), ("cbw_", "well_margin_mv", max, -1)):
         vals = []
@@ -282,6 +284,17 @@ def startup(tabs, cfg):
             tt = column(tab, "time")
             vals += [extreme(tt, tab[c], tt[0], tt[-1], pick) for c in cols]
         out[fig] = sign * 1e3 * pick(vals)
+    worst = 0.0
+    for k, tab in enumerate(tabs):
+        t_en, t_end = cfg["t_en"], column(tab, "time")[-1]
+        for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
+            means = rail_means(tab, cfg, rail, clock, t_en, t_end)
+            s = settle_time(means, target, 3.0, t_en)
+            if s is None:
+                raise PartlyVoid(f"run {k}: {rail} is still outside 3% at the end of the run: "
+                                 "settle_us void", out)
+            worst = max(worst, s)
+    out["settle_us"] = worst * 1e6
     return out
 
 
@@ -408,13 +421,19 @@ def main(argv):
     if not folder:
         print("measure: no run folder (SIGNOFF_DIR unset)", file=sys.stderr)
         return 2
+    void = None
     try:
         figures = run(argv[1], folder)
+    except PartlyVoid as e:
+        figures, void = e.figures, e
     except (MeasureError, KeyError) as e:
         print(f"measure: {e}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if void:
+        # the figures above stand; the void one is not printed, so its row has no figure
+        print(f"measure: {void}", file=sys.stderr)
     return 0
 
 

@@ -4,7 +4,7 @@
 * sample. No VIN supply: the sensing chain runs from VDDL and the rails only.
 * Timeline (each comparator decides only when a reading is needed):
 * 0 to 0.34 us, EN low: the controller holds the trims at mid-scale and CKSEL high; the bench's
-*   kit AND gate holds CAL low (RAW high), so INP is on the divider tap; a bench clock RCK
+*   kit OR gate holds CALN high (RAW high), so INP is on the divider tap; a bench clock RCK
 *   (30 pulses, 100 MHz, through a kit OR gate with CMPCK into cal_mux's CLK input) clocks the
 *   comparators while the rail sources ramp each tap from 24 mV below VREF to 24 mV above
 *   (1.66 mV a decision): the raw offset.
@@ -47,15 +47,14 @@ RVDDL vddl_s VDDL 1
 VVREF vref_s 0 0.8
 RVREF vref_s VREF 1k
 XCREF VREF 0 cap_cmim w=60u l=111u
-* controller clock 50 MHz; EN; RAW (the bench's hold of CAL low); 100 ps edges, 50 ohm
+* controller clock 50 MHz; EN; RAW (the bench's hold of CALN high); 100 ps edges, 50 ohm
 VCLK clk_s 0 pulse(0 {vlogic} 10n 100p 100p 9.9n 20n)
 RCLK clk_s CLK 50
 VEN en_s 0 pwl(0 0 {t_raw} 0 {t_raw+100p} {vlogic})
 REN en_s EN 50
 VRAW raw_s 0 pwl(0 {vlogic} {t_raw} {vlogic} {t_raw+100p} 0)
 RRAW raw_s RAW 50
-XINV RAWB RAW VDDL 0 sg13g2_inv_1
-XAND CALP CAL RAWB VDDL 0 sg13g2_and2_1
+XOR CALNP CALN RAW VDDL 0 sg13g2_or2_1
 * bench comparator clocks: RCK (raw ramp, into the CLK input beside CMPCK), MCK (trimmed ramp,
 * the CKM input); 100 ps edges, 50 ohm
 VRCK rck_s 0 pulse(0 {vlogic} 20n 100p 100p 4.9n 10n 30)
@@ -73,10 +72,10 @@ VR13 r13_s 0 pwl(0 1.261 20n 1.261 310n 1.339 340n 1.3 975n 1.3 995n 1.287 1000n
 RR13 r13_s V13 1
 * sensing chains as in top/jescap.sp
 XDIV20 V20 TAP20 REFR20 VREF 0 div20
-XMUX20 VDDL 0 CALP TAP20 REFR20 INP20 INN20 CKS20 MCK CKI20 CKC20 cal_mux
+XMUX20 VDDL 0 CALNP TAP20 REFR20 INP20 INN20 CKS20 MCK CKI20 CKC20 cal_mux
 XCMP20 VDDL 0 CKC20 INP20 INN20 T20_0 T20_1 T20_2 T20_3 T20_4 T20_5 CMP20 comparator
 XDIV13 V13 TAP13 REFR13 VREF 0 div13
-XMUX13 VDDL 0 CALP TAP13 REFR13 INP13 INN13 CKS13 MCK CKI13 CKC13 cal_mux
+XMUX13 VDDL 0 CALNP TAP13 REFR13 INP13 INN13 CKS13 MCK CKI13 CKC13 cal_mux
 XCMP13 VDDL 0 CKC13 INP13 INN13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 comparator
 * each comparator output loads like its DCO SKIP input and wire: estimate 10 fF
 CL20 CMP20 0 10f
@@ -102,7 +101,8 @@ ADAC [d_cal d_t20_0 d_t20_1 d_t20_2 d_t20_3 d_t20_4 d_t20_5 d_t13_0 d_t13_1 d_t1
 + [a_cal a_t20_0 a_t20_1 a_t20_2 a_t20_3 a_t20_4 a_t20_5 a_t13_0 a_t13_1 a_t13_2
 + a_t13_3 a_t13_4 a_t13_5 a_cks20 a_cks13 a_cmpck20 a_cmpck13] ctl_dac
 .model ctl_dac dac_bridge out_low=0 out_high={vlogic} t_rise={tcon} t_fall={tcon}
-RC_CAL a_cal CAL {rcon}
+* out[0] is CALN (CAL inverted at the wrapper)
+RC_CALN a_cal CALN {rcon}
 RC_T20_0 a_t20_0 T20_0 {rcon}
 RC_T20_1 a_t20_1 T20_1 {rcon}
 RC_T20_2 a_t20_2 T20_2 {rcon}

@@ -4,13 +4,17 @@
 * dividers, each unit drawn on its own (bn on VSS). Five units: 1.6 Mohm, 1.25 uA at tt;
 * at fast_hot (bcs, 85 C: about 0.65 x R) 1.9 uA, inside the 2 uA budget.
 * Thevenin source at the tap: 3 Ru || 2 Ru = 1.2 Ru (~385 kohm).
-* Speed-up: CT across the top three units and CB from the tap to VSS hold the same ratio as
-* the resistors (CT x 3 Ru = CB_total x 2 Ru), so the tap follows rail ripple at once.
-* CB_total = CB + the tap's other load (cal_mux's gates and the comparator's sampling switch,
-* the units' own plate capacitance, wire): about 60 fF by estimate, 600 fF in all.
+* Speed-up: CT across the top three units and CB_total from the tap to VSS hold the resistors'
+* ratio (CT x 3 Ru = CB_total x 2 Ru), so the tap follows the rail at once. CB_total counts
+* every capacitance on the tap: CB, the comparator's 150 fF hold capacitor (joined to the tap
+* through cal_mux while the comparator samples; counted whole, the ratio holds across each
+* sample, since the hold capacitor rejoins at the tap's value when it last left), and about
+* 60 fF by estimate of cal_mux's and the sampling switch's junctions, the units' own plate
+* capacitance and wire: 600 fF in all. Tap time constant 1.2 Ru x 1.0 pF = 0.38 us at tt;
+* div13 is sized to the same.
 * Replica: VREF reaches REFR through 1.2 Ru (one unit and five in parallel) and sees CR =
-* CT + CB; cal_mux gives INN the same gate and hold capacitor as INP, so the comparator's
-* kickback on INN meets the same R and C as on INP.
+* CT + CB; INN's gate in cal_mux and the comparator's INN hold capacitor sit on REFR as INP's
+* do on the tap, so the comparator's kickback and sampling meet the same R and C on both.
 .subckt div20 TOP TAP REFR VREF VSS
 XR1 TOP N1 VSS rhigh w=0.5e-6 l=108e-6
 XR2 N1 N2 VSS rhigh w=0.5e-6 l=108e-6
@@ -22,10 +26,9 @@ XR5 N4 VSS VSS rhigh w=0.5e-6 l=108e-6
 XCT TAP TOP cap_cmim w=16.3e-6 l=16.3e-6
 * estimate of CT's bottom-plate-to-substrate capacitance (about 0.03 fF/um2)
 XCPT TOP VSS cparasitic c=8e-15
-* CB 390 fF (16.1 um square MIM) from the tap to VSS; cal_mux adds 150 fF (its CI)
+* CB 390 fF (16.1 um square MIM) from the tap to VSS: 600 fF less the hold capacitor and 60 fF
 XCB TAP VSS cap_cmim w=16.1e-6 l=16.1e-6
-* replica: 1.2 Ru and CR 790 fF (22.9 um square) = CT + CB: INN's gate and cal_mux's CN sit
-* behind a gate on REFR as the INP gate and CI do on the tap, so they pair off
+* replica: 1.2 Ru and CR 790 fF (22.9 um square) = CT + CB
 XRR1 VREF NR VSS rhigh w=0.5e-6 l=108e-6
 XRR2 NR REFR VSS rhigh w=0.5e-6 l=108e-6
 XRR3 NR REFR VSS rhigh w=0.5e-6 l=108e-6

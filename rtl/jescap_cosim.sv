@@ -3,10 +3,16 @@
 //
 // Vector map (fixed; the decks' d_cosim instances rely on it):
 //   in[0] CLK, in[1] EN, in[2] CMP20, in[3] CMP13
-//   out[0] CAL, out[6:1] TRIM20, out[12:7] TRIM13, out[13] RUN20, out[17:14] SLICE20,
+//   out[0] CALN, out[6:1] TRIM20, out[12:7] TRIM13, out[13] RUN20, out[17:14] SLICE20,
 //   out[22:18] CODE20, out[23] RUN13, out[27:24] SLICE13, out[32:28] CODE13,
 //   out[33] CKSEL20, out[34] CKSEL13, out[35] CMPCK20, out[36] CMPCK13
 // (CODE20 and CODE13 are binary, bit 0 the LSB; SLICE20 and SLICE13 thermometer.)
+// CALN is jescap_ctrl's CAL inverted: d_cosim's outputs are 0 at ngspice's operating
+// point, before the first event, so each output whose switching moves charge in an analog
+// block leaves the module at the polarity whose reset value is that 0. CAL resets to 1 and
+// its mux joins INP to REFR; as CALN the operating point is already the reset state. CKSEL
+// and TRIM keep their polarity: they switch logic inputs only (the clock mux's select, the
+// trim lines' buffers), and the comparator is reset before calibration's first decision.
 //
 // The d_cosim node lists take each port MSB first, ports in declaration order:
 //   adut [CMP13 CMP20 EN CLK] [out36 out35 ... out1 out0] jescap
@@ -36,7 +42,9 @@ module jescap_cosim #(
 );
 
     wire [36:0] out;
+    wire        cal;
     assign {out_hi, out_lo} = out;
+    assign out[0] = ~cal;
 
     jescap_ctrl #(
         .CAL_WAIT      (CAL_WAIT),
@@ -52,7 +60,7 @@ module jescap_cosim #(
         .EN     (in[1]),
         .CMP20  (in[2]),
         .CMP13  (in[3]),
-        .CAL    (out[0]),
+        .CAL    (cal),
         .TRIM20 (out[6:1]),
         .TRIM13 (out[12:7]),
         .RUN20  (out[13]),

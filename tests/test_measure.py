@@ -342,15 +342,56 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(out["well_margin_mv"], 400.0)
 
 
-    def test_startup_not_settled_is_void(self):
+    def test_startup_not_settled_is_void_but_junctions_stand(self):
         t = grid(2e-6)
         write_wave(self.d, "wave0.txt", {
             "time": t, "v20": [2.0] * len(t), "v13": [1.0] * len(t),
-            "cka20": clock(t), "cka13": clock(t), "cb_d1": [0.0] * len(t),
+            "cka20": clock(t), "cka13": clock(t), "cb_d1": [-0.35] * len(t),
             "cbw_u1": [-1.0] * len(t)})
         write_cfg(self.d, dict(self.cfg, t_en=0.0, runs=1))
-        with self.assertRaises(m.MeasureError):
+        with self.assertRaises(m.PartlyVoid) as cm:
             m.run("startup", self.d)
+        self.assertNotIn("settle_us", cm.exception.figures)
+        self.assertAlmostEqual(cm.exception.figures["cb_min_mv"], -350.0)
+        self.assertAlmostEqual(cm.exception.figures["well_margin_mv"], 1000.0)
+
+    def test_startup_void_prints_junctions_only(self):
+        t = grid(2e-6)
+        write_wave(self.d, "wave0.txt", {
+            "time": t, "v20": [2.0] * len(t), "v13": [1.0] * len(t),
+            "cka20": clock(t), "cka13": clock(t), "cb_d1": [-0.35] * len(t),
+            "cbw_u1": [-1.0] * len(t)})
+        write_cfg(self.d, dict(self.cfg, t_en=0.0, runs=1))
+        import contextlib
+        import io
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf), contextlib.redirect_stderr(io.StringIO()):
+            rc = m.main(["measure.py", "startup", self.d])
+        self.assertEqual(rc, 0)
+        printed = dict(line.split(" = ") for line in buf.getvalue().splitlines())
+        self.assertEqual(sorted(printed), ["cb_min_mv", "well_margin_mv"])
+        self.assertAlmostEqual(float(printed["cb_min_mv"]), -350.0)
+
+    def test_startup_settles_from_the_last_enable(self):
+        # a rail low until 1.5 us and at target after: from t_en = 1.0 us it settles in 0.5 us
+        t = grid(3e-6)
+        v13 = [1.0 if x < 1.5e-6 else 1.3 for x in t]
+        write_wave(self.d, "wave0.txt", {
+            "time": t, "v20": [2.0] * len(t), "v13": v13,
+            "cka20": clock(t), "cka13": clock(t), "cb_d1": [0.0] * len(t),
+            "cbw_u1": [-1.0] * len(t)})
+        write_cfg(self.d, dict(self.cfg, t_en=1.0e-6, runs=1))
+        self.assertAlmostEqual(m.run("startup", self.d)["settle_us"], 0.5, delta=2 * T * 1e6)
+
+    def test_startup_without_junction_columns_fails(self):
+        t = grid(2e-6)
+        write_wave(self.d, "wave0.txt", {
+            "time": t, "v20": [2.0] * len(t), "v13": [1.3] * len(t),
+            "cka20": clock(t), "cka13": clock(t)})
+        write_cfg(self.d, dict(self.cfg, t_en=0.0, runs=1))
+        with self.assertRaises(m.MeasureError) as cm:
+            m.run("startup", self.d)
+        self.assertNotIsInstance(cm.exception, m.PartlyVoid)
 
 
 class Garbled(unittest.TestCase):

@@ -44,7 +44,7 @@ ACTL [d_cmp13 d_cmp20 d_en d_clk]
 + d_cmpck13 d_cmpck20 d_cks13 d_cks20 d_c13_4 d_c13_3 d_c13_2 d_c13_1 d_c13_0 d_s13_3
 + d_s13_2 d_s13_1 d_s13_0 d_run13 d_c20_4 d_c20_3 d_c20_2 d_c20_1 d_c20_0 d_s20_3
 + d_s20_2 d_s20_1 d_s20_0 d_run20 d_t13_5 d_t13_4 d_t13_3 d_t13_2 d_t13_1 d_t13_0
-+ d_t20_5 d_t20_4 d_t20_3 d_t20_2 d_t20_1 d_t20_0 d_cal ]
++ d_t20_5 d_t20_4 d_t20_3 d_t20_2 d_t20_1 d_t20_0 d_caln ]
 + jescap_ctrl
 .model jescap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jescap_cosim.vvp"]
 * Connect elements at the logic boundary: each controller output reaches its analog input as
@@ -56,18 +56,19 @@ ACTL [d_cmp13 d_cmp20 d_en d_clk]
 .param rcon={vlogic < 1.17 ? 4.8k : (vlogic > 1.23 ? 2.8k : 3.6k)}
 .param tcon={vlogic < 1.17 ? 170p : (vlogic > 1.23 ? 106p : 133p)}
 ADAC [
-+ d_cal d_t20_0 d_t20_1 d_t20_2 d_t20_3 d_t20_4 d_t20_5 d_t13_0 d_t13_1 d_t13_2
++ d_caln d_t20_0 d_t20_1 d_t20_2 d_t20_3 d_t20_4 d_t20_5 d_t13_0 d_t13_1 d_t13_2
 + d_t13_3 d_t13_4 d_t13_5 d_run20 d_s20_0 d_s20_1 d_s20_2 d_s20_3 d_c20_0 d_c20_1
 + d_c20_2 d_c20_3 d_c20_4 d_run13 d_s13_0 d_s13_1 d_s13_2 d_s13_3 d_c13_0 d_c13_1
 + d_c13_2 d_c13_3 d_c13_4 d_cks20 d_cks13 d_cmpck20 d_cmpck13 ]
 + [
-+ a_cal a_t20_0 a_t20_1 a_t20_2 a_t20_3 a_t20_4 a_t20_5 a_t13_0 a_t13_1 a_t13_2
++ a_caln a_t20_0 a_t20_1 a_t20_2 a_t20_3 a_t20_4 a_t20_5 a_t13_0 a_t13_1 a_t13_2
 + a_t13_3 a_t13_4 a_t13_5 a_run20 a_s20_0 a_s20_1 a_s20_2 a_s20_3 a_c20_0 a_c20_1
 + a_c20_2 a_c20_3 a_c20_4 a_run13 a_s13_0 a_s13_1 a_s13_2 a_s13_3 a_c13_0 a_c13_1
 + a_c13_2 a_c13_3 a_c13_4 a_cks20 a_cks13 a_cmpck20 a_cmpck13 ]
 + ctl_dac
 .model ctl_dac dac_bridge out_low=0 out_high={vlogic} t_rise={tcon} t_fall={tcon}
-RC_CAL a_cal CAL {rcon}
+* CALN: CAL inverted at the wrapper (rtl/jescap_cosim.sv), so that its operating point is its reset state
+RC_CALN a_caln CALN {rcon}
 RC_T20_0 a_t20_0 T20_0 {rcon}
 RC_T20_1 a_t20_1 T20_1 {rcon}
 RC_T20_2 a_t20_2 T20_2 {rcon}
@@ -109,7 +110,7 @@ RC_CMPCK13 a_cmpck13 CMPCK13 {rcon}
 * sensing: divider (tap 0.8 V at target, replica of the tap's R and C on REFR), mux (INP: tap or
 * replica; INN: replica through a matched closed gate), comparator
 XDIV20 V20 TAP20 REFR20 VREF VSS div20
-XMUX20 VDDL VSS CAL TAP20 REFR20 INP20 INN20 CKS20 CKM20 CMPCK20 CKC20 cal_mux
+XMUX20 VDDL VSS CALN TAP20 REFR20 INP20 INN20 CKS20 CKM20 CMPCK20 CKC20 cal_mux
 XCMP20 VDDL VSS CKC20 INP20 INN20 T20_0 T20_1 T20_2 T20_3 T20_4 T20_5 CMP20 comparator
 * DCO: 5-bit binary code (C20_0 the LSB), edge skip on a high reading (CMP20), quadrature clocks and mid tap
 XDCO20 VDDL VSS RUN20
@@ -157,7 +158,7 @@ XCO20 V20 VSS cout
 * sensing: divider (tap 0.8 V at target, replica of the tap's R and C on REFR), mux (INP: tap or
 * replica; INN: replica through a matched closed gate), comparator
 XDIV13 V13 TAP13 REFR13 VREF VSS div13
-XMUX13 VDDL VSS CAL TAP13 REFR13 INP13 INN13 CKS13 CKM13 CMPCK13 CKC13 cal_mux
+XMUX13 VDDL VSS CALN TAP13 REFR13 INP13 INN13 CKS13 CKM13 CMPCK13 CKC13 cal_mux
 XCMP13 VDDL VSS CKC13 INP13 INN13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 comparator
 * DCO: 5-bit binary code (C13_0 the LSB), edge skip on a high reading (CMP13), quadrature clocks and mid tap
 XDCO13 VDDL VSS RUN13

@@ -5,14 +5,17 @@
 * decision: the LSB at mid-scale, where the trim is zero); in the code-32 ramp the output must
 * rise once and stay high (out32_min above VDDL/2: no decision against the input, no drop of OUT
 * between two high decisions), and the time points a decision; the decision time (comparator
-* CLK rising to OUT at 50%) with the tap 5 mV above and below REFR at code 32; then CAL and
-* CKSEL high: INP = REFR, the comparator clocked from CLK, OUT high at code 63 and low at code 0.
+* CLK rising to OUT at 50%) with the tap 5 mV above and below REFR at code 32; then CALN low and
+* CKSEL high: INP = REFR, the comparator clocked from CLK, OUT high at code 63 and low at code 0;
+* at that switch INP brings what it holds from the tap (0.88 V, the rail at 2.2 V) onto REFR:
+* refr_cal_mv and tap_cal_mv are REFR's and the tap's moves across it (5 ns before to 5 ns after).
 * Integration: gear, reltol 1e-4, step capped at 150 ps (the deck's own .option line); a copy
 * with reltol 1e-3 checks that decisions hold at the whole converter's tolerance.
 * Sources: VDDL through 0.5 ohm; the rail V20 through 1 ohm; VREF through 1 kohm with 10 pF;
 * the cell's mid tap CKM at 250 MHz (the ring's rate at code 31, 4 f_sw) and CLK at 50 MHz, both
-* through 50 ohm with 100 ps edges; CAL, CKSEL and the trim lines as the controller drives
-* them (kit buffer, or 100 ohm with 100 ps edges). The tap is the real div20, so the sampling
+* through 50 ohm with 100 ps edges; CALN, CKSEL and the trim lines as the controller drives
+* them (kit buffer, or 100 ohm with 100 ps edges; CALN is CAL inverted, as the controller's
+* wrapper drives it). The tap is the real div20, so the sampling
 * charge meets its real source impedance on INP and the replica on INN. Load on OUT: 10 fF
 * (synchroniser flop input and wire, an estimate).
 * Measured (signoff sim benches/cells/blocks.toml comparator_tb, schematic): range, LSB, trips
@@ -30,9 +33,9 @@ VCKM CKMS 0 PULSE(0 {vlogic} 0 0.1n 0.1n 1.9n 4n)
 RCKM CKMS CKM 50
 VCLK CLKS 0 PULSE(0 {vlogic} 1n 0.1n 0.1n 9.9n 20n)
 RCLK CLKS CLK 50
-XBCAL CAL CALS VDDL 0 sg13g2_buf_1
+XBCAL CALN CALNS VDDL 0 sg13g2_buf_1
 XBCKS CKSEL CKSS VDDL 0 sg13g2_buf_1
-XMUX VDDL 0 CAL TAP REFR INP INN CKSEL CKM CLK CKC cal_mux
+XMUX VDDL 0 CALN TAP REFR INP INN CKSEL CKM CLK CKC cal_mux
 XCMP VDDL 0 CKC INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT comparator
 COUT OUT 0 10f
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-6
@@ -56,7 +59,7 @@ VTR4 TRS4 0 PWL(0 0 590n 0 590.1n {vlogic} 925n {vlogic} 925.1n 0 2010n 0 2010.1
 RTR4 TRS4 TRIM4 100
 VTR5 TRS5 0 PWL(0 {vlogic} 590n {vlogic} 590.1n 0 925n 0 925.1n {vlogic} 1130n {vlogic} 1130.1n 0 2010n 0 2010.1n {vlogic} 3120n {vlogic} 3120.1n 0)
 RTR5 TRS5 TRIM5 100
-VCAL CALS 0 PWL(0 0 2920n 0 2920.1n {vlogic})
+VCALN CALNS 0 PWL(0 {vlogic} 2920n {vlogic} 2920.1n 0)
 VCKS CKSS 0 PWL(0 0 2920n 0 2920.1n {vlogic})
 .tran 1n 3320n 0 150p
 .control
@@ -106,7 +109,14 @@ meas tran dr trig v(ckc) val=vt rise=1 td=963n targ v(out) val=vt rise=1 td=963n
 let decide_rise_ns = 1e9*dr
 let decide_fall_ns = 1e9*df
 print decide_rise_ns decide_fall_ns
-* calibration path: CAL and CKSEL high, INP = INN = REFR, CLK at 50 MHz; code 63 then code 0
+* calibration path: CALN low and CKSEL high, INP = INN = REFR, CLK at 50 MHz; code 63 then code 0
+meas tran refr_a find v(refr) at=2915n
+meas tran refr_b find v(refr) at=2925n
+meas tran tap_a find v(tap) at=2915n
+meas tran tap_b find v(tap) at=2925n
+let refr_cal_mv = 1000*(refr_b - refr_a)
+let tap_cal_mv = 1000*(tap_b - tap_a)
+print refr_cal_mv tap_cal_mv
 meas tran ckcper trig v(ckc) val=vt rise=2 td=2930n targ v(ckc) val=vt rise=4 td=2930n
 meas tran outcal63 min v(out) from=2970n to=3110n
 meas tran outcal0 max v(out) from=3150n to=3320n

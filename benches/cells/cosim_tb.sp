@@ -4,9 +4,11 @@ cosim_tb: jescap_ctrl runs inside ngspice through d_cosim (Icarus) on real logic
 * dac_bridge and the kit buffer's output resistance, benches/cells/connect_tb.sp). Stimulus:
 * CMP20 held low (rail low) and CMP13 held high until 1.6 us, then low. Expected from the
 * controller's rules (rtl/jescap_ctrl.sv, default parameters: U = 2, PUSH = 3, CAL_WAIT = 4):
-*   calibration: trim20 = 63 (never high), trim13 = 0 (always high); CAL falls 26 CLK
+*   CALN (out[0], CAL inverted at the wrapper) low from the operating point through reset (its
+*     reset state is d_cosim's 0 before the first event) and high after calibration
+*   calibration: trim20 = 63 (never high), trim13 = 0 (always high); CALN rises 26 CLK
 *     after the first CLK edge with EN high (2 reset-release + 6 bits x 4): EN at 40 ns,
-*     that edge at 50 ns, CAL at 550 ns plus output delays, so cal_us 0.50 to 0.52; each
+*     that edge at 50 ns, CALN at 550 ns plus output delays, so cal_us 0.50 to 0.52; each
 *     comparator clock CMPCK pulses 6 times in calibration (one a trim trial)
 *   at 1.55 us: cell 20 climbed (+1 x 3, then a slice a step to k = 4, then +4) to k = 4,
 *     code 31, its CMPCK never pulsed after calibration; cell 13 stepped down (-1 x 3, then
@@ -49,27 +51,27 @@ adut [d_cmp13 d_cmp20 d_en d_clk]
 + d_code13_0 d_slice13_3 d_slice13_2 d_slice13_1 d_slice13_0 d_run13 d_code20_4 d_code20_3
 + d_code20_2 d_code20_1 d_code20_0 d_slice20_3 d_slice20_2 d_slice20_1 d_slice20_0 d_run20
 + d_trim13_5 d_trim13_4 d_trim13_3 d_trim13_2 d_trim13_1 d_trim13_0 d_trim20_5 d_trim20_4
-+ d_trim20_3 d_trim20_2 d_trim20_1 d_trim20_0 d_cal ]
++ d_trim20_3 d_trim20_2 d_trim20_1 d_trim20_0 d_caln ]
 + jescap
 .model jescap d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/jescap_cosim.vvp"]
 
 * Each output: a connect element as in top/jescap.sp (dac_bridge with the kit buffer's
 * intrinsic edge, then its output resistance; tt values of benches/cells/connect_tb.sp).
 adac [
-+ d_cal d_trim20_0 d_trim20_1 d_trim20_2 d_trim20_3 d_trim20_4 d_trim20_5 d_trim13_0
++ d_caln d_trim20_0 d_trim20_1 d_trim20_2 d_trim20_3 d_trim20_4 d_trim20_5 d_trim13_0
 + d_trim13_1 d_trim13_2 d_trim13_3 d_trim13_4 d_trim13_5 d_run20 d_slice20_0 d_slice20_1
 + d_slice20_2 d_slice20_3 d_code20_0 d_code20_1 d_code20_2 d_code20_3 d_code20_4 d_run13
 + d_slice13_0 d_slice13_1 d_slice13_2 d_slice13_3 d_code13_0 d_code13_1 d_code13_2 d_code13_3
 + d_code13_4 d_cksel20 d_cksel13 d_cmpck20 d_cmpck13 ]
 + [
-+ a_cal a_trim20_0 a_trim20_1 a_trim20_2 a_trim20_3 a_trim20_4 a_trim20_5 a_trim13_0
++ a_caln a_trim20_0 a_trim20_1 a_trim20_2 a_trim20_3 a_trim20_4 a_trim20_5 a_trim13_0
 + a_trim13_1 a_trim13_2 a_trim13_3 a_trim13_4 a_trim13_5 a_run20 a_slice20_0 a_slice20_1
 + a_slice20_2 a_slice20_3 a_code20_0 a_code20_1 a_code20_2 a_code20_3 a_code20_4 a_run13
 + a_slice13_0 a_slice13_1 a_slice13_2 a_slice13_3 a_code13_0 a_code13_1 a_code13_2 a_code13_3
 + a_code13_4 a_cksel20 a_cksel13 a_cmpck20 a_cmpck13 ]
 + dac_vddl
 .model dac_vddl dac_bridge out_low=0 out_high={vlogic} t_rise=133p t_fall=133p
-r_cal a_cal cal 3.6k
+r_caln a_caln caln 3.6k
 r_trim20_0 a_trim20_0 trim20_0 3.6k
 r_trim20_1 a_trim20_1 trim20_1 3.6k
 r_trim20_2 a_trim20_2 trim20_2 3.6k
@@ -109,7 +111,7 @@ r_cmpck13 a_cmpck13 cmpck13 3.6k
 
 * Load of each output: the input it drives (a DCO leg, level shifter, trim gate or clock mux),
 * estimated wire load and gate, 5 fF.
-cl_cal cal 0 5f
+cl_caln caln 0 5f
 cl_trim20_0 trim20_0 0 5f
 cl_trim20_1 trim20_1 0 5f
 cl_trim20_2 trim20_2 0 5f
@@ -151,7 +153,7 @@ cl_cmpck13 cmpck13 0 5f
 
 .control
 set noaskquit
-save vddl_src en cal cmp13 trim20_0 trim20_1 trim20_2 trim20_3 trim20_4 trim20_5
+save vddl_src en caln cmp13 trim20_0 trim20_1 trim20_2 trim20_3 trim20_4 trim20_5
 + trim13_0 trim13_1 trim13_2 trim13_3 trim13_4 trim13_5
 + run20 run13 cksel20 cksel13 cmpck20 cmpck13 slice20_0 slice20_1 slice20_2 slice20_3
 + slice13_0 slice13_1 slice13_2 slice13_3
@@ -183,7 +185,11 @@ foreach i 0 1 2 3 4
   let w = 2 * w
 end
 meas tran t_en_s when v(en)=$&vth rise=1
-meas tran t_cal_s when v(cal)=$&vth fall=1
+meas tran t_cal_s when v(caln)=$&vth rise=1
+* CALN at the operating point, in reset (EN low) and once calibrated
+meas tran caln_op_v find v(caln) at=0
+meas tran caln_reset_v max v(caln) from=0 to=40n
+meas tran caln_run_v find v(caln) at=1u
 meas tran trim20_code find trim20 at=1u
 meas tran trim13_code find trim13 at=1u
 meas tran k20_slices find k20 at=1.55u
@@ -236,6 +242,7 @@ let mismatches = mismatches + (k13_restart_slices ne 4) + (run13_restart_v lt vt
 let mismatches = mismatches + (cal_us lt 0.50) + (cal_us gt 0.52)
 let mismatches = mismatches + (n20_cal ne 6) + (n13_cal ne 6) + (n20_run ne 0)
 let mismatches = mismatches + (n13_stop lt 12) + (n13_stop gt 13)
+let mismatches = mismatches + (caln_op_v gt vth) + (caln_reset_v gt vth) + (caln_run_v lt vth)
 print mismatches
 .endc
 
