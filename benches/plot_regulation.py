@@ -5,8 +5,8 @@
 
 RUN_FOLDER is a regulation run's folder (build/signoff/.../regulation/<corner>_...), holding the
 wave.txt that benches/regulation_body.sp writes (columns time, v20, v13, k20, k13, code20,
-code13, ...). The
-plot marks each rail's target and its 3% band, and the measurement window t0..t1 of cfg.txt.
+code13, ...; code20 and code13 are the DCO codes, the number of high thermometer code lines).
+The plot marks each rail's target and its 3% band, and the measurement window t0..t1 of cfg.txt.
 Needs numpy and matplotlib (not used by CI). doc/regulation_tt.png is made by this script
 (`make plots`).
 """

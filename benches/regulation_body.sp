@@ -18,7 +18,8 @@ IL13 l13 0 pwl(0 0 {t_load} 0 {t_load+t_ramp} {ld13})
 .control
 save v(V20) v(V13) v(VINP) v(VDDLP) i(VVIN) i(VVDDL) i(VML20) i(VML13) v(xdut.cka20) v(xdut.cka13)
 + v(xdut.s20_0) v(xdut.s20_1) v(xdut.s20_2) v(xdut.s20_3) v(xdut.s13_0) v(xdut.s13_1) v(xdut.s13_2) v(xdut.s13_3)
-+ v(xdut.c20_0) v(xdut.c20_1) v(xdut.c20_2) v(xdut.c20_3) v(xdut.c20_4) v(xdut.c13_0) v(xdut.c13_1) v(xdut.c13_2) v(xdut.c13_3) v(xdut.c13_4)
++ v(xdut.c20_0) v(xdut.c20_1) v(xdut.c20_2) v(xdut.c20_3) v(xdut.c20_4) v(xdut.c20_5) v(xdut.c20_6) v(xdut.c20_7) v(xdut.c20_8) v(xdut.c20_9) v(xdut.c20_10) v(xdut.c20_11) v(xdut.c20_12) v(xdut.c20_13) v(xdut.c20_14) v(xdut.c20_15) v(xdut.c20_16) v(xdut.c20_17) v(xdut.c20_18) v(xdut.c20_19) v(xdut.c20_20) v(xdut.c20_21) v(xdut.c20_22) v(xdut.c20_23) v(xdut.c20_24) v(xdut.c20_25) v(xdut.c20_26) v(xdut.c20_27) v(xdut.c20_28) v(xdut.c20_29) v(xdut.c20_30)
++ v(xdut.c13_0) v(xdut.c13_1) v(xdut.c13_2) v(xdut.c13_3) v(xdut.c13_4) v(xdut.c13_5) v(xdut.c13_6) v(xdut.c13_7) v(xdut.c13_8) v(xdut.c13_9) v(xdut.c13_10) v(xdut.c13_11) v(xdut.c13_12) v(xdut.c13_13) v(xdut.c13_14) v(xdut.c13_15) v(xdut.c13_16) v(xdut.c13_17) v(xdut.c13_18) v(xdut.c13_19) v(xdut.c13_20) v(xdut.c13_21) v(xdut.c13_22) v(xdut.c13_23) v(xdut.c13_24) v(xdut.c13_25) v(xdut.c13_26) v(xdut.c13_27) v(xdut.c13_28) v(xdut.c13_29) v(xdut.c13_30)
 + v(xdut.ct20_10) v(xdut.cb20_10) v(xdut.ct20_11) v(xdut.cb20_11) v(xdut.ct20_12) v(xdut.cb20_12) v(xdut.ct20_13) v(xdut.cb20_13) v(xdut.ct20_20) v(xdut.cb20_20) v(xdut.ct20_21) v(xdut.cb20_21) v(xdut.ct20_22) v(xdut.cb20_22) v(xdut.ct20_23) v(xdut.cb20_23) v(xdut.ct13_10) v(xdut.cb13_10) v(xdut.ct13_11) v(xdut.cb13_11) v(xdut.ct13_12) v(xdut.cb13_12) v(xdut.ct13_13) v(xdut.cb13_13) v(xdut.ct13_20) v(xdut.cb13_20) v(xdut.ct13_21) v(xdut.cb13_21) v(xdut.ct13_22) v(xdut.cb13_22) v(xdut.ct13_23) v(xdut.cb13_23)
 run
 rusage all
@@ -35,8 +36,13 @@ let cka13 = v(xdut.cka13)
 * each cell's active slices and DCO code over time (for the plots; benches/plot_regulation.py)
 let k20 = (v(xdut.s20_0) gt 0.6) + (v(xdut.s20_1) gt 0.6) + (v(xdut.s20_2) gt 0.6) + (v(xdut.s20_3) gt 0.6)
 let k13 = (v(xdut.s13_0) gt 0.6) + (v(xdut.s13_1) gt 0.6) + (v(xdut.s13_2) gt 0.6) + (v(xdut.s13_3) gt 0.6)
-let code20 = (v(xdut.c20_0) gt 0.6) + 2 * (v(xdut.c20_1) gt 0.6) + 4 * (v(xdut.c20_2) gt 0.6) + 8 * (v(xdut.c20_3) gt 0.6) + 16 * (v(xdut.c20_4) gt 0.6)
-let code13 = (v(xdut.c13_0) gt 0.6) + 2 * (v(xdut.c13_1) gt 0.6) + 4 * (v(xdut.c13_2) gt 0.6) + 8 * (v(xdut.c13_3) gt 0.6) + 16 * (v(xdut.c13_4) gt 0.6)
+* the DCO code is the number of high code lines (thermometer)
+let code20 = 0 * v(V20)
+let code13 = 0 * v(V13)
+foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+  let code20 = code20 + (v(xdut.c20_$i) gt 0.6)
+  let code13 = code13 + (v(xdut.c13_$i) gt 0.6)
+end
 let fly20_10 = v(xdut.ct20_10) - v(xdut.cb20_10)
 let fly20_11 = v(xdut.ct20_11) - v(xdut.cb20_11)
 let fly20_12 = v(xdut.ct20_12) - v(xdut.cb20_12)

@@ -1,87 +1,98 @@
-* dco: binary-coded, resistor-biased, current-starved ring oscillator, VDDL domain.
+* dco: thermometer-coded, resistor-biased, current-starved ring oscillator, VDDL domain.
 * The ring runs at 2 f_sw (five stages). Two latches, each opened in a window taken from two
 * adjacent ring phases, form a divide-by-two Johnson counter: CKA, CKB are 50% clocks at f_sw,
 * CKB a quarter period after CKA. Each step of CKA or CKB is a power edge. SKIP high closes
 * the slave's window: CKA holds, and CKB, which copies CKA, holds too (the edges are skipped).
-* CKM = R2 AND RUN rises once a ring period, twice a switching cycle, midway between power
+* CKM = R2 AND ARM rises once a ring period, twice a switching cycle, midway between power
 * edges (after CKB's step, before CKA's), and keeps rising while SKIP holds the counter.
 * Timing: with the ring's stage delay d (a tenth of a ring period), CKB steps as the master
 * window opens (R0 rising), CKM rises 2 d later (R2 rising), and CKA steps 5 d after CKB as
-* the slave window opens (R0 falling): SKIP must settle within about 3 d of CKM's rise (0.15
-* of a switching period: 1.7 ns at code 31 tt, 1.2 ns at fast_hot) to block the next CKA
-* step; a later SKIP blocks the one after. dco_tb raises SKIP asynchronously (not checked:
-* SKIP changing inside a slave window).
+* the slave window opens (R0 falling): SKIP must settle within about 3 d of CKM's rise to
+* block the next CKA step; a later SKIP blocks the one after.
 * RUN low: the ring halts in a forced state (R0, R2, R4 high; R1, R3 low), the bias legs turn
-* off, CKA = CKB = CKM = 0.
-*
-* There is no edge-triggered flop: the first build's flops took their two clock lines from an
-* inverter chain, and while both were low the D -> Q loop raced through, so at loose tolerance
-* the counter dropped ring edges. Here master and slave windows are a half ring period apart.
-*
-* Bias: the diode MPB sinks I = (VDDL - Vsg) x n/R_unit through each selected rhigh leg (T_i
-* high closes the foot switch of leg i, of n = 2^i units; T0..T4 are the code in binary, T0 the
-* LSB). Two always-on unit legs on RUN keep the low codes defined, so f_sw ~ (code + 2) x
-* slope. MPB's gate BP starves the ring's pmos directly; MPC/MNB mirror it to BN for the
-* ring's nmos.
-* Corner spread: rhigh is +25% at wcs and -2300 ppm/K, and Vsg rises at ss/cold while VDDL
-* falls, so the leg current at slow_cold is about two thirds of tt. The top code is set by
-* the power stage: with 12 pF slices its cells gain no current above about 30 MHz (downcell_tb,
-* tt, k = 4: 155 ohm at 30 and 40 MHz), and a DCO that reached 90 MHz let the loop push the
-* down cell to where its dead times and switch edges ate half of each phase (V13 settled 3%
-* low at 90 MHz, regulation bench, tt); code 31 is now 55 MHz at tt, 37 at slow_cold.
-*
-* Measured (benches/cells/dco_tb.sp: the chip's VDDL package and 100 pF decoupling, 15 fF
-* loads; see the figures in the bench's header):
-*   f_sw at codes 31 / 24 / 16 / 15 / 8 / 4, gear reltol 1e-4 xtrtol 7 rshunt 1e10, schematic,
-*   starve w 0.9, binary legs: tt 55.06 / 44.10 / 31.01 / 29.34 / 17.56 / 10.70 MHz;
-*   slow_cold 37.44 / 30.69 / 22.29 / 21.18 / 13.01 / 7.98; fast_hot 74.62 / 59.69 / 42.14 /
-*   39.92 / 24.11 / 14.82. The major carry 15 -> 16 is +1.67 MHz at tt, +1.11 at slow_cold,
-*   +2.23 at fast_hot; every printed step is positive at each corner. The 31 unit legs gave the
-*   same f_sw within 0.8% at each printed code and corner (tt 55.06 / 44.16 / 31.03 / 17.57 /
-*   10.72).
-*   With starve w 1.3 and unit legs (tt 89.9 / 71.6 / 49.5 / 27.4 / 16.4 MHz at codes 31 / 24 /
-*   16 / 8 / 4, slow_cold 58.7, fast_hot 121.4 at code 31) gear 1e-3 and trap 1e-3 were within
-*   0.5% of gear 1e-4 at every code and corner.
-*   CKA duty 50.04-50.09%, CKB lag 0.255-0.259 of a period, CKM rise at 0.48-0.50 of the way
-*   from CKB's rise to CKA's fall, twice a cycle; SKIP high: CKA, CKB move < 3 mV, CKM runs on.
-*   Supply at code 31: 31.1 uA tt, 18.0 slow_cold, 54.6 fast_hot.
-*   Devices: 80 lv MOS, 2 kit inv_1, 7 rhigh (31 unit legs: 106 lv MOS, 33 rhigh).
-.subckt dco VDDL VSS RUN T0 T1 T2 T3 T4 SKIP CKA CKB CKM
+* off, CKA = CKB = CKM = 0. ARM is cleared while RUN is low and set when R2 first falls after
+* RUN rises, so CKM's first rise after a start is the ring's own, 8 d after RUN, after the
+* start's first two power edges (CKA at d, CKB at 6 d), and never RUN's edge.
+* Bias: the diode MPB sinks I = (VDDL - Vsg)/R_unit through each selected unit leg (T_i high
+* closes the foot switch of leg i; the code is thermometer, T_i high when the code is above i,
+* so f_sw is monotonic in the code by construction). Two always-on unit legs on RUN keep the
+* low codes defined, so f_sw ~ (code + 2) x slope. MPB's gate BP starves the ring's pmos
+* directly; MPC/MNB mirror it to BN for the ring's nmos.
+* Measured: benches/cells/dco_tb.sp (figures in its header).
+.subckt dco VDDL VSS RUN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 SKIP CKA CKB CKM
 
 * ---- bias ------------------------------------------------------------------------------
 * MPB: wide, long diode (w 8 / l 1): weak inversion keeps Vsg near |Vt| (~0.55 V at tt),
 *      leaving the most headroom across the legs; long l for mirror accuracy.
 XMPB BP BP VDDL VDDL sg13_lv_pmos w=8u l=1u ng=4
-* code legs, binary-weighted: leg i is n = 2^i units, T0 the LSB. A unit is rhigh w 0.5 u,
-*   l 400 u (~1.2 Mohm, ~0.5 uA at tt); leg n is one rhigh of l 400 u carrying n units'
-*   conductance (`m` is not used: it does not scale every kit subcircuit), bn to VSS. Five
-*   legs in place of 31 unit legs: each leg is one rhigh and one MOS in every Newton iteration
-*   of the whole converter, and the two DCOs' 62 legs were a large part of its matrix load.
-*   Widths: the kit's rhigh conducts as w - 0.08 u (0.04 u taken off in its subcircuit and
-*   0.04 u more by the model's xw), so a unit conducts as 0.42 u and leg n is drawn at
-*   w = 0.42 n + 0.08 u (ratios 2.000 / 4.000 / 8.000 / 16.00 to a unit, tt operating point).
-*   w = 0.5 n u made the legs 1.09 to 1.18 units each (code 31 36 units, 62.5 MHz at tt).
-*   Monotonicity, the major carry 15 -> 16 above all, is measured in dco_tb at each corner.
-*   A plate (about 20 fF a unit) charges BP through R_unit/(code + 2) after a code step:
-*   about 84 ns at code 8 and 140 ns at code 4, so f_sw settles within 250 ns at the low
-*   codes. Longer legs settle slower (l 800 u still drifted 300 ns after a step, first build).
-* Foot switches: lv nmos of w n x 0.3 u, l 0.13 u: the minimum switch scaled with its leg, so
-*   its on resistance (a few kohm / n) stays a small part of the leg's (1.2 Mohm / n).
-* leg 0, T0: 1 unit (the LSB): rhigh w 0.5 u; switch w 0.3 u (minimum)
+* code legs: 31 unit legs, leg i switched by T_i. A unit is rhigh w 0.5 u, l 400 u (~1.2 Mohm,
+*   ~0.5 uA at tt), bn to VSS; all legs alike, so each code step adds one unit whatever the
+*   code. A leg's plate (about 20 fF) charges BP through R_unit/(code + 2) after a code step:
+*   about 84 ns at code 8 and 140 ns at code 4.
+* Foot switches: minimum lv nmos (a few kohm on, negligible beside the leg's 1.2 Mohm).
 XR0 BP L0 VSS rhigh w=0.5e-6 l=400e-6
 XS0 L0 T0 FT VSS sg13_lv_nmos w=0.3u l=0.13u
-* leg 1, T1: 2 units: rhigh w 2 x 0.42 + 0.08 = 0.92 u; switch w 2 x 0.3 u
-XR1 BP L1 VSS rhigh w=0.92e-6 l=400e-6
-XS1 L1 T1 FT VSS sg13_lv_nmos w=0.6u l=0.13u
-* leg 2, T2: 4 units: rhigh w 4 x 0.42 + 0.08 = 1.76 u; switch w 4 x 0.3 u
-XR2 BP L2 VSS rhigh w=1.76e-6 l=400e-6
-XS2 L2 T2 FT VSS sg13_lv_nmos w=1.2u l=0.13u
-* leg 3, T3: 8 units: rhigh w 8 x 0.42 + 0.08 = 3.44 u; switch w 8 x 0.3 u
-XR3 BP L3 VSS rhigh w=3.44e-6 l=400e-6
-XS3 L3 T3 FT VSS sg13_lv_nmos w=2.4u l=0.13u
-* leg 4, T4: 16 units (the MSB): rhigh w 16 x 0.42 + 0.08 = 6.8 u; switch w 16 x 0.3 u
-XR4 BP L4 VSS rhigh w=6.8e-6 l=400e-6
-XS4 L4 T4 FT VSS sg13_lv_nmos w=4.8u l=0.13u
+XR1 BP L1 VSS rhigh w=0.5e-6 l=400e-6
+XS1 L1 T1 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR2 BP L2 VSS rhigh w=0.5e-6 l=400e-6
+XS2 L2 T2 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR3 BP L3 VSS rhigh w=0.5e-6 l=400e-6
+XS3 L3 T3 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR4 BP L4 VSS rhigh w=0.5e-6 l=400e-6
+XS4 L4 T4 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR5 BP L5 VSS rhigh w=0.5e-6 l=400e-6
+XS5 L5 T5 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR6 BP L6 VSS rhigh w=0.5e-6 l=400e-6
+XS6 L6 T6 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR7 BP L7 VSS rhigh w=0.5e-6 l=400e-6
+XS7 L7 T7 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR8 BP L8 VSS rhigh w=0.5e-6 l=400e-6
+XS8 L8 T8 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR9 BP L9 VSS rhigh w=0.5e-6 l=400e-6
+XS9 L9 T9 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR10 BP L10 VSS rhigh w=0.5e-6 l=400e-6
+XS10 L10 T10 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR11 BP L11 VSS rhigh w=0.5e-6 l=400e-6
+XS11 L11 T11 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR12 BP L12 VSS rhigh w=0.5e-6 l=400e-6
+XS12 L12 T12 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR13 BP L13 VSS rhigh w=0.5e-6 l=400e-6
+XS13 L13 T13 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR14 BP L14 VSS rhigh w=0.5e-6 l=400e-6
+XS14 L14 T14 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR15 BP L15 VSS rhigh w=0.5e-6 l=400e-6
+XS15 L15 T15 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR16 BP L16 VSS rhigh w=0.5e-6 l=400e-6
+XS16 L16 T16 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR17 BP L17 VSS rhigh w=0.5e-6 l=400e-6
+XS17 L17 T17 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR18 BP L18 VSS rhigh w=0.5e-6 l=400e-6
+XS18 L18 T18 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR19 BP L19 VSS rhigh w=0.5e-6 l=400e-6
+XS19 L19 T19 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR20 BP L20 VSS rhigh w=0.5e-6 l=400e-6
+XS20 L20 T20 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR21 BP L21 VSS rhigh w=0.5e-6 l=400e-6
+XS21 L21 T21 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR22 BP L22 VSS rhigh w=0.5e-6 l=400e-6
+XS22 L22 T22 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR23 BP L23 VSS rhigh w=0.5e-6 l=400e-6
+XS23 L23 T23 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR24 BP L24 VSS rhigh w=0.5e-6 l=400e-6
+XS24 L24 T24 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR25 BP L25 VSS rhigh w=0.5e-6 l=400e-6
+XS25 L25 T25 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR26 BP L26 VSS rhigh w=0.5e-6 l=400e-6
+XS26 L26 T26 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR27 BP L27 VSS rhigh w=0.5e-6 l=400e-6
+XS27 L27 T27 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR28 BP L28 VSS rhigh w=0.5e-6 l=400e-6
+XS28 L28 T28 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR29 BP L29 VSS rhigh w=0.5e-6 l=400e-6
+XS29 L29 T29 FT VSS sg13_lv_nmos w=0.3u l=0.13u
+XR30 BP L30 VSS rhigh w=0.5e-6 l=400e-6
+XS30 L30 T30 FT VSS sg13_lv_nmos w=0.3u l=0.13u
 * XSR: common foot of the code legs, open while RUN is low, so a halted DCO draws no bias
 *      whatever its code (w 2: ~1 kohm, 20 uA at most).
 XSR  FT RUN VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -99,7 +110,8 @@ XMNB BN BN VSS VSS sg13_lv_nmos w=0.5u l=1u
 
 * ---- ring: one starved NAND (RUN) and four starved inverters, 2 f_sw -------------------
 * starve pmos w 0.9 / l 1, starve nmos w 0.9 / l 1: 0.11 of the leg current each; the width
-* sets code 31 near 55 MHz at tt (w 1.2: 80 MHz, 1.3: 90, 1.5: 112; dco_tb, tt, trap 1e-3),
+* sets the top code's f_sw, which the power stage bounds (its cells gain no current above about
+* 30 MHz, downcell_tb): code 31 near 55 MHz at tt (w 1.2: 80 MHz, 1.3: 90, 1.5: 112; dco_tb, tt, trap 1e-3),
 * 37 MHz at slow_cold, 75 at fast_hot (dco_tb, gear 1e-4).
 * switching devices minimum size: the ring's node capacitance sets the current per MHz.
 * stage 0: NAND(R4, RUN) -> R0; XP0R pulls R0 to VDDL while RUN is low.
@@ -126,8 +138,8 @@ XP4S P4 BP VDDL VDDL sg13_lv_pmos w=0.9u l=1u
 XP4  R4 R3 P4 VDDL sg13_lv_pmos w=0.5u l=0.13u
 XN4  R4 R3 N4 VSS sg13_lv_nmos w=0.3u l=0.13u
 XN4S N4 BN VSS VSS sg13_lv_nmos w=0.9u l=1u
-* halt state forced (floating ring nodes drifted to mid-rail and drew 1.2 uA through the
-* squarers, candidate v1): R1, R3 pulled low by RST, R2, R4 high by RUN (minimum devices).
+* halt state forced (with the bias off the stages float, and a mid-rail node would draw
+* current through the squarers): R1, R3 pulled low by RST, R2, R4 high by RUN (minimum devices).
 XH1 R1 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XH2 R2 RUN VDDL VDDL sg13_lv_pmos w=0.3u l=0.13u
 XH3 R3 RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -140,12 +152,23 @@ XR1P R1N R1 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
 XR1N R1N R1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XR2P R2N R2 VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
 XR2N R2N R2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* CKM = NOR(R2N, RST) = R2 AND RUN: 1.2 / 0.5 drive 15 fF (cal_mux and comparator clock
+* ARM latch: ARM = NOR(RST, ARMN), ARMN = NOR(R2N, ARM): cleared while RUN is low, set once
+*   R2 falls after RUN rises (3 d), so the halt state's R2 high is never a CKM edge (minimum
+*   devices: it drives two gates).
+XK1 K1 RST VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XK2 ARM ARMN K1 VDDL sg13_lv_pmos w=0.5u l=0.13u
+XK3 ARM RST VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK4 ARM ARMN VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK5 K5 R2N VDDL VDDL sg13_lv_pmos w=0.5u l=0.13u
+XK6 ARMN ARM K5 VDDL sg13_lv_pmos w=0.5u l=0.13u
+XK7 ARMN R2N VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XK8 ARMN ARM VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* CKM = NOR(R2N, ARMN) = R2 AND ARM: 1.2 / 0.5 drive 15 fF (cal_mux and comparator clock
 * buffer) with edges near those of a kit inv_1.
 XM1 M1 R2N VDDL VDDL sg13_lv_pmos w=1.2u l=0.13u
-XM2 CKM RST M1 VDDL sg13_lv_pmos w=1.2u l=0.13u
+XM2 CKM ARMN M1 VDDL sg13_lv_pmos w=1.2u l=0.13u
 XM3 CKM R2N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XM4 CKM RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM4 CKM ARMN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XIR RST RUN VDDL VSS sg13g2_inv_1
 XIS SKIPB SKIP VDDL VSS sg13g2_inv_1
 

@@ -4,19 +4,20 @@
 // Vector map (fixed; the decks' d_cosim instances rely on it):
 //   in[0] CLK, in[1] EN, in[2] CMP20, in[3] CMP13
 //   out[0] CAL, out[6:1] TRIM20, out[12:7] TRIM13, out[13] RUN20, out[17:14] SLICE20,
-//   out[22:18] CODE20, out[23] RUN13, out[27:24] SLICE13, out[32:28] CODE13,
-//   out[33] CKSEL20, out[34] CKSEL13, out[35] CMPCK20, out[36] CMPCK13
-// (CODE20 and CODE13 are binary, bit 0 the LSB; SLICE20 and SLICE13 thermometer.)
+//   out[48:18] CODE20, out[49] RUN13, out[53:50] SLICE13, out[84:54] CODE13,
+//   out[85] CKSEL20, out[86] CKSEL13, out[87] CMPCK20, out[88] CMPCK13
+// (CODE20, CODE13, SLICE20 and SLICE13 are thermometer codes, bit i high when the
+// count is above i.)
 //
 // The d_cosim node lists take each port MSB first, ports in declaration order:
-//   adut [CMP13 CMP20 EN CLK] [out36 out35 ... out1 out0] jescap
-// so list position j is in[3-j] and out[36-j].
+//   adut [CMP13 CMP20 EN CLK] [out88 out87 ... out1 out0] jescap
+// so list position j is in[3-j] and out[88-j].
 //
-// The output vector leaves the module as two port words, out[36:32] and
-// out[31:0], declared in that order. The Icarus shim of d_cosim moves one
-// 32-bit word per port (a single port wider than 32 bits reaches ngspice as
-// all zeros), and two words declared MSB word first give ngspice exactly the
-// 37-node list above: the deck sees one output vector.
+// The output vector leaves the module as three port words, out[88:64],
+// out[63:32] and out[31:0], declared in that order. The Icarus shim of d_cosim
+// moves one 32-bit word per port (a single port wider than 32 bits reaches
+// ngspice as all zeros), and three words declared MSB word first give ngspice
+// exactly the 89-node list above: the deck sees one output vector.
 
 `timescale 1ps/1ps
 
@@ -28,15 +29,18 @@ module jescap_cosim #(
     parameter int CODE_RESTART   = 4,
     parameter int CODE_MIN       = 4,
     parameter int GEAR_UP        = 20,
-    parameter int GEAR_DOWN      = 6
+    parameter int GEAR_DOWN      = 6,
+    parameter int SEARCH_MAX     = 8,
+    parameter int WAKE           = 5
 ) (
     input  wire [3:0]  in,
-    output wire [36:32] out_hi,
+    output wire [88:64] out_hi,
+    output wire [63:32] out_mid,
     output wire [31:0]  out_lo
 );
 
-    wire [36:0] out;
-    assign {out_hi, out_lo} = out;
+    wire [88:0] out;
+    assign {out_hi, out_mid, out_lo} = out;
 
     jescap_ctrl #(
         .CAL_WAIT      (CAL_WAIT),
@@ -46,7 +50,9 @@ module jescap_cosim #(
         .CODE_RESTART  (CODE_RESTART),
         .CODE_MIN      (CODE_MIN),
         .GEAR_UP       (GEAR_UP),
-        .GEAR_DOWN     (GEAR_DOWN)
+        .GEAR_DOWN     (GEAR_DOWN),
+        .SEARCH_MAX    (SEARCH_MAX),
+        .WAKE          (WAKE)
     ) u_ctrl (
         .CLK    (in[0]),
         .EN     (in[1]),
@@ -57,14 +63,14 @@ module jescap_cosim #(
         .TRIM13 (out[12:7]),
         .RUN20  (out[13]),
         .SLICE20(out[17:14]),
-        .CODE20 (out[22:18]),
-        .RUN13  (out[23]),
-        .SLICE13(out[27:24]),
-        .CODE13 (out[32:28]),
-        .CKSEL20(out[33]),
-        .CKSEL13(out[34]),
-        .CMPCK20(out[35]),
-        .CMPCK13(out[36])
+        .CODE20 (out[48:18]),
+        .RUN13  (out[49]),
+        .SLICE13(out[53:50]),
+        .CODE13 (out[84:54]),
+        .CKSEL20(out[85]),
+        .CKSEL13(out[86]),
+        .CMPCK20(out[87]),
+        .CMPCK13(out[88])
     );
 
 endmodule

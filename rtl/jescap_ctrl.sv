@@ -1,48 +1,4 @@
-// jescap_ctrl: JESCAP controller, one clock (CLK, 50 MHz), VDDL domain.
-//
-// Cells: index 0 is the up cell (V20), index 1 the down cell (V13).
-//
-// Reset: EN low resets everything. EN is asynchronous to CLK, so it passes a
-// two-flop reset synchroniser: assertion is asynchronous (outputs go to their
-// reset values at once, and at the latest at the first CLK edge after EN goes
-// low), release is synchronous to CLK (no flop sees reset release near an edge).
-// Every flop has an asynchronous active-low reset from that synchroniser.
-//
-// Calibration (CAL high): the comparators' inputs are held on the reference by
-// the cal_mux and the comparators are clocked by CMPCK, a flop output of this
-// controller, so each decision is synchronous to CLK and settled (about 2 ns)
-// long before the next edge: one flop (the synchroniser's first) reads it. Both
-// 6-bit trims are found at once by successive approximation, MSB first:
-//   edge n       trim trial changes
-//   edge n+W-2   CMPCK rises: the comparator decides with W-2 CLK of trim settling
-//   edge n+W-1   the synchroniser's first flop samples the decision
-//   edge n+W     the reading is used (and the next trial set)
-// CAL_WAIT = W = 4 gives the >= 2 CLK of settling and a calibration of 6 x 4 =
-// 24 CLK (0.48 us) after reset release.
-//
-// The comparators decide only when a reading is needed. While a cell is not
-// running (calibration, stopped) its comparator is clocked by CMPCK, a flop
-// output high for one CLK period: once per trim trial in calibration (W-3 edges
-// after the trial is set, as above), and once per step while the cell is
-// stopped, 3 edges before the step that reads it. While a cell runs, CMPCK is
-// low and cal_mux clocks the comparator from the cell's DCO tap instead.
-//
-// Run (CAL low): every U clocks each cell reads its comparator (1 = rail high at
-// any of the U edges since the last step) and steps its DCO code. Gears add or drop unit slices so that the code stays
-// in the upper part of its range, where one code step is a small part of f_sw,
-// and the charge per edge follows the load instead of the full headroom.
-// PUSH readings in a row on one side switch to fast steps until the reading
-// turns: low, one slice more per step at the same code (the code +4 at k = 4);
-// full-high, the code -4 a step (slices drop only through the gear-down rule, and
-// a code below CODE_MIN at k = 1 stops the cell). A step is full-high when the
-// comparator read high at every CLK edge since the last step: the skip then held
-// the cell for the whole step, which under load happens only when the rail stands
-// well above its target (a load released). A step that is high at some edges
-// only, as when the skip trims a loaded cell's edges, steps the code by -1: fast
-// steps on those drove the code and the slices far below the load's need and the
-// rails sagged 15% (regulation bench, tt). A high reading after a climb keeps the
-// slices: the load still needs them. Dropping a slice on a run of highs made a
-// limit cycle of slices (regulation bench, tt).
+// jescap_ctrl: JESCAP's controller (one 50 MHz clock, VDDL domain), which calibrates both comparators' trims and then steps each cell's slices and thermometer DCO code from its comparator's readings by the rules of doc/design-notes.md, "Controller: the loop's rules".
 
 `timescale 1ps/1ps
 
@@ -55,7 +11,9 @@ module jescap_ctrl #(
     parameter int CODE_MIN       = 4,   // at k = 1 a step below this code stops the cell:
                                         // the DCO's lowest codes are left unused
     parameter int GEAR_UP        = 20,  // with k < 4 a low step at this code or above adds a slice
-    parameter int GEAR_DOWN      = 6    // with k > 1 a high step below this code drops a slice
+    parameter int GEAR_DOWN      = 6,   // with k > 1 a high step below this code drops a slice
+    parameter int SEARCH_MAX     = 8,   // largest code step of the search
+    parameter int WAKE           = 5    // steps a restarted cell holds for its DCO's first decision
 ) (
     input  logic        CLK,
     input  logic        EN,
@@ -66,19 +24,21 @@ module jescap_ctrl #(
     output logic [5:0]  TRIM13,
     output logic        RUN20,
     output logic [3:0]  SLICE20,
-    output logic [4:0]  CODE20,
+    output logic [30:0] CODE20,
     output logic        CKSEL20,
     output logic        CMPCK20,
     output logic        RUN13,
     output logic [3:0]  SLICE13,
-    output logic [4:0]  CODE13,
+    output logic [30:0] CODE13,
     output logic        CKSEL13,
     output logic        CMPCK13
 );
 
     // The stopped comparator's fire must fall 3 edges before a step: U >= 2.
-    if (U < 2 || CAL_WAIT < 4) begin : g_bad_params
-        $error("jescap_ctrl: U must be >= 2 and CAL_WAIT >= 4");
+    if (U < 2 || CAL_WAIT < 4 || WAKE < 1 || WAKE > 7 ||
+        !(SEARCH_MAX == 1 || SEARCH_MAX == 2 || SEARCH_MAX == 4 || SEARCH_MAX == 8 ||
+          SEARCH_MAX == 16)) begin : g_bad_params
+        $error("jescap_ctrl: U >= 2, CAL_WAIT >= 4, WAKE 1..7, SEARCH_MAX a power of 2 up to 16");
     end
 
     // ------------------------------------------------------------------
@@ -179,30 +139,33 @@ module jescap_ctrl #(
         logic [2:0]    k_q;           // active unit slices, 1..4
         logic [4:0]    code_q;        // DCO code, 0..31
         logic [PW-1:0] low_q, high_q; // readings in a row on each side, saturate at PUSH
+        logic [4:0]    s_q;           // code step: a power of 2, 1..SEARCH_MAX
+        logic [2:0]    wake_q;        // steps a restarted cell still holds, 0 = none
 
         logic          run_d;
         logic [2:0]    k_d;
         logic [4:0]    code_d;
         logic [PW-1:0] low_d, high_d;
+        logic [4:0]    s_d;
+        logic [2:0]    wake_d;
 
         // A step reads high if its comparator read high at any CLK edge since the last
-        // step: while the skip regulates, every high decision has blocked a power edge,
-        // so "high at any sample" means the cell had more than the load needs, and the
-        // code settles where edges are rarely skipped (the lowest f_sw that carries the
-        // load) instead of drifting up on the lows between skips.
+        // step; full-high if it read high at every CLK edge since the last step.
         logic          seen_q;
         wire           high    = cmp_c[c] | seen_q;
-        // Full-high: high at every CLK edge since the last step (the skip held the
-        // cell the whole step). Only full-high steps count towards a push down.
         logic          all_q;
         wire           full    = cmp_c[c] & all_q;
         wire           push_up = (low_q == PW'(PUSH));
         wire           push_dn = (high_q == PW'(PUSH)) && full;
-        // Candidate codes: after a low step (+1, or +4 in push at k = 4), clipped at
-        // 31; after a high step (-1, or -4 in a push of full-high steps), clipped at 0.
-        wire [5:0]     up_raw = 6'(code_q) + (push_up ? 6'd4 : 6'd1);
+        // The search: a push step moves the code by s and then doubles s (up to
+        // SEARCH_MAX); every other step first halves s (down to 1) and moves by that.
+        wire [4:0]     s_half  = (s_q > 5'd1) ? (s_q >> 1) : 5'd1;
+        wire [4:0]     s_dbl   = (s_q < 5'(SEARCH_MAX)) ? (s_q << 1) : 5'(SEARCH_MAX);
+        wire [4:0]     up_step = push_up ? s_q : s_half;
+        wire [4:0]     dn_step = push_dn ? s_q : s_half;
+        // Candidate codes, clipped at 31 and 0.
+        wire [5:0]     up_raw = 6'(code_q) + 6'(up_step);
         wire [4:0]     up = (up_raw > 6'd31) ? 5'd31 : 5'(up_raw);
-        wire [4:0]     dn_step = push_dn ? 5'd4 : 5'd1;
         wire [4:0]     dn = (code_q < dn_step) ? 5'd0 : code_q - dn_step;
 
         always_ff @(posedge CLK or negedge rst_n) begin
@@ -228,38 +191,45 @@ module jescap_ctrl #(
             code_d = code_q;
             low_d  = low_q;
             high_d = high_q;
+            s_d    = s_q;
+            wake_d = wake_q;
 
             if (cal_done) begin
-                // Both cells start together at one slice, so V20 stays above V13
-                // from the first edge.
+                // Both cells start together at one slice.
                 run_d  = 1'b1;
                 k_d    = 3'd1;
                 code_d = 5'(CODE_START);
                 low_d  = '0;
                 high_d = '0;
+                s_d    = 5'd1;
+                wake_d = '0;
             end else if (step && !run_q) begin
-                // Stopped (comparator clocked by CMPCK): a low reading restarts the
-                // cell at one slice and a low code, so the first packet is small.
+                // Stopped: a low reading restarts the cell at one slice and a low code.
                 if (!high) begin
                     run_d  = 1'b1;
                     k_d    = 3'd1;
                     code_d = 5'(CODE_RESTART);
                     low_d  = '0;
                     high_d = '0;
+                    s_d    = 5'd1;
+                    wake_d = 3'(WAKE);
                 end
+            end else if (step && wake_q != 3'd0 && !high) begin
+                // Restarted, no fresh decision yet: the low it reads may be the stopped
+                // comparator's last decision, so the cell holds.
+                wake_d = wake_q - 3'd1;
             end else if (step && high) begin
-                // Rail high.
+                // Rail high (while waking, a high can only be a fresh decision).
+                wake_d = '0;
                 low_d  = '0;
                 high_d = !full ? '0 : (push_dn ? high_q : high_q + 1'b1);
+                s_d    = push_dn ? s_dbl : s_half;
                 if (k_q > 3'd1 && dn < 5'(GEAR_DOWN)) begin
                     // Gear down: one slice fewer, code raised to keep the current.
                     k_d    = k_q - 3'd1;
                     code_d = gear_down_code(k_q, dn);
                 end else if (k_q == 3'd1 && dn < 5'(CODE_MIN)) begin
-                    // Light load: stop the cell (DCO halted, switches open). The
-                    // codes below CODE_MIN are not used: there the starved ring is
-                    // slowest and least defined, and the edge skip already keeps
-                    // each packet to one slice.
+                    // Light load: stop the cell (DCO halted, switches open).
                     run_d  = 1'b0;
                     code_d = 5'd0;
                 end else begin
@@ -267,8 +237,10 @@ module jescap_ctrl #(
                 end
             end else if (step) begin
                 // Rail low.
+                wake_d = '0;
                 high_d = '0;
                 low_d  = push_up ? low_q : low_q + 1'b1;
+                s_d    = push_up ? s_dbl : s_half;
                 if (push_up && k_q < 3'd4) begin
                     // A run of lows: one slice more at the same code.
                     k_d = k_q + 3'd1;
@@ -289,6 +261,8 @@ module jescap_ctrl #(
                 code_q  <= 5'd0;
                 low_q   <= '0;
                 high_q  <= '0;
+                s_q     <= 5'd1;
+                wake_q  <= '0;
                 cksel_q <= 1'b1;
                 cmpck_q <= 1'b0;
             end else begin
@@ -297,10 +271,10 @@ module jescap_ctrl #(
                 code_q  <= code_d;
                 low_q   <= low_d;
                 high_q  <= high_d;
+                s_q     <= s_d;
+                wake_q  <= wake_d;
                 // Flops of their own, not decodes: they select and make the
-                // comparator's clock and must not glitch. CMPCK clocks the
-                // comparator whenever the cell is not running: during calibration
-                // and while stopped; it stays low while the cell runs.
+                // comparator's clock and must not glitch.
                 cksel_q <= !run_d;
                 cmpck_q <= fire_cal || (fire_stop && !run_d);
             end
@@ -337,11 +311,15 @@ module jescap_ctrl #(
     endfunction
 
     // ------------------------------------------------------------------
-    // Outputs. CODE is the code register itself, in binary (the DCO's legs
-    // are binary-weighted). SLICE is a thermometer decode of the slice count,
-    // which may glitch briefly as the count steps; its loads (slice enables
+    // Outputs. CODE and SLICE are thermometer decodes of the code register and
+    // the slice count (CODE[i] high when the code is above i), which may glitch
+    // briefly as a register steps; their loads (DCO bias legs, slice enables
     // through level shifters) are levels, not clocks. CKSEL is a flop.
     // ------------------------------------------------------------------
+    function automatic logic [30:0] therm31(input logic [4:0] n);
+        for (int i = 0; i < 31; i++) therm31[i] = (i < n);
+    endfunction
+
     function automatic logic [3:0] therm4(input logic on, input logic [2:0] k);
         for (int i = 0; i < 4; i++) therm4[i] = on && (i < k);
     endfunction
@@ -353,8 +331,8 @@ module jescap_ctrl #(
     assign RUN13   = run_w[1];
     assign SLICE20 = therm4(run_w[0], k_w[0]);
     assign SLICE13 = therm4(run_w[1], k_w[1]);
-    assign CODE20  = code_w[0];
-    assign CODE13  = code_w[1];
+    assign CODE20  = therm31(code_w[0]);
+    assign CODE13  = therm31(code_w[1]);
     assign CKSEL20 = cksel_w[0];
     assign CKSEL13 = cksel_w[1];
     assign CMPCK20 = cmpck_w[0];

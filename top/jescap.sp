@@ -34,15 +34,21 @@ XCDL11 VDDL VSS cap_cmim w=75u l=75u
 XCDL12 VDDL VSS cap_cmim w=75u l=75u
 XCDREF VREF VSS cap_cmim w=60u l=111u
 
-* ---- controller: one input vector in[3:0] = {CMP13 CMP20 EN CLK}, one output vector out[36:0]
+* ---- controller: one input vector in[3:0] = {CMP13 CMP20 EN CLK}, one output vector out[88:0]
 AADC [CLKI ENI CMP20 CMP13] [d_clk d_en d_cmp20 d_cmp13] ctl_adc
 .model ctl_adc adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=10p fall_delay=10p
 
-* d_cosim node lists run MSB first (rtl/jescap_cosim.sv): in[3:0], then out[36:0]
+* d_cosim node lists run MSB first (rtl/jescap_cosim.sv): in[3:0], then out[88:0]
 ACTL [d_cmp13 d_cmp20 d_en d_clk]
 + [
-+ d_cmpck13 d_cmpck20 d_cks13 d_cks20 d_c13_4 d_c13_3 d_c13_2 d_c13_1 d_c13_0 d_s13_3
-+ d_s13_2 d_s13_1 d_s13_0 d_run13 d_c20_4 d_c20_3 d_c20_2 d_c20_1 d_c20_0 d_s20_3
++ d_cmpck13 d_cmpck20 d_cks13 d_cks20 d_c13_30 d_c13_29 d_c13_28 d_c13_27 d_c13_26 d_c13_25
++ d_c13_24 d_c13_23 d_c13_22 d_c13_21 d_c13_20 d_c13_19 d_c13_18 d_c13_17 d_c13_16 d_c13_15
++ d_c13_14 d_c13_13 d_c13_12 d_c13_11 d_c13_10 d_c13_9 d_c13_8 d_c13_7 d_c13_6 d_c13_5
++ d_c13_4 d_c13_3 d_c13_2 d_c13_1 d_c13_0 d_s13_3 d_s13_2 d_s13_1 d_s13_0 d_run13
++ d_c20_30 d_c20_29 d_c20_28 d_c20_27 d_c20_26 d_c20_25 d_c20_24 d_c20_23 d_c20_22 d_c20_21
++ d_c20_20 d_c20_19 d_c20_18 d_c20_17 d_c20_16 d_c20_15 d_c20_14 d_c20_13 d_c20_12 d_c20_11
++ d_c20_10 d_c20_9 d_c20_8 d_c20_7 d_c20_6 d_c20_5 d_c20_4 d_c20_3 d_c20_2 d_c20_1
++ d_c20_0 d_s20_3
 + d_s20_2 d_s20_1 d_s20_0 d_run20 d_t13_5 d_t13_4 d_t13_3 d_t13_2 d_t13_1 d_t13_0
 + d_t20_5 d_t20_4 d_t20_3 d_t20_2 d_t20_1 d_t20_0 d_cal ]
 + jescap_ctrl
@@ -58,13 +64,23 @@ ACTL [d_cmp13 d_cmp20 d_en d_clk]
 ADAC [
 + d_cal d_t20_0 d_t20_1 d_t20_2 d_t20_3 d_t20_4 d_t20_5 d_t13_0 d_t13_1 d_t13_2
 + d_t13_3 d_t13_4 d_t13_5 d_run20 d_s20_0 d_s20_1 d_s20_2 d_s20_3 d_c20_0 d_c20_1
-+ d_c20_2 d_c20_3 d_c20_4 d_run13 d_s13_0 d_s13_1 d_s13_2 d_s13_3 d_c13_0 d_c13_1
-+ d_c13_2 d_c13_3 d_c13_4 d_cks20 d_cks13 d_cmpck20 d_cmpck13 ]
++ d_c20_2 d_c20_3 d_c20_4 d_c20_5 d_c20_6 d_c20_7 d_c20_8 d_c20_9 d_c20_10 d_c20_11
++ d_c20_12 d_c20_13 d_c20_14 d_c20_15 d_c20_16 d_c20_17 d_c20_18 d_c20_19 d_c20_20 d_c20_21
++ d_c20_22 d_c20_23 d_c20_24 d_c20_25 d_c20_26 d_c20_27 d_c20_28 d_c20_29 d_c20_30 d_run13
++ d_s13_0 d_s13_1 d_s13_2 d_s13_3 d_c13_0 d_c13_1 d_c13_2 d_c13_3 d_c13_4 d_c13_5
++ d_c13_6 d_c13_7 d_c13_8 d_c13_9 d_c13_10 d_c13_11 d_c13_12 d_c13_13 d_c13_14 d_c13_15
++ d_c13_16 d_c13_17 d_c13_18 d_c13_19 d_c13_20 d_c13_21 d_c13_22 d_c13_23 d_c13_24 d_c13_25
++ d_c13_26 d_c13_27 d_c13_28 d_c13_29 d_c13_30 d_cks20 d_cks13 d_cmpck20 d_cmpck13 ]
 + [
 + a_cal a_t20_0 a_t20_1 a_t20_2 a_t20_3 a_t20_4 a_t20_5 a_t13_0 a_t13_1 a_t13_2
 + a_t13_3 a_t13_4 a_t13_5 a_run20 a_s20_0 a_s20_1 a_s20_2 a_s20_3 a_c20_0 a_c20_1
-+ a_c20_2 a_c20_3 a_c20_4 a_run13 a_s13_0 a_s13_1 a_s13_2 a_s13_3 a_c13_0 a_c13_1
-+ a_c13_2 a_c13_3 a_c13_4 a_cks20 a_cks13 a_cmpck20 a_cmpck13 ]
++ a_c20_2 a_c20_3 a_c20_4 a_c20_5 a_c20_6 a_c20_7 a_c20_8 a_c20_9 a_c20_10 a_c20_11
++ a_c20_12 a_c20_13 a_c20_14 a_c20_15 a_c20_16 a_c20_17 a_c20_18 a_c20_19 a_c20_20 a_c20_21
++ a_c20_22 a_c20_23 a_c20_24 a_c20_25 a_c20_26 a_c20_27 a_c20_28 a_c20_29 a_c20_30 a_run13
++ a_s13_0 a_s13_1 a_s13_2 a_s13_3 a_c13_0 a_c13_1 a_c13_2 a_c13_3 a_c13_4 a_c13_5
++ a_c13_6 a_c13_7 a_c13_8 a_c13_9 a_c13_10 a_c13_11 a_c13_12 a_c13_13 a_c13_14 a_c13_15
++ a_c13_16 a_c13_17 a_c13_18 a_c13_19 a_c13_20 a_c13_21 a_c13_22 a_c13_23 a_c13_24 a_c13_25
++ a_c13_26 a_c13_27 a_c13_28 a_c13_29 a_c13_30 a_cks20 a_cks13 a_cmpck20 a_cmpck13 ]
 + ctl_dac
 .model ctl_dac dac_bridge out_low=0 out_high={vlogic} t_rise={tcon} t_fall={tcon}
 RC_CAL a_cal CAL {rcon}
@@ -90,6 +106,32 @@ RC_C20_1 a_c20_1 C20_1 {rcon}
 RC_C20_2 a_c20_2 C20_2 {rcon}
 RC_C20_3 a_c20_3 C20_3 {rcon}
 RC_C20_4 a_c20_4 C20_4 {rcon}
+RC_C20_5 a_c20_5 C20_5 {rcon}
+RC_C20_6 a_c20_6 C20_6 {rcon}
+RC_C20_7 a_c20_7 C20_7 {rcon}
+RC_C20_8 a_c20_8 C20_8 {rcon}
+RC_C20_9 a_c20_9 C20_9 {rcon}
+RC_C20_10 a_c20_10 C20_10 {rcon}
+RC_C20_11 a_c20_11 C20_11 {rcon}
+RC_C20_12 a_c20_12 C20_12 {rcon}
+RC_C20_13 a_c20_13 C20_13 {rcon}
+RC_C20_14 a_c20_14 C20_14 {rcon}
+RC_C20_15 a_c20_15 C20_15 {rcon}
+RC_C20_16 a_c20_16 C20_16 {rcon}
+RC_C20_17 a_c20_17 C20_17 {rcon}
+RC_C20_18 a_c20_18 C20_18 {rcon}
+RC_C20_19 a_c20_19 C20_19 {rcon}
+RC_C20_20 a_c20_20 C20_20 {rcon}
+RC_C20_21 a_c20_21 C20_21 {rcon}
+RC_C20_22 a_c20_22 C20_22 {rcon}
+RC_C20_23 a_c20_23 C20_23 {rcon}
+RC_C20_24 a_c20_24 C20_24 {rcon}
+RC_C20_25 a_c20_25 C20_25 {rcon}
+RC_C20_26 a_c20_26 C20_26 {rcon}
+RC_C20_27 a_c20_27 C20_27 {rcon}
+RC_C20_28 a_c20_28 C20_28 {rcon}
+RC_C20_29 a_c20_29 C20_29 {rcon}
+RC_C20_30 a_c20_30 C20_30 {rcon}
 RC_RUN13 a_run13 RUN13 {rcon}
 RC_S13_0 a_s13_0 S13_0 {rcon}
 RC_S13_1 a_s13_1 S13_1 {rcon}
@@ -100,6 +142,32 @@ RC_C13_1 a_c13_1 C13_1 {rcon}
 RC_C13_2 a_c13_2 C13_2 {rcon}
 RC_C13_3 a_c13_3 C13_3 {rcon}
 RC_C13_4 a_c13_4 C13_4 {rcon}
+RC_C13_5 a_c13_5 C13_5 {rcon}
+RC_C13_6 a_c13_6 C13_6 {rcon}
+RC_C13_7 a_c13_7 C13_7 {rcon}
+RC_C13_8 a_c13_8 C13_8 {rcon}
+RC_C13_9 a_c13_9 C13_9 {rcon}
+RC_C13_10 a_c13_10 C13_10 {rcon}
+RC_C13_11 a_c13_11 C13_11 {rcon}
+RC_C13_12 a_c13_12 C13_12 {rcon}
+RC_C13_13 a_c13_13 C13_13 {rcon}
+RC_C13_14 a_c13_14 C13_14 {rcon}
+RC_C13_15 a_c13_15 C13_15 {rcon}
+RC_C13_16 a_c13_16 C13_16 {rcon}
+RC_C13_17 a_c13_17 C13_17 {rcon}
+RC_C13_18 a_c13_18 C13_18 {rcon}
+RC_C13_19 a_c13_19 C13_19 {rcon}
+RC_C13_20 a_c13_20 C13_20 {rcon}
+RC_C13_21 a_c13_21 C13_21 {rcon}
+RC_C13_22 a_c13_22 C13_22 {rcon}
+RC_C13_23 a_c13_23 C13_23 {rcon}
+RC_C13_24 a_c13_24 C13_24 {rcon}
+RC_C13_25 a_c13_25 C13_25 {rcon}
+RC_C13_26 a_c13_26 C13_26 {rcon}
+RC_C13_27 a_c13_27 C13_27 {rcon}
+RC_C13_28 a_c13_28 C13_28 {rcon}
+RC_C13_29 a_c13_29 C13_29 {rcon}
+RC_C13_30 a_c13_30 C13_30 {rcon}
 RC_CKS20 a_cks20 CKS20 {rcon}
 RC_CKS13 a_cks13 CKS13 {rcon}
 RC_CMPCK20 a_cmpck20 CMPCK20 {rcon}
@@ -111,9 +179,10 @@ RC_CMPCK13 a_cmpck13 CMPCK13 {rcon}
 XDIV20 V20 TAP20 REFR20 VREF VSS div20
 XMUX20 VDDL VSS CAL TAP20 REFR20 INP20 INN20 CKS20 CKM20 CMPCK20 CKC20 cal_mux
 XCMP20 VDDL VSS CKC20 INP20 INN20 T20_0 T20_1 T20_2 T20_3 T20_4 T20_5 CMP20 comparator
-* DCO: 5-bit binary code (C20_0 the LSB), edge skip on a high reading (CMP20), quadrature clocks and mid tap
+* DCO: 31-line thermometer code (C20_i high when the code is above i), edge skip on a high reading (CMP20), quadrature clocks and mid tap
 XDCO20 VDDL VSS RUN20
-+ C20_0 C20_1 C20_2 C20_3 C20_4
++ C20_0 C20_1 C20_2 C20_3 C20_4 C20_5 C20_6 C20_7 C20_8 C20_9 C20_10 C20_11 C20_12 C20_13 C20_14 C20_15
++ C20_16 C20_17 C20_18 C20_19 C20_20 C20_21 C20_22 C20_23 C20_24 C20_25 C20_26 C20_27 C20_28 C20_29 C20_30
 + CMP20 CKA20 CKB20 CKM20 dco
 * EN AND RUN forces every switch open; level shifters into the VIN domain
 XAND20 ENR20 ENI RUN20 VDDL VSS sg13g2_and2_1
@@ -159,9 +228,10 @@ XCO20 V20 VSS cout
 XDIV13 V13 TAP13 REFR13 VREF VSS div13
 XMUX13 VDDL VSS CAL TAP13 REFR13 INP13 INN13 CKS13 CKM13 CMPCK13 CKC13 cal_mux
 XCMP13 VDDL VSS CKC13 INP13 INN13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 comparator
-* DCO: 5-bit binary code (C13_0 the LSB), edge skip on a high reading (CMP13), quadrature clocks and mid tap
+* DCO: 31-line thermometer code (C13_i high when the code is above i), edge skip on a high reading (CMP13), quadrature clocks and mid tap
 XDCO13 VDDL VSS RUN13
-+ C13_0 C13_1 C13_2 C13_3 C13_4
++ C13_0 C13_1 C13_2 C13_3 C13_4 C13_5 C13_6 C13_7 C13_8 C13_9 C13_10 C13_11 C13_12 C13_13 C13_14 C13_15
++ C13_16 C13_17 C13_18 C13_19 C13_20 C13_21 C13_22 C13_23 C13_24 C13_25 C13_26 C13_27 C13_28 C13_29 C13_30
 + CMP13 CKA13 CKB13 CKM13 dco
 * EN AND RUN forces every switch open; level shifters into the VIN domain
 XAND13 ENR13 ENI RUN13 VDDL VSS sg13g2_and2_1

@@ -73,35 +73,62 @@ XCDL9 VDDL 0 cap_cmim w=75u l=75u
 XCDL10 VDDL 0 cap_cmim w=75u l=75u
 XCDL11 VDDL 0 cap_cmim w=75u l=75u
 XCDL12 VDDL 0 cap_cmim w=75u l=75u
-VRUNS RUNS 0 PWL(0 0 50n 0 50.1n {vlogic} 2700n {vlogic} 2700.1n 0)
+VRUNS RUNS 0 PWL(0 0 50n 0 50.1n {vlogic} 2700n {vlogic} 2700.1n 0 3000n 0 3000.1n {vlogic})
 XBR RUN RUNS VDDL 0 sg13g2_buf_1
 VSKS SKS 0 PWL(0 0 400n 0 400.1n {vlogic} 500n {vlogic} 500.1n 0)
 XBS SKIP SKS VDDL 0 sg13g2_buf_1
-* the code in binary (T0 the LSB): 31 until 550 ns, 24, 16 from 850 ns, 15 from 1.2 us
-* (every bit toggles: the major carry), 8 from 1.6 us, 4 from 2.15 us
-VT0 TS0 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0
-+ 1200n 0 1200.1n {vlogic} 1600n {vlogic} 1600.1n 0)
-RT0 TS0 T0 100
-VT1 TS1 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0
-+ 1200n 0 1200.1n {vlogic} 1600n {vlogic} 1600.1n 0)
-RT1 TS1 T1 100
-VT2 TS2 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0
-+ 1200n 0 1200.1n {vlogic} 1600n {vlogic} 1600.1n 0 2150n 0 2150.1n {vlogic})
-RT2 TS2 T2 100
-VT3 TS3 0 PWL(0 {vlogic} 850n {vlogic} 850.1n 0
-+ 1200n 0 1200.1n {vlogic} 2150n {vlogic} 2150.1n 0)
-RT3 TS3 T3 100
-VT4 TS4 0 PWL(0 {vlogic} 1200n {vlogic} 1200.1n 0)
-RT4 TS4 T4 100
-XDUT VDDL 0 RUN T0 T1 T2 T3 T4 SKIP CKA CKB CKM dco
+* the code as a thermometer (T_i high when the code is above i), one source a group of lines
+* that change together: 31 until 550 ns, 24, 16 from 850 ns, 15 from 1.2 us, 8 from 1.6 us,
+* 4 from 2.15 us to the end; each line through its own 100 ohm
+VC31 C31 0 PWL(0 {vlogic} 550n {vlogic} 550.1n 0)
+RT24 C31 T24 100
+RT25 C31 T25 100
+RT26 C31 T26 100
+RT27 C31 T27 100
+RT28 C31 T28 100
+RT29 C31 T29 100
+RT30 C31 T30 100
+VC24 C24 0 PWL(0 {vlogic} 850n {vlogic} 850.1n 0)
+RT16 C24 T16 100
+RT17 C24 T17 100
+RT18 C24 T18 100
+RT19 C24 T19 100
+RT20 C24 T20 100
+RT21 C24 T21 100
+RT22 C24 T22 100
+RT23 C24 T23 100
+VC16 C16 0 PWL(0 {vlogic} 1200n {vlogic} 1200.1n 0)
+RT15 C16 T15 100
+VC15 C15 0 PWL(0 {vlogic} 1600n {vlogic} 1600.1n 0)
+RT8 C15 T8 100
+RT9 C15 T9 100
+RT10 C15 T10 100
+RT11 C15 T11 100
+RT12 C15 T12 100
+RT13 C15 T13 100
+RT14 C15 T14 100
+VC8 C8 0 PWL(0 {vlogic} 2150n {vlogic} 2150.1n 0)
+RT4 C8 T4 100
+RT5 C8 T5 100
+RT6 C8 T6 100
+RT7 C8 T7 100
+VC4 C4 0 {vlogic}
+RT0 C4 T0 100
+RT1 C4 T1 100
+RT2 C4 T2 100
+RT3 C4 T3 100
+XDUT VDDL 0 RUN
++ T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
++ SKIP CKA CKB CKM dco
 CLA CKA 0 15f
 CLB CKB 0 15f
 CLM CKM 0 15f
 .csparam vt={vlogic/2}
-.tran 1n 3000n 0 100p
+.tran 1n 3400n 0 100p
 .control
 set noaskquit
-save v(cka) v(ckb) v(ckm) v(skip) i(vdd)
+save v(cka) v(ckb) v(ckm) v(skip) v(run) i(vdd)
 run
 rusage all
 meas tran per31 trig v(cka) val=vt td=150n rise=1 targ v(cka) val=vt td=150n rise=9
@@ -178,5 +205,30 @@ let idd_h0_ua = -1e6*idd_h0
 let idd31_ua = -1e6*idd31
 let idd16_ua = -1e6*idd16
 print halt_max_v idd_h0_ua idd_halt_ua idd31_ua idd16_ua
+* start (RUN rises at 50 ns, code 31) and restart (RUN rises again at 3.0 us, code 4): the
+* first rises of CKA, CKB and CKM after RUN's (ns), and CKM's highest level before its first
+* rise (ckm_pre_v: RUN's own edge must not clock the comparator). start_order and
+* restart_order are 1 when CKM's first rise comes after CKA's and CKB's first steps.
+meas tran trun0 when v(run)=vt rise=1
+meas tran tcka0 when v(cka)=vt rise=1
+meas tran tckb0 when v(ckb)=vt rise=1
+meas tran tckm0 when v(ckm)=vt rise=1
+meas tran trun1 when v(run)=vt rise=2
+meas tran tcka1 when v(cka)=vt td=3000n rise=1
+meas tran tckb1 when v(ckb)=vt td=3000n rise=1
+meas tran tckm1 when v(ckm)=vt td=3000n rise=1
+meas tran ckm_pre0 max v(ckm) from=50n to=tcka0
+meas tran ckm_pre1 max v(ckm) from=3000n to=tcka1
+let start_cka_ns = 1e9*(tcka0 - trun0)
+let start_ckb_ns = 1e9*(tckb0 - trun0)
+let start_ckm_ns = 1e9*(tckm0 - trun0)
+let restart_cka_ns = 1e9*(tcka1 - trun1)
+let restart_ckb_ns = 1e9*(tckb1 - trun1)
+let restart_ckm_ns = 1e9*(tckm1 - trun1)
+let ckm_pre_v = max(vector(1)*ckm_pre0, ckm_pre1)
+let start_order = (tckm0 gt tcka0) * (tckm0 gt tckb0)
+let restart_order = (tckm1 gt tcka1) * (tckm1 gt tckb1)
+print start_cka_ns start_ckb_ns start_ckm_ns restart_cka_ns restart_ckb_ns restart_ckm_ns
+print ckm_pre_v start_order restart_order
 .endc
 .end

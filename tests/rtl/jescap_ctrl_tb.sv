@@ -32,7 +32,8 @@
 // `iverilog -Pjescap_ctrl_tb.NAME=VALUE` checks another setting.
 module jescap_ctrl_tb #(
     parameter int CAL_WAIT = 4, U = 2, PUSH = 3,
-    parameter int CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_UP = 20, GEAR_DOWN = 6
+    parameter int CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_UP = 20, GEAR_DOWN = 6,
+    parameter int SEARCH_MAX = 8, WAKE = 5
 );
 
     localparam time TCLK = 20000;           // 50 MHz
@@ -42,11 +43,11 @@ module jescap_ctrl_tb #(
     logic        CAL, RUN20, RUN13, CKSEL20, CKSEL13, CMPCK20, CMPCK13;
     logic [5:0]  TRIM20, TRIM13;
     logic [3:0]  SLICE20, SLICE13;
-    logic [4:0]  CODE20, CODE13;
+    logic [30:0] CODE20, CODE13;
 
     jescap_ctrl #(.CAL_WAIT(CAL_WAIT), .U(U), .PUSH(PUSH), .CODE_START(CODE_START),
                   .CODE_RESTART(CODE_RESTART), .CODE_MIN(CODE_MIN), .GEAR_UP(GEAR_UP),
-                  .GEAR_DOWN(GEAR_DOWN)) dut (.*);
+                  .GEAR_DOWN(GEAR_DOWN), .SEARCH_MAX(SEARCH_MAX), .WAKE(WAKE)) dut (.*);
 
     always #(TCLK / 2) CLK = ~CLK;
 
@@ -99,27 +100,33 @@ module jescap_ctrl_tb #(
     // Reference model of one cell's regulation loop.
     // ------------------------------------------------------------------
     // State of the model: index 0 = V20 cell, 1 = V13 cell.
-    int m_run [2], m_k [2], m_code [2], m_lows [2], m_highs [2];
+    int m_run [2], m_k [2], m_code [2], m_lows [2], m_highs [2], m_s [2], m_wake [2];
 
     function automatic int rnd(input real x);
         return $rtoi(x + 0.5);            // halves round up
     endfunction
 
-    // One step of one cell; run/k/code/lows/highs in and out.
+    // One step of one cell; run/k/code/lows/highs/step/wake in and out.
     task automatic model_step(inout int run, inout int k, inout int code,
-                              inout int lows, inout int highs, input bit high,
-                              input bit full);
+                              inout int lows, inout int highs, inout int st, inout int wake,
+                              input bit high, input bit full);
         if (!run) begin
             if (!high) begin
-                run = 1; k = 1; code = CODE_RESTART; lows = 0; highs = 0;
+                run = 1; k = 1; code = CODE_RESTART; lows = 0; highs = 0; st = 1; wake = WAKE;
             end
+        end else if (wake > 0 && !high) begin
+            wake = wake - 1;                  // restarted: hold until a fresh decision
         end else if (high) begin
             bit push;
+            int mv;
             push = full && (highs >= PUSH);
+            wake = 0;
             lows = 0;
             highs = !full ? 0 : ((highs >= PUSH) ? PUSH : highs + 1);
+            mv = push ? st : ((st > 1) ? st / 2 : 1);
+            st = push ? ((2 * st > SEARCH_MAX) ? SEARCH_MAX : 2 * st) : mv;
             begin
-                code = code - (push ? 4 : 1);
+                code = code - mv;
                 if (code < 0) code = 0;
                 if (k > 1 && code < GEAR_DOWN) begin
                     code = rnd(real'(code) * k / (k - 1));
@@ -131,16 +138,20 @@ module jescap_ctrl_tb #(
             end
         end else begin
             bit push;
+            int mv;
             push = (lows >= PUSH);
+            wake = 0;
             highs = 0;
             lows = push ? PUSH : lows + 1;
+            mv = push ? st : ((st > 1) ? st / 2 : 1);
+            st = push ? ((2 * st > SEARCH_MAX) ? SEARCH_MAX : 2 * st) : mv;
             if (push && k < 4) begin
                 k = k + 1;
             end else if (code >= GEAR_UP && k < 4) begin
                 code = rnd(real'(code) * k / (k + 1));
                 k = k + 1;
             end else begin
-                code = code + (push ? 4 : 1);
+                code = code + mv;
                 if (code > 31) code = 31;
             end
         end
@@ -149,18 +160,26 @@ module jescap_ctrl_tb #(
     // How often each case of the loop was reached (each must be, or the run fails).
     int n_push_k = 0, n_push_code = 0, n_gear_up = 0, n_sat = 0, n_keep = 0, n_gear_down = 0;
     int n_push_dn = 0, n_part_hi = 0, n_stop = 0, n_stay = 0, n_restart = 0;
+    int n_search = 0, n_wake = 0, n_wake_hi = 0;
 
     task automatic count_case(input int run, input int k, input int code, input int lows,
-                              input int highs, input int n_run, input int n_k, input int n_code,
-                              input bit high, input bit full);
+                              input int highs, input int st, input int wake, input int n_run,
+                              input int n_k, input int n_code, input bit high, input bit full);
+        int half;
+        half = (st > 1) ? st / 2 : 1;
+        if (wake > 0 && !high && n_k == k && n_code == code)                 n_wake++;
+        if (wake > 0 && high)                                               n_wake_hi++;
+        if (wake > 0) return;
         if (run && !high && lows >= PUSH && n_k == k + 1 && n_code == code) n_push_k++;
-        if (run && !high && lows >= PUSH && k == 4 && n_code == code + 4)   n_push_code++;
+        if (run && !high && lows >= PUSH && k == 4 && st >= 2 && n_code == code + st) n_push_code++;
         if (run && !high && lows < PUSH && code >= GEAR_UP && n_k == k + 1)  n_gear_up++;
         if (run && !high && k == 4 && code == 31)                           n_sat++;
         if (run && high && highs == 0 && lows >= PUSH && n_k == k && k > 1) n_keep++;
         if (run && high && highs < PUSH && n_k == k - 1)                    n_gear_down++;
-        if (run && full && highs >= PUSH && n_k == k && n_code == code - 4)  n_push_dn++;
-        if (run && high && !full && highs >= PUSH && n_k == k && n_code == code - 1) n_part_hi++;
+        if (run && full && highs >= PUSH && st >= 2 && n_k == k && n_code == code - st) n_push_dn++;
+        if (run && high && !full && highs >= PUSH && n_k == k && n_code == code - half) n_part_hi++;
+        if (run && st >= 4 && !(high ? (full && highs >= PUSH) : (lows >= PUSH))
+            && n_k == k && (n_code == code + half || n_code == code - half))  n_search++;
         if (run && !n_run)                                                  n_stop++;
         if (!run && high)                                                   n_stay++;
         if (!run && n_run)                                                  n_restart++;
@@ -197,9 +216,9 @@ module jescap_ctrl_tb #(
                 acc  = 2'b00;
                 acc_all = 2'b11;
                 for (int c = 0; c < 2; c++) begin
-                    int run, k, code, lows, highs;
+                    int run, k, code, lows, highs, st, wake;
                     run = m_run[c]; k = m_k[c]; code = m_code[c];
-                    lows = m_lows[c]; highs = m_highs[c];
+                    lows = m_lows[c]; highs = m_highs[c]; st = m_s[c]; wake = m_wake[c];
                     // A cell stopped since the step before reads a decision that its
                     // CMPCK clocked 3 CLK before this edge (one of its last two clocks,
                     // since it is clocked once every U = 2 CLK).
@@ -208,10 +227,10 @@ module jescap_ctrl_tb #(
                         fail($sformatf("cell %0d stopped: comparator last clocked %0t ps before the step",
                                        c, $time - last_fire[c]));
                     was_stopped[c] = !run;
-                    model_step(m_run[c], m_k[c], m_code[c], m_lows[c], m_highs[c], used[c],
-                               full[c]);
-                    count_case(run, k, code, lows, highs, m_run[c], m_k[c], m_code[c], used[c],
-                               full[c]);
+                    model_step(m_run[c], m_k[c], m_code[c], m_lows[c], m_highs[c], m_s[c],
+                               m_wake[c], used[c], full[c]);
+                    count_case(run, k, code, lows, highs, st, wake, m_run[c], m_k[c], m_code[c],
+                               used[c], full[c]);
                 end
                 steps++;
             end
@@ -236,20 +255,22 @@ module jescap_ctrl_tb #(
     end
 
     task automatic check_cell(input int c, input logic run, input logic [3:0] slice,
-                              input logic [4:0]  code, input logic cksel, input logic cmpck);
+                              input logic [30:0] code, input logic cksel, input logic cmpck);
         logic [3:0] s_exp;
+        logic [30:0] c_exp;
         for (int i = 0; i < 4; i++) s_exp[i] = m_run[c] && (i < m_k[c]);
-        if (run !== 1'(m_run[c]) || slice !== s_exp || code !== 5'(m_code[c])
+        for (int i = 0; i < 31; i++) c_exp[i] = (i < m_code[c]);
+        if (run !== 1'(m_run[c]) || slice !== s_exp || code !== c_exp
             || m_code[c] < 0 || m_code[c] > 31
             || cksel !== !m_run[c] || (m_run[c] && cmpck !== 1'b0))
-            fail($sformatf("cell %0d: run %b slice %b code %0d cksel %b cmpck %b, model run %0d k %0d code %0d",
+            fail($sformatf("cell %0d: run %b slice %b code %b cksel %b cmpck %b, model run %0d k %0d code %0d",
                            c, run, slice, code, cksel, cmpck, m_run[c], m_k[c], m_code[c]));
     endtask
 
     task automatic check_reset_values(input string when);
         if (CAL !== 1'b1 || TRIM20 !== 6'b100000 || TRIM13 !== 6'b100000 ||
             RUN20 !== 1'b0 || RUN13 !== 1'b0 || SLICE20 !== 4'b0 || SLICE13 !== 4'b0 ||
-            CODE20 !== 5'b0 || CODE13 !== 5'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1 ||
+            CODE20 !== 31'b0 || CODE13 !== 31'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1 ||
             CMPCK20 !== 1'b0 || CMPCK13 !== 1'b0)
             fail({"reset values ", when});
     endtask
@@ -303,6 +324,7 @@ module jescap_ctrl_tb #(
         // CAL fell at this edge: the model starts both cells now.
         for (int c = 0; c < 2; c++) begin
             m_run[c] = 1; m_k[c] = 1; m_code[c] = CODE_START; m_lows[c] = 0; m_highs[c] = 0;
+            m_s[c] = 1; m_wake[c] = 0;
             was_stopped[c] = 0;
         end
         run_cmp  = {cal_cmp[1], cal_cmp[0]};    // the comparators' last decisions stay
@@ -331,6 +353,22 @@ module jescap_ctrl_tb #(
 
     int cal_clk, cal_worst;
 
+    // Slices and code seen during the light-load refresh (either cell).
+    bit in_refresh = 0;
+    int refresh_max_k, refresh_max_code;
+    always @(posedge CLK) begin
+        #(1000);
+        if (in_refresh) begin
+            int k20, k13, c20, c13;
+            k20 = $countones(SLICE20); k13 = $countones(SLICE13);
+            c20 = $countones(CODE20);  c13 = $countones(CODE13);
+            if (k20 > refresh_max_k) refresh_max_k = k20;
+            if (k13 > refresh_max_k) refresh_max_k = k13;
+            if (c20 > refresh_max_code) refresh_max_code = c20;
+            if (c13 > refresh_max_code) refresh_max_code = c13;
+        end
+    end
+
     initial begin
         thr[0] = 37; thr[1] = 10;
         // 1. EN low from time 0.
@@ -352,13 +390,23 @@ module jescap_ctrl_tb #(
         hold_part(1, 1, 8); // high at some edges only: -1 a step, no push, slices kept
         hold(0, 0, 12);
         hold(1, 1, 60);     // down: push-down by slices, then by code, stop; stay stopped
-        hold(0, 0, 2);      // both restart at code 4 and climb +1
-        hold(1, 1, 4);      // push-down from k = 1: stop
-        hold(0, 0, 8);      // restart, +1 x3, push by slices to k = 4
+        hold(0, 0, 2);      // both restart at code 4 and hold (waking)
+        hold(1, 1, 4);      // a fresh high at code 4, k = 1: stop
+        hold(0, 0, 8 + WAKE); // restart, hold, +1 x3, push by slices to k = 4
         hold(1, 0, 2);      // cell 20: gear downs by code below GEAR_DOWN follow
         hold(0, 0, 20);     // cell 20 up to 31 and gear up by code (k < 4 at 31)
         hold(1, 1, 40);     // both down by code and stop
-        hold(0, 0, 1);      // restart at code 4, k = 1
+        // Light-load refresh: a low restarts both cells at code 4 and one slice, the stale
+        // low the stopped comparators hold lasts WAKE steps (the cells hold), and the first
+        // fresh decision, high, stops them: one slice and code 4 throughout.
+        refresh_max_k = 0; refresh_max_code = 0; in_refresh = 1;
+        hold(0, 0, WAKE + 1);
+        hold(1, 1, 3);
+        in_refresh = 0;
+        if (refresh_max_k != 1 || refresh_max_code != CODE_RESTART || RUN20 !== 1'b0 || RUN13 !== 1'b0)
+            fail($sformatf("light-load refresh: at most %0d slices and code %0d, RUN %b%b after the fresh high",
+                           refresh_max_k, refresh_max_code, RUN20, RUN13));
+        hold(0, 0, 1 + WAKE); // restart at code 4, k = 1, hold
         // three lows and a high, again and again: the code climbs a round with no push,
         // so it reaches GEAR_UP at k < 4 and gears up by code
         repeat (40) begin
@@ -377,11 +425,12 @@ module jescap_ctrl_tb #(
         calibrate(20, 45, cal_clk);
         hold(0, 1, 20);
 
-        $display("cases: push_k %0d, push_code %0d, gear_up %0d, saturated %0d, keep_slices %0d, gear_down %0d, push_down %0d, part_high %0d, stop %0d, stay_stopped %0d, restart %0d",
+        $display("cases: push_k %0d, push_code %0d, gear_up %0d, saturated %0d, keep_slices %0d, gear_down %0d, push_down %0d, part_high %0d, search %0d, stop %0d, stay_stopped %0d, restart %0d, wake_hold %0d, wake_fresh_high %0d",
                  n_push_k, n_push_code, n_gear_up, n_sat, n_keep, n_gear_down, n_push_dn,
-                 n_part_hi, n_stop, n_stay, n_restart);
+                 n_part_hi, n_search, n_stop, n_stay, n_restart, n_wake, n_wake_hi);
         if (n_push_k == 0 || n_push_code == 0 || n_gear_up == 0 || n_sat == 0 || n_keep == 0 ||
-            n_gear_down == 0 || n_push_dn == 0 || n_part_hi == 0 || n_stop == 0 || n_stay == 0 || n_restart == 0)
+            n_gear_down == 0 || n_push_dn == 0 || n_part_hi == 0 || n_search == 0 ||
+            n_stop == 0 || n_stay == 0 || n_restart == 0 || n_wake == 0 || n_wake_hi == 0)
             fail("a case of the loop was never reached");
         $display("steps = %0d", steps);
         $display("cal_clk = %0d", cal_worst);

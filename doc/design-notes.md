@@ -348,3 +348,76 @@ converter. All figures from the schematic.
   minimum-size squaring inverter and a 12 fF capacitor on that node each moved the stop but did
   not remove it. The lowest codes are left unused (the controller stops a cell below code 4) and
   two always-on unit legs set the floor, but the cause inside the models is not found.
+
+## Controller: the loop's rules
+rtl/jescap_ctrl.sv, default parameters (CAL_WAIT 4, U 2, PUSH 3, CODE_START 16, CODE_RESTART 4,
+CODE_MIN 4, GEAR_UP 20, GEAR_DOWN 6, SEARCH_MAX 8, WAKE 5). Cell 0 is the up cell (V20), cell 1
+the down cell (V13); both follow the same rules.
+- **Reset.** EN low resets everything. EN is asynchronous to CLK and passes a two-flop reset
+  synchroniser: assertion is asynchronous (the outputs take their reset values at once, and at
+  the latest at the first CLK edge after EN falls), release is synchronous to CLK (no flop sees
+  reset release near an edge). Every flop has an asynchronous active-low reset from it. Reset
+  values: CAL 1, trims 100000, RUN 0, SLICE 0, CODE 0, CKSEL 1, CMPCK 0.
+- **Calibration** (CAL high). The cal_mux holds both comparator inputs on the reference, and
+  each comparator is clocked by CMPCK, a flop of the controller, so each decision is
+  synchronous to CLK and settled (about 2 ns) long before the next edge; one flop (the
+  synchroniser's first) reads it. Both 6-bit trims are found at once by successive
+  approximation, MSB first: at edge n the trial changes; at edge n + W - 2 CMPCK rises and the
+  comparator decides with W - 2 CLK of trim settling; at n + W - 1 the flop samples the
+  decision; at n + W the reading is used (a high reading clears the trial bit) and the next
+  trial is set. W = CAL_WAIT = 4: 2 CLK of settling, 6 x 4 = 24 CLK (0.48 us) after reset
+  release. At the end both cells start together at one slice and CODE_START, so V20 stays
+  above V13 from the first edge.
+- **Comparator clocks.** A comparator decides only when a reading is needed. While its cell is
+  not running (calibration, stopped) it is clocked by CMPCK, high for one CLK: once a trim
+  trial in calibration (W - 3 edges after the trial is set), and once a step while the cell is
+  stopped, 3 edges before the step that reads it. While the cell runs, CMPCK stays low and CKSEL
+  (a flop, low while running) makes cal_mux clock the comparator from the DCO's mid tap CKM.
+- **Run** (CAL low). Every U CLK both cells step together. A cell's comparator output passes a
+  two-flop synchroniser (it fires on the cell's own DCO tap, asynchronous to CLK). A step reads
+  high if the comparator read high at any CLK edge since the last step (while the skip
+  regulates, each high decision has blocked a power edge, so the code settles where edges are
+  rarely skipped, the lowest f_sw that carries the load); it is full-high if the comparator
+  read high at every edge since the last step (the skip held the cell the whole step, which
+  under load happens only when the rail stands well above its target, as when a load is
+  released). Runs are counted up to PUSH: low steps in a row, and full-high steps in a row (a
+  step that is high but not full-high clears the run of highs).
+- **Search.** Each cell has a code step s, a power of 2 from 1 to SEARCH_MAX (1 at the start
+  and at a restart). A push step (a low after PUSH lows in a row, or a full-high after PUSH
+  full-highs in a row) moves by s and then doubles s; every other step first halves s (to no
+  less than 1) and moves by the halved s. So after a run on one side has grown the step, each
+  following step halves it whichever way the reading points: a binary search around the
+  load's need (after the search of Salem and Mercier, "An 85%-Efficiency Fully Integrated
+  15-Ratio Recursive Switched-Capacitor DC-DC Converter", ISSCC 2014). A step that is high at
+  some edges only never grows s: fast steps on those drove the code and the slices far below
+  the load's need and the rails sagged 15% (regulation bench, tt, third build).
+- **Low step.** A push step at k < 4 adds one slice at the same code. Otherwise a low step at
+  a code of GEAR_UP or more with k < 4 gears up: one slice more, the code set to
+  round(code x k / (k + 1)) (halves up) to keep the current. Otherwise the code rises by the
+  step, clipped at 31.
+- **High step.** The code falls by the step, clipped at 0 (the candidate). If k > 1 and the
+  candidate is below GEAR_DOWN, the cell gears down: one slice fewer, the code set to
+  round(candidate x k / (k - 1)), clipped at 31. If k = 1 and the candidate is below CODE_MIN,
+  the cell stops. Otherwise the code takes the candidate. A high step never drops a slice
+  otherwise: a high after a climb keeps the slices (the load still needs them; dropping a slice
+  on a run of highs made a limit cycle of slices, regulation bench, tt).
+- **Stop and restart.** A stopped cell has its DCO halted (RUN low), its switches open, its
+  code 0 and CKSEL high; its comparator is clocked by CMPCK once a step. A low step restarts it
+  at one slice and CODE_RESTART, so the first packet is small, with s = 1. The codes below
+  CODE_MIN are never used: there the starved ring is slowest and least defined, and the skip
+  already keeps each packet to one slice.
+- **Wake.** After a restart the comparator output still holds the stopped comparator's last
+  decision, which was low (it restarted the cell), until the DCO's first CKM: 8 ring stage
+  delays after RUN, after the restart's first two power edges (cells/dco.sp's ARM latch keeps
+  RUN's own edge from clocking the comparator), 76 ns at code 4, tt (benches/cells/dco_tb.sp).
+  So a restarted cell holds its slices, code, s and runs for up to WAKE steps while it reads
+  low; a high reading in that time can only be a fresh decision and is taken at once as a
+  high step (at code 4 and one slice: the cell stops, so a light-load refresh is one slice).
+  The held steps are the WAKE steps after the restart; the first step taken on a low comes
+  WAKE + 1 steps after the restart and reads only comparator states sampled from
+  U x WAKE - 1 CLK after the restart edge on (9 CLK, 180 ns, with WAKE = 5), which covers the
+  DCO's first decision at every corner (dco_tb: see the DCO section below).
+- **Outputs.** CODE20, CODE13 (31 lines each) and SLICE20, SLICE13 (4 lines) are thermometer
+  decodes of the code register and the slice count (line i high when the count is above i);
+  they may glitch briefly as a register steps, and their loads (DCO bias legs, slice enables
+  through level shifters) are levels, not clocks. CAL, CKSEL and CMPCK are flops.
