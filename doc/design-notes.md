@@ -349,6 +349,58 @@ converter. All figures from the schematic.
   not remove it. The lowest codes are left unused (the controller stops a cell below code 4) and
   two always-on unit legs set the floor, but the cause inside the models is not found.
 
+## Fourth build: thermometer DCO code, a restarted cell's wake, the code search
+Runs by ngspice straight from run folders that `signoff sim` writes (no time limit; the machine
+ran six to eight simulations at once, so times are upper bounds), figures by benches/measure.py;
+schematic.
+- **The DCO is thermometer-coded** (cells/dco.sp): 31 unit legs (rhigh w 0.5 / l 400 um and a
+  minimum foot switch each), leg i switched by T_i, T_i high when the code is above i, so f_sw
+  is monotonic by construction (the binary legs were monotonic only by their ratios, with
+  mismatch not checked). The controller keeps its code register in binary and outputs CODE20
+  and CODE13 as 31-line thermometer decodes; the d_cosim output vector is 89 bits in three port
+  words (rtl/jescap_cosim.sv). benches/cells/dco_tb.sp, gear 1e-4, f_sw at codes 31 / 24 / 16
+  / 15 / 8 / 4 in MHz: tt 55.25 / 44.30 / 31.11 / 29.42 / 17.58 / 10.72, slow_cold 37.54 /
+  30.90 / 22.41 / 21.25 / 13.07 / 8.03, fast_hot 74.76 / 59.77 / 42.17 / 39.94 / 24.11 /
+  14.83 (binary legs: 55.06 / 44.10 / 31.01 / 29.34 / 17.56 / 10.70 at tt); every printed step
+  positive at each corner (15 -> 16: +1.69, +1.16, +2.23 MHz). The cell has 114 lv MOS, 33
+  rhigh and 2 kit inverters (binary: 80, 7, 2); the whole converter 52 more rhigh, 68 more MOS
+  and 52 more connect elements.
+- **Cost of the thermometer code** (regulation bench, tt, 1 mA / 1 mA, the third build's deck
+  and this one's run side by side, both by hand from run folders): 44819 against 44715 points
+  (23.2 points a ns both), 3.47 against 3.46 iterations a point, 13.0 against 14.0 ms an
+  iteration (transient analysis; load time 10.2 against 10.9 ms): 7% more an iteration; 2022
+  against 2162 s with six to eight runs on the machine. The 60 ns copies: see below.
+- **A restarted cell stepped on a stale reading.** The halted ring holds R2 high, so CKM
+  (R2 AND RUN) rose with RUN and the comparator decided before the restart's first packet;
+  and until the next CKM the comparator output holds the stopped comparator's last decision,
+  low, which restarted the cell. Fix, in both places: the DCO's ARM latch (cleared while RUN
+  is low, set when R2 first falls) keeps RUN's edge from clocking the comparator, so the first
+  decision comes after the first two power edges (dco_tb, code 4 after a halt: CKA 23 / 29 /
+  19 ns, CKB 62 / 78 / 49 ns, CKM 76 / 97 / 59 ns after RUN at tt / slow_cold / fast_hot;
+  CKM stays below 0.6 mV until then); and a restarted cell holds for WAKE = 5 steps while it
+  reads low (the first step on a low reads comparator states from 180 ns after the restart
+  on), and takes a high at once (it can only be fresh). tests/rtl/jescap_ctrl_tb.sv checks a
+  light-load refresh (one slice and code 4 throughout, stopped by the first fresh high); the
+  RTL without the hold fails it (20400 failures). benches/cells/cosim_tb.sp, tt: k = 1 and
+  code 4 190 ns after RUN13 rose, mismatches 0.
+- **The code search** (the loop's rules below): after a push the code step halves each step.
+  Regulation bench, tt, 1 mA / 1 mA (the window 1.13 to 1.93 us): V20 0.70%, V13 0.71% worst
+  cycle means (third build in the same conditions: 0.55% / 1.81%, CI's figures exactly), ripple
+  77.3 / 67.9 mV (75.4 / 70.8), efficiency 65.72% (65.03%); one run each, so the difference
+  of the means is not known to be above the loop's spread. Both cells reach k = 4 at 0.94 us
+  and push the code +8 a step to 31 at 1.02 us; the up cell then searched 31 -> 27 -> 25 ->
+  24 in three steps (third build: +4 a push to 25 at 1.02 us, then -1 a step). The catch is not
+  faster: V20's cycle means are inside 3% from 0.942 us (0.946), V13's from 1.005 us (1.016),
+  the lowest cycle means -6.3% (V20) and -7.8% (V13) near 0.86 us in both builds. What sets
+  it: until about 0.82 us the cells regulate at k = 1 (code 16 to 19, readings alternating as
+  the skip trims edges) while the load ramps in; then three lows, and a slice a step (k = 2, 3,
+  4 at 0.86, 0.90, 0.94 us). After the search the codes still walk down one a step on
+  partly-high steps (up cell 24 to 13, down cell 27 to 16 over the window), as before: those
+  steps never grow the step (the 15% sag of the third build). Open: a faster catch (slices by
+  the search's step, PUSH 2 on lows) and a settled code (partly-high runs that grow the step
+  within the search's halving), each to be shown on the regulation, load-step and light-load
+  benches.
+
 ## Controller: the loop's rules
 rtl/jescap_ctrl.sv, default parameters (CAL_WAIT 4, U 2, PUSH 3, CODE_START 16, CODE_RESTART 4,
 CODE_MIN 4, GEAR_UP 20, GEAR_DOWN 6, SEARCH_MAX 8, WAKE 5). Cell 0 is the up cell (V20), cell 1
