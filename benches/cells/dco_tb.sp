@@ -1,62 +1,44 @@
-* dco_tb: DCO f_sw against code, duty, quadrature, CKM position, edge skip, halt
+* dco_tb: DCO f_sw against code, duty, quadrature, CKM position, edge skip, halt, start
 * (benches/cells/dco_tb.sp). Run: signoff sim benches/cells/blocks.toml dco_tb --corner CORNER
 * What it measures: f_sw from CKA's period at codes 31, 24, 16, 15, 8, 4 (one transient, the
-* binary code stepped down; 16 -> 15 toggles every bit), the step between each printed code and
-* the next lower one (stepA_B_mhz; nonmonotonic_steps counts those not positive, 0 when the
-* DCO is monotonic across the major carry 15 -> 16 and the others), CKA duty and CKB's lag
-* (fraction of a period) at codes 31 and 16, CKM's rising edge between CKB's rise and CKA's
-* fall (ckm_pos, 0.5 = midway) and its period against f_sw (ckm_per_frac 0.5 = twice a
-* cycle), that CKA and CKB hold while SKIP is
-* high and CKM keeps running, the halt state (RUN low: CKA = CKB = CKM = 0) and the supply
-* current (the decoupling's gate leakage included: idd_h0_ua, before the first RUN, is that
-* leakage plus the DCO's halt current).
+* thermometer code stepped down), the step between each printed code and the next lower one
+* (stepA_B_mhz; nonmonotonic_steps counts those not positive, 0 when all hold), CKA duty and
+* CKB's lag (fraction of a period) at codes 31 and 16, CKM's rising edge between CKB's rise and
+* CKA's fall (ckm_pos, 0.5 = midway) and its period against f_sw (ckm_per_frac 0.5 = twice a
+* cycle), that CKA and CKB hold while SKIP is high and CKM keeps running, the halt state (RUN
+* low: CKA = CKB = CKM = 0), the supply current (the decoupling's leakage included: idd_h0_ua,
+* before the first RUN, is that leakage plus the DCO's halt current), and at the start (code
+* 31) and at a restart after a halt (code 4) the first rises of CKA, CKB and CKM after RUN's
+* (start_*_ns, restart_*_ns), CKM's highest level before them (ckm_pre_v: RUN's edge must not
+* clock the comparator) and whether CKM's first rise follows the first two power edges
+* (start_order, restart_order: 1).
 * Supply: the chip's VDDL as the DCO sees it: the fixture's package (benches/fixture.sp: 1 ohm
 * source, 1 nH bond wire with 3 ohm across it) into the chip's 100 pF VDDL decoupling (twelve
-* 75 um MIM squares, XCDL1..12 of top/jescap.sp; the figures below were taken with the first
-* cut's lv nmos capacitor there, whose gate leakage idd_h0_ua then held). Code lines through 100 ohm with 100 ps edges; RUN and SKIP from
-* kit buffers (as the controller and the comparator drive them). Loads: CKA, CKB 15 fF
-* (level-shifter input 5 fF + 10 fF wire, estimate), CKM 15 fF (cal_mux and comparator clock
-* buffer, estimate).
+* 75 um MIM squares, XCDL1..12 of top/jescap.sp). Code lines through 100 ohm with 100 ps edges;
+* RUN and SKIP from kit buffers (as the controller and the comparator drive them). Loads: CKA,
+* CKB 15 fF (level-shifter input 5 fF + 10 fF wire, estimate), CKM 15 fF (cal_mux and
+* comparator clock buffer, estimate).
 * Schedule: RUN low until 50 ns; code 31 to 550 ns with SKIP high 400-500 ns; 24 to 850 ns,
-* 16 to 1.2 us, 15 to 1.6 us, 8 to 2.15 us, 4 to 2.7 us; RUN low from 2.7 us to the end (3 us).
-* Each period is measured from 150 ns after its code step (250 to 280 ns at codes 8 and 4: the
-* bias settles in about 84 / 140 ns there) and ends before the next step at every corner (the
-* windows of the 31-unit-leg bench, 2.35 us, ran past the next step at slow_cold: code 16's
-* by 27 ns).
+* 16 to 1.2 us, 15 to 1.6 us, 8 to 2.15 us, 4 from then on; RUN low from 2.7 us, high again
+* from 3.0 us (the restart, code 4) to the end (3.4 us). Each period is measured from 150 ns
+* after its code step (250 to 280 ns at codes 8 and 4: the bias settles in about 84 / 140 ns
+* there) and ends before the next step at every corner.
 * Time step: at most 100 ps (.tran's tmax). Without it the step grows to 200-400 ps on the
 * slow ring nodes, a squarer or latch then switches inside one step, half the Newton attempts
 * fail, and once a failed attempt holds a NaN every retry starts from it (ngspice evaluates
 * the kit's OSDI models at the last iterate, not at the last accepted point): "timestep too
-* small" at any tolerance. 200 ps still stopped (350 ns, tt, trap 1e-3); 50 ps costs twice the points.
-* Figures with the binary legs (schematic; gear 1e-4, xtrtol 7, rshunt 1e10, 3000 ns; f_sw in
-* MHz at codes 31 / 24 / 16 / 15 / 8 / 4, then the 15 -> 16 step):
-*   tt        55.06 44.10 31.01 29.34 17.56 10.70   +1.67   38594 points, 7110 rejected, 65 s
-*   slow_cold 37.44 30.69 22.29 21.18 13.01  7.98   +1.11   34678 points, 4285 rejected, 56 s
-*   fast_hot  74.62 59.69 42.14 39.92 24.11 14.82   +2.23   43918 points, 10773 rejected, 88 s
-*   nonmonotonic_steps 0 at each corner. With 31 unit legs (the bench at 2.35 us, no code 15):
-*   tt 55.06 44.16 31.03 - 17.57 10.72, slow_cold 37.43 30.81 22.11 - 13.02 8.00, fast_hot
-*   74.61 59.70 42.14 - 24.11 14.83. Legs drawn at w = 0.5 n u (1.09 to 1.18 units each, see
-*   cells/dco.sp) gave at tt 62.53 50.72 35.73 32.82 19.82 11.69 (+2.91).
-*   Duty 50.04-50.09%, lag 0.255-0.259, ckm_pos 0.48-0.50, ckm_per_frac 0.50, skip swings
-*   < 2.2 mV, halt_max_v < 8 uV; idd31_ua 31.1 tt, 18.0 slow_cold, 54.6 fast_hot.
-* Earlier figures, 31 unit legs, with the ring's starve devices at w 1.3 (schematic; f_sw at
-* codes 31/24/16/8/4 in MHz; with w 0.9, gear 1e-4: tt 55.1/44.2/31.0/17.6/10.7, slow_cold
-* 37.4 at code 31, fast_hot 74.6 at code 31, duty 50.0-50.1%):
-*   tt        trap 1e-3  89.92 71.57 49.54 27.36 16.42  23674 points, 315 rejected, 47 s
-*             gear 1e-3  89.56 71.31 49.43 27.34 16.42  24498 points, 1651 rejected, 52 s
-*             gear 1e-4  89.94 71.43 49.46 27.33 16.42  34867 points, 9436 rejected, 90 s
-*   slow_cold trap 1e-3  58.69 48.61 35.49 20.91 12.93  23563 points, 6 rejected, 44 s
-*             gear 1e-3  58.63 48.55 35.45 20.89 12.93  23818 points, 655 rejected, 47 s
-*             gear 1e-4  58.60 48.51 35.43 20.89 12.93  29704 points, 5729 rejected, 71 s
-*   fast_hot  trap 1e-3 121.4  94.90 64.99 35.90 21.62  23810 points, 565 rejected, 52 s
-*             gear 1e-3 120.6  94.44 64.76 35.84 21.61  25432 points, 2475 rejected, 63 s
-*             gear 1e-4 121.2  94.45 64.73 35.82 21.61  41446 points, 13810 rejected, 124 s
-*   (all: xtrtol 7, rshunt 1e10; 2350 ns; trap 1e-3 is the cheapest: 10.1 points a ns,
-*   3.7 iterations a point, 0.53 ms an iteration.) Duty 49.7-50.5%, lag 0.252-0.260,
-*   ckm_pos 0.45-0.50, ckm_per_frac 0.50, skip swings < 3 mV, halt_max_v < 10 uV at every
-*   corner and option. idd_h0_ua is mostly the decoupling's gate leakage (3.8 uA tt, 0.45
-*   slow_cold, 27.5 fast_hot); idd_halt_ua is 0.22-0.31 uA above it 200 ns after RUN falls (the
-*   bias node BP still settling).
+* small" at any tolerance. 200 ps still stopped (350 ns, tt, trap 1e-3); 50 ps costs twice
+* the points.
+* Figures (schematic; gear 1e-4, xtrtol 7, rshunt 1e10, 3400 ns; f_sw in MHz at codes 31 / 24
+* / 16 / 15 / 8 / 4, then the 15 -> 16 step; six to eight simulations on the machine):
+*   tt        55.25 44.30 31.11 29.42 17.58 10.72   +1.69   50230 points, 7392 rejected, 190 s
+*   slow_cold 37.54 30.90 22.41 21.25 13.07  8.03   +1.16   43337 points, 4491 rejected, 164 s
+*   fast_hot  74.76 59.77 42.17 39.94 24.11 14.83   +2.23   59620 points, 11234 rejected, 254 s
+*   nonmonotonic_steps 0 at each corner. Duty 49.86-50.10%, lag 0.254-0.259, ckm_pos
+*   0.48-0.51, ckm_per_frac 0.50, skip swings < 2.3 mV, halt_max_v < 8 uV; idd31_ua 18.2
+*   slow_cold, 54.7 fast_hot. Restart at code 4: CKA / CKB / CKM 23 / 62 / 76 ns after RUN at
+*   tt, 29 / 78 / 97 slow_cold, 19 / 49 / 59 fast_hot; start at code 31: CKM 25 / 33 / 18 ns;
+*   ckm_pre_v < 0.6 mV, start_order and restart_order 1 at each corner.
 VDD VDDS 0 {vlogic}
 RDD VDDS VDDW 1
 LDD VDDW VDDL 1n

@@ -365,6 +365,23 @@ schematic.
   positive at each corner (15 -> 16: +1.69, +1.16, +2.23 MHz). The cell has 114 lv MOS, 33
   rhigh and 2 kit inverters (binary: 80, 7, 2); the whole converter 52 more rhigh, 68 more MOS
   and 52 more connect elements.
+- **The DCO cell's and bench's history** (moved out of cells/dco.sp and dco_tb's headers). The
+  first build's counter flops took their two clock lines from an inverter chain and raced
+  (above, numerics); the latch counter in windows half a ring period apart replaced them. The
+  corner spread of the legs: rhigh is +25% at wcs and -2300 ppm/K, and Vsg rises at ss / cold
+  while VDDL falls, so a leg's current at slow_cold is about two thirds of tt's. SKIP must
+  settle within about 3 stage delays of CKM's rise (0.15 of a switching period: 1.7 ns at code
+  31 tt, 1.2 ns at fast_hot) to block the next CKA step; dco_tb raises SKIP asynchronously and
+  does not check SKIP changing inside a slave window. The binary legs (third build) are in the
+  section above. Earlier, with the ring's starve devices at w 1.3 and 31 unit legs (dco_tb,
+  2350 ns, f_sw at codes 31 / 24 / 16 / 8 / 4 in MHz): tt 89.92 / 71.57 / 49.54 / 27.36 /
+  16.42 (trap 1e-3, 23674 points, 47 s), 89.56 ... 16.42 (gear 1e-3, 24498 points, 52 s),
+  89.94 ... 16.42 (gear 1e-4, 34867 points, 90 s); slow_cold 58.69 / 58.63 / 58.60 at code 31
+  (trap / gear 1e-3 / gear 1e-4), fast_hot 121.4 / 120.6 / 121.2: the three integrations
+  within 0.5% at every code and corner, trap 1e-3 the cheapest (10.1 points a ns, 3.7
+  iterations a point, 0.53 ms an iteration). The decoupling's gate leakage (3.8 uA tt, 0.45
+  slow_cold, 27.5 fast_hot) was that of the first cut's lv nmos capacitor on VDDL, since
+  replaced by MIM.
 - **Cost of the thermometer code** (regulation bench, tt, 1 mA / 1 mA, the third build's deck
   and this one's run side by side, both by hand from run folders): 44819 against 44715 points
   (23.2 points a ns both), 3.47 against 3.46 iterations a point, 13.0 against 14.0 ms an
