@@ -31,12 +31,12 @@
 * the points.
 * Figures (schematic; gear 1e-4, xtrtol 7, rshunt 1e10, 3400 ns; f_sw in MHz at codes 31 / 24
 * / 16 / 15 / 8 / 4, then the 15 -> 16 step; six to eight simulations on the machine):
-*   tt        55.25 44.30 31.11 29.42 17.58 10.72   +1.69   50230 points, 7392 rejected, 190 s
+*   tt        55.25 44.30 31.11 29.42 17.58 10.72   +1.69   50230 points, 7392 rejected, 190-219 s
 *   slow_cold 37.54 30.90 22.41 21.25 13.07  8.03   +1.16   43337 points, 4491 rejected, 164 s
 *   fast_hot  74.76 59.77 42.17 39.94 24.11 14.83   +2.23   59620 points, 11234 rejected, 254 s
 *   nonmonotonic_steps 0 at each corner. Duty 49.86-50.10%, lag 0.254-0.259, ckm_pos
-*   0.48-0.51, ckm_per_frac 0.50, skip swings < 2.3 mV, halt_max_v < 8 uV; idd31_ua 18.2
-*   slow_cold, 54.7 fast_hot. Restart at code 4: CKA / CKB / CKM 23 / 62 / 76 ns after RUN at
+*   0.48-0.51, ckm_per_frac 0.50, skip swings < 2.3 mV, halt_max_v < 8 uV; idd31_ua 31.3 tt,
+*   18.2 slow_cold, 54.7 fast_hot. Restart at code 4: CKA / CKB / CKM 23 / 62 / 76 ns after RUN at
 *   tt, 29 / 78 / 97 slow_cold, 19 / 49 / 59 fast_hot; start at code 31: CKM 25 / 33 / 18 ns;
 *   ckm_pre_v < 0.6 mV, start_order and restart_order 1 at each corner.
 VDD VDDS 0 {vlogic}

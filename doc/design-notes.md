@@ -400,6 +400,28 @@ schematic.
   light-load refresh (one slice and code 4 throughout, stopped by the first fresh high); the
   RTL without the hold fails it (20400 failures). benches/cells/cosim_tb.sp, tt: k = 1 and
   code 4 190 ns after RUN13 rose, mismatches 0.
+- **A light-load refresh is one slice** (lightload deck at slow_cold, 50 uA on both rails,
+  run to 2.2 us from a hand-made run folder, not measured by benches/measure.py): both cells
+  stop at 0.90 us; then seven refreshes to 2.2 us (up cell 1.02, 1.30, 1.58, 1.86 us; down
+  cell 1.14, 1.42, 1.78 us), each at one slice and code 4 throughout and 3 to 4 steps long
+  (the third build: two slices, nine steps); V20 1.987 to 2.022 V, V13 1.288 to 1.318 V.
+  47354 points, 2.77 iterations a point, 14.4 ms an iteration, 1888 s.
+- **The wake slows a stopped cell's answer to a load step** (loadstep bench, tt, by hand): the
+  up cell, stopped at 0.1 mA, restarted 40 ns after the step and held 5 steps (0.2 us) before
+  climbing; V20 recovered in 0.59 us (third build 0.35 us), V13's excursion 45.2 mV (50.8),
+  V13 never left 3%. Rows met (200 mV, 2 us). A warm restart (the DCO's bias kept at its floor
+  while halted, so its first CKM comes sooner and WAKE can be shorter) is not tried.
+- **Cost per iteration, 60 ns copies** (the regulation deck, tt, 1 mA / 1 mA, calibration, DCOs
+  halted; four runs of each build, alternating, one at a time on the loaded machine): 1271
+  points both, 2732 / 2728 iterations, transient load time 10.36 -> 12.67 ms an iteration
+  (medians; 10.18-11.13 and 12.20-13.31), analysis 13.70 -> 16.54: +22%, against +7% over the
+  whole regulation run (above); why the two differ is not analysed.
+- **Calibration with CAL_WAIT 3 (one CLK of trim settling, 18 CLK) trimmed as well at tt**
+  (benches/offset.sp, tt, nominal, run by hand with the controller built at CAL_WAIT 3 in a
+  copy whose parameter check allows 3): trimmed offsets 0.74 / 0.75 mV (V20 / V13) against
+  0.62 / 0.76 mV with CAL_WAIT 4, raw 0.81 / 1.09 mV both; both inside the 0 to +1 LSB the
+  search leaves. Not taken: slow_cold and mismatch samples are not run, and the controller
+  bench's comparator model asks 2 CLK of stable trim.
 - **The code search** (the loop's rules below): after a push the code step halves each step.
   Regulation bench, tt, 1 mA / 1 mA (the window 1.13 to 1.93 us): V20 0.70%, V13 0.71% worst
   cycle means (third build in the same conditions: 0.55% / 1.81%, CI's figures exactly), ripple
