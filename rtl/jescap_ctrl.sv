@@ -1,4 +1,6 @@
-// jescap_ctrl: JESCAP's controller (one 50 MHz clock, VDDL domain), which calibrates both comparators' trims and then steps each cell's slices and thermometer DCO code from its comparator's readings by the rules of doc/design-notes.md, "Controller: the loop's rules".
+// jescap_ctrl: JESCAP's controller (one 50 MHz clock, VDDL domain), which calibrates both
+// comparators' trims and then steps each cell's slices and thermometer DCO code from its
+// comparator's readings by the rules of doc/design-notes.md, "Controller: the loop's rules".
 
 `timescale 1ps/1ps
 
