@@ -399,3 +399,167 @@ reached is here. Schematic figures, each from the bench named.
   strap: 70 fF.
 - **cout.** l 1 um: a long channel rolls C off within the switching band (l 10 um: -3 dB near
   3 MHz, l 2 um near 40 MHz, l 1 um near 70 MHz; a one-off AC sweep of the device at tt).
+
+## Fourth build: thermometer DCO code, a restarted cell's wake, the code search
+Runs by ngspice straight from run folders that `signoff sim` writes (no time limit; the machine
+ran six to eight simulations at once, so times are upper bounds), figures by benches/measure.py;
+schematic.
+- **The DCO is thermometer-coded** (cells/dco.sp): 31 unit legs (rhigh w 0.5 / l 400 um and a
+  minimum foot switch each), leg i switched by T_i, T_i high when the code is above i, so f_sw
+  is monotonic by construction (the binary legs were monotonic only by their ratios, with
+  mismatch not checked). The controller keeps its code register in binary and outputs CODE20
+  and CODE13 as 31-line thermometer decodes; the d_cosim output vector is 89 bits in three port
+  words (rtl/jescap_cosim.sv). benches/cells/dco_tb.sp, gear 1e-4, f_sw at codes 31 / 24 / 16
+  / 15 / 8 / 4 in MHz: tt 55.25 / 44.30 / 31.11 / 29.42 / 17.58 / 10.72, slow_cold 37.54 /
+  30.90 / 22.41 / 21.25 / 13.07 / 8.03, fast_hot 74.76 / 59.77 / 42.17 / 39.94 / 24.11 /
+  14.83 (binary legs: 55.06 / 44.10 / 31.01 / 29.34 / 17.56 / 10.70 at tt); every printed step
+  positive at each corner (15 -> 16: +1.69, +1.16, +2.23 MHz). The cell has 114 lv MOS, 33
+  rhigh and 2 kit inverters (binary: 80, 7, 2); the whole converter 52 more rhigh, 68 more MOS
+  and 52 more connect elements.
+- **The DCO cell's and bench's history** (moved out of cells/dco.sp and dco_tb's headers). The
+  first build's counter flops took their two clock lines from an inverter chain and raced
+  (above, numerics); the latch counter in windows half a ring period apart replaced them. The
+  corner spread of the legs: rhigh is +25% at wcs and -2300 ppm/K, and Vsg rises at ss / cold
+  while VDDL falls, so a leg's current at slow_cold is about two thirds of tt's. SKIP must
+  settle within about 3 stage delays of CKM's rise (0.15 of a switching period: 1.7 ns at code
+  31 tt, 1.2 ns at fast_hot) to block the next CKA step; dco_tb raises SKIP asynchronously and
+  does not check SKIP changing inside a slave window. The binary legs (third build) are in the
+  section above. Earlier, with the ring's starve devices at w 1.3 and 31 unit legs (dco_tb,
+  2350 ns, f_sw at codes 31 / 24 / 16 / 8 / 4 in MHz): tt 89.92 / 71.57 / 49.54 / 27.36 /
+  16.42 (trap 1e-3, 23674 points, 47 s), 89.56 ... 16.42 (gear 1e-3, 24498 points, 52 s),
+  89.94 ... 16.42 (gear 1e-4, 34867 points, 90 s); slow_cold 58.69 / 58.63 / 58.60 at code 31
+  (trap / gear 1e-3 / gear 1e-4), fast_hot 121.4 / 120.6 / 121.2: the three integrations
+  within 0.5% at every code and corner, trap 1e-3 the cheapest (10.1 points a ns, 3.7
+  iterations a point, 0.53 ms an iteration). The decoupling's gate leakage (3.8 uA tt, 0.45
+  slow_cold, 27.5 fast_hot) was that of the first cut's lv nmos capacitor on VDDL, since
+  replaced by MIM.
+- **Cost of the thermometer code** (regulation bench, tt, 1 mA / 1 mA, the third build's deck
+  and this one's run side by side, both by hand from run folders): 44819 against 44715 points
+  (23.2 points a ns both), 3.47 against 3.46 iterations a point, 13.0 against 14.0 ms an
+  iteration (transient analysis; load time 10.2 against 10.9 ms): 7% more an iteration; 2022
+  against 2162 s with six to eight runs on the machine. The 60 ns copies: see below.
+- **A restarted cell stepped on a stale reading.** The halted ring holds R2 high, so CKM
+  (R2 AND RUN) rose with RUN and the comparator decided before the restart's first packet;
+  and until the next CKM the comparator output holds the stopped comparator's last decision,
+  low, which restarted the cell. Fix, in both places: the DCO's ARM latch (cleared while RUN
+  is low, set when R2 first falls) keeps RUN's edge from clocking the comparator, so the first
+  decision comes after the first two power edges (dco_tb, code 4 after a halt: CKA 23 / 29 /
+  19 ns, CKB 62 / 78 / 49 ns, CKM 76 / 97 / 59 ns after RUN at tt / slow_cold / fast_hot;
+  CKM stays below 0.6 mV until then); and a restarted cell holds for WAKE = 5 steps while it
+  reads low (the first step on a low reads comparator states from 180 ns after the restart
+  on), and takes a high at once (it can only be fresh). tests/rtl/jescap_ctrl_tb.sv checks a
+  light-load refresh (one slice and code 4 throughout, stopped by the first fresh high); the
+  RTL without the hold fails it (20400 failures). benches/cells/cosim_tb.sp, tt: k = 1 and
+  code 4 190 ns after RUN13 rose, mismatches 0.
+- **A light-load refresh is one slice** (lightload deck at slow_cold, 50 uA on both rails,
+  run to 2.2 us from a hand-made run folder, not measured by benches/measure.py): both cells
+  stop at 0.90 us; then seven refreshes to 2.2 us (up cell 1.02, 1.30, 1.58, 1.86 us; down
+  cell 1.14, 1.42, 1.78 us), each at one slice and code 4 throughout and 3 to 4 steps long
+  (the third build: two slices, nine steps); V20 1.987 to 2.022 V, V13 1.288 to 1.318 V.
+  47354 points, 2.77 iterations a point, 14.4 ms an iteration, 1888 s.
+- **The wake slows a stopped cell's answer to a load step** (loadstep bench, tt, by hand): the
+  up cell, stopped at 0.1 mA, restarted 40 ns after the step and held 5 steps (0.2 us) before
+  climbing; V20 recovered in 0.59 us (third build 0.35 us), V13's excursion 45.2 mV (50.8),
+  V13 never left 3%. Rows met (200 mV, 2 us). A warm restart (the DCO's bias kept at its floor
+  while halted, so its first CKM comes sooner and WAKE can be shorter) is not tried.
+- **Cost per iteration, 60 ns copies** (the regulation deck, tt, 1 mA / 1 mA, calibration, DCOs
+  halted; four runs of each build, alternating, one at a time on the loaded machine): 1271
+  points both, 2732 / 2728 iterations, transient load time 10.36 -> 12.67 ms an iteration
+  (medians; 10.18-11.13 and 12.20-13.31), analysis 13.70 -> 16.54: +22%, against +7% over the
+  whole regulation run (above); why the two differ is not analysed.
+- **Calibration with CAL_WAIT 3 (one CLK of trim settling, 18 CLK) trimmed as well at tt**
+  (benches/offset.sp, tt, nominal, run by hand with the controller built at CAL_WAIT 3 in a
+  copy whose parameter check allows 3): trimmed offsets 0.74 / 0.75 mV (V20 / V13) against
+  0.62 / 0.76 mV with CAL_WAIT 4, raw 0.81 / 1.09 mV both; both inside the 0 to +1 LSB the
+  search leaves. Not taken: slow_cold and mismatch samples are not run, and the controller
+  bench's comparator model asks 2 CLK of stable trim.
+- **The code search** (the loop's rules below): after a push the code step halves each step.
+  Regulation bench, tt, 1 mA / 1 mA (the window 1.13 to 1.93 us): V20 0.70%, V13 0.71% worst
+  cycle means (third build in the same conditions: 0.55% / 1.81%, CI's figures exactly), ripple
+  77.3 / 67.9 mV (75.4 / 70.8), efficiency 65.72% (65.03%); one run each, so the difference
+  of the means is not known to be above the loop's spread. Both cells reach k = 4 at 0.94 us
+  and push the code +8 a step to 31 at 1.02 us; the up cell then searched 31 -> 27 -> 25 ->
+  24 in three steps (third build: +4 a push to 25 at 1.02 us, then -1 a step). The catch is not
+  faster: V20's cycle means are inside 3% from 0.942 us (0.946), V13's from 1.005 us (1.016),
+  the lowest cycle means -6.3% (V20) and -7.8% (V13) near 0.86 us in both builds. What sets
+  it: until about 0.82 us the cells regulate at k = 1 (code 16 to 19, readings alternating as
+  the skip trims edges) while the load ramps in; then three lows, and a slice a step (k = 2, 3,
+  4 at 0.86, 0.90, 0.94 us). After the search the codes still walk down one a step on
+  partly-high steps (up cell 24 to 13, down cell 27 to 16 over the window), as before: those
+  steps never grow the step (the 15% sag of the third build). Open: a faster catch (slices by
+  the search's step, PUSH 2 on lows) and a settled code (partly-high runs that grow the step
+  within the search's halving), each to be shown on the regulation, load-step and light-load
+  benches.
+
+## Controller: the loop's rules
+rtl/jescap_ctrl.sv, default parameters (CAL_WAIT 4, U 2, PUSH 3, CODE_START 16, CODE_RESTART 4,
+CODE_MIN 4, GEAR_UP 20, GEAR_DOWN 6, SEARCH_MAX 8, WAKE 5). Cell 0 is the up cell (V20), cell 1
+the down cell (V13); both follow the same rules.
+- **Reset.** EN low resets everything. EN is asynchronous to CLK and passes a two-flop reset
+  synchroniser: assertion is asynchronous (the outputs take their reset values at once, and at
+  the latest at the first CLK edge after EN falls), release is synchronous to CLK (no flop sees
+  reset release near an edge). Every flop has an asynchronous active-low reset from it. Reset
+  values: CAL 1, trims 100000, RUN 0, SLICE 0, CODE 0, CKSEL 1, CMPCK 0.
+- **Calibration** (CAL high). The cal_mux holds both comparator inputs on the reference, and
+  each comparator is clocked by CMPCK, a flop of the controller, so each decision is
+  synchronous to CLK and settled (about 2 ns) long before the next edge; one flop (the
+  synchroniser's first) reads it. Both 6-bit trims are found at once by successive
+  approximation, MSB first: at edge n the trial changes; at edge n + W - 2 CMPCK rises and the
+  comparator decides with W - 2 CLK of trim settling; at n + W - 1 the flop samples the
+  decision; at n + W the reading is used (a high reading clears the trial bit) and the next
+  trial is set. W = CAL_WAIT = 4: 2 CLK of settling, 6 x 4 = 24 CLK (0.48 us) after reset
+  release. At the end both cells start together at one slice and CODE_START, so V20 stays
+  above V13 from the first edge.
+- **Comparator clocks.** A comparator decides only when a reading is needed. While its cell is
+  not running (calibration, stopped) it is clocked by CMPCK, high for one CLK: once a trim
+  trial in calibration (W - 3 edges after the trial is set), and once a step while the cell is
+  stopped, 3 edges before the step that reads it. While the cell runs, CMPCK stays low and CKSEL
+  (a flop, low while running) makes cal_mux clock the comparator from the DCO's mid tap CKM.
+- **Run** (CAL low). Every U CLK both cells step together. A cell's comparator output passes a
+  two-flop synchroniser (it fires on the cell's own DCO tap, asynchronous to CLK). A step reads
+  high if the comparator read high at any CLK edge since the last step (while the skip
+  regulates, each high decision has blocked a power edge, so the code settles where edges are
+  rarely skipped, the lowest f_sw that carries the load); it is full-high if the comparator
+  read high at every edge since the last step (the skip held the cell the whole step, which
+  under load happens only when the rail stands well above its target, as when a load is
+  released). Runs are counted up to PUSH: low steps in a row, and full-high steps in a row (a
+  step that is high but not full-high clears the run of highs).
+- **Search.** Each cell has a code step s, a power of 2 from 1 to SEARCH_MAX (1 at the start
+  and at a restart). A push step (a low after PUSH lows in a row, or a full-high after PUSH
+  full-highs in a row) moves by s and then doubles s; every other step first halves s (to no
+  less than 1) and moves by the halved s. So after a run on one side has grown the step, each
+  following step halves it whichever way the reading points: a binary search around the
+  load's need (after the search of Salem and Mercier, "An 85%-Efficiency Fully Integrated
+  15-Ratio Recursive Switched-Capacitor DC-DC Converter", ISSCC 2014). A step that is high at
+  some edges only never grows s: fast steps on those drove the code and the slices far below
+  the load's need and the rails sagged 15% (regulation bench, tt, third build).
+- **Low step.** A push step at k < 4 adds one slice at the same code. Otherwise a low step at
+  a code of GEAR_UP or more with k < 4 gears up: one slice more, the code set to
+  round(code x k / (k + 1)) (halves up) to keep the current. Otherwise the code rises by the
+  step, clipped at 31.
+- **High step.** The code falls by the step, clipped at 0 (the candidate). If k > 1 and the
+  candidate is below GEAR_DOWN, the cell gears down: one slice fewer, the code set to
+  round(candidate x k / (k - 1)), clipped at 31. If k = 1 and the candidate is below CODE_MIN,
+  the cell stops. Otherwise the code takes the candidate. A high step never drops a slice
+  otherwise: a high after a climb keeps the slices (the load still needs them; dropping a slice
+  on a run of highs made a limit cycle of slices, regulation bench, tt).
+- **Stop and restart.** A stopped cell has its DCO halted (RUN low), its switches open, its
+  code 0 and CKSEL high; its comparator is clocked by CMPCK once a step. A low step restarts it
+  at one slice and CODE_RESTART, so the first packet is small, with s = 1. The codes below
+  CODE_MIN are never used: there the starved ring is slowest and least defined, and the skip
+  already keeps each packet to one slice.
+- **Wake.** After a restart the comparator output still holds the stopped comparator's last
+  decision, which was low (it restarted the cell), until the DCO's first CKM: 8 ring stage
+  delays after RUN, after the restart's first two power edges (cells/dco.sp's ARM latch keeps
+  RUN's own edge from clocking the comparator), 76 ns at code 4, tt (benches/cells/dco_tb.sp).
+  So a restarted cell holds its slices, code, s and runs for up to WAKE steps while it reads
+  low; a high reading in that time can only be a fresh decision and is taken at once as a
+  high step (at code 4 and one slice: the cell stops, so a light-load refresh is one slice).
+  The held steps are the WAKE steps after the restart; the first step taken on a low comes
+  WAKE + 1 steps after the restart and reads only comparator states sampled from
+  U x WAKE - 1 CLK after the restart edge on (9 CLK, 180 ns, with WAKE = 5), which covers the
+  DCO's first decision at every corner (dco_tb: see the DCO section below).
+- **Outputs.** CODE20, CODE13 (31 lines each) and SLICE20, SLICE13 (4 lines) are thermometer
+  decodes of the code register and the slice count (line i high when the count is above i);
+  they may glitch briefly as a register steps, and their loads (DCO bias legs, slice enables
+  through level shifters) are levels, not clocks. CAL, CKSEL and CMPCK are flops.
