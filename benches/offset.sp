@@ -95,20 +95,20 @@ ACTL [d_cmp13 d_cmp20 d_en d_clk]
 + d_c20_10 d_c20_9 d_c20_8 d_c20_7 d_c20_6 d_c20_5 d_c20_4 d_c20_3 d_c20_2 d_c20_1
 + d_c20_0 d_s20_3
 + d_s20_2 d_s20_1 d_s20_0 d_run20 d_t13_5 d_t13_4 d_t13_3 d_t13_2 d_t13_1 d_t13_0
-+ d_t20_5 d_t20_4 d_t20_3 d_t20_2 d_t20_1 d_t20_0 d_cal ]
++ d_t20_5 d_t20_4 d_t20_3 d_t20_2 d_t20_1 d_t20_0 d_caln ]
 + jescap_ctrl
 .model jescap_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jescap_cosim.vvp"]
 * connect elements as in top/jescap.sp: a dac_bridge with the kit buffer's intrinsic edge, then
 * its output resistance (estimates from benches/cells/connect_tb.sp, the corner told by VDDL)
 .param rcon={vlogic < 1.17 ? 4.8k : (vlogic > 1.23 ? 2.8k : 3.6k)}
 .param tcon={vlogic < 1.17 ? 170p : (vlogic > 1.23 ? 106p : 133p)}
-ADAC [d_cal d_t20_0 d_t20_1 d_t20_2 d_t20_3 d_t20_4 d_t20_5 d_t13_0 d_t13_1 d_t13_2
+ADAC [d_caln d_t20_0 d_t20_1 d_t20_2 d_t20_3 d_t20_4 d_t20_5 d_t13_0 d_t13_1 d_t13_2
 + d_t13_3 d_t13_4 d_t13_5 d_cks20 d_cks13 d_cmpck20 d_cmpck13]
-+ [a_cal a_t20_0 a_t20_1 a_t20_2 a_t20_3 a_t20_4 a_t20_5 a_t13_0 a_t13_1 a_t13_2
++ [a_caln a_t20_0 a_t20_1 a_t20_2 a_t20_3 a_t20_4 a_t20_5 a_t13_0 a_t13_1 a_t13_2
 + a_t13_3 a_t13_4 a_t13_5 a_cks20 a_cks13 a_cmpck20 a_cmpck13] ctl_dac
 .model ctl_dac dac_bridge out_low=0 out_high={vlogic} t_rise={tcon} t_fall={tcon}
 * out[0] is CALN (CAL inverted at the wrapper)
-RC_CALN a_cal CALN {rcon}
+RC_CALN a_caln CALN {rcon}
 RC_T20_0 a_t20_0 T20_0 {rcon}
 RC_T20_1 a_t20_1 T20_1 {rcon}
 RC_T20_2 a_t20_2 T20_2 {rcon}
