@@ -13,6 +13,7 @@ each switching cycle of its own cell (between rising edges of that cell's CKA), 
 windows of at most 1 us while the cell is stopped (no edge for more than 1 us). Anything missing
 or unreadable raises an error and exits non-zero, so that the run is void, never a pass.
 """
+import bisect
 import math
 import os
 import sys
@@ -230,22 +231,120 @@ def efficiency_pct(tab, cfg, t0, t1):
     return 100.0 * p_out / p_in
 
 
-MIN_CYCLES = 8        # a regulation window holds at least this many cycles of each cell,
-MIN_STOPPED = 2e-6    # or, where a cell is stopped, this much time (two 1 us windows)
+PAUSE = 0.2e-6   # s: a gap between power edges longer than this ends a burst (a refresh)
+MIN_CYCLES = 8   # a running cell's rail is judged over at least this many of its cycles
+HOLD_STEPS = 3   # a running cell's code has held while its highest and lowest differ by at most this
+HOLD_GRID = 5e-9  # s: the times at which the hold is tested
+
+
+def code_at(t, code, x):
+    """A code column (a step signal) at time x: its value at the last point at or before x."""
+    if x < t[0]:
+        raise MeasureError(f"time {x:g} before the waveform's start {t[0]:g}")
+    return code[bisect.bisect_right(t, x) - 1]
+
+
+def check_codes(name, code):
+    """A DCO code column holds whole, non-negative numbers (else the decode is wrong)."""
+    for c in code:
+        if c < 0 or c != int(c):
+            raise MeasureError(f"{name}: {c:g} is not a DCO code")
+
+
+def runs_through(edges, a, b):
+    """True if a cell's power edges cover [a, b] with no gap longer than PAUSE (it runs)."""
+    inside = [e for e in edges if a <= e <= b]
+    if not inside or inside[0] - a > PAUSE or b - inside[-1] > PAUSE:
+        return False
+    return all(y - x <= PAUSE for x, y in zip(inside, inside[1:]))
+
+
+def settled_start(tab, cfg):
+    """Start of a settled window: the first time, not earlier than cfg t_search + t_hold,
+    at which each cell that runs over the t_hold before it has kept its DCO code (columns
+    code20, code13) within HOLD_STEPS over that time. A cell that pauses in that time
+    (stopped, or refreshing) is not held to it. None if the codes never held before t_end."""
+    t = column(tab, "time")
+    for key in ("t_hold", "t_search", "t1"):
+        if key not in cfg:
+            raise MeasureError(f"cfg.txt has no {key}")
+    t_hold, t_end = cfg["t_hold"], cfg["t1"]
+    cells = []
+    for (rail, clock), name in zip(RAILS, ("code20", "code13")):
+        code = column(tab, name)
+        check_codes(name, code)
+        cells.append((rising_edges(t, column(tab, clock), cfg["vlogic"] / 2), code))
+    b = cfg["t_search"] + t_hold
+    while b <= t_end + 1e-15:
+        a = b - t_hold
+        lo, hi = bisect.bisect_right(t, a), bisect.bisect_right(t, b)
+        held = True
+        for edges, code in cells:
+            if not runs_through(edges, a, b):
+                continue
+            vals = [code_at(t, code, a)] + code[lo:hi]
+            if max(vals) - min(vals) > HOLD_STEPS:
+                held = False
+                break
+        if held:
+            return b
+        b += HOLD_GRID
+    return None
+
+
+def rail_enough(rail, edges, means, t0, t1):
+    """What a rail's window must hold, else the run is void. A cell that runs through the
+    window: at least MIN_CYCLES of its cycles. A cell that pauses (stopped, refreshing): at
+    least one refresh (a burst of edges after a pause) with, on each side, either another
+    refresh inside the window or at least one of the 1 us windows that the mean takes while
+    a cell is stopped, so that the rail is seen both drained before a refresh and lifted
+    after it."""
+    if runs_through(edges, t0, t1):
+        if len(means) < MIN_CYCLES:
+            raise MeasureError(f"{rail}: {len(means)} cycles in the window "
+                               f"[{t0 * 1e6:.3f}, {t1 * 1e6:.3f}] us, fewer than {MIN_CYCLES}")
+        return
+    inside = [e for e in edges if t0 <= e <= t1]
+    groups = []   # (first edge, last edge) of each burst inside the window
+    for e in inside:
+        if groups and e - groups[-1][1] <= PAUSE:
+            groups[-1][1] = e
+        else:
+            groups.append([e, e])
+    for k, (s, r) in enumerate(groups):
+        before = [x for x in edges if x < s]
+        if before and s - before[-1] <= PAUSE:
+            continue  # the window starts inside this burst: not a refresh of it
+        after = [x for x in edges if x > r]
+        if after and after[0] - r <= PAUSE:
+            continue  # the burst runs on past the window's end
+        left = k > 0 or s - t0 >= STOP_WINDOW
+        right = k < len(groups) - 1 or t1 - r >= STOP_WINDOW
+        if left and right:
+            return
+    raise MeasureError(f"{rail}: its cell pauses in the window [{t0 * 1e6:.3f}, {t1 * 1e6:.3f}] us "
+                       f"but no refresh in it has another refresh or {STOP_WINDOW * 1e6:g} us "
+                       f"stopped on each side ({len(groups)} bursts)")
 
 
 def regulation(tab, cfg):
-    """Each rail's worst cycle mean and ripple over [t0, t1]; the efficiency where both rails
-    carry a load (cfg i20, i13 > 0)."""
-    t0, t1 = cfg["t0"], cfg["t1"]
-    out = {}
+    """Each rail's worst cycle mean and ripple over the settled window [t0, t1]; the
+    efficiency where both rails carry a load (cfg i20, i13 > 0). The window ends at cfg t1
+    (the run's end) and begins once the DCO codes have held (settled_start, from cfg
+    t_search, t_hold); a loop whose codes never held in the run is void."""
+    t0 = settled_start(tab, cfg)
+    t1 = cfg["t1"]
+    if t0 is None:
+        raise MeasureError(f"not settled: a running cell's DCO code did not hold within "
+                           f"{HOLD_STEPS} steps for {cfg['t_hold'] * 1e6:g} us between "
+                           f"{cfg['t_search'] * 1e6:g} us and the run's end at {t1 * 1e6:g} us")
+    t = column(tab, "time")
+    out = {"window_start_us": t0 * 1e6, "window_us": (t1 - t0) * 1e6}
     errs = []
     for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
-        means = rail_means(tab, cfg, rail, clock, t0, t1)
-        span = sum(b - a for a, b, _ in means)
-        if len(means) < MIN_CYCLES and span < MIN_STOPPED:
-            raise MeasureError(f"{rail}: {len(means)} cycles over {span * 1e6:.2f} us in the window, "
-                               f"fewer than {MIN_CYCLES} cycles or {MIN_STOPPED * 1e6:g} us stopped")
+        edges = rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
+        means = cycle_means(t, column(tab, rail), cycle_windows(edges, t0, t1))
+        rail_enough(rail, edges, means, t0, t1)
         err = worst_error_pct(means, target)
         errs.append(err)
         out[f"{rail}_mean_err_pct"] = err
@@ -254,6 +353,9 @@ def regulation(tab, cfg):
     out["mean_err_pct"] = max(errs)
     if cfg["i20"] > 0 and cfg["i13"] > 0:
         out["efficiency_pct"] = efficiency_pct(tab, cfg, t0, t1)
+    for name in ("code20", "code13"):
+        vals = [c for x, c in zip(t, column(tab, name)) if t0 <= x <= t1]
+        out[f"{name}_min"], out[f"{name}_max"] = min(vals), max(vals)
     return out
 
 
@@ -346,32 +448,39 @@ def unload(tab, cfg):
     return {"recover_us": worst * 1e6, "excursion_mv": 1e3 * max(rise, 0.0)}
 
 
-PAUSE = 0.2e-6   # s: a gap between power edges longer than this ends a burst (a refresh)
-
-
-def bursts(edges, t0, t1):
-    """Bursts of power edges inside [t0, t1]: runs of edges with no gap over PAUSE. A cell
-    that never pauses is one burst."""
-    inside = [e for e in edges if t0 <= e <= t1]
-    if not inside:
-        return 0
-    return 1 + sum(1 for a, b in zip(inside, inside[1:]) if b - a > PAUSE)
+def burst_starts(edges):
+    """First edge of each burst of power edges (a gap of more than PAUSE ends a burst)."""
+    return [e for k, e in enumerate(edges) if k == 0 or e - edges[k - 1] > PAUSE]
 
 
 def noload(tab, cfg):
-    """Mean VIN current over [t0, t1]; each cell must either run through the window (one
-    burst, never pausing) or refresh at least twice in it, so that the mean holds refreshes."""
+    """Mean VIN current over [t0, t1]. Each cell must either run through the window, or
+    refresh in it at least once, and the window must be no longer than its refreshes in it
+    times the shortest refresh period seen in the run (from one burst's first edge to the
+    next): the mean then counts each cell's refresh charge at least as often as it comes, so
+    the figure can read high but never low. A window with no refresh of a cell reads its
+    leakage alone and voids the run, as does one longer than its refreshes cover."""
     t = column(tab, "time")
     t0, t1 = cfg["t0"], cfg["t1"]
     out = {"iin_ua": -1e6 * mean(t, column(tab, "ivin"), t0, t1)}
     for rail, clock in RAILS:
         edges = rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
-        n = bursts(edges, t0, t1)
         inside = [e for e in edges if t0 <= e <= t1]
-        runs_through = n == 1 and inside[0] - t0 <= PAUSE and t1 - inside[-1] <= PAUSE
-        if n < 2 and not runs_through:
-            raise MeasureError(f"{rail}: {n} refreshes in [{t0:g}, {t1:g}], fewer than two")
+        if runs_through(edges, t0, t1):
+            out[f"refreshes{rail[1:]}"] = 1
+            continue
+        starts = [s for s in burst_starts(edges) if s <= t1]
+        n = sum(1 for s in starts if s >= t0)
+        periods = [b - a for a, b in zip(starts, starts[1:])]
+        if n < 1 or not periods:
+            raise MeasureError(f"{rail}: {n} refreshes in [{t0:g}, {t1:g}] and "
+                               f"{len(periods)} refresh periods in the run: no refresh to count")
+        if t1 - t0 > n * min(periods) * (1 + 1e-9):
+            raise MeasureError(f"{rail}: a {1e6 * (t1 - t0):.3f} us window holds {n} refreshes, "
+                               f"fewer than its length over the shortest period seen "
+                               f"({1e6 * min(periods):.3f} us): the mean could miss one")
         out[f"refreshes{rail[1:]}"] = n
+        out[f"period{rail[1:]}_us"] = 1e6 * min(periods)
     return out
 
 

@@ -132,18 +132,20 @@ class Benches(unittest.TestCase):
         self.d = self.dir.name
         self.cfg = {"vlogic": 1.2, "v20_target": 2.0, "v13_target": 1.3,
                     "t0": 0.2e-6, "t1": 1.8e-6, "e_ctrl_pj": 1.0, "f_clk_mhz": 50.0,
+                    "t_search": 0.1e-6, "t_hold": 0.1e-6,
                     "c_v20": 450e-12, "c_v13": 450e-12, "i20": 1e-3, "i13": 1e-3}
 
     def tearDown(self):
         self.dir.cleanup()
 
-    def regulation_wave(self, i_vin=-1.25e-3):
-        t = grid(2e-6)
+    def regulation_wave(self, i_vin=-1.25e-3, t_end=2e-6):
+        t = grid(t_end)
         n = len(t)
         return {"time": t, "v20": rail(t, 2.04, 0.02), "v13": rail(t, 1.287, 0.01),
                 "cka20": clock(t), "cka13": clock(t, phase=0.3),
                 "vinp": [3.3] * n, "ivin": [i_vin] * n, "vddlp": [1.2] * n,
-                "ivddl": [-0.1e-3] * n, "il20": [1e-3] * n, "il13": [1e-3] * n}
+                "ivddl": [-0.1e-3] * n, "il20": [1e-3] * n, "il13": [1e-3] * n,
+                "code20": [12.0] * n, "code13": [20.0] * n}
 
     def test_regulation_known(self):
         write_wave(self.d, "wave.txt", self.regulation_wave())
@@ -184,10 +186,102 @@ class Benches(unittest.TestCase):
             m.run("regulation", self.d)
 
     def test_regulation_too_few_cycles_is_void(self):
-        # 0.2 us holds 6 cycles at 30 MHz: fewer than 8, and far from 2 us stopped
+        # codes held from the start; the window (0.2 to 0.4 us) holds 5 whole cycles at 30 MHz,
+        # fewer than 8: void
         write_wave(self.d, "wave.txt", self.regulation_wave())
-        write_cfg(self.d, dict(self.cfg, t0=0.2e-6, t1=0.4e-6))
+        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.1e-6, t1=0.4e-6))
         with self.assertRaises(m.MeasureError):
+            m.run("regulation", self.d)
+
+    @staticmethod
+    def walk(t, start, until, first=24, step_t=40e-9):
+        """A code that steps down by one every step_t from `start` until `until`, then holds."""
+        return [float(first - int((min(max(x, start), until) - start) / step_t + 1e-6)) for x in t]
+
+    def test_window_starts_once_codes_hold(self):
+        # both codes walk down one step every 40 ns from 0.2 us and hold from 0.8 us; V13 is
+        # 5% low until 0.8 us, 1% low after. The code is within HOLD_STEPS = 3 of its final
+        # value from 0.68 us on, so the window must begin t_hold = 0.3 us later (0.98 us), and
+        # read 1%, not the 5% of the walk
+        wave = self.regulation_wave()
+        t = wave["time"]
+        wave["code20"] = self.walk(t, 0.2e-6, 0.8e-6, first=24)
+        wave["code13"] = self.walk(t, 0.2e-6, 0.8e-6, first=31)
+        wave["v13"] = [1.3 * (0.95 if x < 0.8e-6 else 0.99) for x in t]
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+        out = m.run("regulation", self.d)
+        self.assertAlmostEqual(out["window_start_us"], 0.98, delta=0.006)
+        self.assertAlmostEqual(out["v13_mean_err_pct"], 1.0, delta=0.02)
+        self.assertEqual((out["code20_min"], out["code20_max"]), (9.0, 9.0))
+
+    def test_window_tolerates_dither(self):
+        # the code dithers by 2 steps (inside HOLD_STEPS = 3): held from t_search on
+        wave = self.regulation_wave()
+        t = wave["time"]
+        wave["code13"] = [20.0 + (2.0 if int(x / 40e-9) % 2 else 0.0) for x in t]
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+        self.assertAlmostEqual(m.run("regulation", self.d)["window_start_us"], 0.4, delta=0.01)
+
+    def test_walking_code_is_void_both_orders(self):
+        # one code walks down through the whole run while the other holds: void, whichever
+        # cell walks
+        for walker in ("code20", "code13"):
+            wave = self.regulation_wave()
+            wave[walker] = self.walk(wave["time"], 0.0, 2e-6, first=60, step_t=40e-9)
+            write_wave(self.d, "wave.txt", wave)
+            write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+            with self.assertRaisesRegex(m.MeasureError, "not settled"):
+                m.run("regulation", self.d)
+
+    def test_paused_cell_code_not_held(self):
+        # the up cell is stopped (refreshed at 0.6, 1.1 and 1.6 us) while its code column
+        # walks: only running cells must hold, so the window begins at t_search + t_hold
+        wave = self.regulation_wave()
+        t = wave["time"]
+        wave["cka20"] = self.burst_clock(t, (0.6e-6, 1.1e-6, 1.6e-6))
+        wave["code20"] = self.walk(t, 0.0, 2e-6, first=60)
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6, i20=0.0))
+        out = m.run("regulation", self.d)
+        self.assertAlmostEqual(out["window_start_us"], 0.4, delta=0.01)
+        self.assertAlmostEqual(out["v20_mean_err_pct"], 2.0, delta=0.02)
+
+    def test_refresh_needs_both_sides(self):
+        # a stopped V20 cell in a window from 0.4 us to the run's end. Refreshed once at
+        # 1.2 us (2 us run): 0.8 us stopped before the refresh and 0.7 us after, neither a
+        # 1 us window nor another refresh: void. Refreshed every 0.5 us: a refresh with
+        # refreshes on both sides, a figure. Refreshed once at 1.5 us in a 2.7 us run: 1.1 us
+        # stopped before and 1.1 us after, a figure; the same refresh in a 2.5 us run (0.9 us
+        # after): void.
+        cfg = dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, i20=0.0)
+        for starts, t_end, void in (((1.2e-6,), 2e-6, True),
+                                    ((0.5e-6, 1.0e-6, 1.5e-6), 2e-6, False),
+                                    ((1.5e-6,), 2.7e-6, False), ((1.5e-6,), 2.5e-6, True)):
+            wave = self.regulation_wave(t_end=t_end)
+            wave["cka20"] = self.burst_clock(wave["time"], starts)
+            write_wave(self.d, "wave.txt", wave)
+            write_cfg(self.d, dict(cfg, t1=t_end))
+            if void:
+                with self.assertRaisesRegex(m.MeasureError, "refresh"):
+                    m.run("regulation", self.d)
+            else:
+                self.assertAlmostEqual(m.run("regulation", self.d)["v20_mean_err_pct"], 2.0,
+                                       delta=0.02)
+
+    def test_garbled_code_fails(self):
+        for bad in ([12.5], [-1.0]):
+            wave = self.regulation_wave()
+            wave["code13"] = wave["code13"][:100] + bad + wave["code13"][101:]
+            write_wave(self.d, "wave.txt", wave)
+            write_cfg(self.d, self.cfg)
+            with self.assertRaisesRegex(m.MeasureError, "not a DCO code"):
+                m.run("regulation", self.d)
+        wave = self.regulation_wave()
+        del wave["code20"]
+        write_wave(self.d, "wave.txt", wave)
+        with self.assertRaisesRegex(m.MeasureError, "no column code20"):
             m.run("regulation", self.d)
 
     def test_regulation_no_efficiency_at_no_load(self):
@@ -322,6 +416,27 @@ class Benches(unittest.TestCase):
         write_cfg(self.d, dict(self.cfg, t0=0.1e-6, t1=0.9e-6))
         with self.assertRaises(m.MeasureError):
             m.run("noload", self.d)
+
+    def test_noload_one_refresh_in_a_period(self):
+        # V20's cell refreshes every 0.7 us (bursts at 0.05, 0.75, 1.45 us); V13's runs. A
+        # window of 0.6 us (0.5 to 1.1 us) holds one refresh and is shorter than a period: a
+        # figure. A window of 0.8 us (0.5 to 1.3 us) holds the same one refresh but is longer
+        # than one period: void (it could have missed a refresh). No refresh in 0.9 to
+        # 1.4 us: void.
+        t = grid(2e-6)
+        wave = {"time": t, "ivin": [-42e-6] * len(t),
+                "cka20": self.burst_clock(t, (0.05e-6, 0.75e-6, 1.45e-6)), "cka13": clock(t)}
+        write_wave(self.d, "wave.txt", wave)
+        for t0, t1, void in ((0.5e-6, 1.1e-6, False), (0.5e-6, 1.3e-6, True),
+                             (0.9e-6, 1.4e-6, True)):
+            write_cfg(self.d, dict(self.cfg, t0=t0, t1=t1))
+            if void:
+                with self.assertRaises(m.MeasureError):
+                    m.run("noload", self.d)
+            else:
+                out = m.run("noload", self.d)
+                self.assertEqual(out["refreshes20"], 1)
+                self.assertAlmostEqual(out["period20_us"], 0.7, delta=0.01)
 
     def test_startup_picks_worst_run_and_cb(self):
         t = grid(3e-6)
