@@ -233,22 +233,41 @@ def efficiency_pct(tab, cfg, t0, t1):
 
 PAUSE = 0.2e-6   # s: a gap between power edges longer than this ends a burst (a refresh)
 MIN_CYCLES = 8   # a running cell's rail is judged over at least this many of its cycles
-HOLD_STEPS = 3   # a running cell's code has held while its highest and lowest differ by at most this
+HOLD_STEPS = 2   # a running cell's code has held while its highest and lowest differ by at most this
 HOLD_GRID = 5e-9  # s: the times at which the hold is tested
 
 
-def code_at(t, code, x):
-    """A code column (a step signal) at time x: its value at the last point at or before x."""
-    if x < t[0]:
-        raise MeasureError(f"time {x:g} before the waveform's start {t[0]:g}")
-    return code[bisect.bisect_right(t, x) - 1]
+CODE_SETTLE = 2e-9  # s: a code value held for less than this is its decode passing between two codes
 
 
-def check_codes(name, code):
-    """A DCO code column holds whole, non-negative numbers (else the decode is wrong)."""
+def code_steps(t, code, name):
+    """A DCO code or slice-count column as its steps [(time, value)]: whole, non-negative
+    numbers (else the decode is wrong), with the values held for less than CODE_SETTLE
+    dropped (while the bits change, the decode passes through other values for a few time
+    points)."""
     for c in code:
         if c < 0 or c != int(c):
-            raise MeasureError(f"{name}: {c:g} is not a DCO code")
+            raise MeasureError(f"{name}: {c:g} is not a DCO code or slice count")
+    steps = []
+    for x, c in zip(t, code):
+        if not steps or c != steps[-1][1]:
+            steps.append((x, c))
+    kept = [steps[0]]
+    for k, (x, c) in enumerate(steps[1:], start=1):
+        end = steps[k + 1][0] if k + 1 < len(steps) else t[-1]
+        if end - x >= CODE_SETTLE or k + 1 == len(steps):
+            if c != kept[-1][1]:
+                kept.append((x, c))
+    return kept
+
+
+def code_span(steps, a, b):
+    """Highest less lowest code over [a, b], from code_steps."""
+    times = [x for x, _ in steps]
+    i = max(0, bisect.bisect_right(times, a) - 1)
+    j = bisect.bisect_right(times, b)
+    vals = [c for _, c in steps[i:j]]
+    return max(vals) - min(vals)
 
 
 def runs_through(edges, a, b):
@@ -262,50 +281,57 @@ def runs_through(edges, a, b):
 def settled_start(tab, cfg):
     """Start of a settled window: the first time, not earlier than cfg t_search + t_hold,
     at which each cell that runs over the t_hold before it has kept its DCO code (columns
-    code20, code13) within HOLD_STEPS over that time. A cell that pauses in that time
-    (stopped, or refreshing) is not held to it. None if the codes never held before t_end."""
+    code20, code13) within HOLD_STEPS and its number of active slices (k20, k13) unchanged
+    over that time (the loop's push-up adds slices at a steady code, so the code alone can
+    hold while the cell is still catching its load). A cell that pauses in that time
+    (stopped, or refreshing) is not held to it. None if the loop never held before t1."""
     t = column(tab, "time")
     for key in ("t_hold", "t_search", "t1"):
         if key not in cfg:
             raise MeasureError(f"cfg.txt has no {key}")
     t_hold, t_end = cfg["t_hold"], cfg["t1"]
     cells = []
-    for (rail, clock), name in zip(RAILS, ("code20", "code13")):
-        code = column(tab, name)
-        check_codes(name, code)
-        cells.append((rising_edges(t, column(tab, clock), cfg["vlogic"] / 2), code))
+    for (rail, clock), code, k in zip(RAILS, ("code20", "code13"), ("k20", "k13")):
+        cells.append((rising_edges(t, column(tab, clock), cfg["vlogic"] / 2),
+                      code_steps(t, column(tab, code), code), code_steps(t, column(tab, k), k)))
     b = cfg["t_search"] + t_hold
     while b <= t_end + 1e-15:
         a = b - t_hold
-        lo, hi = bisect.bisect_right(t, a), bisect.bisect_right(t, b)
-        held = True
-        for edges, code in cells:
-            if not runs_through(edges, a, b):
-                continue
-            vals = [code_at(t, code, a)] + code[lo:hi]
-            if max(vals) - min(vals) > HOLD_STEPS:
-                held = False
-                break
-        if held:
+        if all(not runs_through(edges, a, b)
+               or (code_span(code, a, b) <= HOLD_STEPS and code_span(k, a, b) == 0)
+               for edges, code, k in cells):
             return b
         b += HOLD_GRID
     return None
 
 
-def rail_enough(rail, edges, means, t0, t1):
-    """What a rail's window must hold, else the run is void. A cell that runs through the
-    window: at least MIN_CYCLES of its cycles. A cell that pauses (stopped, refreshing): at
-    least one refresh (a burst of edges after a pause) with, on each side, either another
-    refresh inside the window or at least one of the 1 us windows that the mean takes while
-    a cell is stopped, so that the rail is seen both drained before a refresh and lifted
-    after it."""
-    if runs_through(edges, t0, t1):
-        if len(means) < MIN_CYCLES:
-            raise MeasureError(f"{rail}: {len(means)} cycles in the window "
-                               f"[{t0 * 1e6:.3f}, {t1 * 1e6:.3f}] us, fewer than {MIN_CYCLES}")
-        return
+def rail_windows(rail, edges, t0, t1):
+    """A rail's averaging windows for the settled window [t0, t1], and what they must hold,
+    else the run is void:
+    - a cell that runs through the window: its whole cycles, at least MIN_CYCLES of them;
+    - a cell that pauses in it (refreshing): its cycles and its 1 us windows while stopped,
+      with at least one refresh (a burst of edges after a pause) that has, on each side,
+      either another refresh inside the window or at least 1 us stopped, so that the rail is
+      seen both drained before a refresh and lifted after it;
+    - a cell stopped through the window (no edge in it): 1 us windows from its last power
+      edge (the stop, where its rail stands highest; from then on it only drains, until its
+      comparator restarts the cell at its trip point) to t1, at least 1 us of them."""
     inside = [e for e in edges if t0 <= e <= t1]
-    groups = []   # (first edge, last edge) of each burst inside the window
+    if not inside:
+        before = [e for e in edges if e < t0]
+        start = before[-1] if before else t0
+        if t1 - start < STOP_WINDOW * (1 - 1e-9):
+            raise MeasureError(f"{rail}: its cell is stopped through the window but only "
+                               f"{(t1 - start) * 1e6:.3f} us pass from its last edge to the end, "
+                               f"less than one {STOP_WINDOW * 1e6:g} us window")
+        return _split(start, t1, STOP_WINDOW)
+    wins = cycle_windows(edges, t0, t1)
+    if runs_through(edges, t0, t1):
+        if len(wins) < MIN_CYCLES:
+            raise MeasureError(f"{rail}: {len(wins)} cycles in the window "
+                               f"[{t0 * 1e6:.3f}, {t1 * 1e6:.3f}] us, fewer than {MIN_CYCLES}")
+        return wins
+    groups = []   # [first edge, last edge] of each burst inside the window
     for e in inside:
         if groups and e - groups[-1][1] <= PAUSE:
             groups[-1][1] = e
@@ -321,7 +347,7 @@ def rail_enough(rail, edges, means, t0, t1):
         left = k > 0 or s - t0 >= STOP_WINDOW
         right = k < len(groups) - 1 or t1 - r >= STOP_WINDOW
         if left and right:
-            return
+            return wins
     raise MeasureError(f"{rail}: its cell pauses in the window [{t0 * 1e6:.3f}, {t1 * 1e6:.3f}] us "
                        f"but no refresh in it has another refresh or {STOP_WINDOW * 1e6:g} us "
                        f"stopped on each side ({len(groups)} bursts)")
@@ -343,8 +369,7 @@ def regulation(tab, cfg):
     errs = []
     for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
         edges = rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)
-        means = cycle_means(t, column(tab, rail), cycle_windows(edges, t0, t1))
-        rail_enough(rail, edges, means, t0, t1)
+        means = cycle_means(t, column(tab, rail), rail_windows(rail, edges, t0, t1))
         err = worst_error_pct(means, target)
         errs.append(err)
         out[f"{rail}_mean_err_pct"] = err
@@ -354,7 +379,10 @@ def regulation(tab, cfg):
     if cfg["i20"] > 0 and cfg["i13"] > 0:
         out["efficiency_pct"] = efficiency_pct(tab, cfg, t0, t1)
     for name in ("code20", "code13"):
-        vals = [c for x, c in zip(t, column(tab, name)) if t0 <= x <= t1]
+        steps = code_steps(t, column(tab, name), name)
+        times = [x for x, _ in steps]
+        i = max(0, bisect.bisect_right(times, t0) - 1)
+        vals = [c for x, c in steps[i:] if x <= t1]
         out[f"{name}_min"], out[f"{name}_max"] = min(vals), max(vals)
     return out
 

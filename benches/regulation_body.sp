@@ -1,9 +1,26 @@
 * regulation_body: the transient of the regulation and lightload benches (benches/regulation.sp,
 * benches/lightload.sp), which set the loads ld20 and ld13 before including it.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_ramp=0.2u t_catch=0.55u
-.param light={min(ld20, ld13) < 0.5m}
-.param t0={t_load + t_catch} t1={t0 + (light ? 2.0u : 0.8u)}
-.csparam vlogic={vlogic} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
+* Timings, each a parameter so that it moves with the controller:
+*   t_en     EN rises; the controller calibrates both comparators (CAL falls near 0.53 us);
+*            the run keeps calibration from enable (a mismatch sample must calibrate);
+*   t_load   the loads ramp in over t_ramp, as soon as calibration has ended;
+*   t_hold   benches/measure.py begins the window once each running cell's DCO code has held
+*            within 2 steps and its slices unchanged for t_hold, searching from the ramp's
+*            end (the run is void if the loop never holds);
+*   t_catch  from the ramp's end until the loop holds: with today's controller both codes
+*            walk down for 1.1 to 1.2 us after the ramp (regulation, tt, 1 mA / 1 mA: up cell
+*            24 to 8, down cell 31 to 15, then each dithers by one step);
+*   t_win    what the window must hold after that: 8 cycles of each running cell (0.75 us:
+*            the up cell makes about 11.5 a us at full load, tt), or where a cell stops, a
+*            refresh with another refresh or a 1 us window on each side (1.7 us: the up cell
+*            refreshes about every 0.8 us at fast_hot), and 1 us from a stopped cell's stop.
+* A cell runs through the window where its load is at least 0.5 mA (the down cell carries
+* its own load and half of V20's).
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.54u t_ramp=0.2u t_hold=0.2u
+.param run20={ld20 >= 0.5m} run13={ld13 + ld20 / 2 >= 0.5m}
+.param t_catch={(run20 || run13) ? 1.15u : 0} t_win={(run20 && run13) ? 0.75u : 1.7u}
+.param t_search={t_load + t_ramp} t1={t_search + t_catch + t_hold + t_win}
+.csparam vlogic={vlogic} t_search={t_search} t_hold={t_hold} t1={t1} ld20={ld20} ld13={ld13}
 * stored-energy estimates: cout at low frequency (benches/cells/cfly_tb.sp, 515 / 501 pF at
 * 2.0 / 1.3 V), one on V20 and two on V13, the same cell on VIN, 100 pF on VDDL, and each
 * flying capacitor at its cell's size (cfly_up 9.1 pF, cfly_down 12 pF)
@@ -20,7 +37,11 @@ save v(V20) v(V13) v(VINP) v(VDDLP) i(VVIN) i(VVDDL) i(VML20) i(VML13) v(xdut.ck
 + v(xdut.s20_0) v(xdut.s20_1) v(xdut.s20_2) v(xdut.s20_3) v(xdut.s13_0) v(xdut.s13_1) v(xdut.s13_2) v(xdut.s13_3)
 + v(xdut.c20_0) v(xdut.c20_1) v(xdut.c20_2) v(xdut.c20_3) v(xdut.c20_4) v(xdut.c13_0) v(xdut.c13_1) v(xdut.c13_2) v(xdut.c13_3) v(xdut.c13_4)
 + v(xdut.ct20_10) v(xdut.cb20_10) v(xdut.ct20_11) v(xdut.cb20_11) v(xdut.ct20_12) v(xdut.cb20_12) v(xdut.ct20_13) v(xdut.cb20_13) v(xdut.ct20_20) v(xdut.cb20_20) v(xdut.ct20_21) v(xdut.cb20_21) v(xdut.ct20_22) v(xdut.cb20_22) v(xdut.ct20_23) v(xdut.cb20_23) v(xdut.ct13_10) v(xdut.cb13_10) v(xdut.ct13_11) v(xdut.cb13_11) v(xdut.ct13_12) v(xdut.cb13_12) v(xdut.ct13_13) v(xdut.cb13_13) v(xdut.ct13_20) v(xdut.cb13_20) v(xdut.ct13_21) v(xdut.cb13_21) v(xdut.ct13_22) v(xdut.cb13_22) v(xdut.ct13_23) v(xdut.cb13_23)
+* the profile of the run's two parts: calibration with the loads' ramp, then the rest
+stop when time = $&t_search
 run
+rusage all
+resume
 rusage all
 let v20 = v(V20)
 let v13 = v(V13)
@@ -59,7 +80,8 @@ wrdata wave.txt v20 v13 vinp vddlp ivin ivddl il20 il13 cka20 cka13 k20 k13 code
 echo "vlogic = $&vlogic" > cfg.txt
 echo "v20_target = 2.0" >> cfg.txt
 echo "v13_target = 1.3" >> cfg.txt
-echo "t0 = $&t0" >> cfg.txt
+echo "t_search = $&t_search" >> cfg.txt
+echo "t_hold = $&t_hold" >> cfg.txt
 echo "t1 = $&t1" >> cfg.txt
 echo "i20 = $&ld20" >> cfg.txt
 echo "i13 = $&ld13" >> cfg.txt

@@ -145,7 +145,7 @@ class Benches(unittest.TestCase):
                 "cka20": clock(t), "cka13": clock(t, phase=0.3),
                 "vinp": [3.3] * n, "ivin": [i_vin] * n, "vddlp": [1.2] * n,
                 "ivddl": [-0.1e-3] * n, "il20": [1e-3] * n, "il13": [1e-3] * n,
-                "code20": [12.0] * n, "code13": [20.0] * n}
+                "code20": [12.0] * n, "code13": [20.0] * n, "k20": [4.0] * n, "k13": [4.0] * n}
 
     def test_regulation_known(self):
         write_wave(self.d, "wave.txt", self.regulation_wave())
@@ -200,8 +200,8 @@ class Benches(unittest.TestCase):
 
     def test_window_starts_once_codes_hold(self):
         # both codes walk down one step every 40 ns from 0.2 us and hold from 0.8 us; V13 is
-        # 5% low until 0.8 us, 1% low after. The code is within HOLD_STEPS = 3 of its final
-        # value from 0.68 us on, so the window must begin t_hold = 0.3 us later (0.98 us), and
+        # 5% low until 0.8 us, 1% low after. The code is within HOLD_STEPS = 2 of its final
+        # value from 0.72 us on, so the window must begin t_hold = 0.3 us later (1.02 us), and
         # read 1%, not the 5% of the walk
         wave = self.regulation_wave()
         t = wave["time"]
@@ -211,18 +211,23 @@ class Benches(unittest.TestCase):
         write_wave(self.d, "wave.txt", wave)
         write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
         out = m.run("regulation", self.d)
-        self.assertAlmostEqual(out["window_start_us"], 0.98, delta=0.006)
+        self.assertAlmostEqual(out["window_start_us"], 1.02, delta=0.006)
         self.assertAlmostEqual(out["v13_mean_err_pct"], 1.0, delta=0.02)
         self.assertEqual((out["code20_min"], out["code20_max"]), (9.0, 9.0))
 
     def test_window_tolerates_dither(self):
-        # the code dithers by 2 steps (inside HOLD_STEPS = 3): held from t_search on
+        # the code dithers by 2 steps (HOLD_STEPS = 2): held from t_search on
         wave = self.regulation_wave()
         t = wave["time"]
         wave["code13"] = [20.0 + (2.0 if int(x / 40e-9) % 2 else 0.0) for x in t]
         write_wave(self.d, "wave.txt", wave)
         write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
         self.assertAlmostEqual(m.run("regulation", self.d)["window_start_us"], 0.4, delta=0.01)
+        # by 3 steps it never holds: void
+        wave["code13"] = [20.0 + (3.0 if int(x / 40e-9) % 2 else 0.0) for x in t]
+        write_wave(self.d, "wave.txt", wave)
+        with self.assertRaisesRegex(m.MeasureError, "not settled"):
+            m.run("regulation", self.d)
 
     def test_walking_code_is_void_both_orders(self):
         # one code walks down through the whole run while the other holds: void, whichever
@@ -270,13 +275,74 @@ class Benches(unittest.TestCase):
                 self.assertAlmostEqual(m.run("regulation", self.d)["v20_mean_err_pct"], 2.0,
                                        delta=0.02)
 
+    def test_decode_glitch_is_not_a_step(self):
+        # the code holds at 8 but its decode passes through 15 for 1 ns at every step time
+        # (bits changing one after another): held from t_search on; the same 15 held for
+        # 10 ns is a real excursion of 7 steps and the code never holds
+        for width, held in ((1e-9, True), (10e-9, False)):
+            wave = self.regulation_wave()
+            t = wave["time"]
+            wave["code13"] = [15.0 if (x % 40e-9) < width else 8.0 for x in t]
+            write_wave(self.d, "wave.txt", wave)
+            write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+            if held:
+                self.assertAlmostEqual(m.run("regulation", self.d)["window_start_us"], 0.4,
+                                       delta=0.01)
+            else:
+                with self.assertRaisesRegex(m.MeasureError, "not settled"):
+                    m.run("regulation", self.d)
+
+    def test_stopped_through_window_from_its_stop(self):
+        # the up cell runs until 0.3 us and stops; V20 is 3% high until 0.5 us and 1% after.
+        # The window begins at 0.4 us (the down cell's code holds from the start); V20's 1 us
+        # windows run from its last edge (near 0.29 us) to 2 us, two equal windows of about
+        # 0.86 us: the first holds the 3% part, and reads about 1.5%, well above the 1% that
+        # the window alone would give. A run ending at 1.2 us leaves 0.9 us after the stop: void.
+        wave = self.regulation_wave()
+        t = wave["time"]
+        wave["cka20"] = [c if x < 0.3e-6 else 0.0 for x, c in zip(t, wave["cka20"])]
+        wave["v20"] = [2.0 * (1.03 if x < 0.5e-6 else 1.01) for x in t]
+        write_wave(self.d, "wave.txt", wave)
+        cfg = dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6, i20=0.0)
+        write_cfg(self.d, cfg)
+        out = m.run("regulation", self.d)
+        last = m.rising_edges(t, wave["cka20"], 0.6)[-1]
+        w = (2e-6 - last) / 2
+        expect = (1.03 * (0.5e-6 - last) + 1.01 * (last + w - 0.5e-6)) / w - 1
+        self.assertAlmostEqual(out["v20_mean_err_pct"], 100 * expect, delta=0.01)
+        self.assertGreater(out["v20_mean_err_pct"], 1.3)
+        write_cfg(self.d, dict(cfg, t1=1.2e-6))
+        with self.assertRaisesRegex(m.MeasureError, "stopped through"):
+            m.run("regulation", self.d)
+
+    def test_slices_must_hold_too(self):
+        # the loads are in at 0.8 us; the down cell's code stays at 17 while its slices climb
+        # from 1 to 2, 3 and 4 at 0.9, 1.0 and 1.1 us (push-up at a steady code): the loop
+        # holds only from 1.1 us, so the
+        # window begins t_hold = 0.3 us later, at 1.4 us: a run to 1.6 us leaves 5 cycles
+        # (void), one to 3 us a figure
+        for t_end, void in ((1.6e-6, True), (3e-6, False)):
+            wave = self.regulation_wave(t_end=t_end)
+            t = wave["time"]
+            wave["code13"] = [17.0] * len(t)
+            wave["k13"] = [float(min(4, max(1, 1 + int((x - 0.8e-6) / 0.1e-6 + 1e-6))))
+                           for x in t]
+            write_wave(self.d, "wave.txt", wave)
+            write_cfg(self.d, dict(self.cfg, t_search=0.8e-6, t_hold=0.3e-6, t1=t_end))
+            if void:
+                with self.assertRaises(m.MeasureError):
+                    m.run("regulation", self.d)
+            else:
+                self.assertAlmostEqual(m.run("regulation", self.d)["window_start_us"], 1.4,
+                                       delta=0.01)
+
     def test_garbled_code_fails(self):
         for bad in ([12.5], [-1.0]):
             wave = self.regulation_wave()
             wave["code13"] = wave["code13"][:100] + bad + wave["code13"][101:]
             write_wave(self.d, "wave.txt", wave)
             write_cfg(self.d, self.cfg)
-            with self.assertRaisesRegex(m.MeasureError, "not a DCO code"):
+            with self.assertRaisesRegex(m.MeasureError, "is not a DCO code"):
                 m.run("regulation", self.d)
         wave = self.regulation_wave()
         del wave["code20"]
