@@ -1,11 +1,15 @@
 * linestep: both rails' cycle means through a 300 mV input step of 100 ns, up and back down.
-* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at 1.3 us and back in 100 ns at
-* 1.7 us, both rails at 1 mA, ramped in from 0.58 us over 0.2 us. Begins from the running state;
-* EN at 20 ns; the loop must have been settled (both rails' cycle means inside 3%) for 0.2 us
-* before the first step, else the run is void (the loop catches the loads by about 1.1 us at
-* slow_cold, regulation bench); the window is 1.3 to 2.1 us.
+* VIN (at its source) sits at 3.15 V, steps to 3.45 V in 100 ns at t_up and back in 100 ns at
+* t_dn, both rails at 1 mA, ramped in from t_load over 0.2 us as soon as calibration has ended.
+* Begins from the running state; EN at 20 ns; the loop must have been settled (both rails'
+* cycle means inside 3%) for 0.2 us before the first step, else the run is void. At 3.15 V
+* the down cell climbs back from the load's catch only by about 1.4 us (tt; the step at
+* 1.3 us found V13 4.2% off), so the step comes at 1.6 us with today's controller; each step
+* is followed by 0.3 us, where the cycle means' excursion and return lie (slow_cold: 1.48%
+* worst). The window is t_up to the run's end. Timings are parameters, to move with the loop.
 * Prints (benches/measure.py): mean_err_pct, the worst cycle mean of both rails in the window.
-.param vin_lo=3.15 vin_hi=3.45 t_up=1.3u t_dn=1.7u t_en=20n t_load=0.58u t0=1.3u t1=2.1u
+.param vin_lo=3.15 vin_hi=3.45 t_en=20n t_load=0.54u t_up=1.6u t_after=0.3u
+.param t_dn={t_up + t_after} t0={t_up} t1={t_dn + t_after}
 .csparam vlogic={vlogic} t0={t0} t1={t1} t_up={t_up}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp

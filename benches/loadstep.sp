@@ -7,7 +7,11 @@
 * Prints (benches/measure.py): v13_excursion_mv (V13's largest excursion after the step from its
 * mean over the 0.2 us before it), v13_recover_us and v20_recover_us (from the step until the
 * rail's cycle means are within 3% and stay there).
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_step=1.3u t_end=2.1u
+* Timings are parameters (t_load, t_step, t_after), to move with the loop: the recovery
+* reads 0.35 to 0.39 us at the three corners (CI signoff run of 2026-12-22), so t_after could
+* be 0.6 us and t_step earlier once the loop catches its first load faster; kept as run.
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_step=1.3u t_after=0.8u
+.param t_end={t_step + t_after}
 .csparam vlogic={vlogic} t_step={t_step}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/running_ic.sp

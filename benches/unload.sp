@@ -2,14 +2,16 @@
 * 20: the 2.0 V rail's load is removed; unload = 13: the 1.3 V rail's). A high reading of the
 * unloaded rail's comparator blocks its cell's next power edge directly and a run of highs drops
 * its slices and stops it, so the rail must not stay high while its divider alone bleeds it.
-* Begins from the running state; EN at 20 ns; calibration; both loads ramp in from 0.58 us over 0.2 us; the step at
-* 1.2 us, once both rails' cycle means have been inside 3% for 0.2 us (else the run is void);
-* the run ends 2.4 us after the step, so that a stopped cell's rail holds two of the 1 us
-* windows its mean takes while stopped (a rail still outside 3% at the end voids the run).
+* Begins from the running state; EN at 20 ns; calibration; both loads ramp in from t_load over 0.2 us; the step at
+* t_step, once both rails' cycle means have been inside 3% for 0.2 us (else the run is void);
+* the run ends t_after = 2.0 us after the step: the row asks both rails back within 3% and
+* staying there inside 2 us, so the run shows that much and no more (a rail still outside 3%
+* at the end voids the run; a stopped cell's rail is then judged over its 1 us windows).
 * Prints (benches/measure.py): recover_us, the later of the two rails from the step until its
 * cycle means are within 3% and stay there (0 if they never left), and excursion_mv, the
 * unloaded rail's largest rise above its target.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_step=1.2u t_end=3.6u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.54u t_step=1.2u t_after=2.0u
+.param t_end={t_step + t_after}
 .param unload=20
 .csparam vlogic={vlogic} t_step={t_step} unload={unload}
 .include $ROOT/benches/fixture.sp
