@@ -348,3 +348,80 @@ converter. All figures from the schematic.
   minimum-size squaring inverter and a 12 fF capacitor on that node each moved the stop but did
   not remove it. The lowest codes are left unused (the controller stops a cell below code 4) and
   two always-on unit legs set the floor, but the cause inside the models is not found.
+
+## Settled windows and the cost of the whole-converter benches
+Runs outside CI, schematic, from `signoff sim` of copies of the regulation deck that run to
+3.3 us and print `rusage` at 0.58, 1.13, 1.93 and 2.6 us (the third build's deck otherwise:
+loads ramped in from 0.58 us), re-measured with the new benches/measure.py. The machine ran
+other work beside them: 12.0 to 13.0 ms an iteration, against 6.2 in CI's run with eight runs
+at once, so times below are given at CI's 6.2 ms an iteration as well.
+
+- **The regulation window was read while the loop was still catching its load** (regulation,
+  tt, 1 mA / 1 mA): the push-up takes both cells from one slice to four at code 17 by 0.96 us,
+  then the codes climb to 25 (up) and 31 (down) by 1.1 us and walk down at about one step in
+  two, to 8 (up) by 1.80 us and 15 (down) by 1.92 us; from there each dithers by one step (8/9,
+  15/16) to the run's end. Fix in benches/measure.py: the window begins once each running
+  cell's code (columns code20, code13) has stayed within 2 steps and its slices (k20, k13)
+  unchanged for t_hold = 0.2 us, searched from the end of the loads' ramp; decode values held
+  under 2 ns (a binary code's bits changing one after another) are not steps; a loop that never
+  holds voids the run. The slices count because the push-up adds slices at a steady code: with
+  the code alone a 0.2 us hold was found at 0.98 us (0 / 1 mA) while the slices still climbed;
+  with 3 steps a walk of one step in two passed at 1.27 us (1 mA / 1 mA). Settled at 2.03 us,
+  the same waveforms read V20 0.24% / V13 1.58% worst cycle mean, ripple 54.5 / 67.5 mV,
+  efficiency 66.5% (1.27 to 3.3 us, still walking: 0.47% / 1.81%, 75.4 / 70.8 mV, 66.3%).
+- **A stopped cell's rail may not refresh inside any affordable run** (regulation, tt, V20 at 0
+  and V13 at 1 mA): the up cell runs from calibration's end to 0.86 us, leaves V20 1.3% above
+  its target and stops; V20 then drains 2.3 mV a us (2.026 V at 0.9 us, 2.021 V at 3.29 us) and
+  had not refreshed by 3.3 us, so the window of the earlier rule (two 1 us windows in the
+  measured span) read only the drain. The means of a cell stopped through the window are now
+  taken over 1 us windows from its last power edge, where its rail stands highest and from
+  which it only drains until its comparator restarts it at the trip point that calibration
+  trims; a cell that refreshes in the window needs a refresh with another refresh or a 1 us
+  window on each side. V20 1.28%, V13 0.76% at this point (window from 2.43 us). The down
+  cell there turns through a limit cycle of 2 to 4 slices about every 0.85 us (codes 6 to 11):
+  the hold of 0.2 us is found in it, and the window holds whole turns only from 0.85 us on.
+- **The no-load row needs a refresh of each cell, which no affordable run holds at tt**: by the
+  drain above, V20's first refresh comes about 9 us after enable. The no-load mean is now taken
+  over a window holding at least one refresh of each cell and no longer than its refreshes
+  times the shortest refresh period seen, so that it counts each refresh at least as often as
+  it comes (it can read high, never low); the deck holds 1.6 us (fast_hot's up cell refreshes
+  about every 0.8 us). Open: a figure at tt (signoff/pending noload_input_current).
+
+Where a run goes (3.3 us runs at tt; points are accepted and rejected time points):
+
+| Part of the run | 1 mA / 1 mA | 0 / 1 mA (up cell stopped) |
+|---|---|---|
+| 0 to 0.58 us: calibration (loads off) | 21.4 points a ns, 2.30 iterations a point, 362 s | 21.4, 2.30, 364 s |
+| 0.58 to 1.13 us: ramp and catch | 23.5, 3.83, 609 s | 23.2, 3.65, 580 s |
+| 1.13 to 1.93 us: codes walking | 24.3, 3.99, 963 s | 22.7, 3.48, 760 s |
+| 1.93 to 2.6 us: settled | 23.6, 3.83, 781 s | 22.5, 3.44, 670 s |
+| 2.6 to 3.3 us: settled | 23.5, 3.83, 811 s | 22.5, 3.44, 707 s |
+| whole run | 77026 points, 3.62, 12.6 ms an iteration, 3526 s (1731 s at 6.2 ms) | 74054, 3.30, 12.6 ms, 3081 s (1513 s at 6.2 ms) |
+
+The step cap holds points at 21 to 24 a ns in every part; a stopped up cell saves 10 to 14% of
+the iterations a point while the other cell runs, and calibration costs 60% of a switching ns.
+The levers are simulated time: calibration from enable (0.53 us, kept: a mismatch sample must
+calibrate, and a deck cannot tell it from a nominal run), the catch (1.1 to 1.2 us from the
+ramp's end until the codes hold, with today's controller) and the window (8 cycles of the up
+cell, 0.75 us at 1 mA; 1.7 us where a cell pauses).
+
+Bench timings, each a parameter of its deck (benches/regulation_body.sp: t_load, t_ramp,
+t_catch, t_hold, t_win), with today's controller and with a catch that holds 0.3 us after the
+ramp; iterations from the profile above (about 90000 a switching us, 49000 a calibrating one),
+minutes at 6.2 ms an iteration:
+
+| Bench, point | Today: simulated, estimated analysis | Catch of 0.3 us |
+|---|---|---|
+| regulation, both cells running (1 / 1, 1 / 0, 1 / 0.3 mA) | 2.84 us, 24.6 min | 1.99 us, 15.7 min |
+| regulation, one cell pausing (0 / 1, 0.3 / 1 mA; lightload 0.4 mA) | 3.79 us, about 31 min | 2.94 us, about 24 min |
+| regulation, both stopped (0 / 0; lightload 0.05, 0.15 mA) | 2.64 us | 2.64 us |
+| linestep (step at 1.6 us, 0.3 us after each step) | 2.2 us, about 19 min | step at 1.1 us: 1.7 us |
+| unload (step at 1.2 us, 2 us after it) | 3.2 us | |
+| noload (1.6 us window) | 2.5 us, mostly stopped | |
+
+Neither column meets the aims (a regulation run at most 10 minutes, every whole-converter run at
+most 14 minutes, eight at once): 10 minutes is about 97000 iterations, which after a calibration
+from enable leaves 0.8 us of switching, less than a ramp, a hold and an 8-cycle window need even
+with no catch at all. What would close it is the cost of an iteration or of a point (the step
+cap), not simulated time alone. Not run with the new decks: every point but the two above, the
+other corners, the line step, the light loads and the unload steps.
