@@ -423,5 +423,9 @@ Neither column meets the aims (a regulation run at most 10 minutes, every whole-
 most 14 minutes, eight at once): 10 minutes is about 97000 iterations, which after a calibration
 from enable leaves 0.8 us of switching, less than a ramp, a hold and an 8-cycle window need even
 with no catch at all. What would close it is the cost of an iteration or of a point (the step
-cap), not simulated time alone. Not run with the new decks: every point but the two above, the
-other corners, the line step, the light loads and the unload steps.
+cap), not simulated time alone. The new regulation deck was started at tt (1 / 0 mA) and at
+fast_hot (0 / 0 mA) with `signoff sim` and stopped by the bench's 20-minute budget on the shared
+machine (about 13 ms an iteration) before a figure: its first part, calibration and the loads'
+ramp to 0.74 us, took 16072 points (21.7 a ns) and 2.62 iterations a point in both. Not run to
+the end with the new decks: every point, every corner, the line step, the no-load window, the
+light loads and the unload steps.
