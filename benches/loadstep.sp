@@ -1,16 +1,14 @@
 * loadstep: with the 1.3 V rail at 1 mA, the 2.0 V rail's load steps from 0.1 to 1 mA in 10 ns.
 * Begins from the running state (benches/running_ic.sp); EN at 20 ns; calibration; loads in at
-* 0.58 us, ramped over 0.2 us (V13 1 mA, V20 0.1 mA); the step at 1.3 us, once both rails' cycle means have been
-* inside 3% for 0.2 us (benches/measure.py checks it: else the run is void); the run ends 0.8 us
-* after the step (a rail still outside 3% at the end voids the run, so a recovery is never read
-* as shorter than it was).
+* 0.54 us, as soon as calibration has ended, ramped over 0.2 us (V13 1 mA, V20 0.1 mA); the step
+* at 1.26 us, once both rails' cycle means have been inside 3% for 0.2 us (benches/measure.py
+* checks it: else the run is void); the run ends 0.75 us after the step (a rail still outside 3%
+* at the end voids the run, so a recovery is never read as shorter than it was; V20 recovers in
+* about 0.6 us at tt, where the restarted up cell waits for a fresh decision).
 * Prints (benches/measure.py): v13_excursion_mv (V13's largest excursion after the step from its
 * mean over the 0.2 us before it), v13_recover_us and v20_recover_us (from the step until the
 * rail's cycle means are within 3% and stay there).
-* Timings are parameters (t_load, t_step, t_after), to move with the loop: the recovery
-* reads 0.35 to 0.39 us at the three corners (CI signoff run of 2026-12-22), so t_after could
-* be 0.6 us and t_step earlier once the loop catches its first load faster; kept as run.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.58u t_step=1.3u t_after=0.8u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.54u t_step=1.26u t_after=0.75u
 .param t_end={t_step + t_after}
 .csparam vlogic={vlogic} t_step={t_step}
 .include $ROOT/benches/fixture.sp

@@ -363,18 +363,29 @@ def rail_windows(rail, edges, t0, t1):
 
 
 def regulation(tab, cfg):
-    """Each rail's worst cycle mean and ripple over the settled window [t0, t1]; the
-    efficiency where both rails carry a load (cfg i20, i13 > 0). The window ends at cfg t1
-    (the run's end) and begins once the DCO codes have held (settled_start, from cfg
-    t_search, t_hold); a loop whose codes never held in the run is void."""
-    t0 = settled_start(tab, cfg)
+    """Each rail's worst cycle mean and ripple over the window [t0, t1]; the efficiency where
+    both rails carry a load (cfg i20, i13 > 0). The window ends at cfg t1 (the run's end).
+    It begins once the DCO codes have held (settled_start, from cfg t_search, t_hold), and a
+    loop whose codes never held in the run is void; or, where the deck names the window's
+    start (cfg t0), at t0 whatever the codes do: then held_us says when the codes first held
+    (no line if they never did) and codeNN_min / codeNN_max how far they moved in the window,
+    so that a window read while the loop still walks is seen as such."""
+    held = settled_start(tab, cfg)
     t1 = cfg["t1"]
-    if t0 is None:
+    if "t0" in cfg:
+        t0 = cfg["t0"]
+        if not 0 <= t0 < t1:
+            raise MeasureError(f"the window [{t0:g}, {t1:g}] s is empty")
+    elif held is None:
         raise MeasureError(f"not settled: a running cell's DCO code did not hold within "
                            f"{HOLD_STEPS} steps for {cfg['t_hold'] * 1e6:g} us between "
                            f"{cfg['t_search'] * 1e6:g} us and the run's end at {t1 * 1e6:g} us")
+    else:
+        t0 = held
     t = column(tab, "time")
     out = {"window_start_us": t0 * 1e6, "window_us": (t1 - t0) * 1e6}
+    if held is not None:
+        out["held_us"] = held * 1e6
     errs = []
     for (rail, clock), target in zip(RAILS, (cfg["v20_target"], cfg["v13_target"])):
         edges = rising_edges(t, column(tab, clock), cfg["vlogic"] / 2)

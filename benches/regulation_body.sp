@@ -1,26 +1,25 @@
 * regulation_body: the transient of the regulation and lightload benches (benches/regulation.sp,
 * benches/lightload.sp), which set the loads ld20 and ld13 before including it.
 * Timings, each a parameter so that it moves with the controller:
-*   t_en     EN rises; the controller calibrates both comparators (CAL falls near 0.53 us);
+*   t_en     EN rises; the controller calibrates both comparators (CALN rises near 0.53 us);
 *            the run keeps calibration from enable (a mismatch sample must calibrate);
 *   t_load   the loads ramp in over t_ramp, as soon as calibration has ended;
-*   t_hold   benches/measure.py begins the window once each running cell's DCO code has held
-*            within 2 steps and its slices unchanged for t_hold, searching from the ramp's
-*            end (the run is void if the loop never holds);
-*   t_catch  from the ramp's end until the loop holds: with today's controller both codes
-*            walk down for 1.1 to 1.2 us after the ramp (regulation, tt, 1 mA / 1 mA: up cell
-*            24 to 8, down cell 31 to 15, then each dithers by one step);
-*   t_win    what the window must hold after that: 8 cycles of each running cell (0.75 us:
-*            the up cell makes about 11.5 a us at full load, tt), or where a cell stops, a
-*            refresh with another refresh or a 1 us window on each side (1.7 us: the up cell
-*            refreshes about every 0.8 us at fast_hot), and 1 us from a stopped cell's stop.
+*   t_catch  from the ramp's end to the window's start t0: the rails are back inside 3% about
+*            0.3 us after the ramp at tt and slow_cold (regulation, 1 mA / 1 mA); the DCO codes
+*            still walk down for about 1 us more, so the window is read on a loop that still
+*            moves (benches/measure.py prints when the codes first held for t_hold, held_us,
+*            and each code's range in the window); a window that waits for the codes to hold
+*            costs a run over its budget with this controller;
+*   t_win    8 cycles of each running cell (0.8 us: the up cell makes 9 to 12 at full load),
+*            or, with neither cell loaded, a refresh with another refresh or a 1 us window on
+*            each side (1.7 us: the up cell refreshes about every 0.8 us at fast_hot).
 * A cell runs through the window where its load is at least 0.5 mA (the down cell carries
 * its own load and half of V20's).
 .param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.54u t_ramp=0.2u t_hold=0.2u
-.param run20={ld20 >= 0.5m} run13={ld13 + ld20 / 2 >= 0.5m}
-.param t_catch={(run20 || run13) ? 1.15u : 0} t_win={(run20 && run13) ? 0.75u : 1.7u}
-.param t_search={t_load + t_ramp} t1={t_search + t_catch + t_hold + t_win}
-.csparam vlogic={vlogic} t_search={t_search} t_hold={t_hold} t1={t1} ld20={ld20} ld13={ld13}
+.param t_catch=0.35u run20={ld20 >= 0.5m} run13={ld13 + ld20 / 2 >= 0.5m}
+.param t_win={(run20 || run13) ? 0.8u : 1.7u}
+.param t_search={t_load + t_ramp} t0={t_search + t_catch} t1={t0 + t_win}
+.csparam vlogic={vlogic} t_search={t_search} t_hold={t_hold} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
 * stored-energy estimates: cout at low frequency (benches/cells/cfly_tb.sp, 515 / 501 pF at
 * 2.0 / 1.3 V), one on V20 and two on V13, the same cell on VIN, 100 pF on VDDL, and each
 * flying capacitor at its cell's size (cfly_up 9.1 pF, cfly_down 12 pF)
@@ -88,6 +87,7 @@ echo "v20_target = 2.0" >> cfg.txt
 echo "v13_target = 1.3" >> cfg.txt
 echo "t_search = $&t_search" >> cfg.txt
 echo "t_hold = $&t_hold" >> cfg.txt
+echo "t0 = $&t0" >> cfg.txt
 echo "t1 = $&t1" >> cfg.txt
 echo "i20 = $&ld20" >> cfg.txt
 echo "i13 = $&ld13" >> cfg.txt

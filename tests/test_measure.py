@@ -134,6 +134,8 @@ class Benches(unittest.TestCase):
                     "t0": 0.2e-6, "t1": 1.8e-6, "e_ctrl_pj": 1.0, "f_clk_mhz": 50.0,
                     "t_search": 0.1e-6, "t_hold": 0.1e-6,
                     "c_v20": 450e-12, "c_v13": 450e-12, "i20": 1e-3, "i13": 1e-3}
+        # the regulation window found by the settled search: no fixed start t0
+        self.cfg_search = {k: v for k, v in self.cfg.items() if k != "t0"}
 
     def tearDown(self):
         self.dir.cleanup()
@@ -189,7 +191,7 @@ class Benches(unittest.TestCase):
         # codes held from the start; the window (0.2 to 0.4 us) holds 5 whole cycles at 30 MHz,
         # fewer than 8: void
         write_wave(self.d, "wave.txt", self.regulation_wave())
-        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.1e-6, t1=0.4e-6))
+        write_cfg(self.d, dict(self.cfg_search, t_search=0.1e-6, t_hold=0.1e-6, t1=0.4e-6))
         with self.assertRaises(m.MeasureError):
             m.run("regulation", self.d)
 
@@ -209,11 +211,37 @@ class Benches(unittest.TestCase):
         wave["code13"] = self.walk(t, 0.2e-6, 0.8e-6, first=31)
         wave["v13"] = [1.3 * (0.95 if x < 0.8e-6 else 0.99) for x in t]
         write_wave(self.d, "wave.txt", wave)
-        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+        write_cfg(self.d, dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
         out = m.run("regulation", self.d)
         self.assertAlmostEqual(out["window_start_us"], 1.02, delta=0.006)
         self.assertAlmostEqual(out["v13_mean_err_pct"], 1.0, delta=0.02)
         self.assertEqual((out["code20_min"], out["code20_max"]), (9.0, 9.0))
+
+    def test_fixed_window_reads_the_walk_and_says_when_the_codes_held(self):
+        # the deck names the window's start (t0 = 0.5 us): the window is read from there, walk
+        # and all (V13 5% low until 0.8 us), and held_us says the codes held from 1.02 us
+        wave = self.regulation_wave()
+        t = wave["time"]
+        wave["code20"] = self.walk(t, 0.2e-6, 0.8e-6, first=24)
+        wave["code13"] = self.walk(t, 0.2e-6, 0.8e-6, first=31)
+        wave["v13"] = [1.3 * (0.95 if x < 0.8e-6 else 0.99) for x in t]
+        write_wave(self.d, "wave.txt", wave)
+        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t0=0.5e-6, t1=2e-6))
+        out = m.run("regulation", self.d)
+        self.assertAlmostEqual(out["window_start_us"], 0.5, delta=1e-9)
+        self.assertAlmostEqual(out["held_us"], 1.02, delta=0.006)
+        self.assertAlmostEqual(out["v13_mean_err_pct"], 5.0, delta=0.05)
+        self.assertEqual((out["code13_min"], out["code13_max"]), (16.0, 24.0))
+        # a code that walks through the whole run: a figure, no held_us
+        wave["code13"] = self.walk(t, 0.2e-6, 2.0e-6, first=60)
+        write_wave(self.d, "wave.txt", wave)
+        out = m.run("regulation", self.d)
+        self.assertNotIn("held_us", out)
+        self.assertGreater(out["code13_max"] - out["code13_min"], 30)
+        # an empty window fails
+        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t0=2e-6, t1=2e-6))
+        with self.assertRaisesRegex(m.MeasureError, "empty"):
+            m.run("regulation", self.d)
 
     def test_window_tolerates_dither(self):
         # the code dithers by 2 steps (HOLD_STEPS = 2): held from t_search on
@@ -221,7 +249,7 @@ class Benches(unittest.TestCase):
         t = wave["time"]
         wave["code13"] = [20.0 + (2.0 if int(x / 40e-9) % 2 else 0.0) for x in t]
         write_wave(self.d, "wave.txt", wave)
-        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+        write_cfg(self.d, dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
         self.assertAlmostEqual(m.run("regulation", self.d)["window_start_us"], 0.4, delta=0.01)
         # by 3 steps it never holds: void
         wave["code13"] = [20.0 + (3.0 if int(x / 40e-9) % 2 else 0.0) for x in t]
@@ -236,7 +264,7 @@ class Benches(unittest.TestCase):
             wave = self.regulation_wave()
             wave[walker] = self.walk(wave["time"], 0.0, 2e-6, first=60, step_t=40e-9)
             write_wave(self.d, "wave.txt", wave)
-            write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+            write_cfg(self.d, dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
             with self.assertRaisesRegex(m.MeasureError, "not settled"):
                 m.run("regulation", self.d)
 
@@ -248,7 +276,7 @@ class Benches(unittest.TestCase):
         wave["cka20"] = self.burst_clock(t, (0.6e-6, 1.1e-6, 1.6e-6))
         wave["code20"] = self.walk(t, 0.0, 2e-6, first=60)
         write_wave(self.d, "wave.txt", wave)
-        write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6, i20=0.0))
+        write_cfg(self.d, dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6, i20=0.0))
         out = m.run("regulation", self.d)
         self.assertAlmostEqual(out["window_start_us"], 0.4, delta=0.01)
         self.assertAlmostEqual(out["v20_mean_err_pct"], 2.0, delta=0.02)
@@ -260,7 +288,7 @@ class Benches(unittest.TestCase):
         # refreshes on both sides, a figure. Refreshed once at 1.5 us in a 2.7 us run: 1.1 us
         # stopped before and 1.1 us after, a figure; the same refresh in a 2.5 us run (0.9 us
         # after): void.
-        cfg = dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, i20=0.0)
+        cfg = dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, i20=0.0)
         for starts, t_end, void in (((1.2e-6,), 2e-6, True),
                                     ((0.5e-6, 1.0e-6, 1.5e-6), 2e-6, False),
                                     ((1.5e-6,), 2.7e-6, False), ((1.5e-6,), 2.5e-6, True)):
@@ -284,7 +312,7 @@ class Benches(unittest.TestCase):
             t = wave["time"]
             wave["code13"] = [15.0 if (x % 40e-9) < width else 8.0 for x in t]
             write_wave(self.d, "wave.txt", wave)
-            write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
+            write_cfg(self.d, dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
             if held:
                 self.assertAlmostEqual(m.run("regulation", self.d)["window_start_us"], 0.4,
                                        delta=0.01)
@@ -303,7 +331,7 @@ class Benches(unittest.TestCase):
         wave["cka20"] = [c if x < 0.3e-6 else 0.0 for x, c in zip(t, wave["cka20"])]
         wave["v20"] = [2.0 * (1.03 if x < 0.5e-6 else 1.01) for x in t]
         write_wave(self.d, "wave.txt", wave)
-        cfg = dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6, i20=0.0)
+        cfg = dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6, i20=0.0)
         write_cfg(self.d, cfg)
         out = m.run("regulation", self.d)
         last = m.rising_edges(t, wave["cka20"], 0.6)[-1]
@@ -328,7 +356,7 @@ class Benches(unittest.TestCase):
             wave["k13"] = [float(min(4, max(1, 1 + int((x - 0.8e-6) / 0.1e-6 + 1e-6))))
                            for x in t]
             write_wave(self.d, "wave.txt", wave)
-            write_cfg(self.d, dict(self.cfg, t_search=0.8e-6, t_hold=0.3e-6, t1=t_end))
+            write_cfg(self.d, dict(self.cfg_search, t_search=0.8e-6, t_hold=0.3e-6, t1=t_end))
             if void:
                 with self.assertRaises(m.MeasureError):
                     m.run("regulation", self.d)
