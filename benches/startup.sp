@@ -4,16 +4,19 @@
 * resistors (2 kohm on V20, 1.3 kohm on V13: 1 mA each at target). With reen = 1 the bench
 * holds EN low from t_off to t_on (a switch of 1 ohm from EN to VSS against the fixture's
 * 50 ohm) and the start-up is read from the second enable, with V13 and V20 still charged.
-* The run ends at t_end (t_run, or t_on + t_rerun with reen = 1): a rail whose cycle means are not inside
-* 3% for good by then voids the settling figure (no figure), so a start-up is never read as
-* shorter than it was; t_run leaves a hold of about 0.5 us after the settling at tt.
+* The run ends at t_end (t_run, or t_on + t_rerun with reen = 1): a rail whose cycle means are
+* not inside 3% for good by then voids the settling figure (no figure), so a start-up is never
+* read as shorter than it was. t_run holds about 0.5 us after the settling with the full load
+* (1.7 us: settled at 1.16 us at tt); at no load the cells stop once the rails are up (0.95 us
+* at tt) and a stopped cell's first window closes 1 us later (benches/measure.py), so t_run
+* is 2.1 us there. Both keep a run near 13 minutes of analysis with eight runs at once.
 * Prints (benches/measure.py): settle_us (the later rail, from the last EN rise), cb_min_mv
 * (the lowest V(CB) of every slice of both cells) and well_margin_mv (the least margin of
 * V(CB) or V(CT) below VIN, the n-well of the pmos switches S1, S2 and S3, over every slice);
 * the junction figures print even where the settling figure is void. wave0.txt also holds each
 * divider's tap and replica (tap13, refr13, tap20, refr20) and CALN.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n full=0 reen=0 t_off=1.2u t_on=1.4u
-.param t_run=2.3u t_rerun=1.6u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n full=0 reen=0 t_off=1.0u t_on=1.1u
+.param t_run={full > 0.5 ? 1.7u : 2.1u} t_rerun=1.6u
 .param t_end={reen > 0.5 ? t_on + t_rerun : t_run}
 .param t_last={reen > 0.5 ? t_on : t_en}
 .csparam vlogic={vlogic} t_en={t_last}

@@ -5,10 +5,9 @@
 * Thevenin source at the tap: 5 Ru || 8 Ru = 3.08 Ru (~330 kohm). The unit is a third of
 * div20's so that, with the speed-up capacitors below, the tap's time constant is div20's
 * (330 kohm x 1.17 pF = 385 kohm x 1.0 pF, 0.38 us at tt): a charge the tap takes recovers as
-* fast on both rails. A third of the length, not three of div20's units in parallel: each
-* unit's own plate capacitance (about 5 fF an end) on the string's inner nodes makes the tap
-* lag a fast rail step, and three in parallel tripled it (7% of a 50 mV step 10 ns after it,
-* benches/cells/div_tb.sp, tt).
+* fast on both rails. A third of the length rather than three of div20's units in parallel:
+* each unit's own plate capacitance (about 5 fF an end) on the string's inner nodes makes the
+* tap lag a fast rail step, and a shorter unit has less of it.
 * Speed-up: CT across the top five units, CB_total from the tap to VSS, CT x 5 = CB_total x 8.
 * CB_total counts every capacitance on the tap: CB, the comparator's 150 fF hold capacitor
 * (joined through cal_mux while it samples; counted whole, the ratio holds across each sample)
