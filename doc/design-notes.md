@@ -348,3 +348,69 @@ converter. All figures from the schematic.
   minimum-size squaring inverter and a 12 fF capacitor on that node each moved the stop but did
   not remove it. The lowest codes are left unused (the controller stops a cell below code 4) and
   two always-on unit legs set the floor, but the cause inside the models is not found.
+
+## Fourth build: the sensing chain at enable (startup bench, schematic)
+- **After enable the down cell's comparator tripped about 13% low and V13 waited at 1.22 V**
+  (startup, no load, tt, run to 4.0 us with the taps and replicas saved; the third build).
+  Three causes. (1) d_cosim's outputs are 0 at the operating point while the controller resets
+  CAL to 1, so cal_mux joined INP (0.3 pF at 0 V: its own 150 fF CI and the comparator's hold
+  capacitor) to REFR13 when reset asserted (REFR13 0.799 -> 0.643 V, back to 0.786 V only at
+  4 us), and INP, now at REFR's 0.8 V, onto the tap when CAL fell (tap +0.14 to +0.15 V).
+  (2) div13's tap and replica recovered with a time constant near 1.5 us against div20's
+  0.45 us: 13 units of 320 kohm (Thevenin 985 kohm) behind 1.3 pF. (3) The comparator's
+  150 fF hold capacitor, joined to the tap while it samples, was not counted in the speed-up
+  capacitors' ratio (0.552 against 0.615 while sampling).
+  Fixes. (1) CAL leaves the wrapper inverted, as CALN (rtl/jescap_cosim.sv, out[0]; cal_mux
+  takes CALN), so the operating point is the reset state: REFR13 now stays at 0.7993 to
+  0.8011 V from time 0 through reset and calibration (startup, tt, no load and full load).
+  CKSEL (reset 1) and TRIM (reset 100000) keep their polarity: their switch after time 0 moves
+  charge only into logic inputs (the clock mux's select, the trim lines' buffers), and the
+  comparator is reset before calibration's first decision. (2) div13 takes a unit of a third
+  of div20's length (w 0.5, l 36.1 um, 107 kohm): Thevenin 330 kohm behind 1.17 pF, the same
+  0.38 us as div20 (benches/cells/div_tb.sp, tt: a 136 fC charge on each tap recovers to 1/e in
+  0.416 us on div20 and 0.417 us on div13, on the replicas 0.427 and 0.407 us; div13 draws
+  0.86 uA). Three of div20's units in parallel gave the same time constant, but their plate
+  capacitance on the string's inner nodes made the tap lag a 50 mV rail step by 7.1% 10 ns
+  after it (div_tb, tt); the shorter unit lags 0.74%. (3) Both dividers count the hold
+  capacitor and about 60 fF of junctions and wire in CB_total; cal_mux's CI and CN are gone
+  (the tap's CB, beside the mux, is the comparator's sampling source), so INP holds only its
+  junctions and the hold capacitor. Charge of INP still meets the tap when CALN rises at a
+  cold start (the tap is at 0 V, REFR at 0.8 V): +48 mV on each tap at CALN's edge (INP's
+  junctions) and +77 to +90 mV at the first power edges 25 ns later, when the DCO's mid tap
+  first falls and the comparator's hold capacitor, holding REFR's 0.8 V since the DCO started
+  with its mid tap high, rejoins INP. It decays with the tap's 0.4 us: tap13 less 8/13 V13 is
+  108 mV at 0.62 us, 40 mV at 1.02 us, 11 mV at 1.52 us (startup, tt, no load). With charged
+  rails (a re-enable) INP and the tap are both near 0.8 V and the charge is small. Not done:
+  an INP precharge to the tap's own value (it needs a buffer).
+  Result (startup deck run to 2.3 us, copies of the `signoff sim` run folder run by ngspice
+  by hand, two at once on the shared machine): tt no load settle_us 0.926, full load (full =
+  1) 1.163; cb_min_mv -328.2 / -328.9, well_margin_mv -137.1 / -136.4 (no load / full).
+- **Start-up at slow_cold, no load, void** (startup, slow_cold, run to 2.3 us through `signoff
+  sim` with a copy of the configuration whose time-out is tripled). The same cold-start charge
+  (+40 mV at CALN's edge, tap13 less 8/13 V13 119 mV and tap20 less 2/5 V20 134 mV at 0.62 us)
+  decays with about 0.55 to 0.65 us there (rhigh and MIM at their wcs values), and the taps
+  still read 50 mV high at 1.2 us: the up cell stops with V20 at 1.938 V (3.1% low) and is
+  not refreshed until 1.82 us; the last whole window (the stopped stretch) reads 1.9376 V, so
+  settle_us is void. The junction figures printed: cb_min_mv -260.9, well_margin_mv -125.9.
+  REFR13 stayed at 0.7993 to 0.8016 V throughout. 50397 points (21.9 a ns), 3.0 iterations a
+  point, 12.9 ms an iteration, 1961 s. Open: the cold-start charge itself (INP precharged to
+  the tap's value, or a two-step transfer through a second capacitor) is what is left.
+- **Run length.** At no load the cells stop once the rails are up (0.95 us at tt) and a stopped
+  cell's first window closes 1 us later (benches/measure.py), so the deck's waves cut at
+  1.8 us void the no-load run (its last window still ends at 0.946 us, V20 1.842 V); with the
+  full load the settling figure holds from 1.5 us on. The deck ends at 2.1 us (no load) and
+  1.7 us (full load). Profile at tt (2.3 us runs, two at once on a loaded machine): no load
+  51241 time points (22.3 a ns), 3.0 iterations a point, 13.1 ms an iteration, 2004 s; full
+  load 54092 points (23.5 a ns), 3.6 iterations a point, 12.4 ms an iteration, 2421 s (the
+  runs met `signoff sim`'s 20-minute time-out there, 2.3 us of a whole converter with other
+  runs on every core). At CI's rate (0.5 s a simulated ns switching, two thirds of that
+  stopped) the two lengths estimate 13 and 13 minutes.
+- **V(CB) at -328 mV at tt against startup_cb_min's -300 mV** (startup, tt, both loads; the
+  lowest at 0.587 us, slice 13_10, in the first down-cell cycles). Cause, by analysis: in phase
+  B the flying capacitor, charged to VIN - V13 in phase A, sits across S3 (to V13) and S4 (to
+  VSS), so CB starts near -(VIN - 2 V13) x g3 / (g3 + g4); at V13 near 0 that is most of
+  3.3 V, and S3 (source on V13 at 0 V: Vgs 3.3 V, no body effect) is at its strongest, half of
+  S4's conductance instead of a third. The dip stops where S4's own source (CB) and the
+  junction conduct. Not fixed in this build: S3 weak until V13 has risen needs a V13 level
+  (per cell, in the top level) and a third input on S3's driver, and a new start-up run at
+  three corners; row startup_cb_min stays open.
