@@ -395,6 +395,14 @@ converter. All figures from the schematic.
   REFR13 stayed at 0.7993 to 0.8016 V throughout. 50397 points (21.9 a ns), 3.0 iterations a
   point, 12.9 ms an iteration, 1961 s. Open: the cold-start charge itself (INP precharged to
   the tap's value, or a two-step transfer through a second capacitor) is what is left.
+- **Start-up at fast_hot** (same configuration copy, no load, 2.3 us): settle_us 0.956; V20
+  2.008 to 2.011 V and V13 1.312 to 1.314 V from 1.0 us on (0.4% and 0.9% high; the third
+  build stood 2.7 to 3.1% high on V20 there); the cold-start charge (+58 / +69 mV on tap13 /
+  tap20 at CALN's edge, 97 / 114 mV at 0.62 us) decays to 16 / 14 mV by 1.02 us. cb_min_mv
+  -366.0 (missed, as at tt), well_margin_mv -144.4. The waves cut at 2.1 us give the same
+  figures. 52817 points (23.0 a ns), 3.0 iterations a point, 12.8 ms an iteration, 2039 s.
+- **cosim_tb** (`make cosim`, tt): CALN 0 V at the operating point and through reset, 1.2 V
+  after calibration, cal_us 0.510, mismatches 0.
 - **Run length.** At no load the cells stop once the rails are up (0.95 us at tt) and a stopped
   cell's first window closes 1 us later (benches/measure.py), so the deck's waves cut at
   1.8 us void the no-load run (its last window still ends at 0.946 us, V20 1.842 V); with the
