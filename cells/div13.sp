@@ -1,7 +1,7 @@
 * div13: rhigh divider 1.3 V -> 0.8 V (8/13) on V13, with speed-up capacitors and the
 * reference replica for the comparator's INN.
 * Unit: rhigh w 0.5 u, l 36.1 u, about 107 kohm at tt, each drawn on its own (bn on VSS).
-* Thirteen units: 1.39 Mohm, 0.94 uA at tt, about 1.45 uA at fast_hot, inside the 2 uA budget.
+* Thirteen units: 1.39 Mohm; 0.86 uA at tt, 1.30 uA at fast_hot (div_tb), inside the 2 uA budget.
 * Thevenin source at the tap: 5 Ru || 8 Ru = 3.08 Ru (~330 kohm). The unit is a third of
 * div20's so that, with the speed-up capacitors below, the tap's time constant is div20's
 * (330 kohm x 1.17 pF = 385 kohm x 1.0 pF, 0.38 us at tt): a charge the tap takes recovers as

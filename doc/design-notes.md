@@ -403,6 +403,13 @@ converter. All figures from the schematic.
   figures. 52817 points (23.0 a ns), 3.0 iterations a point, 12.8 ms an iteration, 2039 s.
 - **cosim_tb** (`make cosim`, tt): CALN 0 V at the operating point and through reset, 1.2 V
   after calibration, cal_us 0.510, mismatches 0.
+- **Block benches after the change.** div_tb: the taps' and replicas' recovery time constants
+  match at every corner (tap 0.660 / 0.662 us at slow_cold, 0.248 / 0.249 us at fast_hot,
+  div20 / div13; i13 0.59 / 0.86 / 1.30 uA at slow_cold / tt / fast_hot). comparator_tb, tt:
+  trim range 62.9 mV, LSB 1.00 mV (1.04 at mid code), trip at code 32 -0.39 mV, decision
+  1.01 / 0.95 ns, 77.5 uA at 250 MHz; at the switch into calibration (rail 2.2 V, tap 0.878 V)
+  INP's charge moves REFR by +13.3 mV (about 170 fF from 78 mV onto REFR's 1 pF; with the
+  150 fF CI on INP it would be about twice that) and the tap by -1.4 mV. 576 s of analysis.
 - **Run length.** At no load the cells stop once the rails are up (0.95 us at tt) and a stopped
   cell's first window closes 1 us later (benches/measure.py), so the deck's waves cut at
   1.8 us void the no-load run (its last window still ends at 0.946 us, V20 1.842 V); with the
