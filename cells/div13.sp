@@ -1,14 +1,13 @@
 * div13: rhigh divider 1.3 V -> 0.8 V (8/13) on V13, with speed-up capacitors and the
 * reference replica for the comparator's INN.
 * Unit: rhigh w 0.5 u, l 36.1 u, about 107 kohm at tt, each drawn on its own (bn on VSS).
-* Thirteen units: 1.39 Mohm, 0.94 uA at tt, about 1.45 uA at fast_hot, inside the 2 uA budget.
+* Thirteen units: 1.39 Mohm; 0.86 uA at tt, 1.30 uA at fast_hot (div_tb), inside the 2 uA budget.
 * Thevenin source at the tap: 5 Ru || 8 Ru = 3.08 Ru (~330 kohm). The unit is a third of
 * div20's so that, with the speed-up capacitors below, the tap's time constant is div20's
 * (330 kohm x 1.17 pF = 385 kohm x 1.0 pF, 0.38 us at tt): a charge the tap takes recovers as
-* fast on both rails. A third of the length, not three of div20's units in parallel: each
-* unit's own plate capacitance (about 5 fF an end) on the string's inner nodes makes the tap
-* lag a fast rail step, and three in parallel tripled it (7% of a 50 mV step 10 ns after it,
-* benches/cells/div_tb.sp, tt).
+* fast on both rails. A third of the length rather than three of div20's units in parallel:
+* each unit's own plate capacitance (about 5 fF an end) on the string's inner nodes makes the
+* tap lag a fast rail step, and a shorter unit has less of it.
 * Speed-up: CT across the top five units, CB_total from the tap to VSS, CT x 5 = CB_total x 8.
 * CB_total counts every capacitance on the tap: CB, the comparator's 150 fF hold capacitor
 * (joined through cal_mux while it samples; counted whole, the ratio holds across each sample)
