@@ -429,3 +429,11 @@ converter. All figures from the schematic.
   junction conduct. Not fixed in this build: S3 weak until V13 has risen needs a V13 level
   (per cell, in the top level) and a third input on S3's driver, and a new start-up run at
   three corners; row startup_cb_min stays open.
+- **Re-enable at tt** (startup, reen = 1, no load: EN held low 1.0 to 1.1 us with V13 at
+  1.271 V and V20 at 1.962 V, the settling read from 1.1 us; run by hand on a copy of the run
+  folder, 2.7 us): settle_us 0 (every cycle mean from the second enable inside 3%: V13 1.261 to
+  1.310 V, V20 1.96 to 2.014 V); REFR13 moved +2.7 mV when reset joined INP (tap 0.82 V) to it;
+  at the second CALN edge (1.601 us) the taps read 4 to 6 mV off their ratio. cb_min_mv -328.2,
+  well_margin_mv -137.1 (both from the first start). 59291 points (22.0 a ns), 2.7 iterations a
+  point, 13.5 ms an iteration, 2181 s on the shared machine (mostly stopped; about 15 minutes at
+  CI's rate, over the 14-minute aim: t_off could come earlier).
