@@ -3,8 +3,9 @@
 #   make test-rtl   self-checking Icarus bench of the controller (tests/rtl/)
 #   make cosim      d_cosim smoke deck at tt (benches/cells/cosim_tb.sp, signoff sim)
 #   make regulation the main job: the regulation bench at tt, both rails at 1 mA, its figures
-#   make lightload  the second review's light loads at tt (benches/review.toml), outside CI
-#   make unload     the second review's 1-to-0 mA steps at tt (benches/review.toml), outside CI
+#   make lightload  the light-load rows' points at tt, one at a time (signoff sim)
+#   make unload     the 1-to-0 mA steps at tt, outside CI: their 3.2 us runs exceed a run's
+#                   20-minute budget, so no row of the configuration runs them yet
 #   make plots      doc/regulation_tt.png from the regulation run (`make regulation` first;
 #                   needs numpy and matplotlib, which CI does not use)
 #   make unit       unit tests: measurement code (tests/test_*.py) and the controller bench
@@ -59,11 +60,11 @@ plots:
 
 lightload: rtl
 	for i in 5e-5 1.5e-4 4e-4; do \
-	  signoff sim benches/review.toml lightload --corner tt --samples 0 --at ild=$$i || exit 1; done
+	  signoff sim signoff/jescap.toml lightload --corner tt --samples 0 --at ild=$$i || exit 1; done
 
 unload: rtl
 	for r in 20 13; do \
-	  signoff sim benches/review.toml unload --corner tt --samples 0 --at unload=$$r || exit 1; done
+	  signoff sim signoff/jescap.toml unload --corner tt --samples 0 --at unload=$$r || exit 1; done
 
 unit: test-rtl
 	python3 tests/run_tests.py
