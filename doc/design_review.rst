@@ -93,7 +93,7 @@ The plan's review
      - high
      - The first edges after enable drive CB 1.3 to 1.8 V below VSS.
      - S4 at least 3x S3's conductance (sw_tb, every corner); start at one slice and a low
-       code; @@L5fix
+       code; a weak S3 until V13 has risen is not built (pending soft_start_s3).
      - startup bench: cb_min_mv over every slice, row startup_cb_min, three corners.
      - @@L5
    * - B1
@@ -159,7 +159,7 @@ The second review of the plan
      - high
      - Every start-up forward-biases switch junctions, and no row limits it.
      - S2's and S3's n-wells on VIN in sw_up; rows startup_cb_min and startup_well_margin;
-       @@R3fix
+       the down cell's weak S3 during start-up is not built (pending soft_start_s3).
      - startup bench at three corners.
      - @@R3
 
@@ -255,26 +255,40 @@ The review of the third build
      - high
      - After enable the down cell's comparator tripped about 13% low and recovered with tau
        near 1.5 us: startup void at every corner (V13 at 1.22 V at tt).
-     - @@G1fix
+     - CAL leaves the controller's wrapper inverted (CALN), so d_cosim's 0 at the operating
+       point is the reset state and REFR13 holds 0.799 to 0.802 V through reset; cal_mux
+       without its 150 fF capacitors on INP and INN; div13 with a unit a third of div20's
+       length, so both taps recover with 0.42 us at tt (div_tb); each divider's capacitive
+       ratio counts the comparator's hold capacitor. Not built: INP precharged to the tap
+       (INP's junctions and the hold capacitor still bring REFR's 0.8 V onto a tap at 0 V at
+       a cold start, +145 mV).
      - startup at three corners with REFR and TAP saved; the re-enable run at tt.
      - @@G1
    * - G2
      - medium
      - A restarted cell stepped on a stale decision for two to four steps; at slow_cold a
        refresh added a slice and lasted nine steps.
-     - @@G2fix
+     - The DCO's ARM latch keeps RUN's rising edge from clocking the comparator (the first
+       decision comes after the first two power edges); a restarted cell holds its code and
+       slices for up to 5 steps while it reads low and takes a high at once.
      - tests/rtl/jescap_ctrl_tb.sv; a light-load refresh at slow_cold.
      - @@G2
    * - G3
      - medium
      - 59% of a regulation run came before its window (calibration 17%, the catch 30%).
-     - @@G3fix
+     - Loads on as soon as calibration ends; a code search after a push (the step halves each
+       step, after Salem and Mercier); calibration kept from enable in every bench but the
+       start-up, since a deck cannot tell a mismatch sample from a nominal run and every
+       mismatch sample must calibrate. The search did not make the catch faster (the slices
+       still follow one a step after three lows).
      - each run's analysis time in CI's run.
      - @@G3
    * - G4
      - spec
      - The DCO was binary-weighted; the specification names a thermometer-coded DCO.
-     - @@G4fix
+     - 31 unit legs, leg i switched by bit i of a thermometer code (cells/dco.sp); the
+       controller keeps a binary register and outputs the thermometer code (89-bit d_cosim
+       vector).
      - dco_tb at three corners; the cost per iteration before and after.
      - @@G4
    * - G5
@@ -299,6 +313,11 @@ The review of the third build
    * - G8
      - medium
      - The regulation window was read while both codes still walked down.
-     - @@G8fix
+     - benches/measure.py finds when each running cell's code first held within 2 steps with
+       its slices unchanged for 0.2 us (held_us) and prints each code's range in the window;
+       it voids a run that never holds where the deck asks for a settled window. The
+       regulation deck still reads a stated window (0.35 us after the loads' ramp): with this
+       controller the codes walk about 1 us longer, and a window that waits for them costs a
+       run over its 20-minute budget.
      - tests/test_measure.py known-answer cases; the code in the regulation plot.
      - @@G8

@@ -733,3 +733,25 @@ light loads and the unload steps.
   well_margin_mv -137.1 (both from the first start). 59291 points (22.0 a ns), 2.7 iterations a
   point, 13.5 ms an iteration, 2181 s on the shared machine (mostly stopped; about 15 minutes at
   CI's rate, over the 14-minute aim: t_off could come earlier).
+
+## Fourth build: the windows and timings the CI configuration runs
+- **A window that waits for the codes to hold does not fit a run's budget with this
+  controller.** The settled search of benches/measure.py (each running cell's code within 2
+  steps and its slices unchanged for 0.2 us) finds the codes held only 1.1 to 1.2 us after the
+  loads' ramp (regulation, tt, 1 mA / 1 mA, 3.3 us, outside CI; section "Settled windows" above),
+  so a regulation run that waits for it is 2.84 us, about 25 minutes of analysis at CI's rate,
+  and the thermometer DCO adds about 7% an iteration. The regulation deck therefore reads a
+  stated window, 0.35 us after the ramp's end (t0 = 1.09 us) for 0.8 us where a cell carries a
+  load (1.7 us with neither loaded), as the third build did relative to its ramp, and
+  benches/measure.py prints when the codes first held (held_us, no line if they never did) and
+  each code's range in the window. The void rule for an unsettled window stays in the
+  measurement (tests/test_measure.py) for a deck that asks for it (no t0 in cfg.txt); the
+  regulation deck asks for it once the loop holds its code in a few steps (pending: G8).
+- **The load step's run ends 0.75 us after the step** (was 0.8) and its loads come on at
+  0.54 us, as soon as calibration ends (the step at 1.26 us, 0.52 us after the ramp as
+  before): the third build's load step took 1065 to 1161 s of analysis in CI's run, and the
+  thermometer code adds about 7% an iteration, which put fast_hot's run near its 20-minute
+  budget. V20's recovery reads about 0.6 us at tt with the restarted cell's wake.
+- **The unload rows are not in the CI configuration.** benches/unload.sp runs 3.2 us (its
+  step at 1.2 us and 2 us after it for the row's 2 us), over a run's 20-minute budget; `make
+  unload` runs it outside CI (pending unload_recovery).
