@@ -755,3 +755,22 @@ light loads and the unload steps.
 - **The unload rows are not in the CI configuration.** benches/unload.sp runs 3.2 us (its
   step at 1.2 us and 2 us after it for the row's 2 us), over a run's 20-minute budget; `make
   unload` runs it outside CI (pending unload_recovery).
+
+## Fourth build: what a run costs on this build's machine
+- **A Newton iteration of the whole converter costs about 2.4 times what it cost on the
+  machine of the third build's CI run** (an 8-core KVM guest, Xeon at 2.0 GHz). The landed
+  third build's regulation deck (tt, 1 mA / 1 mA, cut to 0.1 us: calibration only), run
+  alone: 4488 transient iterations in 66.6 s of transient analysis, 14.8 ms an iteration; the
+  third build's own record of the same deck's first 60 ns, alone, was 6.10 ms (section "Binary-
+  weighted DCO code" above). The fourth build's deck, the same cut, alone: 14.6 ms an
+  iteration. With eight runs at once (five whole-converter runs, three offset samples):
+  16 ms an iteration (regulation, tt, 42750 iterations in 685 s up to the loads' ramp).
+- **So every whole-converter run exceeds its 20-minute budget on this machine**, the third
+  build's as well as this one's: regulation at 1 mA / 1 mA (tt, slow_cold, fast_hot) and the
+  load step (tt, fast_hot), `signoff sim` with eight runs at once, were stopped by the budget
+  before their windows. A regulation run (1.89 us) takes about 160000 iterations: about 43
+  minutes here. The locked rows alone need about 27 whole-converter runs and 60 offset
+  samples, some 1200 core-minutes here against the 960 that eight cores give in CI's 120
+  minutes: a whole `signoff run` cannot end inside CI's time on this machine, whatever the
+  budget of a run. The figures of this build in README and signoff/pending come from runs of
+  a copy of the configuration with its time-outs tripled (build/, not kept), named as such.
