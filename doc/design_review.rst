@@ -33,7 +33,7 @@ The plan's review
      - Unit slices (k = 1..4 a phase, SLICE enables through ls_hv), gears in the controller,
        phases in quadrature, the edge skip.
      - regulation bench, ripple rows at three corners and five mismatch samples; slices printed.
-     - @@O1
+     - open: V13 ripple 70.8 / 56.3 / 75.7 mV and V20 75.4 / 54.6 / 104.8 mV (tt / slow_cold / fast_hot) in the third build's CI signoff run (2026-12-22), rows 60 and 80; each up-cell edge at four slices pulls V13 down 30 to 50 mV (pending v13_ripple, v20_ripple).
    * - O2
      - medium
      - Comparators on a free-running CLK sample the ripple at one phase: cycle means shift up to
@@ -41,13 +41,13 @@ The plan's review
      - Each comparator clocked by its own DCO's mid tap through cal_mux; CLK only while
        calibrating or stopped; two-flop synchronisers.
      - regulation mean rows over the load plane; the code-against-CLK sweep is not run.
-     - @@O2
+     - partly closed: cycle means at 1 mA / 1 mA inside 3% at three corners and five mismatch samples in the third build's CI signoff run (2026-12-22); the code-against-CLK sweep is not run.
    * - O3
      - medium
      - One DCO code is 11 to 17% of f where the loop sits: V13 cycle means swing +-2.7 to +-11%.
      - Gears keep the code in the upper half at full load; codes below 4 stop the cell.
      - regulation mean rows; the code in the regulation waveforms (doc/regulation_tt.png).
-     - @@O3
+     - partly closed: at 1 mA / 1 mA the codes sit between 8 and 31 at k = 4 (regulation, tt); the codes still walk down through the window (G8).
    * - O4
      - medium
      - Calibration on stiff VREF, operation on a soft tap: kickback not calibrated out.
@@ -66,7 +66,7 @@ The plan's review
      - One restart edge at light load overshoots 3%; no-load means stay out for 10 to 30 us.
      - One slice at light load; a high reading skips the next power edge in the DCO.
      - regulation at i20 = 0 and i13 = 0 at three corners; startup at no load.
-     - @@L1
+     - partly open: zero load read 1.23% / 1.39% (V20 / V13) at tt and 1.04% / 1.36% at slow_cold on the waveforms of the third build's CI signoff run (2026-12-22); the one-rail-loaded points have no figure in a CI run (pending v20_mean, v13_mean).
    * - L2
      - high
      - EN at 1.2 V could not force the VIN-domain switches open; a stopped cell kept a phase
@@ -82,51 +82,51 @@ The plan's review
      - At fast_hot the loop runs near code 3 to 4, where one code is 20 to 30% of f.
      - Gears; the lowest codes unused (CODE_MIN 4).
      - regulation at fast_hot, code in the waveforms.
-     - @@L3
+     - partly closed: fast_hot at 1 mA / 1 mA inside 3% in the third build's CI signoff run (2026-12-22) (1.64%).
    * - L4
      - high
      - Starting the up cell after V13 is up forward-biases S2's drain-to-well junction.
      - Both cells start together; S2's and S3's n-wells on VIN (sw_up).
      - startup bench: well_margin_mv over every slice, row startup_well_margin, three corners.
-     - @@L4
+     - partly closed: well_margin_mv -137 / -126 / -144 mV (tt / slow_cold / fast_hot, startup, no load, fourth build, runs outside CI; row -300), not yet in a CI run (pending startup_well_margin).
    * - L5
      - high
      - The first edges after enable drive CB 1.3 to 1.8 V below VSS.
      - S4 at least 3x S3's conductance (sw_tb, every corner); start at one slice and a low
        code; a weak S3 until V13 has risen is not built (pending soft_start_s3).
      - startup bench: cb_min_mv over every slice, row startup_cb_min, three corners.
-     - @@L5
+     - open: cb_min_mv -328 / -261 / -366 mV (tt / slow_cold / fast_hot, startup, no load, fourth build, outside CI; row -300): the first down-cell cycles with V13 near 0 V put VIN - 2 V13 across the S3/S4 divider (pending startup_cb_min, soft_start_s3).
    * - B1
      - medium
      - The ripple budget used a point PFM never reaches: V13 ripple 96 to 139 mV.
      - Budget from I / (4 f C) with gears; 12 / 9.1 pF slices, eight a cell.
      - regulation ripple rows.
-     - @@B1
+     - open: as O1.
    * - B2
      - medium
      - The accuracy budget had no packet term: worst 1 us mean +9 to +12% on V13 at no load.
      - One slice at light load; the edge skip.
      - regulation mean rows at 0 mA.
-     - @@B2
+     - partly open: as L1.
    * - B3
      - medium
      - Start-up overshoot at no load cannot bleed off within 4 us.
      - A full-high run of steps pushes the code down by 4 a step (tests/rtl/jescap_ctrl_tb.sv).
      - startup at no load, three corners.
-     - @@B3
+     - partly closed: start-up at no load settles in 0.926 us at tt and 0.956 us at fast_hot (fourth build, outside CI); slow_cold void (G1).
    * - B4
      - CI
      - The CI time budget did not close.
      - Benches start from the running state; connect elements; windows as long as a figure
        needs; a 20-minute budget a run.
      - each bench's run time in CI's run (doc/design-notes.md).
-     - @@B4
+     - open: on this build's machine a whole-converter run takes about 43 minutes and exceeds its 20-minute budget; the locked rows need more core time than CI's 120 minutes give (doc/design-notes.md; pending sim_cost).
    * - B5
      - medium
      - The load-step margin was overstated: V13 excursion 150 to 230 mV.
      - Push-up after consecutive lows; edge skip.
      - loadstep bench at three corners.
-     - @@B5
+     - closed on the schematic in the third build's CI signoff run (2026-12-22): V13 moves 50.8 / 34.8 / 52.2 mV (row 200); fourth build at tt, outside CI: 45.2 mV.
 
 The second review of the plan
 -----------------------------
@@ -148,20 +148,20 @@ The second review of the plan
      - A high comparator reading blocks the next power edge directly (the DCO's counter holds
        while SKIP is high).
      - unload bench, 1 to 0 mA on each rail, tt (rows unload20, unload13).
-     - @@R1
+     - open: the unload bench (benches/unload.sp, `make unload`) runs 3.2 us, over a run's budget; not in the CI configuration (pending unload_recovery).
    * - R2
      - medium
      - At light loads the code loop swings beyond 3%, and only 0 and 1 mA are simulated.
      - The same edge skip: at one slice each decision passes or blocks the next edge.
      - lightload bench at 0.05, 0.15 and 0.4 mA on both rails, tt (rows light_*).
-     - @@R2
+     - open: rows light_load_mean at 0.05, 0.15 and 0.4 mA in the CI configuration, no figure yet (pending light_load_mean).
    * - R3
      - high
      - Every start-up forward-biases switch junctions, and no row limits it.
      - S2's and S3's n-wells on VIN in sw_up; rows startup_cb_min and startup_well_margin;
        the down cell's weak S3 during start-up is not built (pending soft_start_s3).
      - startup bench at three corners.
-     - @@R3
+     - open: as L5.
 
 The review of the first build
 -----------------------------
@@ -183,20 +183,20 @@ The review of the first build
        needed; the DCO ring at 2 f_sw; gear reltol 1e-3 with a 50 ps step cap (the cause of
        "timestep too small" found: NaN in failed Newton attempts); shorter benches.
      - each bench's run time and profile in CI's run (doc/design-notes.md).
-     - @@F1
+     - open: as B4.
    * - F2
      - high
      - Gate drive and harness 1.31 mW at k = 4, 30 MHz; efficiency 53.7% at tt.
      - 12 / 9.1 pF slices with narrower switches and drivers; DCO top near 55 MHz at tt.
      - drive_tb (779 uW); efficiency row at three corners and five mismatch samples.
-     - @@F2
+     - partly closed: efficiency 65.0 / 66.1 / 64.0% in the third build's CI signoff run (2026-12-22); the loss table is not made (pending loss_table).
    * - F3
      - medium
      - The load- and line-step benches stepped while the loop still caught its first load.
      - The step only after both rails' cycle means were inside 3% for 0.2 us, checked in
        benches/measure.py (else void).
      - tests/test_measure.py; loadstep and linestep at three corners.
-     - @@F3
+     - built; the line step (stretch) has no figure at tt and fast_hot yet (pending line_step_supply).
    * - F4
      - medium
      - The efficiency window ignored the energy stored on the capacitors (+-1.3 to +-3.6
@@ -211,20 +211,20 @@ The review of the first build
      - Windows of whole cycles or of the specification's 1 us windows while stopped, checked
        (else void); the noload window holds a refresh of each stopping cell.
      - tests/test_measure.py; regulation at zero load, noload at tt.
-     - @@F5
+     - partly open: no-load current has no figure (the up cell's first refresh comes some 9 us after enable at tt; pending noload_input_current).
    * - F6
      - medium
      - The first high reading dropped to one slice at code 8 whatever the load.
      - Removed: a high reading after a climb keeps the slices.
      - tests/rtl/jescap_ctrl_tb.sv (keep_slices, part_high cases); startup at full load.
-     - @@F6
+     - built; start-up at full load settles in 1.163 us at tt (fourth build, outside CI); slow_cold and fast_hot not run.
    * - F7
      - high
      - The comparator's decision-dependent kickback built up on the divider tap.
      - Sample-and-hold input reset with the latch.
      - offset bench through the divider, 20 fixed-seed samples at three corners.
      - closed at three corners: trimmed offset at most 1.29 mV (tt), 0.82 (slow_cold), 1.49
-       (fast_hot) in the CI signoff run of 2026-12-22; @@F7
+       (fast_hot) in the CI signoff run of 2026-12-22; fourth build (cal_mux without its INP/INN capacitors), 5 samples outside CI: trimmed 0.45 to 1.04 mV at tt and slow_cold.
    * - F8
      - medium
      - signoff refused the offset rows and line_step (no {vdd}, no reason).
@@ -263,7 +263,7 @@ The review of the third build
        (INP's junctions and the hold capacitor still bring REFR's 0.8 V onto a tap at 0 V at
        a cold start, +145 mV).
      - startup at three corners with REFR and TAP saved; the re-enable run at tt.
-     - @@G1
+     - partly closed: startup at no load settles in 0.926 us at tt and 0.956 us at fast_hot (fourth build, outside CI); void at slow_cold, where the cold-start charge on the taps (+120 to +134 mV, tau 0.55 us) holds V20 3.1% low (pending startup); re-enable at tt reads 0 (both rails inside 3% throughout).
    * - G2
      - medium
      - A restarted cell stepped on a stale decision for two to four steps; at slow_cold a
@@ -272,7 +272,7 @@ The review of the third build
        decision comes after the first two power edges); a restarted cell holds its code and
        slices for up to 5 steps while it reads low and takes a high at once.
      - tests/rtl/jescap_ctrl_tb.sv; a light-load refresh at slow_cold.
-     - @@G2
+     - closed at the block and in the controller bench: a light-load refresh at slow_cold stays at one slice and code 4, 3 to 4 steps long (a 2.2 us copy of the lightload deck, 50 uA, outside CI); cosim_tb wakes at k = 1, code 4.
    * - G3
      - medium
      - 59% of a regulation run came before its window (calibration 17%, the catch 30%).
@@ -282,7 +282,7 @@ The review of the third build
        mismatch sample must calibrate. The search did not make the catch faster (the slices
        still follow one a step after three lows).
      - each run's analysis time in CI's run.
-     - @@G3
+     - open: the catch is as before (both rails inside 3% 0.94 / 1.0 us at tt); pending sim_cost.
    * - G4
      - spec
      - The DCO was binary-weighted; the specification names a thermometer-coded DCO.
@@ -290,7 +290,7 @@ The review of the third build
        controller keeps a binary register and outputs the thermometer code (89-bit d_cosim
        vector).
      - dco_tb at three corners; the cost per iteration before and after.
-     - @@G4
+     - closed: f_sw at codes 31 / 16 / 4: 55.25 / 31.11 / 10.72 MHz tt, 37.54 / 22.41 / 8.03 slow_cold, 74.76 / 42.17 / 14.83 fast_hot, every printed step positive (dco_tb); 7% more an iteration in the whole converter, 22% more in a stopped 60 ns copy.
    * - G5
      - spec
      - V13 has two output-capacitor cells (about 0.9 nF); the specification gives 400 pF a rail.
@@ -303,7 +303,7 @@ The review of the third build
      - A regulation run used 16 to 17 of its 20 minutes with eight at once.
      - Every whole-converter run at most 70% of its budget.
      - each run's analysis time in CI's run.
-     - @@G6
+     - open: as B4.
    * - G7
      - doc
      - The review table lacked a severity column and was not where the specification puts it.
@@ -320,4 +320,4 @@ The review of the third build
        controller the codes walk about 1 us longer, and a window that waits for them costs a
        run over its 20-minute budget.
      - tests/test_measure.py known-answer cases; the code in the regulation plot.
-     - @@G8
+     - open: the measurement is built and tested; the regulation window does not wait for it yet (pending regulation_window_settled).
