@@ -200,17 +200,23 @@ class Benches(unittest.TestCase):
         """A code that steps down by one every step_t from `start` until `until`, then holds."""
         return [float(first - int((min(max(x, start), until) - start) / step_t + 1e-6)) for x in t]
 
-    def test_window_starts_once_codes_hold(self):
-        # both codes walk down one step every 40 ns from 0.2 us and hold from 0.8 us; V13 is
-        # 5% low until 0.8 us, 1% low after. The code is within HOLD_STEPS = 2 of its final
-        # value from 0.72 us on, so the window must begin t_hold = 0.3 us later (1.02 us), and
-        # read 1%, not the 5% of the walk
+    def walk_then_hold(self):
+        """Both codes walk down one step every 40 ns from 0.2 us and hold from 0.8 us; V13 is
+        5% low until 0.8 us, 1% low after. Written to wave.txt; returns the wave and its time."""
         wave = self.regulation_wave()
         t = wave["time"]
         wave["code20"] = self.walk(t, 0.2e-6, 0.8e-6, first=24)
         wave["code13"] = self.walk(t, 0.2e-6, 0.8e-6, first=31)
         wave["v13"] = [1.3 * (0.95 if x < 0.8e-6 else 0.99) for x in t]
         write_wave(self.d, "wave.txt", wave)
+        return wave, t
+
+    def test_window_starts_once_codes_hold(self):
+        # both codes walk down one step every 40 ns from 0.2 us and hold from 0.8 us; V13 is
+        # 5% low until 0.8 us, 1% low after. The code is within HOLD_STEPS = 2 of its final
+        # value from 0.72 us on, so the window must begin t_hold = 0.3 us later (1.02 us), and
+        # read 1%, not the 5% of the walk
+        wave, t = self.walk_then_hold()
         write_cfg(self.d, dict(self.cfg_search, t_search=0.1e-6, t_hold=0.3e-6, t1=2e-6))
         out = m.run("regulation", self.d)
         self.assertAlmostEqual(out["window_start_us"], 1.02, delta=0.006)
@@ -220,12 +226,7 @@ class Benches(unittest.TestCase):
     def test_fixed_window_reads_the_walk_and_says_when_the_codes_held(self):
         # the deck names the window's start (t0 = 0.5 us): the window is read from there, walk
         # and all (V13 5% low until 0.8 us), and held_us says the codes held from 1.02 us
-        wave = self.regulation_wave()
-        t = wave["time"]
-        wave["code20"] = self.walk(t, 0.2e-6, 0.8e-6, first=24)
-        wave["code13"] = self.walk(t, 0.2e-6, 0.8e-6, first=31)
-        wave["v13"] = [1.3 * (0.95 if x < 0.8e-6 else 0.99) for x in t]
-        write_wave(self.d, "wave.txt", wave)
+        wave, t = self.walk_then_hold()
         write_cfg(self.d, dict(self.cfg, t_search=0.1e-6, t_hold=0.3e-6, t0=0.5e-6, t1=2e-6))
         out = m.run("regulation", self.d)
         self.assertAlmostEqual(out["window_start_us"], 0.5, delta=1e-9)
