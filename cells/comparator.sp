@@ -16,7 +16,9 @@
 * on REFR) and operation (DCO tap, 50% duty, INP on the tap) trimmed different offsets
 * (benches/offset.sp, tt, sample 2: no trip in the +-4 mV trimmed ramp).
 * Offset budget: raw sigma <= 5 mV; trim range >= +-25 mV, LSB <= 1.5 mV (architecture.md).
-* Measured (benches/cells/comparator_tb.sp, schematic, gear reltol 1e-4, step cap 150 ps; trips
+* Measured with the third build's cal_mux (150 fF on INP and INN; at tt with today's, without
+* them: range 62.9 mV, LSB 1.00 mV, trip at 32 -0.39 mV, decision 1.01 ns) (benches/cells/
+* comparator_tb.sp, schematic, gear reltol 1e-4, step cap 150 ps; trips
 * read as V(TAP) - V(REFR) at the sampling edge):
 *   corner     range (code 0 / 63)        LSB mean / 31-32   trip at 32   decision  I(VDDL)
 *   slow_cold  41.7 mV (+21.8 / -19.9)    0.66 / 0.74 mV     -0.25 mV     1.35 ns   70 uA
