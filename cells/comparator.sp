@@ -2,43 +2,16 @@
 * and an SR output latch, VDDL.
 * Evaluates while CLK is high, resets while it is low; a NOR SR latch behind two inverters
 * holds OUT between decisions. OUT = 1 when V(INP) + trim > V(INN); INP is the divider tap
-* (OUT high = rail high).
-* Input sampling: INP and INN reach the input pair's gates GP and GN through transmission gates
-* that close only while the latch has been in reset for a while (CLK low and the reset clock
-* CKR low) and open as soon as CLK rises, before the tail turns on. Each gate node carries a
-* hold capacitor. The latch's kickback (the tail falling, the drains regenerating) then lands
-* on the hold capacitor alone, and the reset (P, Q, X, Y and the tail T to VDDL) takes it all
-* back before the gates close again, so the charge the tap and REFR exchange with the
-* comparator does not depend on the decision, nor on how often or how long it decides.
-* Without it, the pair's gate charge (about 18 fC a side in evaluation) came from the tap and
-* REFR: the sampling instant saw them raised by the mean held charge over C (+6 mV on REFR at
-* 200 MHz, rising with the clock's duty), so calibration (CMPCK, rare decisions, both inputs
-* on REFR) and operation (DCO tap, 50% duty, INP on the tap) trimmed different offsets
-* (benches/offset.sp, tt, sample 2: no trip in the +-4 mV trimmed ramp).
-* Offset budget: raw sigma <= 5 mV; trim range >= +-25 mV, LSB <= 1.5 mV (architecture.md).
-* Measured with the third build's cal_mux (150 fF on INP and INN; at tt with today's, without
-* them: range 62.9 mV, LSB 1.00 mV, trip at 32 -0.39 mV, decision 1.01 ns) (benches/cells/
-* comparator_tb.sp, schematic, gear reltol 1e-4, step cap 150 ps; trips
-* read as V(TAP) - V(REFR) at the sampling edge):
-*   corner     range (code 0 / 63)        LSB mean / 31-32   trip at 32   decision  I(VDDL)
-*   slow_cold  41.7 mV (+21.8 / -19.9)    0.66 / 0.74 mV     -0.25 mV     1.35 ns   70 uA
-*   tt         63.3 mV (+33.1 / -30.2)    1.00 / 1.21 mV     -0.32 mV     1.21 ns   72 uA
-*   fast_hot   86.8 mV (+45.2 / -41.6)    1.38 / 1.44 mV     -0.58 mV     0.84 ns   87 uA
-* (tt from the bench's earlier timeline, 0.8 mV a decision at codes 31 and 32; decision time:
-* CKC rising to OUT at 50% with the tap 5 mV from REFR, the slower edge; I(VDDL) at 250 MHz,
-* 60 uA at tt before CPP/CPQ and the skewed inverters.)
-* The range at slow_cold falls short of +-25 mV: the trim's effect scales with the input pair's
-* overdrive and with the part of X's fall during which the trim channels stay inverted, both
-* smallest at slow_cold, and the LSB at fast_hot leaves no room to enlarge the unit (open).
-* At the whole converter's tolerance (gear reltol 1e-3, xtrtol 7, rshunt 1e10, 150 ps cap) the
-* decisions matched those at reltol 1e-4 (see CPP/CPQ below).
-* Trim: offset-binary code TRIM5..TRIM0. Each bit is an lv nmos capacitor, gate on the INP
-* side's integrating node X, source and drain on its (buffered) TRIM line: a low line leaves
-* the channel inverted while X falls (full gate capacitance), a high line keeps it off
-* (overlap only); a twin on node Y sits on the inverted line.
-* A higher code therefore unloads X and loads Y (whose units sit on the inverted lines), X
-* falls sooner and OUT = 1 is favoured: trim(code) rises with the code. At code 31 X carries
-* 32 units on and Y 31, at code 32 the reverse, so the trim is zero between codes 31 and 32.
+* (OUT high = rail high). INP and INN are sampled onto hold capacitors while the latch is in
+* reset, and the gates open before the tail turns on, so the latch's kickback lands on the hold
+* capacitors alone and the charge the tap exchanges does not depend on the decision.
+* Trim: offset-binary TRIM5..TRIM0, lv nmos capacitors on X (on the lines) and Y (on the
+* inverted lines): a higher code unloads X and loads Y, so trim(code) rises with the code and is
+* zero between codes 31 and 32.
+* Offset budget: raw sigma <= 5 mV; trim range >= +-25 mV, LSB <= 1.5 mV. Measured at tt
+* (benches/cells/comparator_tb.sp, schematic): range 62.9 mV, LSB 1.00 mV, trip at code 32
+* -0.39 mV, decision 1.01 ns. Open: the range at slow_cold, 41.7 mV (pending
+* comparator_trim_range).
 .subckt comparator VDDL VSS CLK INP INN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 OUT
 
 * clock: CLK -> CKN -> CKD -> CKDN -> CKI, four stages (~100 ps at tt) so that the input

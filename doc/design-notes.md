@@ -774,3 +774,22 @@ light loads and the unload steps.
   minutes: a whole `signoff run` cannot end inside CI's time on this machine, whatever the
   budget of a run. The figures of this build in README and signoff/pending come from runs of
   a copy of the configuration with its time-outs tripled (build/, not kept), named as such.
+
+## Comparator: history moved from the cell file
+- **Why the inputs are sampled.** Without the sample-and-hold, the pair's gate charge (about
+  18 fC a side in evaluation) came from the tap and REFR: the sampling instant saw them raised
+  by the mean held charge over C (+6 mV on REFR at 200 MHz, rising with the clock's duty), so
+  calibration (CMPCK, rare decisions, both inputs on REFR) and operation (DCO tap, 50% duty, INP
+  on the tap) trimmed different offsets (benches/offset.sp, tt, sample 2: no trip in the
+  +-4 mV trimmed ramp).
+- **comparator_tb with the third build's cal_mux** (150 fF on INP and INN; schematic, gear
+  reltol 1e-4, step cap 150 ps; trips read as V(TAP) - V(REFR) at the sampling edge): range
+  (code 0 / 63) 41.7 mV (+21.8 / -19.9) at slow_cold, 63.3 mV (+33.1 / -30.2) at tt, 86.8 mV
+  (+45.2 / -41.6) at fast_hot; LSB mean / at 31-32 0.66 / 0.74, 1.00 / 1.21, 1.38 / 1.44 mV;
+  trip at code 32 -0.25, -0.32, -0.58 mV; decision 1.35, 1.21, 0.84 ns (CKC rising to OUT at
+  50% with the tap 5 mV from REFR, the slower edge); I(VDDL) at 250 MHz 70, 72, 87 uA (60 uA at
+  tt before CPP/CPQ and the skewed inverters). The range at slow_cold falls short of +-25 mV:
+  the trim's effect scales with the input pair's overdrive and with the part of X's fall
+  during which the trim channels stay inverted, both smallest at slow_cold, and the LSB at
+  fast_hot leaves no room to enlarge the unit. At the whole converter's tolerance (gear reltol
+  1e-3, xtrtol 7, rshunt 1e10, 150 ps cap) the decisions matched those at reltol 1e-4.
