@@ -1,25 +1,11 @@
 * sw_down: one unit slice of a down-cell phase (2:1, VIN/VSS -> V13), VIN domain.
 * Phase A (PA high): S1 VIN-CT, S2 CB-V13 closed.  Phase B (PB high): S3 CT-V13, S4 CB-VSS.
-* SLICE low holds all four switches open.  PA/PAB, PB/PBB come from nonoverlap (shared by
-* the 4 slices of a phase); the final drivers below combine them with SLICE in one stage.
-* Sizing: with 6 pF a slice the cell's output resistance was set by the flying capacitor
-* (slow-switching limit about 1/(8 C f k) = 174 ohm at 30 MHz, k = 4) and the switches were
-* wider than it needed.  With 12 pF a slice (cfly_down) the switches are 0.55x the first
-* cut (about 530 ohm each at tt) for a lower output resistance at the same 30 MHz, and the
-* gate charge, the drivers and their input load on nonoverlap all fall with them.
-* On-resistance per um of width at the operating bias (kit models, tt, Vds 50 mV):
-*   hv pmos l 0.40, Vgs -3.3 V, source on VIN:       ~4.3 kohm um
-*   hv nmos l 0.45, Vgs  3.3 V, source on VSS:       ~1.5 kohm um
-*   hv nmos l 0.45, Vgs  2.0 V, source on V13 1.3 V: ~2.6 kohm um (body effect, bulk on VSS)
-* Measured (benches/cells/downcell_tb.sp, tt, schematic, 4 slices, 30 MHz, 1.5 mA, trap
-* reltol 1e-3): r_out 153 ohm, ripple 14.4 mV, efficiency 72.8% at V13 1.419 V (first cut
-* with 6 pF and the wider switches: 178 ohm, 22.2 mV, 66.1% at 1.382 V).  With the
-* make-edge drivers halved and the harness of the same round (gear reltol 1e-3 on a copy):
-* r_out 153.4 -> 156.3 ohm, ripple 16.5 -> 14.7 mV, efficiency 72.86 -> 73.92% at V13
-* 1.4194 -> 1.4152 V; the slower closing edges cost a little conduction time.
-* Not done: S3 on a gate of its own swinging V13..VIN (its source sits on V13).  It saves
-* about 0.1 pJ a slice a cycle at these widths (S3 gate about 16 fF, 1.3 V less swing) for
-* four more devices a slice (a second NOR), about +25% of the slice's simulation cost.
+* SLICE low holds all four switches open; one stage of final drivers per gate.
+* On-resistance per um of width at the operating bias (kit models, tt, Vds 50 mV): hv pmos
+* l 0.40 at Vgs -3.3 V 4.3 kohm um; hv nmos l 0.45 at Vgs 3.3 V, source on VSS, 1.5 kohm um;
+* at Vgs 2.0 V, source on V13, 2.6 kohm um.  Measured with cfly_down (benches/cells/
+* downcell_tb.sp, tt, 4 slices, 30 MHz, 1.5 mA): r_out 156 ohm, ripple 14.7 mV, efficiency
+* 73.9%.
 .subckt sw_down VIN V13 VSS CT CB PA PAB PB PBB SLICE
 * ---- power switches -------------------------------------------------------------------
 * S1: pmos, source VIN, full 3.3 V drive: 4.3 kohm um / 8 um = 540 ohm.
@@ -28,19 +14,14 @@ XS1 CT G1 VIN VIN sg13_hv_pmos w=8u l=0.40u ng=3
 XS2 CB G2 V13 VSS sg13_hv_nmos w=5u l=0.45u ng=2
 * S3: nmos, source on V13, same bias as S2: 5 um.
 XS3 CT G34 V13 VSS sg13_hv_nmos w=5u l=0.45u ng=2
-* S4: nmos, source on VSS (Vgs 3.3 V): 10 um = 150 ohm, 2x S3's width as in the first cut
-*     (17 um against 9 um gave at least 3x S3's conductance at every corner, 16 um 2.94x at
-*     fast_hot; benches/cells/sw_tb.sp prints ratio_g4_g3_dw), so the phase-B divider
-*     S3/S4 keeps CB near VSS (about -0.7 V / 4 static for a 0.7 V step across C_fly).
-*     The lowest CB is set otherwise: in the dead time before phase A, CT and CB float, and
-*     the falling gates of S3/S4 and of S1 couple them down together (-0.27 V at tt,
-*     benches/cells/sw_tb.sp).  A much wider S4 does not help (22 um: -0.273 V, more gate
-*     coupling).
+* S4: nmos, source on VSS (Vgs 3.3 V): 10 um = 150 ohm, 2x S3's width
+*     (at least 3x S3's conductance at every corner: benches/cells/sw_tb.sp,
+*     ratio_g4_g3_dw), so the phase-B divider S3/S4 keeps CB near VSS; wider does not lift
+*     the lowest CB, which the gates' coupling in the dead time sets (sw_tb).
 XS4 CB G34 VSS VSS sg13_hv_nmos w=10u l=0.45u ng=4
 * ---- final drivers (one stage from PA/PB to each gate) --------------------------------
-* Break edges (a switch opening) keep the first cut's time scaled with the switch (0.55x):
-* they must end well inside the dead time.  Make edges (a switch closing) are half that
-* again: a closing edge only has to finish well inside the 16.7 ns phase, and a slower one
+* Break edges (a switch opening) must end well inside the dead time; make edges (a switch
+* closing) are half as strong: a closing edge only has to finish well inside the 16.7 ns phase, and a slower one
 * loads PA/PAB/PBB less (the nonoverlap outputs' energy a cycle), softens the current step
 * into the flying capacitor, and widens the break-before-make gap at the gates
 * (benches/cells/nonoverlap_tb.sp, gate_gap_min_ns, slow_cold: 1.05 -> 1.41 ns with the

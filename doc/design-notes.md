@@ -793,3 +793,19 @@ light loads and the unload steps.
   during which the trim channels stay inverted, both smallest at slow_cold, and the LSB at
   fast_hot leaves no room to enlarge the unit. At the whole converter's tolerance (gear reltol
   1e-3, xtrtol 7, rshunt 1e10, 150 ps cap) the decisions matched those at reltol 1e-4.
+
+## sw_down: history moved from the cell file
+- With 6 pF a slice the cell's output resistance was set by the flying capacitor (slow-
+  switching limit about 1/(8 C f k) = 174 ohm at 30 MHz, k = 4) and the switches were wider
+  than it needed; with 12 pF a slice the switches are 0.55x the first cut (about 530 ohm each
+  at tt). downcell_tb (tt, 4 slices, 30 MHz, 1.5 mA, trap 1e-3): r_out 153 ohm, ripple
+  14.4 mV, efficiency 72.8% at 1.419 V (first cut with 6 pF and the wider switches: 178 ohm,
+  22.2 mV, 66.1% at 1.382 V); with the make-edge drivers halved (gear 1e-3 on a copy) r_out
+  153.4 -> 156.3 ohm, ripple 16.5 -> 14.7 mV, efficiency 72.86 -> 73.92%.
+- S4 at 17 um against S3's 9 um gave at least 3x S3's conductance at every corner, 16 um
+  2.94x at fast_hot (sw_tb); the 0.55x slice keeps the ratio. In the dead time before phase
+  A, CT and CB float and the falling gates of S3/S4 and of S1 couple them down together
+  (-0.27 V at tt, sw_tb); a much wider S4 does not help (22 um: -0.273 V, more gate coupling).
+- Not done: S3 on a gate of its own swinging V13..VIN (its source sits on V13). It saves about
+  0.1 pJ a slice a cycle (S3 gate about 16 fF, 1.3 V less swing) for four more devices a
+  slice, about +25% of the slice's simulation cost.
