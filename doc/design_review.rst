@@ -33,7 +33,7 @@ The plan's review
      - Unit slices (k = 1..4 a phase, SLICE enables through ls_hv), gears in the controller,
        phases in quadrature, the edge skip.
      - regulation bench, ripple rows at three corners and five mismatch samples; slices printed.
-     - open: V13 ripple 70.8 / 56.3 / 75.7 mV and V20 75.4 / 54.6 / 104.8 mV (tt / slow_cold / fast_hot) in the third build's CI signoff run (2026-12-22), rows 60 and 80; each up-cell edge at four slices pulls V13 down 30 to 50 mV (pending v13_ripple, v20_ripple).
+     - open: V13 ripple 70.8 / 56.3 / 75.7 mV and V20 75.4 / 54.6 / 104.8 mV (tt / slow_cold / fast_hot) in the third build's CI signoff run (2026-12-22), rows 60 and 80; fourth build outside CI: V13 59.2 / 56.6 / 97.6 mV, V20 83.8 / 58.4 / 104.4 mV; each up-cell edge at four slices pulls V13 down 30 to 50 mV (pending v13_ripple, v20_ripple).
    * - O2
      - medium
      - Comparators on a free-running CLK sample the ripple at one phase: cycle means shift up to
@@ -113,7 +113,7 @@ The plan's review
      - Start-up overshoot at no load cannot bleed off within 4 us.
      - A full-high run of steps pushes the code down by 4 a step (tests/rtl/jescap_ctrl_tb.sv).
      - startup at no load, three corners.
-     - partly closed: start-up at no load settles in 0.926 us at tt and 0.956 us at fast_hot (fourth build, outside CI); slow_cold void (G1).
+     - partly closed: start-up at no load settles in 0.924 us at tt and 0.956 us at fast_hot (fourth build, outside CI); slow_cold void (G1).
    * - B4
      - CI
      - The CI time budget did not close.
@@ -126,7 +126,7 @@ The plan's review
      - The load-step margin was overstated: V13 excursion 150 to 230 mV.
      - Push-up after consecutive lows; edge skip.
      - loadstep bench at three corners.
-     - closed on the schematic in the third build's CI signoff run (2026-12-22): V13 moves 50.8 / 34.8 / 52.2 mV (row 200); fourth build at tt, outside CI: 45.2 mV.
+     - closed on the schematic in the third build's CI signoff run (2026-12-22): V13 moves 50.8 / 34.8 / 52.2 mV (row 200); fourth build outside CI: 63.8 mV at tt, 87.1 mV at fast_hot.
 
 The second review of the plan
 -----------------------------
@@ -263,7 +263,7 @@ The review of the third build
        (INP's junctions and the hold capacitor still bring REFR's 0.8 V onto a tap at 0 V at
        a cold start, +145 mV).
      - startup at three corners with REFR and TAP saved; the re-enable run at tt.
-     - partly closed: startup at no load settles in 0.926 us at tt and 0.956 us at fast_hot (fourth build, outside CI); void at slow_cold, where the cold-start charge on the taps (+120 to +134 mV, tau 0.55 us) holds V20 3.1% low (pending startup); re-enable at tt reads 0 (both rails inside 3% throughout).
+     - partly closed: startup at no load settles in 0.924 us at tt and 0.956 us at fast_hot (fourth build, outside CI); void at slow_cold, where the cold-start charge on the taps (+120 to +134 mV, tau 0.55 us) holds V20 3.1% low (pending startup); re-enable at tt reads 0 (both rails inside 3% throughout).
    * - G2
      - medium
      - A restarted cell stepped on a stale decision for two to four steps; at slow_cold a

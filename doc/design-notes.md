@@ -809,3 +809,24 @@ light loads and the unload steps.
 - Not done: S3 on a gate of its own swinging V13..VIN (its source sits on V13). It saves about
   0.1 pJ a slice a cycle (S3 gate about 16 fF, 1.3 V less swing) for four more devices a
   slice, about +25% of the slice's simulation cost.
+
+## Fourth build: run times of its whole-converter benches (runs outside CI)
+`signoff sim` on a copy of signoff/jescap.toml with its time-outs tripled, eight runs at once
+on this build's machine (doc/design-notes.md above: 2.4x the third build's cost an
+iteration), schematic, from each run's `rusage all`:
+
+| Bench, load, corner | Simulated | Points (accepted + rejected) / iterations | Analysis | ms an iteration | At 6.2 ms |
+|---|---|---|---|---|---|
+| regulation 1 / 1 mA, tt | 1.89 us | 44083 / 154404 | 2355 s | 15.3 | 957 s |
+| regulation 1 / 1 mA, slow_cold | 1.89 us | 42402 / 146795 | 2223 s | 15.1 | 910 s |
+| regulation 1 / 1 mA, fast_hot | 1.89 us | 45037 / 158035 | 2419 s | 15.3 | 980 s |
+| regulation 0 / 0, tt | 2.79 us | 60159 / 144431 | 2257 s | 15.6 | 895 s |
+| regulation 0 / 1 mA, tt | 1.89 us | 42550 / 136771 | 2086 s | 15.3 | 848 s |
+| loadstep, tt | 2.01 us | 45486 / 151277 | 2313 s | 15.3 | 938 s |
+| loadstep, fast_hot | 2.01 us | 47085 / 161391 | 2482 s | 15.4 | 1001 s |
+| startup, no load, tt | 2.1 us | 46621 / 137582 | 2080 s | 15.1 | 853 s |
+
+Profile: 23.3 points a ns and 3.5 iterations a point (regulation 1 / 1 mA, tt); 21.6 points a
+ns and 2.4 iterations a point with both cells stopped (0 / 0). Even at the third build's
+machine's rate each run is 14 to 17 minutes, over the 14-minute (70%) aim and, for regulation,
+the 10-minute aim (pending sim_cost).
