@@ -552,13 +552,18 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(out["well_margin_mv"], 400.0)
 
 
-    def test_startup_not_settled_is_void_but_junctions_stand(self):
+    def write_unsettled_startup(self):
+        """A start-up whose V13 stays 23% low, with its lowest V(CB) -350 mV and its nodes
+        1 V below their well."""
         t = grid(2e-6)
         write_wave(self.d, "wave0.txt", {
             "time": t, "v20": [2.0] * len(t), "v13": [1.0] * len(t),
             "cka20": clock(t), "cka13": clock(t), "cb_d1": [-0.35] * len(t),
             "cbw_u1": [-1.0] * len(t)})
         write_cfg(self.d, dict(self.cfg, t_en=0.0, runs=1))
+
+    def test_startup_not_settled_is_void_but_junctions_stand(self):
+        self.write_unsettled_startup()
         with self.assertRaises(m.PartlyVoid) as cm:
             m.run("startup", self.d)
         self.assertNotIn("settle_us", cm.exception.figures)
@@ -566,12 +571,7 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(cm.exception.figures["well_margin_mv"], 1000.0)
 
     def test_startup_void_prints_junctions_only(self):
-        t = grid(2e-6)
-        write_wave(self.d, "wave0.txt", {
-            "time": t, "v20": [2.0] * len(t), "v13": [1.0] * len(t),
-            "cka20": clock(t), "cka13": clock(t), "cb_d1": [-0.35] * len(t),
-            "cbw_u1": [-1.0] * len(t)})
-        write_cfg(self.d, dict(self.cfg, t_en=0.0, runs=1))
+        self.write_unsettled_startup()
         import contextlib
         import io
         buf = io.StringIO()
