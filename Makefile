@@ -6,7 +6,8 @@
 #   make lightload  the light-load rows' points at tt, one at a time (signoff sim)
 #   make unload     the 1-to-0 mA steps at tt, outside CI: their 3.2 us runs exceed a run's
 #                   20-minute budget, so no row of the configuration runs them yet
-#   make plots      doc/regulation_tt.png from the regulation run (`make regulation` first;
+#   make plots      doc/regulation_tt.png and doc/startup_tt.png from the regulation and startup
+#                   runs at tt (`make regulation` and a startup `signoff sim` first;
 #                   needs numpy and matplotlib, which CI does not use)
 #   make unit       unit tests: measurement code (tests/test_*.py) and the controller bench
 #   make test       what CI runs: clean build, unit tests, `signoff run` on each configuration
@@ -54,9 +55,12 @@ regulation: rtl
 	signoff sim signoff/jescap.toml regulation --corner tt --samples 0 --at i20=1e-3 --at i13=1e-3
 
 REG_TT := build/signoff/jescap.sim.regulation/spec/regulation/tt_i13_0.001_i20_0.001
+ST_TT := build/signoff/jescap.sim.startup/spec/startup/tt
 plots:
 	python3 benches/plot_regulation.py $(REG_TT) doc/regulation_tt.png \
-	  "regulation bench, tt, 1 mA / 1 mA, schematic: V20, V13 and active slices (window shaded)"
+	  "regulation, tt, 1 mA / 1 mA, schematic"
+	python3 benches/plot_startup.py $(ST_TT) doc/startup_tt.png \
+	  "startup, tt, no load, schematic"
 
 lightload: rtl
 	for i in 5e-5 1.5e-4 4e-4; do \

@@ -19,23 +19,30 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
-def main(argv):
-    if len(argv) < 3:
-        sys.exit(__doc__)
-    run, out = argv[1], argv[2]
-    title = argv[3] if len(argv) > 3 else os.path.basename(os.path.normpath(run))
-    with open(os.path.join(run, "wave.txt")) as f:
+def read_run(run, wave, need):
+    """The columns of a run folder's wave file ({name: array}) and its cfg.txt ({key: value});
+    exits naming the first column in `need` that the file lacks."""
+    with open(os.path.join(run, wave)) as f:
         names = [n.lower() for n in f.readline().split()]
         data = np.loadtxt(f)
     col = {n: data[:, i] for i, n in enumerate(names)}
-    for need in ("time", "v20", "v13", "k20", "k13", "code20", "code13"):
-        if need not in col:
-            sys.exit(f"plot_regulation: {run}/wave.txt has no column {need}")
+    for name in need:
+        if name not in col:
+            sys.exit(f"{run}/{wave} has no column {name}")
     cfg = {}
     with open(os.path.join(run, "cfg.txt")) as f:
         for line in f:
             k, _, v = line.partition("=")
             cfg[k.strip()] = float(v)
+    return col, cfg
+
+
+def main(argv):
+    if len(argv) < 3:
+        sys.exit(__doc__)
+    run, out = argv[1], argv[2]
+    title = argv[3] if len(argv) > 3 else os.path.basename(os.path.normpath(run))
+    col, cfg = read_run(run, "wave.txt", ("time", "v20", "v13", "k20", "k13", "code20", "code13"))
     t = col["time"] * 1e6
     fig, ax = plt.subplots(4, 1, figsize=(8, 7.5), sharex=True)
     for a, name, target in ((ax[0], "v20", 2.0), (ax[1], "v13", 1.3)):
