@@ -66,7 +66,7 @@ The plan's review
      - One restart edge at light load overshoots 3%; no-load means stay out for 10 to 30 us.
      - One slice at light load; a high reading skips the next power edge in the DCO.
      - regulation at i20 = 0 and i13 = 0 at three corners; startup at no load.
-     - partly open: zero load read 1.23% / 1.39% (V20 / V13) at tt and 1.04% / 1.36% at slow_cold on the waveforms of the third build's CI signoff run (2026-12-22); the one-rail-loaded points have no figure in a CI run (pending v20_mean, v13_mean).
+     - partly open: zero load read 1.23% / 1.39% (V20 / V13) at tt and 1.04% / 1.36% at slow_cold on the waveforms of the third build's CI signoff run (2026-12-22); fourth build outside CI: 1.29% / 1.35% tt, 1.08% / 1.32% slow_cold, 2.15% / 1.04% fast_hot at zero load, 1.28% / 1.11% at V20 0 / V13 1 mA (tt); no figure in a CI run of this build (pending v20_mean, v13_mean).
    * - L2
      - high
      - EN at 1.2 V could not force the VIN-domain switches open; a stopped cell kept a phase
@@ -126,7 +126,7 @@ The plan's review
      - The load-step margin was overstated: V13 excursion 150 to 230 mV.
      - Push-up after consecutive lows; edge skip.
      - loadstep bench at three corners.
-     - closed on the schematic in the third build's CI signoff run (2026-12-22): V13 moves 50.8 / 34.8 / 52.2 mV (row 200); fourth build outside CI: 63.8 mV at tt, 87.1 mV at fast_hot.
+     - closed on the schematic in the third build's CI signoff run (2026-12-22): V13 moves 50.8 / 34.8 / 52.2 mV (row 200); fourth build outside CI: 63.8 / 45.8 / 87.1 mV (tt / slow_cold / fast_hot).
 
 The second review of the plan
 -----------------------------

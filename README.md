@@ -55,32 +55,37 @@ time-outs tripled, one run a bench and corner, eight at once; schematic):
 | efficiency (at least 55%) | regulation, 1 mA / 1 mA | 65.7% | 68.3% | 65.4% |
 | v13_ripple (at most 60 mV) | regulation, 1 mA / 1 mA | 59.2 mV | 56.6 mV | 97.6 mV: missed |
 | v20_ripple (at most 80 mV) | regulation, 1 mA / 1 mA | 83.8 mV: missed | 58.4 mV | 104.4 mV: missed |
-| v20_mean / v13_mean, zero load | regulation, 0 / 0 | 1.29% / 1.35% | not run | not run |
-| v13_mean, V20 0 / V13 1 mA | regulation, 0 / 1 mA | void: 7 down-cell cycles in the 0.8 us window (8 asked) | not run | not run |
-| loadstep_excursion (at most 200 mV) | loadstep, V20 0.1 to 1 mA | 63.8 mV | not run | 87.1 mV |
-| loop_stability / loadstep_recovery (within 2 us) | loadstep | 0.67 / 0 us | not run | 0.56 / 0.59 us |
+| v20_mean / v13_mean, zero load | regulation, 0 / 0 | 1.29% / 1.35% | 1.08% / 1.32% | 2.15% / 1.04% |
+| v20_mean / v13_mean, V20 0 / V13 1 mA | regulation, 0 / 1 mA | 1.28% / 1.11% (1.0 us window; V13 ripple 62.2 mV) | not run | not run |
+| loadstep_excursion (at most 200 mV) | loadstep, V20 0.1 to 1 mA | 63.8 mV | 45.8 mV | 87.1 mV |
+| loop_stability / loadstep_recovery (within 2 us) | loadstep | 0.67 / 0 us | 0.41 / 0 us | 0.56 / 0.59 us |
 | startup (within 4 us), no load | startup | 0.924 us; V(CB) -334.6 mV (row -300), well margin -136 mV | void (runs to 2.3 us) | 0.956 us (runs to 2.3 us) |
+| startup_full (within 4 us) | startup, full = 1 | 1.163 us (runs to 2.3 us) | void: V20 outside 3% at the end; V(CB) -263 mV | 1.126 us; V(CB) -383 mV |
+| function_mismatch | regulation, 1 mA / 1 mA, tt, sample 1 | 1.34% (V13), 0.82% (V20); efficiency 65.8%; ripple 68.5 / 90.4 mV | | |
 
 Every regulation window above was read while the codes still moved (code range in the window:
 up cell 6 to 21, down cell 20 to 27 at tt; held_us, where the codes first held, 1.545 us at
 slow_cold and none inside the run at tt and fast_hot). Analysis times in those runs (eight at
 once): regulation 1 mA / 1 mA 2223 to 2419 s (1.89 us; 146795 to 158035 iterations, 23.3
 points a ns and 3.5 iterations a point at tt, 15.3 ms an iteration), zero-load regulation
-2257 s (2.79 us), load step 2314 / 2482 s (2.01 us), start-up 2080 s (2.1 us): each over the
+2257 to 2512 s (2.79 us), one rail loaded 2502 s (2.09 us), load step 2314 to 2536 s
+(2.01 us), start-up 2080 to 2319 s (2.1 us), mismatch sample 2560 s: each over the
 20-minute budget here; 14 to 17 minutes at the 6.2 ms an iteration of the third build's machine.
 
 Start-up, further runs of the deck to 2.3 us outside CI (schematic): void at slow_cold (V20
-held 3.1% low by the cold-start charge on the taps); full load 1.163 us at tt; re-enable at tt:
-both rails inside 3% throughout; lowest V(CB) -261 / -366 mV at slow_cold / fast_hot (row
+held 3.1% low by the cold-start charge on the taps); re-enable at tt: both rails inside 3%
+throughout; lowest V(CB) -261 / -366 mV at slow_cold / fast_hot (row
 -300); well margin -126 / -144 mV (row -300). Offset through the divider
 after the sensing change (offset bench, 5 samples at tt and slow_cold): trimmed 0.45 to
 1.04 mV (row 2), raw up to 5.2 mV.
 
-![regulation at tt](doc/regulation_tt.png)
+![regulation at tt](doc/regulation_tt.png) ![start-up at tt](doc/startup_tt.png)
 
 doc/regulation_tt.png: V20, V13, each cell's active slices and DCO code over time in the
 fourth build's regulation run at tt, 1 mA / 1 mA, outside CI (the table's run; made by
-benches/plot_regulation.py); the shaded span is the measurement window.
+benches/plot_regulation.py); the shaded span is the measurement window. doc/startup_tt.png: V20, V13 and each rail's trip
+point (the rail voltage at which its tap would equal its reference replica) over the no-load
+start-up at tt of the table (benches/plot_startup.py).
 
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C) unless a
 corner is named, each from the block bench named (`signoff sim benches/cells/blocks.toml NAME

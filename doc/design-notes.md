@@ -752,6 +752,10 @@ light loads and the unload steps.
   before): the third build's load step took 1065 to 1161 s of analysis in CI's run, and the
   thermometer code adds about 7% an iteration, which put fast_hot's run near its 20-minute
   budget. V20's recovery reads about 0.6 us at tt with the restarted cell's wake.
+- **A cell running alone needs a longer window.** With V20 at 0 and V13 at 1 mA the down
+  cell made 7 cycles in the 0.8 us window at tt (8 asked: void); the window is 1.0 us where
+  one cell runs alone, and the same point then reads 1.28% (V20) and 1.11% (V13) with 9
+  down-cell cycles (regulation, tt, outside CI).
 - **The unload rows are not in the CI configuration.** benches/unload.sp runs 3.2 us (its
   step at 1.2 us and 2 us after it for the row's 2 us), over a run's 20-minute budget; `make
   unload` runs it outside CI (pending unload_recovery).
@@ -825,6 +829,11 @@ iteration), schematic, from each run's `rusage all`:
 | loadstep, tt | 2.01 us | 45486 / 151277 | 2313 s | 15.3 | 938 s |
 | loadstep, fast_hot | 2.01 us | 47085 / 161391 | 2482 s | 15.4 | 1001 s |
 | startup, no load, tt | 2.1 us | 46621 / 137582 | 2080 s | 15.1 | 853 s |
+| startup, no load, tt (a second run) | 2.1 us | - / 137582 | 2319 s | 16.9 | 853 s |
+| loadstep, slow_cold | 2.01 us | - / 153365 | 2536 s | 16.5 | 951 s |
+| regulation 0 / 0, fast_hot | 2.79 us | - / 147932 | 2512 s | 17.0 | 917 s |
+| regulation 0 / 1 mA, tt, 1.0 us window | 2.09 us | - / 151833 | 2502 s | 16.5 | 941 s |
+| regulation 1 / 1 mA, tt, mismatch sample 1 | 1.89 us | - / 155711 | 2560 s | 16.4 | 965 s |
 
 Profile: 23.3 points a ns and 3.5 iterations a point (regulation 1 / 1 mA, tt); 21.6 points a
 ns and 2.4 iterations a point with both cells stopped (0 / 0). Even at the third build's
