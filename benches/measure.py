@@ -270,13 +270,19 @@ def code_steps(t, code, name):
     return kept
 
 
-def code_span(steps, a, b):
-    """Highest less lowest code over [a, b], from code_steps."""
+def code_range(steps, a, b):
+    """Lowest and highest code over [a, b], from code_steps (the value held at a counts)."""
     times = [x for x, _ in steps]
     i = max(0, bisect.bisect_right(times, a) - 1)
     j = bisect.bisect_right(times, b)
     vals = [c for _, c in steps[i:j]]
-    return max(vals) - min(vals)
+    return min(vals), max(vals)
+
+
+def code_span(steps, a, b):
+    """Highest less lowest code over [a, b], from code_steps."""
+    low, high = code_range(steps, a, b)
+    return high - low
 
 
 def runs_through(edges, a, b):
@@ -400,10 +406,7 @@ def regulation(tab, cfg):
         out["efficiency_pct"] = efficiency_pct(tab, cfg, t0, t1)
     for name in ("code20", "code13"):
         steps = code_steps(t, column(tab, name), name)
-        times = [x for x, _ in steps]
-        i = max(0, bisect.bisect_right(times, t0) - 1)
-        vals = [c for x, c in steps[i:] if x <= t1]
-        out[f"{name}_min"], out[f"{name}_max"] = min(vals), max(vals)
+        out[f"{name}_min"], out[f"{name}_max"] = code_range(steps, t0, t1)
     return out
 
 
