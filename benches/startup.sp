@@ -9,7 +9,8 @@
 * read as shorter than it was. t_run holds about 0.5 us after the settling with the full load
 * (1.7 us: settled at 1.16 us at tt); at no load the cells stop once the rails are up (0.95 us
 * at tt) and a stopped cell's first window closes 1 us later (benches/measure.py), so t_run
-* is 2.1 us there. Both keep a run near 13 minutes of analysis with eight runs at once.
+* is 2.1 us there: about 137600 Newton iterations at tt, no load (14 minutes at the third
+* build's machine's 6.2 ms an iteration; 2080 to 2319 s with eight runs at once on this build's).
 * Prints (benches/measure.py): settle_us (the later rail, from the last EN rise), cb_min_mv
 * (the lowest V(CB) of every slice of both cells) and well_margin_mv (the least margin of
 * V(CB) or V(CT) below VIN, the n-well of the pmos switches S1, S2 and S3, over every slice);
