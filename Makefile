@@ -3,9 +3,11 @@
 #   make test-rtl   self-checking Icarus bench of the controller (tests/rtl/)
 #   make cosim      d_cosim smoke deck at tt (benches/cells/cosim_tb.sp, signoff sim)
 #   make regulation the main job: the regulation bench at tt, both rails at 1 mA, its figures
-#   make lightload  the light-load rows' points at tt, one at a time (signoff sim)
+#   make lightload  the light-load rows' points at tt, one at a time (signoff sim, outside CI)
 #   make unload     the 1-to-0 mA steps at tt, outside CI: their 3.2 us runs exceed a run's
 #                   20-minute budget, so no row of the configuration runs them yet
+#   make extra      the project's rows that CI does not run (benches/extra.toml): start-up with
+#                   the full load and a re-enable, the unequal loads (signoff sim, outside CI)
 #   make plots      doc/regulation_tt.png and doc/startup_tt.png from the regulation and startup
 #                   runs at tt (`make regulation` and a startup `signoff sim` first;
 #                   needs numpy and matplotlib, which CI does not use)
@@ -26,7 +28,7 @@ BUILD      := build/rtl
 RTL_SRC    := rtl/jescap_ctrl.sv rtl/jescap_cosim.sv
 TB_SRC     := tests/rtl/jescap_ctrl_tb.sv
 
-.PHONY: all rtl test-rtl cosim clean regulation lightload unload plots unit test
+.PHONY: all rtl test-rtl cosim clean regulation lightload unload extra plots unit test
 
 all: rtl
 
@@ -64,11 +66,19 @@ plots:
 
 lightload: rtl
 	for i in 5e-5 1.5e-4 4e-4; do \
-	  signoff sim signoff/jescap.toml lightload --corner tt --samples 0 --at ild=$$i || exit 1; done
+	  signoff sim benches/extra.toml lightload --corner tt --samples 0 --at ild=$$i || exit 1; done
 
 unload: rtl
 	for r in 20 13; do \
-	  signoff sim signoff/jescap.toml unload --corner tt --samples 0 --at unload=$$r || exit 1; done
+	  signoff sim benches/extra.toml unload --corner tt --samples 0 --at unload=$$r || exit 1; done
+
+extra: rtl
+	signoff sim benches/extra.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at full=1
+	signoff sim benches/extra.toml startup --corner tt --samples 0 --at reen=1
+	signoff sim benches/extra.toml regulation --corner tt,fast_hot --samples 0 \
+	  --at i20=1e-3 --at i13=3e-4
+	signoff sim benches/extra.toml regulation --corner tt,fast_hot --samples 0 \
+	  --at i20=3e-4 --at i13=1e-3
 
 unit: test-rtl
 	python3 tests/run_tests.py

@@ -30,21 +30,39 @@ power edges of its cell directly, so a packet is never sent into a rail that alr
 ## Results
 
 Status: every leaf block, the top level, the controller and every transistor bench exist; this
-is the fourth build (thermometer-coded DCO, the sensing chain's reset state at the analog
-boundary, div13 recovering like div20, a restarted cell's wake, the code search, the settled-
-window measurement). **No whole `signoff run` of this build has finished.** On the machine of
-this build a whole-converter Newton iteration costs 2.4 times what it cost on the third
-build's (14.6 ms alone against 6.1 ms; doc/design-notes.md, "what a run costs on this build's
-machine"): every whole-converter run exceeds its 20-minute budget with eight runs at once, and
-the locked rows need more core time than CI's 120 minutes on 8 cores give, so CI cannot be
-green on this machine (signoff/pending sim_cost). Nothing is signed off: only the last line
-SIGNOFF PASS of `signoff run` would be.
+is the fourth build's circuit (thermometer-coded DCO, the sensing chain's reset state at the
+analog boundary, div13 recovering like div20, a restarted cell's wake, the code search, the
+settled-window measurement), now simulated with ngspice's KLU solver (18% less time an
+iteration, figures unchanged within the loop's spread). Nothing is signed off: only the last
+line SIGNOFF PASS of `signoff run` would be.
+
+**No whole-converter row gets a figure in CI.** On the machine CI runs on, every whole-
+converter run of this build takes 25 to 29 minutes of analysis with eight at once (about
+100000 Newton iterations a switching microsecond at about 11 ms each; doc/design-notes.md,
+"Fifth build: what a run costs and what CI can run"), and the locked rows need more core time
+than CI's 120 minutes on 8 cores give. The benches' budgets in signoff/jescap.toml are the
+project's bars for a run's cost (10 minutes for regulation, 14 for the other whole-converter
+benches), so in CI's signoff run each whole-converter row fails as a time-out and stands in
+signoff/pending with its figure from the runs outside CI below; the offset rows and the
+controller's unit bench are the checks CI completes. The project's rows that add whole-
+converter runs (start-up at full load and after a re-enable, unequal and light loads) are in
+benches/extra.toml, run outside CI.
 
 The last whole `signoff run` that finished is the third build's in CI (2026-12-22, clean
 clone, schematic): 8 of 22 specification items passed (function_typical, function_corners,
 function_mismatch, efficiency, offset_trimmed, loadstep_excursion, loadstep_recovery,
 loop_stability), SIGNOFF OPEN; its figures stand in doc/design_review.rst and
 signoff/pending.
+
+Fifth build (KLU), runs outside CI (`signoff sim` on a copy of signoff/jescap.toml with its
+time-outs tripled, eight at once; schematic): regulation 1 mA / 1 mA worst cycle mean
+1.515% (V13) at tt, 2.695% at fast_hot, efficiency 65.39% at fast_hot, ripple V20 104.4 mV at
+fast_hot; zero load at fast_hot V20 2.15%, V13 1.04%; start-up at tt 0.924 us, V(CB)
+-334.6 mV; load step at tt 63.75 mV, V20 back in 0.67 us; the no-load run void (no refresh
+of the up cell in its window). Offset bench, 9 samples: trimmed 0.45 to 1.04 mV (tt), 0.63
+to 0.91 (slow_cold), 1.36 and 1.48 mV (fast_hot samples 1 and 3); fast_hot sample 2 gives no
+value, its V13 comparator trips outside the trimmed ramp, with KLU and without (pending
+offset_trimmed).
 
 Fourth build, runs outside CI (`signoff sim` on a copy of signoff/jescap.toml with its
 time-outs tripled, one run a bench and corner, eight at once; schematic):
@@ -118,9 +136,9 @@ figures:
     make regulation
 
 The tests (what `.ci/run` calls): builds everything from source, runs the unit tests, runs
-`signoff run` whole on each configuration in signoff/, and prints signoff/pending (92 minutes on
-the third build's CI machine with 8 cores; whole-converter runs have a 20-minute budget each,
-which no such run meets on the fourth build's machine: see Results):
+`signoff run` whole on each configuration in signoff/, and prints signoff/pending (whole-
+converter runs have a budget of 10 minutes for regulation and 14 for the others, which no such
+run meets on CI's machine: see Results):
 
     make test
 
@@ -138,6 +156,7 @@ that failed stands in signoff/pending). Also ngspice 45 with XSPICE d_cosim and 
 - `rtl/` the controller and its d_cosim wrapper; `tests/rtl/` its Icarus bench
 - `benches/` the transient decks that signoff runs, their fixture, `measure.py` (the cycle
   means, ripple, efficiency, settling) and `plot_regulation.py` (doc/regulation_tt.png); `benches/cells/` the block benches (benches/cells/blocks.toml, run with `signoff sim`)
-- `signoff/` the configuration, the locked limits, and `pending` (what is not met or not built)
+- `signoff/` the configuration, the locked limits, and `pending` (what is not met or not built);
+  `benches/extra.toml` the project's rows that CI does not run
 - `doc/` design notes (each failure with cause and fix), the review table design_review.rst
 - `tests/` unit tests of the measurement code (`tests/cases/` holds the project's test inputs)

@@ -760,6 +760,85 @@ light loads and the unload steps.
   step at 1.2 us and 2 us after it for the row's 2 us), over a run's 20-minute budget; `make
   unload` runs it outside CI (pending unload_recovery).
 
+## Fifth build: what a run costs and what CI can run
+Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schematic.
+
+- **Where an iteration goes** (the regulation deck, tt, 1 mA / 1 mA, cut to 0.1 us, so
+  calibration only, run alone, ngspice `rusage all`): 4477 iterations, 67.9 s of transient
+  analysis, 15.2 ms an iteration; device load 50.3 s (74%), factorisation 8.7 s, solve 2.4 s.
+  The whole converter holds 1268 OSDI instances: 963 PSP transistors (279 lv nmos, 200 lv
+  pmos, 243 hv nmos, 241 hv pmos), 191 varactor units and 92 rhigh legs and divider units.
+  `perf record` of the same run (with KLU): 44.8% of the samples in the PSP model's code,
+  13.6% in the maths library (its exp, log and pow), 33.1% in ngspice itself, 1.5% in the
+  varactor model and 0.9% in the resistor model. The cost of an iteration is the PSP
+  transistors' evaluation, in proportion to their number.
+- **KLU** (`.option klu`, ngspice's KLU sparse solver in place of its default): the same run
+  took 55.6 s, 12.4 ms an iteration (-18%): factorisation 8.7 -> 3.4 s, solve 2.4 -> 1.0 s,
+  load 50.3 -> 44.0 s; the same 4477 iterations. Taken: every deck runs with it
+  (signoff/jescap.toml's options).
+- **The step cap costs only where nothing switches.** Copies of the regulation deck (tt,
+  1 mA / 1 mA) run to 0.94 us with `rusage` at 0.54 us (calibration's end) and 0.74 us (the
+  ramp's end), six at once, all with KLU:
+
+  | Copy | 0 to 0.54 us (calibrating) | 0.54 to 0.74 us (loads ramping) | 0.74 to 0.94 us (both cells at full load) |
+  |---|---|---|---|
+  | 50 ps cap (as the decks) | 11488 points, 25208 iterations, 279 s | 4641, 17241, 205 s | 4980, 20608, 221 s |
+  | 0.1 ns cap | 6310, 15020, 165 s | 3476, 15042, 169 s | 4213, 19779, 237 s |
+  | 0.5 ns cap | 2718, 7921, 89 s | 3243, 17188, 178 s | 4262, 22477, 269 s |
+  | 50 ps cap, vntol 0.1 mV (1 uV by default) | 11488, 25100, 286 s | 4652, 16537, 207 s | 4963, 19593, 208 s |
+
+  While both cells switch, the points come from the edges themselves (about 21 to 25 a ns
+  with any cap) and a point takes 4.1 to 5.3 iterations; the cap sets the points only while
+  the DCOs are halted: calibration takes a third of the iterations without it. But without
+  it a run does not live: with a 0.5 ns cap the regulation deck stopped with "timestep too
+  small" at every corner (tt 0.596 us, slow_cold 0.625 us, fast_hot 0.634 us), as did the
+  startup deck at slow_cold (0.592 us) and the load step at fast_hot (0.670 us), each a few
+  tens of nanoseconds after the DCOs start; so did a 0.5 ns-cap copy at reltol 2e-3, one at
+  xtrtol 14 and one with trapezoidal integration (0.67 us). ngspice gives no way to change
+  the cap inside a run, so the cap stays at 50 ps. vntol 0.1 mV saves 3%: not taken.
+- **What a switching microsecond costs.** With both cells at full load a microsecond is about
+  100000 iterations (above: 20608 in 0.2 us), about 20 minutes at the 12 ms an iteration that
+  eight runs at once give with KLU; calibration (0.54 us) is about 25000. Every whole-
+  converter bench holds at least 1.3 us of switching after calibration (a ramp, the catch and
+  an 8-cycle window; a step and the recovery after it; a start-up and the settled time after
+  it), so none ends inside 20 minutes on this machine.
+- **Whole runs with KLU, eight at once** (`signoff sim` on a copy of the configuration with
+  tripled time-outs; analysis time from each run's `rusage all`; iterations against the
+  fourth build's same runs without KLU, section "Fourth build: run times" below):
+
+  | Bench, load, corner | Iterations | Analysis | ms an iteration | Without KLU |
+  |---|---|---|---|---|
+  | regulation 1 / 1 mA, tt | 154114 | 1732 s | 11.2 | 154404 iterations, 2355 s |
+  | regulation 1 / 1 mA, slow_cold | 146582 | 1646 s | 11.2 | 146795, 2223 s |
+  | regulation 0 / 0, fast_hot | 147616 | 1708 s | 11.6 | 147932, 2512 s |
+  | startup, no load, tt | 137404 | 1559 s | 11.3 | 137582, 2080 s |
+  | loadstep, tt | 150999 | 1702 s | 11.3 | 151277, 2313 s |
+  | noload, tt | 129905 | 1492 s | 11.5 | not run |
+
+  The figures moved by less than the loop's spread over mismatch samples: regulation 1 / 1 mA
+  worst cycle mean V13 1.515% tt (1.52% without KLU), 2.695% fast_hot (2.70%), efficiency
+  65.39% fast_hot (65.4%), ripple V20 104.4 mV fast_hot (104.4); startup at tt 0.924 us
+  (0.924), V(CB) -334.6 mV (-334.6); load step at tt 63.75 mV, V20 back in 0.67 us (63.8 mV,
+  0.67 us). The no-load run is void: the measurement found no refresh of the up cell in its
+  window (pending noload_input_current).
+- **What CI can run.** Every whole-converter run takes 25 to 29 minutes here, over any
+  budget CI can give: the locked rows ask 27 whole-converter runs (regulation at four load
+  points at three corners and five mismatch samples, start-up, load step and line step at
+  three corners, no load at tt) and 60 offset samples (about 4 minutes each, eight at once),
+  some 1000 core-minutes against the 960 that 8 cores give in CI's 120 minutes. The budgets
+  in signoff/jescap.toml are therefore the project's bars for a run's cost (10 minutes for
+  regulation, 14 for the other whole-converter benches): each whole-converter row fails in CI
+  as a time-out and stands in signoff/pending with its figure from the runs above, and the
+  whole signoff run should end in about 75 minutes (an estimate from the times above). The project's rows that add runs (start-up with
+  the full load and a re-enable, the unequal loads, the light loads) moved to
+  benches/extra.toml, run outside CI (`make extra`, `make lightload`).
+- **Not done, the levers left:** fewer PSP transistors (the slices' SLICE inverters, 32, could
+  come from the level shifters' complementary nodes; the DCO's 62 leg switches), a DCO ring
+  at f_sw rather than 2 f_sw (fewer edges a ns), a comparator clocked once a controller step,
+  calibration in 18 CLK (CAL_WAIT 3, trimmed as well at tt), and benches that start from the
+  calibrated state. Each cuts the iterations or their cost by a tenth or so; together they do
+  not reach the factor of 2 to 3 that a 10-minute regulation run asks here.
+
 ## Fourth build: what a run costs on this build's machine
 - **A Newton iteration of the whole converter costs about 2.4 times what it cost on the
   machine of the third build's CI run** (an 8-core KVM guest, Xeon at 2.0 GHz). The landed
