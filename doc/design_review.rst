@@ -118,9 +118,11 @@ The plan's review
      - CI
      - The CI time budget did not close.
      - Benches start from the running state; connect elements; windows as long as a figure
-       needs; a 20-minute budget a run.
+       needs; ngspice's KLU solver (18% less an iteration); each bench's budget set at the
+       cost bar (10 minutes for regulation, 14 for the other whole-converter benches); the
+       rows that add whole-converter runs moved to benches/extra.toml, outside CI.
      - each bench's run time in CI's run (doc/design-notes.md).
-     - open: on this build's machine a whole-converter run takes about 43 minutes and exceeds its 20-minute budget; the locked rows need more core time than CI's 120 minutes give (doc/design-notes.md; pending sim_cost).
+     - open: on CI's machine a whole-converter run takes 25 to 29 minutes with KLU and eight at once, over its budget, so each whole-converter row fails in CI as a time-out and stands in pending with its figure from runs outside CI (doc/design-notes.md, "Fifth build: what a run costs and what CI can run"; pending sim_cost).
    * - B5
      - medium
      - The load-step margin was overstated: V13 excursion 150 to 230 mV.
