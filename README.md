@@ -59,10 +59,12 @@ time-outs tripled, eight at once; schematic): regulation 1 mA / 1 mA worst cycle
 1.515% (V13) at tt, 2.695% at fast_hot, efficiency 65.39% at fast_hot, ripple V20 104.4 mV at
 fast_hot; zero load at fast_hot V20 2.15%, V13 1.04%; start-up at tt 0.924 us, V(CB)
 -334.6 mV; load step at tt 63.75 mV, V20 back in 0.67 us; the no-load run void (no refresh
-of the up cell in its window). Offset bench, 9 samples: trimmed 0.45 to 1.04 mV (tt), 0.63
-to 0.91 (slow_cold), 1.36 and 1.48 mV (fast_hot samples 1 and 3); fast_hot sample 2 gives no
-value, its V13 comparator trips outside the trimmed ramp, with KLU and without (pending
-offset_trimmed).
+of the up cell in its window). Offset bench in CI's signoff run of this build (2026-12-23, clean clone, 20 mismatch samples a
+corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_cold, 0.53 to
+1.51 mV at fast_hot (limit 2 mV), raw up to 12.7 / 11.1 / 14.3 mV; fast_hot samples 2 and 7
+give no value, their V13 comparator trips outside the trimmed ramp (pending offset_trimmed).
+CI's whole run (`bash .ci/run`, empty HOME, 8 cores) took 71 minutes and ended SIGNOFF OPEN:
+0 of 22 specification items passed, every failure on the pending list.
 
 Fourth build, runs outside CI (`signoff sim` on a copy of signoff/jescap.toml with its
 time-outs tripled, one run a bench and corner, eight at once; schematic):
