@@ -829,7 +829,7 @@ Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schem
   in signoff/jescap.toml are therefore the project's bars for a run's cost (10 minutes for
   regulation, 14 for the other whole-converter benches): each whole-converter row fails in CI
   as a time-out and stands in signoff/pending with its figure from the runs above, and the
-  whole signoff run should end in about 75 minutes (an estimate from the times above). The project's rows that add runs (start-up with
+  whole CI run took 71 minutes on a clean clone (`bash .ci/run`, 2026-12-23), SIGNOFF OPEN. The project's rows that add runs (start-up with
   the full load and a re-enable, the unequal loads, the light loads) moved to
   benches/extra.toml, run outside CI (`make extra`, `make lightload`).
 - **Not done, the levers left:** fewer PSP transistors (the slices' SLICE inverters, 32, could
