@@ -33,7 +33,8 @@ Status: every leaf block, the top level, the controller and every transistor ben
 is the fourth build's circuit (thermometer-coded DCO, the sensing chain's reset state at the
 analog boundary, div13 recovering like div20, a restarted cell's wake, the code search, the
 settled-window measurement), now simulated with ngspice's KLU solver (18% less time an
-iteration, figures unchanged within the loop's spread). Nothing is signed off: only the last
+iteration; the figures that can be set beside the fourth build's moved by 0.01 percentage
+points or 0.1 mV at most). Nothing is signed off: only the last
 line SIGNOFF PASS of `signoff run` would be.
 
 **No whole-converter row gets a figure in CI.** On the machine CI runs on, every whole-
@@ -56,11 +57,13 @@ signoff/pending.
 
 Fifth build (KLU), runs outside CI (`signoff sim` on a copy of signoff/jescap.toml with its
 time-outs tripled, eight at once; schematic): regulation 1 mA / 1 mA worst cycle mean
-1.515% (V13) at tt, 2.695% at fast_hot, efficiency 65.39% at fast_hot, ripple V20 104.4 mV at
-fast_hot; zero load at fast_hot V20 2.15%, V13 1.04%; start-up at tt 0.924 us, V(CB)
+1.515% to 2.695% (V13) over tt, slow_cold and fast_hot, the worst at fast_hot, where
+efficiency is 65.39% and V20's ripple 104.4 mV; zero load at fast_hot V20 2.15%, V13 1.04%; start-up at tt 0.924 us, V(CB)
 -334.6 mV; load step at tt 63.75 mV, V20 back in 0.67 us; the no-load run void (no refresh
-of the up cell in its window). Offset bench in CI's signoff run of this build (2026-12-23, clean clone, 20 mismatch samples a
-corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_cold, 0.53 to
+of the up cell in its window).
+
+Offset bench in CI's signoff run of this build (2026-12-23, clean clone, 20 mismatch samples
+a corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_cold, 0.53 to
 1.51 mV at fast_hot (limit 2 mV), raw up to 12.7 / 11.1 / 14.3 mV; fast_hot samples 2 and 7
 give no value, their V13 comparator trips outside the trimmed ramp (pending offset_trimmed).
 CI's whole run (`bash .ci/run`, empty HOME, 8 cores) took 71 minutes and ended SIGNOFF OPEN:

@@ -794,11 +794,11 @@ Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schem
   small" at every corner (tt 0.596 us, slow_cold 0.625 us, fast_hot 0.634 us), as did the
   startup deck at slow_cold (0.592 us) and the load step at fast_hot (0.670 us), each a few
   tens of nanoseconds after the DCOs start; so did a 0.5 ns-cap copy at reltol 2e-3, one at
-  xtrtol 14 and one with trapezoidal integration (0.67 us). ngspice gives no way to change
-  the cap inside a run, so the cap stays at 50 ps. vntol 0.1 mV saves 3%: not taken.
+  xtrtol 14 and one with trapezoidal integration (0.67 us). The cap is set once by the .tran
+  line, and no way to change it inside a run was found, so it stays at 50 ps. vntol 0.1 mV saves 3%: not taken.
 - **What a switching microsecond costs.** With both cells at full load a microsecond is about
-  100000 iterations (above: 20608 in 0.2 us), about 20 minutes at the 12 ms an iteration that
-  eight runs at once give with KLU; calibration (0.54 us) is about 25000. Every whole-
+  100000 iterations (above: 20608 in 0.2 us), about 19 minutes at the 11.2 to 11.6 ms an
+  iteration that eight runs at once give with KLU (table below); calibration (0.54 us) is about 25000. Every whole-
   converter bench holds at least 1.3 us of switching after calibration (a ramp, the catch and
   an 8-cycle window; a step and the recovery after it; a start-up and the settled time after
   it), so none ends inside 20 minutes on this machine.
@@ -815,8 +815,9 @@ Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schem
   | loadstep, tt | 150999 | 1702 s | 11.3 | 151277, 2313 s |
   | noload, tt | 129905 | 1492 s | 11.5 | not run |
 
-  The figures moved by less than the loop's spread over mismatch samples: regulation 1 / 1 mA
-  worst cycle mean V13 1.515% tt (1.52% without KLU), 2.695% fast_hot (2.70%), efficiency
+  The figures that can be set beside the fourth build's moved by little: regulation 1 / 1 mA
+  worst cycle mean V13 from 1.515% to 2.695% over the three corners (1.52% to 2.70% without
+  KLU; the three runs of the signoff sim were not kept apart by corner), 2.695% at fast_hot, efficiency
   65.39% fast_hot (65.4%), ripple V20 104.4 mV fast_hot (104.4); startup at tt 0.924 us
   (0.924), V(CB) -334.6 mV (-334.6); load step at tt 63.75 mV, V20 back in 0.67 us (63.8 mV,
   0.67 us). The no-load run is void: the measurement found no refresh of the up cell in its
@@ -828,10 +829,12 @@ Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schem
   some 1000 core-minutes against the 960 that 8 cores give in CI's 120 minutes. The budgets
   in signoff/jescap.toml are therefore the project's bars for a run's cost (10 minutes for
   regulation, 14 for the other whole-converter benches): each whole-converter row fails in CI
-  as a time-out and stands in signoff/pending with its figure from the runs above, and the
-  whole CI run took 71 minutes on a clean clone (`bash .ci/run`, 2026-12-23), SIGNOFF OPEN. The project's rows that add runs (start-up with
-  the full load and a re-enable, the unequal loads, the light loads) moved to
-  benches/extra.toml, run outside CI (`make extra`, `make lightload`).
+  as a time-out and stands in signoff/pending with its figure from the runs above. The
+  whole CI run took 71 minutes on a clean clone (`bash .ci/run`, 2026-12-23), SIGNOFF OPEN;
+  in it every whole-converter run (27) was stopped at its budget, so CI's run gives none of
+  them a run time or a profile, and none finished within 70% of its budget. The project's
+  rows that add runs (start-up with the full load and a re-enable, the unequal loads, the
+  light loads) moved to benches/extra.toml, run outside CI (`make extra`, `make lightload`).
 - **Not done, the levers left:** fewer PSP transistors (the slices' SLICE inverters, 32, could
   come from the level shifters' complementary nodes; the DCO's 62 leg switches), a DCO ring
   at f_sw rather than 2 f_sw (fewer edges a ns), a comparator clocked once a controller step,
