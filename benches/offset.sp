@@ -10,29 +10,28 @@
 *   (1.66 mV a decision): the raw offset.
 * 0.34 us: RAW falls and EN rises: the controller calibrates (CAL high, both inputs on the
 *   replica), one comparator clock CMPCK a trim trial (6 in all), and then sets RUN and CKSEL low.
-* 1.0 to 1.32 us: a bench clock MCK in place of the DCO's mid tap CKM (64 pulses, 200 MHz, the
+* 1.0 to 1.64 us: a bench clock MCK in place of the DCO's mid tap CKM (128 pulses, 200 MHz, the
 *   ring's rate near code 31 at tt) clocks the comparators through cal_mux as in operation while
-*   each rail ramps its tap from 8 mV below its target to 8 mV above (0.25 mV a decision): the
-*   trimmed offset. The ramp spans the divider's own ratio error (about +-4 mV at the tap from
-*   the rhigh mismatch) as well as the offset.
+*   each rail ramps its tap from 16 mV below its target to 16 mV above (0.25 mV a decision): the
+*   trimmed offset. The ramp spans where the tap stands against REFR with the rail at its
+*   target as well as the offset: the divider's ratio error from the rhigh mismatch, and REFR
+*   still settling from the end of calibration (at fast_hot, mismatch sample 2: tap - REFR
+*   -7.9 mV at 0.97 us, REFR 1.4 mV above VREF; sample 1: -2.0 mV). A ramp of +-8 mV missed the
+*   trip in fast_hot samples 2 and 7 (the trip lay above its top).
 * The offset is V(TAP) - V(REFR) at the comparator clock's rising edge (the sampling instant)
 * before the last rising output in the ramp. The output must read low after a ramp's first
 * decision and high after its last, or the trip lies outside the ramp and the run is void.
 * Prints raw_offset_mv and trimmed_offset_mv, the worse comparator (magnitudes), and each
 * comparator's signed values.
-* Measured (signoff sim signoff/jescap.toml offset --samples 20, gear 1e-4, step cap 150 ps,
-* comparator with 20 fF on P and Q and skewed output inverters):
-*   fast_hot: 20 of 20 ran; trimmed 0.53 to 1.49 mV (worse comparator; each comparator 0.15 to
-*     1.49 mV, all positive), raw up to 15.3 mV (sigma 4.3 mV for V20's comparator, 6.8 mV
-*     for V13's, divider ratio error included);
-*     98 to 160 s a sample on the shared machine.
-*   slow_cold: samples 1 to 6 only (the 20-sample run was not completed): trimmed 0.21 to
-*     0.82 mV, raw up to 14.5 mV.
-*   tt: not yet run with this comparator. With the previous latch (no P/Q capacitors, kit
-*     inverters): 18 of 20 uncapped (trimmed 0.19 to 1.80 mV, raw rms 4.3 mV), and samples 9 and
-*     12, which had stopped with "timestep too small" uncapped, ran with the cap (trimmed 1.07
-*     and 0.59 mV; 21.3 and 21.6 k accepted points, 88.5 and 89.5 k iterations, 105 and 109 s,
-*     against 15.5 to 15.8 k points and 75 to 79 k iterations uncapped).
+* Measured (schematic; signoff sim or signoff run, eight runs at once):
+*   the fifth build's CI signoff run, +-8 mV trimmed ramp, 20 samples a corner: trimmed 0.30 to
+*     1.16 mV tt, 0.23 to 1.04 mV slow_cold, 0.53 to 1.51 mV fast_hot in 18 of 20 (samples 2 and
+*     7 found no trip in the ramp); raw up to 12.7, 11.1 and 14.3 mV.
+*   this ramp (+-16 mV), fast_hot samples 1 to 8 (signoff sim): trimmed 0.17 to 1.60 mV for
+*     every comparator but sample 2's V13 comparator, 2.62 mV against the row's 2 (raw 0.85 mV:
+*     with both inputs on REFR at code 32 it read high, so calibration ended on code 31, one LSB
+*     above the trip that the raw ramp found); sample 7's V13 comparator 0.82 mV; raw up to
+*     14.3 mV; 202 to 228 s of analysis and 133 to 137 k iterations a sample.
 * The trimmed offset is one-sided: the binary search ends on the highest code that reads low,
 * so the trip lies between 0 and +1 LSB (1.38 to 1.44 mV at fast_hot, comparator_tb).
 * Integration: gear with reltol 1e-4 whatever the configuration's options (the whole-converter
@@ -59,16 +58,16 @@ XOR CALNP CALN RAW VDDL 0 sg13g2_or2_1
 * the CKM input); 100 ps edges, 50 ohm
 VRCK rck_s 0 pulse(0 {vlogic} 20n 100p 100p 4.9n 10n 30)
 RRCK rck_s RCK 50
-VMCK mck_s 0 pulse(0 {vlogic} 1000n 100p 100p 2.4n 5n 64)
+VMCK mck_s 0 pulse(0 {vlogic} 1000n 100p 100p 2.4n 5n 128)
 RMCK mck_s MCK 50
 XOR20 CKI20 CMPCK20 RCK VDDL 0 sg13g2_or2_1
 XOR13 CKI13 CMPCK13 RCK VDDL 0 sg13g2_or2_1
 * rail sources (1 ohm): tap = 2/5 V20 and 8/13 V13; -24..+24 mV over the 30 raw decisions
-* (20 to 310 ns), target during calibration, -8..+8 mV over the 64 trimmed ones (1000 to 1315 ns)
-VR20 r20_s 0 pwl(0 1.94 20n 1.94 310n 2.06 340n 2.0 975n 2.0 995n 1.98 1000n 1.98 1315n 2.02)
+* (20 to 310 ns), target during calibration, -16..+16 mV over the 128 trimmed ones (1000 to 1635 ns)
+VR20 r20_s 0 pwl(0 1.94 20n 1.94 310n 2.06 340n 2.0 975n 2.0 995n 1.96 1000n 1.96 1635n 2.04)
 RR20 r20_s V20 1
-VR13 r13_s 0 pwl(0 1.261 20n 1.261 310n 1.339 340n 1.3 975n 1.3 995n 1.287 1000n 1.287
-+ 1315n 1.313)
+VR13 r13_s 0 pwl(0 1.261 20n 1.261 310n 1.339 340n 1.3 975n 1.3 995n 1.274 1000n 1.274
++ 1635n 1.326)
 RR13 r13_s V13 1
 * sensing chains as in top/jescap.sp
 XDIV20 V20 TAP20 REFR20 VREF 0 div20
@@ -125,24 +124,25 @@ RC_CKS20 a_cks20 CKS20 {rcon}
 RC_CKS13 a_cks13 CKS13 {rcon}
 RC_CMPCK20 a_cmpck20 CMPCK20 {rcon}
 RC_CMPCK13 a_cmpck13 CMPCK13 {rcon}
-.tran 1n 1325n 0 150p
+.tran 1n 1645n 0 150p
 .control
 save v(TAP20) v(REFR20) v(TAP13) v(REFR13) v(CMP20) v(CMP13) v(CKC20) v(CKC13)
 run
+rusage all
 * a ramp is void unless its output reads low after the first decision and high after the last
 meas tran lo_raw20 find v(CMP20) at=23n
 meas tran hi_raw20 find v(CMP20) at=313n
 meas tran lo_raw13 find v(CMP13) at=23n
 meas tran hi_raw13 find v(CMP13) at=313n
 meas tran lo_trim20 find v(CMP20) at=1002n
-meas tran hi_trim20 find v(CMP20) at=1317n
+meas tran hi_trim20 find v(CMP20) at=1637n
 meas tran lo_trim13 find v(CMP13) at=1002n
-meas tran hi_trim13 find v(CMP13) at=1317n
+meas tran hi_trim13 find v(CMP13) at=1637n
 * the trip: the last rising output in the ramp, and the clock edge that sampled it
 meas tran t_raw20 when v(CMP20)=$&vhalf rise=last from=20n to=315n
 meas tran t_raw13 when v(CMP13)=$&vhalf rise=last from=20n to=315n
-meas tran t_trim20 when v(CMP20)=$&vhalf rise=last from=1000n to=1320n
-meas tran t_trim13 when v(CMP13)=$&vhalf rise=last from=1000n to=1320n
+meas tran t_trim20 when v(CMP20)=$&vhalf rise=last from=1000n to=1640n
+meas tran t_trim13 when v(CMP13)=$&vhalf rise=last from=1000n to=1640n
 meas tran c_raw20 when v(CKC20)=$&vhalf rise=last from=19n to=$&t_raw20
 meas tran c_raw13 when v(CKC13)=$&vhalf rise=last from=19n to=$&t_raw13
 meas tran c_trim20 when v(CKC20)=$&vhalf rise=last from=999n to=$&t_trim20

@@ -54,7 +54,7 @@ The plan's review
      - Replica of the tap's R and C on REFR; INP and INN reach the comparator through matched
        gates in cal_mux; sample-and-hold inputs (F7).
      - offset bench, trip through the divider in operation, 20 samples at three corners.
-     - closed at three corners with F7 (offset_trimmed met in the CI signoff run).
+     - open: offset_trimmed was met in the third build's CI signoff run (2026-12-22); on this build, fast_hot mismatch sample 2's V13 comparator trims to 2.62 mV with a raw 0.85 mV (offset bench with its +-16 mV ramp, `signoff sim`, fast_hot, samples 1 to 8, outside CI): its calibration, both inputs on REFR, ends one code off the trip it has in operation, which is what this finding names; the cause in the circuit is not yet traced (pending offset_trimmed).
    * - O5
      - medium
      - An hv pmos capacitor is not in accumulation: C 55 to 85% of Cox, 1.6:1 over a cycle.
@@ -226,7 +226,7 @@ The review of the first build
      - Sample-and-hold input reset with the latch.
      - offset bench through the divider, 20 fixed-seed samples at three corners.
      - closed at three corners: trimmed offset at most 1.29 mV (tt), 0.82 (slow_cold), 1.49
-       (fast_hot) in the CI signoff run of 2026-12-22; fourth build (cal_mux without its INP/INN capacitors), 5 samples outside CI: trimmed 0.45 to 1.04 mV at tt and slow_cold.
+       (fast_hot) in the CI signoff run of 2026-12-22; fourth build (cal_mux without its INP/INN capacitors), 5 samples outside CI: trimmed 0.45 to 1.04 mV at tt and slow_cold; fifth build's CI signoff run (2026-12-23): 0.30 to 1.16 mV tt, 0.23 to 1.04 slow_cold, 0.53 to 1.51 fast_hot in 18 of 20 (samples 2 and 7 tripped outside the +-8 mV ramp); this build, fast_hot samples 1 to 8 outside CI: at most 1.60 mV but sample 2's V13 comparator, 2.62 mV (O4).
    * - F8
      - medium
      - signoff refused the offset rows and line_step (no {vdd}, no reason).

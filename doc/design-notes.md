@@ -760,6 +760,48 @@ light loads and the unload steps.
   step at 1.2 us and 2 us after it for the row's 2 us), over a run's 20-minute budget; `make
   unload` runs it outside CI (pending unload_recovery).
 
+## Sixth build: where the time points go, the offset ramp
+Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schematic, KLU.
+
+- **The offset bench's trimmed ramp missed two trips** (CI's signoff run of the fifth build,
+  2026-12-23, offset bench, fast_hot: samples 2 and 7 gave no value, CMP13 low at both ends of
+  the +-8 mV ramp). Cause: the ramp must span where the tap stands against REFR with the rail at
+  its target, not only the offset: REFR is still settling from calibration's end when the ramp
+  begins (sample 2: tap - REFR -7.9 mV at 0.97 us, REFR 1.4 mV above VREF; sample 1: -2.0 mV),
+  on top of the divider's ratio error. Fix: the ramp spans +-16 mV at the tap (128 decisions of
+  0.25 mV, 1.0 to 1.64 us; benches/offset.sp). `signoff sim signoff/jescap.toml offset --corner
+  fast_hot --samples 8` then gave a value in every sample: trimmed 0.17 to 1.60 mV for each
+  comparator but sample 2's V13 comparator, raw up to 14.3 mV, 202 to 228 s of analysis and 133
+  to 137 k iterations a sample (the bench's budget is 6 minutes).
+- **Sample 2's V13 comparator trims to 2.62 mV** (the same run; row limit 2 mV; raw 0.85 mV).
+  Calibration's trial at code 32, both inputs on REFR, read high, so the search ended on code
+  31, and in operation (INP on the tap) that code trips one LSB above where the raw ramp found
+  the trip. So the comparator's offset differs between calibration and operation by more than
+  the raw 0.85 mV in this sample. The cause is not yet found; the candidates are the inputs'
+  different source impedances in the two states (INP and INN on one node in calibration, on the
+  tap and the replica in operation, so a mismatched kickback cancels only in calibration) and
+  the comparator clock (one CMPCK a trial in calibration, 200 MHz in the ramp). Open (pending
+  offset_trimmed).
+- **Where a regulation run's time points go** (a copy of the regulation deck, tt, 1 mA / 1 mA,
+  to 0.84 us, `save all` and a raw file, alone on the machine): with the 50 ps cap, 18603
+  points and 52513 iterations in 539 s; 21.0 points a ns in calibration (92% of the steps at
+  the cap), 21.8 while the loads ramp (80%), 22.5 in the full-load switching from 0.74 us (72%
+  at the cap, median step 50 ps). With a 0.1 ns cap: 11784 points (1338 rejected), 39361
+  iterations (-25%), 294.7 s; 11.3 points a ns in calibration, 14.0 in the ramp, 15.5 in the
+  full-load switching (-31%; 29% of the steps at the cap, median 65 ps).
+- **Which nodes ask the short steps** (the same 0.1 ns-cap copy, 0.74 to 0.84 us: for each step
+  under 45 ps, the node with the largest third difference of its voltage, a proxy for the
+  truncation error): the comparators 272 of 478 (57%: their internal clock buffers and the
+  latch), the controller's clock path 86 (18%), the DCOs 38, the slices 26, the level shifters
+  25, the nonoverlap cells 11. Slewing faster than 0.5 V/ns: a DCO node 90% of the time, a
+  nonoverlap node 63%, a slice's gate 49%. A comparator, clocked at the DCO's mid tap, decides
+  on every cycle although the controller reads it once a step; a comparator clocked once a
+  controller step is the lever this points at (not built, not run).
+- **The DCO alone** (a copy of its bench at code 12, 24.4 MHz f_sw, the converter's options): 20
+  points a ns and 3.2 iterations a point with the 50 ps cap, 10.6 with 0.1 ns, 6.2 with 0.2 ns;
+  with 0.5 ns "timestep too small" (at its supply node). xtrtol 20 in place of 7 changed
+  nothing; trapezoidal integration 4236 points against gear's 4412.
+
 ## Fifth build: what a run costs and what CI can run
 Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schematic.
 
