@@ -802,6 +802,40 @@ Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schem
   with 0.5 ns "timestep too small" (at its supply node). xtrtol 20 in place of 7 changed
   nothing; trapezoidal integration 4236 points against gear's 4412.
 
+- **Whole runs with a 0.1 ns cap** (copies of the whole-converter decks with `.tran ... 0.1n`
+  in place of 0.05n, `signoff sim` on a copy of the configuration with tripled time-outs, eight
+  runs at once, KLU, schematic, 2026-12-23; iterations, points and analysis time from each
+  run's `rusage all`; the 50 ps figures are the fifth build's runs, section "Fifth build: what
+  a run costs and what CI can run"):
+
+  | Bench, load, corner | Iterations, 50 ps | Iterations, 0.1 ns | Points a ns | Iterations a point | ms an iteration | Analysis |
+  |---|---|---|---|---|---|---|
+  | regulation 0 / 0, fast_hot (2.79 us) | 147616 | 95036 (-36%) | 12.3 | 2.76 | 14.4 | 1368 s |
+  | regulation 1 / 1 mA, slow_cold (1.89 us) | 146582 | 119379 (-19%) | 15.2 | 4.13 | 14.2 | 1693 s |
+  | regulation 1 / 1 mA, tt and fast_hot | 154114 (tt) | not finished in 30 minutes | | | | > 1800 s |
+  | startup, no load, tt (2.1 us) | 137404 | 101179 (-26%) | 13.9 | 3.47 | 14.2 | 1437 s |
+  | startup, no load, slow_cold (2.1 us) | not run | 93492 | 12.9 | 3.44 | 14.4 | 1347 s |
+  | loadstep, tt (2.01 us) | 150999 | 118846 (-21%) | 15.0 | 3.93 | 13.8 | 1644 s |
+  | loadstep, fast_hot (2.01 us) | not run | 135749 | 16.4 | 4.11 | 13.7 | 1863 s |
+
+  The machine gave 13.7 to 14.4 ms an iteration that day against 11.2 to 11.6 in the fifth
+  build's runs: the regulation copy at tt reached the loads' ramp's end (0.74 us) in 30200
+  iterations and 443 s (14.7 ms an iteration), where the fifth build's 0.1 ns-cap section
+  copy took 30062 iterations and 334 s (11.1 ms): the same iterations, a slower machine, so
+  the slowdown is not the cap's. At 11.3 ms an iteration the runs above would take 18 to 22
+  minutes, still over the bars of 10 (regulation) and 14 minutes. Figures against the 50 ps
+  runs: regulation 0 / 0 fast_hot the same (V20 2.145%, V13 1.040%); startup tt the same
+  (0.924 us, V(CB) -334.7 mV, well margin -137.5 mV); load step tt 73.3 mV against 63.75 mV,
+  V20 back in 0.675 us against 0.67; regulation 1 / 1 mA slow_cold V20 0.99%, V13 1.35%,
+  efficiency 66.60%, ripple V20 49.9 mV and V13 56.1 mV against the fourth build's 0.48%,
+  1.60%, 68.3%, 58.4 and 56.6 mV; load step fast_hot 55.0 mV and 0.56 us (fourth build 87.1 mV,
+  0.56 us); startup slow_cold settled at 1.72 us (V(CB) -262.5 mV, well margin -128.6 mV),
+  where the fourth build's 2.3 us run was void. Not taken: the two full-load regulation runs
+  at tt and fast_hot did not end in 30 minutes, and at slow_cold the efficiency read 1.7
+  points lower and the load step at tt 9.5 mV higher; whether that is the integration's error
+  on the edges or a different path of the loop was not separated (no run at both caps on the
+  same day with the codes compared). The decks keep the 50 ps cap.
+
 ## Fifth build: what a run costs and what CI can run
 Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schematic.
 
