@@ -29,8 +29,8 @@
 *     7 found no trip in the ramp); raw up to 12.7, 11.1 and 14.3 mV.
 *   this ramp (+-16 mV), fast_hot samples 1 to 8 (signoff sim): trimmed 0.17 to 1.60 mV for
 *     every comparator but sample 2's V13 comparator, 2.62 mV against the row's 2 (raw 0.85 mV:
-*     with both inputs on REFR at code 32 it read high, so calibration ended on code 31, one LSB
-*     above the trip that the raw ramp found); sample 7's V13 comparator 0.82 mV; raw up to
+*     calibration ended on code 31, and that sample's trim steps by about two LSBs from code
+*     31 to 32, doc/design-notes.md); sample 7's V13 comparator 0.82 mV; raw up to
 *     14.3 mV; 202 to 228 s of analysis and 133 to 137 k iterations a sample.
 * The trimmed offset is one-sided: the binary search ends on the highest code that reads low,
 * so the trip lies between 0 and +1 LSB (1.38 to 1.44 mV at fast_hot, comparator_tb).

@@ -54,7 +54,7 @@ The plan's review
      - Replica of the tap's R and C on REFR; INP and INN reach the comparator through matched
        gates in cal_mux; sample-and-hold inputs (F7).
      - offset bench, trip through the divider in operation, 20 samples at three corners.
-     - open: offset_trimmed was met in the third build's CI signoff run (2026-12-22); on this build, fast_hot mismatch sample 2's V13 comparator trims to 2.62 mV with a raw 0.85 mV (offset bench with its +-16 mV ramp, `signoff sim`, fast_hot, samples 1 to 8, outside CI): its calibration, both inputs on REFR, ends one code off the trip it has in operation, which is what this finding names; the cause in the circuit is not yet traced (pending offset_trimmed).
+     - open: offset_trimmed was met in the third build's CI signoff run (2026-12-22); on this build, fast_hot mismatch sample 2's V13 comparator trims to 2.62 mV with a raw 0.85 mV (offset bench with its +-16 mV ramp, `signoff sim`, fast_hot, samples 1 to 8, outside CI): the cause is not this finding's kickback: calibration and operation agree at each fixed code (trip -0.4 mV at code 32, +2.5 mV at code 31, at 200 MHz and at one decision every 60 ns, rising and falling), and the trim's step from code 31 to 32 is about two LSBs in that sample, which the one-sided search leaves as residue (doc/design-notes.md, 'Sixth build'); the mend, a matched major carry or an overlapping LSB, is not built (pending offset_trimmed).
    * - O5
      - medium
      - An hv pmos capacitor is not in accumulation: C 55 to 85% of Cox, 1.6:1 over a cycle.

@@ -67,8 +67,9 @@ a corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_col
 1.51 mV at fast_hot (limit 2 mV), raw up to 12.7 / 11.1 / 14.3 mV; fast_hot samples 2 and 7
 give no value, their V13 comparator trips outside the trimmed ramp. The trimmed ramp is now
 +-16 mV at the tap (it was +-8): fast_hot samples 1 to 8 outside CI (`signoff sim`, schematic)
-trim to 0.17 to 1.60 mV but for sample 2's V13 comparator, 2.62 mV (raw 0.85 mV), which
-calibration left one LSB above its trip (pending offset_trimmed).
+trim to 0.17 to 1.60 mV but for sample 2's V13 comparator, 2.62 mV (raw 0.85 mV): its trim's
+step from code 31 to 32 is about two LSBs, which the search leaves as residue (pending
+offset_trimmed).
 CI's whole run (`bash .ci/run`, empty HOME, 8 cores) took 71 minutes and ended SIGNOFF OPEN:
 0 of 22 specification items passed, every failure on the pending list.
 

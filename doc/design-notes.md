@@ -774,13 +774,26 @@ Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schem
   comparator but sample 2's V13 comparator, raw up to 14.3 mV, 202 to 228 s of analysis and 133
   to 137 k iterations a sample (the bench's budget is 6 minutes).
 - **Sample 2's V13 comparator trims to 2.62 mV** (the same run; row limit 2 mV; raw 0.85 mV).
-  Calibration's trial at code 32, both inputs on REFR, read high, so the search ended on code
-  31, and in operation (INP on the tap) that code trips one LSB above where the raw ramp found
-  the trip. So the comparator's offset differs between calibration and operation by more than
-  the raw 0.85 mV in this sample. The cause is not yet found; the candidates are the inputs'
-  different source impedances in the two states (INP and INN on one node in calibration, on the
-  tap and the replica in operation, so a mismatched kickback cancels only in calibration) and
-  the comparator clock (one CMPCK a trial in calibration, 200 MHz in the ramp). Open (pending
+  Cause: the trim's step from code 31 to code 32 (its major carry, every bit switching) is
+  about two LSBs in this sample, and the binary search, which ends on the highest code that
+  reads low, leaves the trip anywhere inside the step above that code. Runs that showed it
+  (copies of the offset deck, fast_hot, mismatch samples 1 and 2, `signoff sim`, schematic,
+  the V13 comparator's trip read as V(TAP) - V(REFR) at the clock's edge, from a raw file):
+  with the V13 trim lines held by sources at a fixed code and a ramp of 0.25 mV a decision,
+  one decision every 60 ns, the trip in operation (INP on the tap) lies at -0.58 to -0.33 mV at
+  code 32 and 2.40 to 2.65 mV at code 31 in sample 2 (a step of 2.73 to 3.23 mV against an LSB
+  of 1.38 to 1.44 mV at fast_hot, comparator_tb), -0.99 to -0.38 mV and 1.05 to 1.44 mV in
+  sample 1 (1.4 to 2.4 mV). Calibration's own reading agrees: its first trial, code 32 with
+  both inputs on REFR (held difference 0.006 mV), read high, as a trip at -0.4 mV asks. What
+  it is not: the comparator's clock rate (code 31 under the controller's search: 2.62 mV at
+  200 MHz, 2.40 to 2.65 mV at one decision every 60 ns) nor the direction of approach (a
+  falling ramp, 60 ns a decision: 2.54 to 2.70 mV; sample 1 1.04 to 1.20 mV against 1.05 to
+  1.44 rising); the held difference V(GP) - V(GN) at the clock's edge was within 0.06 mV of V(INP) -
+  V(INN) at every edge of the two runs so checked (the deck as it is and code 32 held, sample
+  2). The raw ramp's 0.85 mV at code 32 is one 1.66 mV step of that ramp above the
+  trip. The mend is in the trim: a major carry that matches (the MSB's 32 units against the
+  31 of the lower bits, each side of the latch) or an extra, overlapping LSB so that the
+  search's residue stays under 2 mV with a step of 2 LSBs; not built (pending
   offset_trimmed).
 - **Where a regulation run's time points go** (a copy of the regulation deck, tt, 1 mA / 1 mA,
   to 0.84 us, `save all` and a raw file, alone on the machine): with the 50 ps cap, 18603
