@@ -79,13 +79,13 @@ XCMP13 VDDL 0 CKC13 INP13 INN13 T13_0 T13_1 T13_2 T13_3 T13_4 T13_5 CMP13 compar
 * each comparator output loads like its DCO SKIP input and wire: estimate 10 fF
 CL20 CMP20 0 10f
 CL13 CMP13 0 10f
-* the controller, wired as in top/jescap.sp (node lists MSB first: in[3:0], out[88:0]);
+* the controller, wired as in top/jescap.sp (node lists MSB first: in[3:0], out[89:0]);
 * outputs that reach no block here stay digital
 AADC [CLK EN CMP20 CMP13] [d_clk d_en d_cmp20 d_cmp13] ctl_adc
 .model ctl_adc adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=10p fall_delay=10p
 ACTL [d_cmp13 d_cmp20 d_en d_clk]
 + [
-+ d_cmpck13 d_cmpck20 d_cks13 d_cks20 d_c13_30 d_c13_29 d_c13_28 d_c13_27 d_c13_26 d_c13_25
++ d_s3on13 d_cmpck13 d_cmpck20 d_cks13 d_cks20 d_c13_30 d_c13_29 d_c13_28 d_c13_27 d_c13_26 d_c13_25
 + d_c13_24 d_c13_23 d_c13_22 d_c13_21 d_c13_20 d_c13_19 d_c13_18 d_c13_17 d_c13_16 d_c13_15
 + d_c13_14 d_c13_13 d_c13_12 d_c13_11 d_c13_10 d_c13_9 d_c13_8 d_c13_7 d_c13_6 d_c13_5
 + d_c13_4 d_c13_3 d_c13_2 d_c13_1 d_c13_0 d_s13_3 d_s13_2 d_s13_1 d_s13_0 d_run13

@@ -93,9 +93,10 @@ The plan's review
      - high
      - The first edges after enable drive CB 1.3 to 1.8 V below VSS.
      - S4 at least 3x S3's conductance (sw_tb, every corner); start at one slice and a low
-       code; a weak S3 until V13 has risen is not built (pending soft_start_s3).
+       code; the down cell's S3 weak (S3W, 1.2 of 5 um) until the controller's S3ON13 rises
+       (V13 at its target, or the cell saturated at 4 slices and code 31).
      - startup bench: cb_min_mv over every slice, row startup_cb_min, three corners.
-     - open: cb_min_mv -328 / -261 / -366 mV (tt / slow_cold / fast_hot, startup, no load, fourth build, outside CI; row -300): the first down-cell cycles with V13 near 0 V put VIN - 2 V13 across the S3/S4 divider (pending startup_cb_min, soft_start_s3).
+     - partly closed: cb_min_mv -188.8 / -133.9 / -243.3 mV (tt / slow_cold / fast_hot, startup, no load, seventh build, outside CI; -263.9 mV at fast_hot with the full load; row -300), against -328 / -261 / -366 mV before the weak S3; benches/cells/downstart_tb.sp gives the cell's own; not yet in a CI run (pending startup_cb_min).
    * - B1
      - medium
      - The ripple budget used a point PFM never reaches: V13 ripple 96 to 139 mV.
@@ -161,7 +162,7 @@ The second review of the plan
      - high
      - Every start-up forward-biases switch junctions, and no row limits it.
      - S2's and S3's n-wells on VIN in sw_up; rows startup_cb_min and startup_well_margin;
-       the down cell's weak S3 during start-up is not built (pending soft_start_s3).
+       the down cell's S3 weak during start-up (S3ON13).
      - startup bench at three corners.
      - open: as L5.
 

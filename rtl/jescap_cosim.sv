@@ -5,7 +5,7 @@
 //   in[0] CLK, in[1] EN, in[2] CMP20, in[3] CMP13
 //   out[0] CALN, out[6:1] TRIM20, out[12:7] TRIM13, out[13] RUN20, out[17:14] SLICE20,
 //   out[48:18] CODE20, out[49] RUN13, out[53:50] SLICE13, out[84:54] CODE13,
-//   out[85] CKSEL20, out[86] CKSEL13, out[87] CMPCK20, out[88] CMPCK13
+//   out[85] CKSEL20, out[86] CKSEL13, out[87] CMPCK20, out[88] CMPCK13, out[89] S3ON13
 // (CODE20, CODE13, SLICE20 and SLICE13 are thermometer codes, bit i high when the
 // count is above i.)
 // CALN is jescap_ctrl's CAL inverted: d_cosim's outputs are 0 at ngspice's operating
@@ -16,14 +16,14 @@
 // trim lines' buffers), and the comparator is reset before calibration's first decision.
 //
 // The d_cosim node lists take each port MSB first, ports in declaration order:
-//   adut [CMP13 CMP20 EN CLK] [out88 out87 ... out1 out0] jescap
-// so list position j is in[3-j] and out[88-j].
+//   adut [CMP13 CMP20 EN CLK] [out89 out88 ... out1 out0] jescap
+// so list position j is in[3-j] and out[89-j].
 //
-// The output vector leaves the module as three port words, out[88:64],
+// The output vector leaves the module as three port words, out[89:64],
 // out[63:32] and out[31:0], declared in that order. The Icarus shim of d_cosim
 // moves one 32-bit word per port (a single port wider than 32 bits reaches
 // ngspice as all zeros), and three words declared MSB word first give ngspice
-// exactly the 89-node list above: the deck sees one output vector.
+// exactly the 90-node list above: the deck sees one output vector.
 
 `timescale 1ps/1ps
 
@@ -40,12 +40,12 @@ module jescap_cosim #(
     parameter int WAKE           = 5
 ) (
     input  wire [3:0]  in,
-    output wire [88:64] out_hi,
+    output wire [89:64] out_hi,
     output wire [63:32] out_mid,
     output wire [31:0]  out_lo
 );
 
-    wire [88:0] out;
+    wire [89:0] out;
     wire        cal;
     assign {out_hi, out_mid, out_lo} = out;
     assign out[0] = ~cal;
@@ -78,7 +78,8 @@ module jescap_cosim #(
         .CKSEL20(out[85]),
         .CKSEL13(out[86]),
         .CMPCK20(out[87]),
-        .CMPCK13(out[88])
+        .CMPCK13(out[88]),
+        .S3ON13 (out[89])
     );
 
 endmodule

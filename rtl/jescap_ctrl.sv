@@ -33,7 +33,8 @@ module jescap_ctrl #(
     output logic [3:0]  SLICE13,
     output logic [30:0] CODE13,
     output logic        CKSEL13,
-    output logic        CMPCK13
+    output logic        CMPCK13,
+    output logic        S3ON13
 );
 
     // The stopped comparator's fire must fall 3 edges before a step: U >= 2.
@@ -134,6 +135,8 @@ module jescap_ctrl #(
     wire [1:0]       run_w, cksel_w, cmpck_w;
     wire [1:0][2:0]  k_w;
     wire [1:0][4:0]  code_w;
+    wire [1:0]       hstep_w;                // a running cell's step reads high
+    wire [1:0]       sat_w;                  // ... reads low at 4 slices and code 31
 
     for (genvar c = 0; c < 2; c++) begin : g_cell
         logic [5:0]    trim_q;
@@ -288,6 +291,19 @@ module jescap_ctrl #(
         assign code_w[c]  = code_q;
         assign cksel_w[c] = cksel_q;
         assign cmpck_w[c] = cmpck_q;
+        assign hstep_w[c] = step && run_q && high;
+        assign sat_w[c]   = step && run_q && !high && k_q == 3'd4 && code_q == 5'd31;
+    end
+
+    // S3ON13: the down cell's S3 switches at full width once V13 has risen: at the first step
+    // of the running down cell that reads high (V13 at its target), or that reads low with the
+    // cell at 4 slices and code 31 (its weak S3 can give no more, as under the full load);
+    // until then only their weak part closes, so that the first phase-B edges, with V13 near
+    // 0 V, do not pull CB below VSS. A flop, low from reset.
+    logic s3on_q;
+    always_ff @(posedge CLK or negedge rst_n) begin
+        if (!rst_n)                        s3on_q <= 1'b0;
+        else if (hstep_w[1] || sat_w[1])   s3on_q <= 1'b1;
     end
 
     // round(code k / (k + 1)) for k = 1, 2, 3 (halves round up).
@@ -339,5 +355,6 @@ module jescap_ctrl #(
     assign CKSEL13 = cksel_w[1];
     assign CMPCK20 = cmpck_w[0];
     assign CMPCK13 = cmpck_w[1];
+    assign S3ON13  = s3on_q;
 
 endmodule

@@ -34,14 +34,14 @@ XCDL11 VDDL VSS cap_cmim w=75u l=75u
 XCDL12 VDDL VSS cap_cmim w=75u l=75u
 XCDREF VREF VSS cap_cmim w=60u l=111u
 
-* ---- controller: one input vector in[3:0] = {CMP13 CMP20 EN CLK}, one output vector out[88:0]
+* ---- controller: one input vector in[3:0] = {CMP13 CMP20 EN CLK}, one output vector out[89:0]
 AADC [CLKI ENI CMP20 CMP13] [d_clk d_en d_cmp20 d_cmp13] ctl_adc
 .model ctl_adc adc_bridge in_low={vlogic/2} in_high={vlogic/2} rise_delay=10p fall_delay=10p
 
-* d_cosim node lists run MSB first (rtl/jescap_cosim.sv): in[3:0], then out[88:0]
+* d_cosim node lists run MSB first (rtl/jescap_cosim.sv): in[3:0], then out[89:0]
 ACTL [d_cmp13 d_cmp20 d_en d_clk]
 + [
-+ d_cmpck13 d_cmpck20 d_cks13 d_cks20 d_c13_30 d_c13_29 d_c13_28 d_c13_27 d_c13_26 d_c13_25
++ d_s3on13 d_cmpck13 d_cmpck20 d_cks13 d_cks20 d_c13_30 d_c13_29 d_c13_28 d_c13_27 d_c13_26 d_c13_25
 + d_c13_24 d_c13_23 d_c13_22 d_c13_21 d_c13_20 d_c13_19 d_c13_18 d_c13_17 d_c13_16 d_c13_15
 + d_c13_14 d_c13_13 d_c13_12 d_c13_11 d_c13_10 d_c13_9 d_c13_8 d_c13_7 d_c13_6 d_c13_5
 + d_c13_4 d_c13_3 d_c13_2 d_c13_1 d_c13_0 d_s13_3 d_s13_2 d_s13_1 d_s13_0 d_run13
@@ -70,7 +70,7 @@ ADAC [
 + d_s13_0 d_s13_1 d_s13_2 d_s13_3 d_c13_0 d_c13_1 d_c13_2 d_c13_3 d_c13_4 d_c13_5
 + d_c13_6 d_c13_7 d_c13_8 d_c13_9 d_c13_10 d_c13_11 d_c13_12 d_c13_13 d_c13_14 d_c13_15
 + d_c13_16 d_c13_17 d_c13_18 d_c13_19 d_c13_20 d_c13_21 d_c13_22 d_c13_23 d_c13_24 d_c13_25
-+ d_c13_26 d_c13_27 d_c13_28 d_c13_29 d_c13_30 d_cks20 d_cks13 d_cmpck20 d_cmpck13 ]
++ d_c13_26 d_c13_27 d_c13_28 d_c13_29 d_c13_30 d_cks20 d_cks13 d_cmpck20 d_cmpck13 d_s3on13 ]
 + [
 + a_caln a_t20_0 a_t20_1 a_t20_2 a_t20_3 a_t20_4 a_t20_5 a_t13_0 a_t13_1 a_t13_2
 + a_t13_3 a_t13_4 a_t13_5 a_run20 a_s20_0 a_s20_1 a_s20_2 a_s20_3 a_c20_0 a_c20_1
@@ -80,7 +80,7 @@ ADAC [
 + a_s13_0 a_s13_1 a_s13_2 a_s13_3 a_c13_0 a_c13_1 a_c13_2 a_c13_3 a_c13_4 a_c13_5
 + a_c13_6 a_c13_7 a_c13_8 a_c13_9 a_c13_10 a_c13_11 a_c13_12 a_c13_13 a_c13_14 a_c13_15
 + a_c13_16 a_c13_17 a_c13_18 a_c13_19 a_c13_20 a_c13_21 a_c13_22 a_c13_23 a_c13_24 a_c13_25
-+ a_c13_26 a_c13_27 a_c13_28 a_c13_29 a_c13_30 a_cks20 a_cks13 a_cmpck20 a_cmpck13 ]
++ a_c13_26 a_c13_27 a_c13_28 a_c13_29 a_c13_30 a_cks20 a_cks13 a_cmpck20 a_cmpck13 a_s3on13 ]
 + ctl_dac
 .model ctl_dac dac_bridge out_low=0 out_high={vlogic} t_rise={tcon} t_fall={tcon}
 * CALN: CAL inverted at the wrapper (rtl/jescap_cosim.sv), so that its operating point is its reset state
@@ -173,6 +173,7 @@ RC_CKS20 a_cks20 CKS20 {rcon}
 RC_CKS13 a_cks13 CKS13 {rcon}
 RC_CMPCK20 a_cmpck20 CMPCK20 {rcon}
 RC_CMPCK13 a_cmpck13 CMPCK13 {rcon}
+RC_S3ON13 a_s3on13 S3ON13 {rcon}
 
 * ==== up cell: V20 ==========================================================
 * sensing: divider (tap 0.8 V at target, replica of the tap's R and C on REFR), mux (INP: tap or
@@ -243,6 +244,12 @@ XLSS13_0 VDDL VIN VSS S13_0 SLH13_0 ls_hv
 XLSS13_1 VDDL VIN VSS S13_1 SLH13_1 ls_hv
 XLSS13_2 VDDL VIN VSS S13_2 SLH13_2 ls_hv
 XLSS13_3 VDDL VIN VSS S13_3 SLH13_3 ls_hv
+* S3's full width in the down cell once V13 has reached its target (S3ON13, a controller flop):
+* S3OFFH13, at VIN level, high until then, keeps each slice's S3 to its weak part (sw_down)
+XINVS3 S3OFF13 S3ON13 VDDL VSS sg13g2_inv_1
+XLSS3 VDDL VIN VSS S3OFF13 S3OFFH13 ls_hv
+* estimated wire load of S3OFFH13, running past 8 slices: 60 fF
+CWS3 S3OFFH13 VSS 60f
 XNOV13 VIN VSS CKAH13 CKBH13 ENH13 PA1_13 PA1B_13 PB1_13 PB1B_13 PA2_13 PA2B_13 PB2_13 PB2B_13 nonoverlap
 * estimated wire loads of the phase nets, each running past 4 slices: 40 fF
 CWPA1_13 PA1_13 VSS 40f
@@ -254,21 +261,21 @@ CWPA2B_13 PA2B_13 VSS 40f
 CWPB2_13 PB2_13 VSS 40f
 CWPB2B_13 PB2B_13 VSS 40f
 * 2 phases x 4 unit slices with their flying capacitors (slice i enabled by SLICE13[i])
-XSW13_10 VIN V13 VSS CT13_10 CB13_10 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_0 sw_down
+XSW13_10 VIN V13 VSS CT13_10 CB13_10 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_0 S3OFFH13 sw_down
 XCF13_10 CT13_10 CB13_10 VSS cfly_down
-XSW13_11 VIN V13 VSS CT13_11 CB13_11 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_1 sw_down
+XSW13_11 VIN V13 VSS CT13_11 CB13_11 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_1 S3OFFH13 sw_down
 XCF13_11 CT13_11 CB13_11 VSS cfly_down
-XSW13_12 VIN V13 VSS CT13_12 CB13_12 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_2 sw_down
+XSW13_12 VIN V13 VSS CT13_12 CB13_12 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_2 S3OFFH13 sw_down
 XCF13_12 CT13_12 CB13_12 VSS cfly_down
-XSW13_13 VIN V13 VSS CT13_13 CB13_13 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_3 sw_down
+XSW13_13 VIN V13 VSS CT13_13 CB13_13 PA1_13 PA1B_13 PB1_13 PB1B_13 SLH13_3 S3OFFH13 sw_down
 XCF13_13 CT13_13 CB13_13 VSS cfly_down
-XSW13_20 VIN V13 VSS CT13_20 CB13_20 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_0 sw_down
+XSW13_20 VIN V13 VSS CT13_20 CB13_20 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_0 S3OFFH13 sw_down
 XCF13_20 CT13_20 CB13_20 VSS cfly_down
-XSW13_21 VIN V13 VSS CT13_21 CB13_21 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_1 sw_down
+XSW13_21 VIN V13 VSS CT13_21 CB13_21 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_1 S3OFFH13 sw_down
 XCF13_21 CT13_21 CB13_21 VSS cfly_down
-XSW13_22 VIN V13 VSS CT13_22 CB13_22 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_2 sw_down
+XSW13_22 VIN V13 VSS CT13_22 CB13_22 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_2 S3OFFH13 sw_down
 XCF13_22 CT13_22 CB13_22 VSS cfly_down
-XSW13_23 VIN V13 VSS CT13_23 CB13_23 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_3 sw_down
+XSW13_23 VIN V13 VSS CT13_23 CB13_23 PA2_13 PA2B_13 PB2_13 PB2B_13 SLH13_3 S3OFFH13 sw_down
 XCF13_23 CT13_23 CB13_23 VSS cfly_down
 * two output-capacitor cells on V13 (about 900 pF): with one, a packet of 12 pF slices at
 * k = 3 to 4 moved the rail 25 to 30 mV an edge and the ripple read 106 to 144 mV against the

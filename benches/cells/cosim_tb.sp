@@ -47,10 +47,10 @@ aadc [clk en cmp20 cmp13] [d_clk d_en d_cmp20 d_cmp13] adc_vddl
 .model adc_vddl adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 + rise_delay=100p fall_delay=100p
 
-* The controller. Vector lists are MSB first: in[3..0], out[88..0] (rtl/jescap_cosim.sv).
+* The controller. Vector lists are MSB first: in[3..0], out[89..0] (rtl/jescap_cosim.sv).
 adut [d_cmp13 d_cmp20 d_en d_clk]
 + [
-+ d_cmpck13 d_cmpck20 d_cksel13 d_cksel20 d_code13_30 d_code13_29 d_code13_28 d_code13_27
++ d_s3on13 d_cmpck13 d_cmpck20 d_cksel13 d_cksel20 d_code13_30 d_code13_29 d_code13_28 d_code13_27
 + d_code13_26 d_code13_25 d_code13_24 d_code13_23 d_code13_22 d_code13_21 d_code13_20 d_code13_19
 + d_code13_18 d_code13_17 d_code13_16 d_code13_15 d_code13_14 d_code13_13 d_code13_12 d_code13_11
 + d_code13_10 d_code13_9 d_code13_8 d_code13_7 d_code13_6 d_code13_5 d_code13_4 d_code13_3

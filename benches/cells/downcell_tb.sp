@@ -22,6 +22,9 @@
 * -> 27131 iterations (5.0 a point both); 77 -> 75 points a power edge (72 edges in
 * 600 ns; about 2 points a ns between edges are the 0.5 ns step cap); 1.7 ms an iteration
 * (matrix load) both.
+* S3 in two parts with a third driver (sw_down, seventh build; S3OFF low as in operation):
+* V13 1.4144 V, ripple 15.3 mV, r_out 156.8 ohm, efficiency 73.23% against 1.4153 V, 15.0 mV,
+* 156.2 ohm, 73.91% with the single S3 (this deck's options, tt).
 .param tper=33.333n iload=1.5m
 VVIN vin_s 0 dc {vdd}
 RVIN vin_s vin_l 1
@@ -53,19 +56,19 @@ XLS3 vl vin 0 sl3_l sl3 ls_hv
 XLS4 vl vin 0 sl4_l sl4 ls_hv
 XNO vin 0 cka ckb enh pa1 pa1b pb1 pb1b pa2 pa2b pb2 pb2b nonoverlap
 * phase 1 slices
-XS11 vin v13 0 ct11 cb11 pa1 pa1b pb1 pb1b sl1 sw_down
-XS12 vin v13 0 ct12 cb12 pa1 pa1b pb1 pb1b sl2 sw_down
-XS13 vin v13 0 ct13 cb13 pa1 pa1b pb1 pb1b sl3 sw_down
-XS14 vin v13 0 ct14 cb14 pa1 pa1b pb1 pb1b sl4 sw_down
+XS11 vin v13 0 ct11 cb11 pa1 pa1b pb1 pb1b sl1 0 sw_down
+XS12 vin v13 0 ct12 cb12 pa1 pa1b pb1 pb1b sl2 0 sw_down
+XS13 vin v13 0 ct13 cb13 pa1 pa1b pb1 pb1b sl3 0 sw_down
+XS14 vin v13 0 ct14 cb14 pa1 pa1b pb1 pb1b sl4 0 sw_down
 XF11 ct11 cb11 0 cfly_down
 XF12 ct12 cb12 0 cfly_down
 XF13 ct13 cb13 0 cfly_down
 XF14 ct14 cb14 0 cfly_down
 * phase 2 slices
-XS21 vin v13 0 ct21 cb21 pa2 pa2b pb2 pb2b sl1 sw_down
-XS22 vin v13 0 ct22 cb22 pa2 pa2b pb2 pb2b sl2 sw_down
-XS23 vin v13 0 ct23 cb23 pa2 pa2b pb2 pb2b sl3 sw_down
-XS24 vin v13 0 ct24 cb24 pa2 pa2b pb2 pb2b sl4 sw_down
+XS21 vin v13 0 ct21 cb21 pa2 pa2b pb2 pb2b sl1 0 sw_down
+XS22 vin v13 0 ct22 cb22 pa2 pa2b pb2 pb2b sl2 0 sw_down
+XS23 vin v13 0 ct23 cb23 pa2 pa2b pb2 pb2b sl3 0 sw_down
+XS24 vin v13 0 ct24 cb24 pa2 pa2b pb2 pb2b sl4 0 sw_down
 XF21 ct21 cb21 0 cfly_down
 XF22 ct22 cb22 0 cfly_down
 XF23 ct23 cb23 0 cfly_down

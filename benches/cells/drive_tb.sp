@@ -81,14 +81,14 @@ XL2d vl vhd 0 s2_ld  sl2d ls_hv
 XL3d vl vhd 0 s3_ld  sl3d ls_hv
 XL4d vl vhd 0 s4_ld  sl4d ls_hv
 XNOd vhd 0 ckad ckbd enhd pa1d pa1bd pb1d pb1bd pa2d pa2bd pb2d pb2bd nonoverlap
-XD11 vsd v13 0 cd11 bd11 pa1d pa1bd pb1d pb1bd sl1d sw_down
-XD12 vsd v13 0 cd12 bd12 pa1d pa1bd pb1d pb1bd sl2d sw_down
-XD13 vsd v13 0 cd13 bd13 pa1d pa1bd pb1d pb1bd sl3d sw_down
-XD14 vsd v13 0 cd14 bd14 pa1d pa1bd pb1d pb1bd sl4d sw_down
-XD21 vsd v13 0 cd21 bd21 pa2d pa2bd pb2d pb2bd sl1d sw_down
-XD22 vsd v13 0 cd22 bd22 pa2d pa2bd pb2d pb2bd sl2d sw_down
-XD23 vsd v13 0 cd23 bd23 pa2d pa2bd pb2d pb2bd sl3d sw_down
-XD24 vsd v13 0 cd24 bd24 pa2d pa2bd pb2d pb2bd sl4d sw_down
+XD11 vsd v13 0 cd11 bd11 pa1d pa1bd pb1d pb1bd sl1d 0 sw_down
+XD12 vsd v13 0 cd12 bd12 pa1d pa1bd pb1d pb1bd sl2d 0 sw_down
+XD13 vsd v13 0 cd13 bd13 pa1d pa1bd pb1d pb1bd sl3d 0 sw_down
+XD14 vsd v13 0 cd14 bd14 pa1d pa1bd pb1d pb1bd sl4d 0 sw_down
+XD21 vsd v13 0 cd21 bd21 pa2d pa2bd pb2d pb2bd sl1d 0 sw_down
+XD22 vsd v13 0 cd22 bd22 pa2d pa2bd pb2d pb2bd sl2d 0 sw_down
+XD23 vsd v13 0 cd23 bd23 pa2d pa2bd pb2d pb2bd sl3d 0 sw_down
+XD24 vsd v13 0 cd24 bd24 pa2d pa2bd pb2d pb2bd sl4d 0 sw_down
 VPD11 cd11 cd11c 0
 VPD12 cd12 cd12c 0
 VPD13 cd13 cd13c 0

@@ -37,10 +37,10 @@ XLB vl vin 0 ckb_l ckb ls_hv
 XLE vl vin 0 en_l  enh ls_hv
 XNO vin 0 cka ckb enh pa1 pa1b pb1 pb1b pa2 pa2b pb2 pb2b nonoverlap
 * phase 1: 4 down slices, SLICE high
-XD1 vin v13 0 ctd1 cbd1 pa1 pa1b pb1 pb1b vin sw_down
-XD2 vin v13 0 ctd2 cbd2 pa1 pa1b pb1 pb1b vin sw_down
-XD3 vin v13 0 ctd3 cbd3 pa1 pa1b pb1 pb1b vin sw_down
-XD4 vin v13 0 ctd4 cbd4 pa1 pa1b pb1 pb1b vin sw_down
+XD1 vin v13 0 ctd1 cbd1 pa1 pa1b pb1 pb1b vin 0 sw_down
+XD2 vin v13 0 ctd2 cbd2 pa1 pa1b pb1 pb1b vin 0 sw_down
+XD3 vin v13 0 ctd3 cbd3 pa1 pa1b pb1 pb1b vin 0 sw_down
+XD4 vin v13 0 ctd4 cbd4 pa1 pa1b pb1 pb1b vin 0 sw_down
 XFD1 ctd1 cbd1 0 cfly_down
 XFD2 ctd2 cbd2 0 cfly_down
 XFD3 ctd3 cbd3 0 cfly_down

@@ -36,11 +36,11 @@ VS20 s20 0 2.0
 * down, phase A: S1 (VIN -> CT), S2 (CB -> V13)
 VDA_CT dact 0 {vdd-0.05}
 VDA_CB dacb 0 1.35
-XDA svin s13 0 dact dacb svin 0 0 svin svin sw_down
+XDA svin s13 0 dact dacb svin 0 0 svin svin 0 sw_down
 * down, phase B: S3 (CT -> V13), S4 (CB -> VSS)
 VDB_CT dbct 0 1.35
 VDB_CB dbcb 0 0.05
-XDB svin s13 0 dbct dbcb 0 svin svin 0 svin sw_down
+XDB svin s13 0 dbct dbcb 0 svin svin 0 svin 0 sw_down
 * up, phase A: S1 (VIN -> CT), S2 (CB -> V20)
 VUA_CT uact 0 {vdd-0.05}
 VUA_CB uacb 0 2.05
@@ -66,9 +66,9 @@ XLB vl vin 0 ckb_l ckb ls_hv
 XLE vl vin 0 en_l  enh ls_hv
 XNO vin 0 cka ckb enh pa1 pa1b pb1 pb1b pa2 pa2b pb2 pb2b nonoverlap
 * the phase's other three slices, idle (SLICE low), as PA/PB load
-XDL1 vin v13 0 cdl1 bdl1 pa1 pa1b pb1 pb1b 0 sw_down
-XDL2 vin v13 0 cdl1 bdl1 pa1 pa1b pb1 pb1b 0 sw_down
-XDL3 vin v13 0 cdl1 bdl1 pa1 pa1b pb1 pb1b 0 sw_down
+XDL1 vin v13 0 cdl1 bdl1 pa1 pa1b pb1 pb1b 0 0 sw_down
+XDL2 vin v13 0 cdl1 bdl1 pa1 pa1b pb1 pb1b 0 0 sw_down
+XDL3 vin v13 0 cdl1 bdl1 pa1 pa1b pb1 pb1b 0 0 sw_down
 XUL1 vin v20 v13 0 cul1 bul1 pa2 pa2b pb2 pb2b 0 sw_up
 XUL2 vin v20 v13 0 cul1 bul1 pa2 pa2b pb2 pb2b 0 sw_up
 XUL3 vin v20 v13 0 cul1 bul1 pa2 pa2b pb2 pb2b 0 sw_up
@@ -83,7 +83,7 @@ CIND vind 0 20p
 VINU vinu_s 0 pwl(0 0 5n {vdd})
 RINU vinu_s vinu 1
 CINU vinu 0 20p
-XSD vind v13 0 ctd cbd pa1 pa1b pb1 pb1b vind sw_down
+XSD vind v13 0 ctd cbd pa1 pa1b pb1 pb1b vind 0 sw_down
 VMD ctd ctd_c 0
 XFD ctd_c cbd 0 cfly_down
 XSU vinu v20 v13 0 ctu cbu pa2 pa2b pb2 pb2b vinu sw_up

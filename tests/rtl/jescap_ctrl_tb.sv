@@ -24,6 +24,9 @@
 //      after a climb (slices kept), steps high at some edges only (-1, no push),
 //      gear down, push-down by code, stop, stay stopped,
 //      restart.
+//   4. S3ON13 (the down cell's full S3): low from reset and through calibration, high from
+//      the first step of the running V13 cell that reads high, or that reads low at k = 4 and
+//      code 31, until the next reset; each of the two rules must raise it at least once.
 // Prints `failures = N`, `unknown_outputs = N`, `cal_clk = N`; exits 1 on any failure.
 
 `timescale 1ps/1ps
@@ -40,7 +43,7 @@ module jescap_ctrl_tb #(
 
     logic CLK = 1'b0, EN = 1'b0;
     logic CMP20, CMP13;
-    logic        CAL, RUN20, RUN13, CKSEL20, CKSEL13, CMPCK20, CMPCK13;
+    logic        CAL, RUN20, RUN13, CKSEL20, CKSEL13, CMPCK20, CMPCK13, S3ON13;
     logic [5:0]  TRIM20, TRIM13;
     logic [3:0]  SLICE20, SLICE13;
     logic [30:0] CODE20, CODE13;
@@ -101,6 +104,8 @@ module jescap_ctrl_tb #(
     // ------------------------------------------------------------------
     // State of the model: index 0 = V20 cell, 1 = V13 cell.
     int m_run [2], m_k [2], m_code [2], m_lows [2], m_highs [2], m_s [2], m_wake [2];
+    // S3ON13: set by the first step of the running V13 cell that reads high, until reset.
+    bit m_s3on = 0;
 
     function automatic int rnd(input real x);
         return $rtoi(x + 0.5);            // halves round up
@@ -161,6 +166,8 @@ module jescap_ctrl_tb #(
     int n_push_k = 0, n_push_code = 0, n_gear_up = 0, n_sat = 0, n_keep = 0, n_gear_down = 0;
     int n_push_dn = 0, n_part_hi = 0, n_stop = 0, n_stay = 0, n_restart = 0;
     int n_search = 0, n_wake = 0, n_wake_hi = 0;
+    int n_s3on_bad = 0, n_s3on_high = 0;    // S3ON13 against the model; edges it was high
+    int n_s3on_by_high = 0, n_s3on_by_sat = 0;  // rises by a high step, by a saturated low
 
     task automatic count_case(input int run, input int k, input int code, input int lows,
                               input int highs, input int st, input int wake, input int n_run,
@@ -227,6 +234,10 @@ module jescap_ctrl_tb #(
                         fail($sformatf("cell %0d stopped: comparator last clocked %0t ps before the step",
                                        c, $time - last_fire[c]));
                     was_stopped[c] = !run;
+                    if (c == 1 && run && !m_s3on && used[c]) n_s3on_by_high++;
+                    if (c == 1 && run && !m_s3on && !used[c] && k == 4 && code == 31)
+                        n_s3on_by_sat++;
+                    if (c == 1 && run && (used[c] || (k == 4 && code == 31))) m_s3on = 1;
                     model_step(m_run[c], m_k[c], m_code[c], m_lows[c], m_highs[c], m_s[c],
                                m_wake[c], used[c], full[c]);
                     count_case(run, k, code, lows, highs, st, wake, m_run[c], m_k[c], m_code[c],
@@ -243,15 +254,20 @@ module jescap_ctrl_tb #(
         // Reduction XOR: x or z on any bit gives x. ($isunknown on this
         // concatenation gave spurious hits in Icarus 13.)
         if ((^{CAL, TRIM20, TRIM13, RUN20, SLICE20, CODE20, CKSEL20, CMPCK20,
-               RUN13, SLICE13, CODE13, CKSEL13, CMPCK13}) === 1'bx) begin
+               RUN13, SLICE13, CODE13, CKSEL13, CMPCK13, S3ON13}) === 1'bx) begin
             // Checked from the first CLK edge on, EN low since time 0.
             unknowns++;
-            fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b", CAL, TRIM20,
+            fail($sformatf("unknown output: %b %b %b %b %b %b %b %b %b %b %b %b %b %b", CAL, TRIM20,
                            TRIM13, RUN20, SLICE20, CODE20, CKSEL20, CMPCK20, RUN13, SLICE13,
-                           CODE13, CKSEL13, CMPCK13));
+                           CODE13, CKSEL13, CMPCK13, S3ON13));
         end
         if (checking) check_cell(0, RUN20, SLICE20, CODE20, CKSEL20, CMPCK20);
         if (checking) check_cell(1, RUN13, SLICE13, CODE13, CKSEL13, CMPCK13);
+        if (checking && S3ON13 !== m_s3on) begin
+            n_s3on_bad++;
+            fail($sformatf("S3ON13 %b, model %0d", S3ON13, m_s3on));
+        end
+        if (checking && S3ON13 === 1'b1) n_s3on_high++;
     end
 
     task automatic check_cell(input int c, input logic run, input logic [3:0] slice,
@@ -271,7 +287,7 @@ module jescap_ctrl_tb #(
         if (CAL !== 1'b1 || TRIM20 !== 6'b100000 || TRIM13 !== 6'b100000 ||
             RUN20 !== 1'b0 || RUN13 !== 1'b0 || SLICE20 !== 4'b0 || SLICE13 !== 4'b0 ||
             CODE20 !== 31'b0 || CODE13 !== 31'b0 || CKSEL20 !== 1'b1 || CKSEL13 !== 1'b1 ||
-            CMPCK20 !== 1'b0 || CMPCK13 !== 1'b0)
+            CMPCK20 !== 1'b0 || CMPCK13 !== 1'b0 || S3ON13 !== 1'b0)
             fail({"reset values ", when});
     endtask
 
@@ -327,6 +343,7 @@ module jescap_ctrl_tb #(
             m_s[c] = 1; m_wake[c] = 0;
             was_stopped[c] = 0;
         end
+        m_s3on = 0;
         run_cmp  = {cal_cmp[1], cal_cmp[0]};    // the comparators' last decisions stay
         cal_mode = 1'b0;
         clk_since_run = 0;
@@ -424,6 +441,12 @@ module jescap_ctrl_tb #(
         reset_now("in the middle of a run");
         calibrate(20, 45, cal_clk);
         hold(0, 1, 20);
+        // A start under a load the weak S3 cannot carry: V13 reads low until the down cell
+        // saturates at 4 slices and code 31, which raises S3ON13.
+        reset_now("before a start that saturates");
+        calibrate(33, 18, cal_clk);     // V13's last trial reads low (trim 17)
+        hold(0, 0, 24);
+        hold(1, 1, 6);
 
         $display("cases: push_k %0d, push_code %0d, gear_up %0d, saturated %0d, keep_slices %0d, gear_down %0d, push_down %0d, part_high %0d, search %0d, stop %0d, stay_stopped %0d, restart %0d, wake_hold %0d, wake_fresh_high %0d",
                  n_push_k, n_push_code, n_gear_up, n_sat, n_keep, n_gear_down, n_push_dn,
@@ -432,6 +455,9 @@ module jescap_ctrl_tb #(
             n_gear_down == 0 || n_push_dn == 0 || n_part_hi == 0 || n_search == 0 ||
             n_stop == 0 || n_stay == 0 || n_restart == 0 || n_wake == 0 || n_wake_hi == 0)
             fail("a case of the loop was never reached");
+        $display("s3on: edges high %0d, mismatches %0d, rises by a high step %0d, by a saturated low %0d",
+                 n_s3on_high, n_s3on_bad, n_s3on_by_high, n_s3on_by_sat);
+        if (n_s3on_by_high == 0 || n_s3on_by_sat == 0) fail("S3ON13 never rose by one of its two rules");
         $display("steps = %0d", steps);
         $display("cal_clk = %0d", cal_worst);
         $display("unknown_outputs = %0d", unknowns);

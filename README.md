@@ -32,7 +32,8 @@ power edges of its cell directly, so a packet is never sent into a rail that alr
 Status: every leaf block, the top level, the controller and every transistor bench exist; this
 is the fourth build's circuit (thermometer-coded DCO, the sensing chain's reset state at the
 analog boundary, div13 recovering like div20, a restarted cell's wake, the code search, the
-settled-window measurement), now simulated with ngspice's KLU solver (18% less time an
+settled-window measurement), with the down cell's S3 weak until V13 has risen (the seventh
+build), simulated with ngspice's KLU solver (18% less time an
 iteration; the figures that can be set beside the fourth build's moved by 0.01 percentage
 points or 0.1 mV at most). Nothing is signed off: only the last
 line SIGNOFF PASS of `signoff run` would be.
@@ -54,6 +55,16 @@ clone, schematic): 8 of 22 specification items passed (function_typical, functio
 function_mismatch, efficiency, offset_trimmed, loadstep_excursion, loadstep_recovery,
 loop_stability), SIGNOFF OPEN; its figures stand in doc/design_review.rst and
 signoff/pending.
+
+Seventh build (the down cell's S3 weak until V13 has risen: doc/design-notes.md, "Seventh
+build"), runs outside CI (`signoff sim` on a copy of signoff/jescap.toml and
+benches/extra.toml with patience 3, six at once; schematic): start-up at no load settled
+1.032 us at tt and 1.060 us at fast_hot, void at slow_cold (the cold-start tap charge); the
+lowest V(CB) -188.8 / -133.9 / -243.3 mV at tt / slow_cold / fast_hot, -263.9 mV at fast_hot
+with the full load, which settled at 1.272 us (row -300 mV; before the change -334.6 mV at
+tt, -383 mV at fast_hot with the full load); regulation at tt, 1 mA / 1 mA: V20 0.52%, V13
+1.50%, efficiency 65.52%, ripple 80.8 / 63.1 mV. Those runs took 939 to 1032 s of analysis
+each at 6.6 to 7.1 ms an iteration on this build's machine (an 8-core AMD EPYC guest).
 
 Fifth build (KLU), runs outside CI (`signoff sim` on a copy of signoff/jescap.toml with its
 time-outs tripled, eight at once; schematic): regulation 1 mA / 1 mA worst cycle mean
@@ -120,10 +131,11 @@ corner is named, each from the block bench named (`signoff sim benches/cells/blo
 
 | Block | Figure | Value | Bench |
 |---|---|---|---|
-| down cell, open loop, k = 4, 30 MHz, 1.5 mA | efficiency, output resistance, ripple | 73.9%, 156 ohm, 14.7 mV | downcell_tb (gear 1e-3) |
+| down cell, open loop, k = 4, 30 MHz, 1.5 mA | efficiency, output resistance, ripple | 73.2%, 156.8 ohm, 15.3 mV | downcell_tb |
+| down cell from rest, k = 4, S3 weak until 0.4 us | lowest V(CB) | -107 / -89 / -122 mV at tt / slow_cold / fast_hot | downstart_tb |
 | up cell, open loop, k = 4, 30 MHz, 1 mA | efficiency, output resistance, ripple | 71.3%, 165 ohm, 22.2 mV | upcell_tb (gear 1e-3) |
-| both cells | gate drive and harness at k = 4, 30 MHz | 779 uW | drive_tb (gear 1e-3) |
-| sw_down / sw_up | S4 / S3 conductance, lowest V(CB) | 3.28 to 3.79 over three corners, -0.13 V or above | sw_tb |
+| both cells | gate drive and harness at k = 4, 30 MHz | 779 uW (before the seventh build's third S3 driver; not rerun) | drive_tb (gear 1e-3) |
+| sw_down / sw_up | S4 / S3 conductance, lowest V(CB) | 3.15 to 3.79 over three corners (down cell 3.52 / 3.72 / 3.35 at tt / slow_cold / fast_hot), -0.13 V or above | sw_tb |
 | nonoverlap | dead time | 1.37 to 1.84 ns over three corners | nonoverlap_tb |
 | ls_hv | delay rise / fall at slow_cold | 0.81 / 0.78 ns | ls_tb |
 | dco | f_sw at code 31 / 16 / 4, thermometer legs | 55.25 / 31.11 / 10.72 MHz (slow_cold 37.54 / 22.41 / 8.03, fast_hot 74.76 / 42.17 / 14.83); every printed step positive at three corners | dco_tb (gear 1e-4) |

@@ -559,6 +559,12 @@ the down cell (V13); both follow the same rules.
   WAKE + 1 steps after the restart and reads only comparator states sampled from
   U x WAKE - 1 CLK after the restart edge on (9 CLK, 180 ns, with WAKE = 5), which covers the
   DCO's first decision at every corner (dco_tb: see the DCO section below).
+- **S3ON13.** A flop, low from reset: it rises at the first step of the running down cell
+  that reads high (V13 has reached its target) and stays high until EN falls. While it is low
+  each down-cell slice closes only its weak S3 (sw_down's S3W, 1.2 of S3's 5 um), so that the
+  start-up's first phase-B edges, with V13 low and the flying capacitor charged to nearly
+  VIN - V13, do not pull CB below VSS through the S3/S4 divider (review L5 and the second
+  review's case 3).
 - **Outputs.** CODE20, CODE13 (31 lines each) and SLICE20, SLICE13 (4 lines) are thermometer
   decodes of the code register and the slice count (line i high when the count is above i);
   they may glitch briefly as a register steps, and their loads (DCO bias legs, slice enables
@@ -722,9 +728,10 @@ light loads and the unload steps.
   VSS), so CB starts near -(VIN - 2 V13) x g3 / (g3 + g4); at V13 near 0 that is most of
   3.3 V, and S3 (source on V13 at 0 V: Vgs 3.3 V, no body effect) is at its strongest, half of
   S4's conductance instead of a third. The dip stops where S4's own source (CB) and the
-  junction conduct. Not fixed in this build: S3 weak until V13 has risen needs a V13 level
+  junction conduct. Not fixed in that build: S3 weak until V13 has risen needs a V13 level
   (per cell, in the top level) and a third input on S3's driver, and a new start-up run at
-  three corners; row startup_cb_min stays open.
+  three corners (built in the seventh build: "Seventh build: the down cell's weak S3 at
+  start-up").
 - **Re-enable at tt** (startup, reen = 1, no load: EN held low 1.0 to 1.1 us with V13 at
   1.271 V and V20 at 1.962 V, the settling read from 1.1 us; run by hand on a copy of the run
   folder, 2.7 us): settle_us 0 (every cycle mean from the second enable inside 3%: V13 1.261 to
@@ -759,6 +766,60 @@ light loads and the unload steps.
 - **The unload rows are not in the CI configuration.** benches/unload.sp runs 3.2 us (its
   step at 1.2 us and 2 us after it for the row's 2 us), over a run's 20-minute budget; `make
   unload` runs it outside CI (pending unload_recovery).
+
+## Seventh build: the down cell's weak S3 at start-up
+Runs on this build's machine (an 8-core AMD EPYC guest, where the earlier sections' runs had a
+Xeon at 2.0 GHz), schematic, KLU.
+
+- **The fix of V(CB) at start-up** (startup_cb_min, review L5 and R3, the second review's case
+  3; the cause is in "Fourth build: the sensing chain at enable"). Each down-cell slice's S3
+  is two devices: S3W (1.2 um, on S4's gate, always) and S3M (3.8 um, its own NOR3 driver of
+  PBB, SLB and S3OFF). The controller's S3ON13 flop, low from reset, rises at the first step
+  of the running down cell that reads high, or that reads low at 4 slices and code 31; the top
+  level carries it inverted through one ls_hv as S3OFFH13 to all 8 slices. With S3ON13 low only
+  S3W closes in phase B, an eighth of S4's width, so the capacitor, charged to nearly VIN - V13,
+  discharges through a divider that keeps CB near VSS. In operation both parts close together
+  and S3 is the 5 um it was (sw_tb: ratio_g4_g3_dw 3.52 / 3.72 / 3.35 at tt / slow_cold /
+  fast_hot, against 3.45 / 3.63 / 3.28).
+- **The cell alone** (benches/cells/downstart_tb.sp, 4 slices at 30 MHz from rest, two cout
+  cells, no load, S3ON13 from a source at 0.4 us): lowest CB -106.9 / -88.6 / -121.8 mV with
+  S3W alone and -104.3 / -86.4 / -117.5 mV after S3M closes (tt / slow_cold / fast_hot; V13
+  1.285 / 1.262 / 1.305 V at 0.4 us); the same deck with S3ON13 high from 1 ns gave -247.7 mV
+  at tt and -307.9 mV at fast_hot. The one-slice copy of that deck with the whole S3 (before
+  the change) gave -326 mV at tt and -394 mV at fast_hot, near the whole converter's -335 and
+  -366 mV.
+- **First rule, not taken: S3ON13 on the first high step alone.** Start-up at no load met its
+  rows (tt: settled 1.339 us, V(CB) -112.2 mV; fast_hot 1.432 us, -121.8 mV; slow_cold void,
+  -87.6 mV), but under load the weak cell cannot bring V13 to its target, so it never reads
+  high: the regulation run at tt, 1 mA / 1 mA, held V13 22.2% low at code 31 and 4 slices
+  (efficiency 47.95%), and start-up with the full load at fast_hot never settled. Fix: a low
+  step at 4 slices and code 31 also raises S3ON13 (tests/rtl/jescap_ctrl_tb.sv checks both
+  rules against its model and needs each to fire once; a copy of the controller without the
+  second rule fails it with 34 mismatches).
+- **Whole-converter runs with both rules** (`signoff sim` on a copy of signoff/jescap.toml and
+  benches/extra.toml with patience 3, six runs at once):
+
+  | Bench, load, corner | Figures | Before (fifth build, outside CI) | Iterations | Analysis |
+  |---|---|---|---|---|
+  | startup, no load, tt | settled 1.032 us; V(CB) -188.8 mV; well margin -134.8 mV | 0.924 us; -334.6 mV; -136.0 mV | 143638 | 949 s |
+  | startup, no load, fast_hot | settled 1.060 us; V(CB) -243.3 mV; well -142.6 mV | 0.956 us; -366.0 mV; -144.4 mV (fourth build, 2.3 us) | 154047 | 1027 s |
+  | startup, no load, slow_cold | void (V13 outside 3% at 2.1 us: the cold-start tap charge, taps 19 to 26 mV above REFR at 1.1 us with both rails 4% low); V(CB) -133.9 mV; well -126.7 mV | void; -260.9 mV; -125.9 mV (fourth build, 2.3 us) | 136360 | 939 s |
+  | startup, full load, fast_hot | settled 1.272 us; V(CB) -263.9 mV; well -144.2 mV | 1.126 us; -383.0 mV (fourth build, 2.3 us) | 152850 | 1026 s |
+  | regulation 1 / 1 mA, tt | V20 0.52%, V13 1.50%; efficiency 65.52%; ripple V20 80.8 mV, V13 63.1 mV; codes 7 to 25 / 17 to 31 in the window | 0.46%, 1.52%; 65.7%; 83.8 / 59.2 mV (fourth build) | 155851 | 1032 s |
+
+  V(CB) now stays above the row's -300 mV in every start-up run; the lowest, -263.9 mV at
+  fast_hot with the full load, comes where the second rule closes S3M before V13 has risen. The
+  start-up takes 0.1 us longer at tt. The regulation figures at tt lie within the spread that
+  the loop's path gives (the ripple rows were missed before too; review G5). A copy of the
+  regulation deck that began with V13 at 1.33 V, so that the first step reads high, gave V20
+  0.72%, V13 1.46%, 64.98%, ripple 79.6 / 67.0 mV: no better, not taken.
+- **Cost of the change.** 68 more PSP transistors (7 a slice; a kit inverter and an ls_hv at
+  the top level), 7% more than the 963 before. The open-loop down cell (downcell_tb, tt, k = 4, 30 MHz, 1.5 mA)
+  reads 73.23% against 73.91% before and 2897 against 2872 uW at the input: the third driver's
+  gates on PBB and its drains on G3. On this machine the runs above took 6.6 to 7.1 ms an
+  iteration six at once (the fifth build's runs on CI's machine: 11.2 to 11.6 ms eight at
+  once), so a start-up run took 16 to 17 minutes and a regulation run 17: still over the bars
+  of 14 and 10 minutes (sim_cost).
 
 ## Sixth build: where the time points go, the offset ramp
 Measured on the machine CI runs on (an 8-core KVM guest, Xeon at 2.0 GHz), schematic, KLU.
