@@ -72,8 +72,11 @@ unload: rtl
 	for r in 20 13; do \
 	  signoff sim benches/extra.toml unload --corner tt --samples 0 --at unload=$$r || exit 1; done
 
+# startup_full's runs are the startup deck at full = 1, run here through signoff/jescap.toml:
+# through benches/extra.toml, --at full=1 would also join full = 1 to startup_reenable's
+# reen = 1 at each corner named (three runs no row asks for).
 extra: rtl
-	signoff sim benches/extra.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at full=1
+	signoff sim signoff/jescap.toml startup --corner tt,slow_cold,fast_hot --samples 0 --at full=1
 	signoff sim benches/extra.toml startup --corner tt --samples 0 --at reen=1
 	signoff sim benches/extra.toml regulation --corner tt,fast_hot --samples 0 \
 	  --at i20=1e-3 --at i13=3e-4

@@ -10,16 +10,16 @@
 *            moves (benches/measure.py prints when the codes first held for t_hold, held_us,
 *            and each code's range in the window); a window that waits for the codes to hold
 *            costs a run over its budget with this controller;
-*   t_win    8 cycles of each running cell (0.8 us: the up cell makes 9 to 12 at full load;
-*            1.0 us where one cell runs alone: the down cell carrying 1 mA alone made 7 in
-*            0.8 us at tt), or, with neither cell loaded, a refresh with another refresh or a
-*            1 us window on each side (1.7 us: the up cell refreshes about every 0.8 us at
-*            fast_hot).
-* A cell runs through the window where its load is at least 0.5 mA (the down cell carries
-* its own load and half of V20's).
+*   t_win    8 cycles of each running cell at full load (0.8 us with both rails at 1 mA: the
+*            up cell makes 9 to 12; 1.0 us with V13 alone at 1 mA: the down cell made 7 in
+*            0.8 us at tt), and at every other point a pausing cell's refresh with another
+*            refresh or a 1 us window on each side (1.7 us: the up cell refreshes about every
+*            0.8 us at fast_hot with no load). Shorter windows voided the partly loaded points
+*            (eighth build, tt): at V20 1 / V13 0 mA the down cell, carrying 0.5 mA, paused
+*            with 2 bursts in 0.8 and in 1.0 us; at 1 / 0.3 mA it made 6 cycles in 0.8 us.
 .param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n t_load=0.54u t_ramp=0.2u t_hold=0.2u
-.param t_catch=0.35u run20={ld20 >= 0.5m} run13={ld13 + ld20 / 2 >= 0.5m}
-.param t_win={(run20 && run13) ? 0.8u : ((run20 || run13) ? 1.0u : 1.7u)}
+.param t_catch=0.35u full2={ld20 >= 0.9m && ld13 >= 0.9m} full13={ld20 < 0.01m && ld13 >= 0.9m}
+.param t_win={full2 ? 0.8u : (full13 ? 1.0u : 1.7u)}
 .param t_search={t_load + t_ramp} t0={t_search + t_catch} t1={t0 + t_win}
 .csparam vlogic={vlogic} t_search={t_search} t_hold={t_hold} t0={t0} t1={t1} ld20={ld20} ld13={ld13}
 * stored-energy estimates: cout at low frequency (benches/cells/cfly_tb.sp, 515 / 501 pF at

@@ -3,21 +3,25 @@
 * 20 ns. With full = 0 (the default) the rails carry no load; with full = 1 the full load as
 * resistors (2 kohm on V20, 1.3 kohm on V13: 1 mA each at target). With reen = 1 the bench
 * holds EN low from t_off to t_on (a switch of 1 ohm from EN to VSS against the fixture's
-* 50 ohm) and the start-up is read from the second enable, with V13 and V20 still charged.
+* 50 ohm; 1.3 to 1.4 us, once the first start-up has settled, 1.03 us at tt) and the start-up is
+* read from the second enable, with V13 and V20 still charged; t_rerun holds the second
+* calibration (0.52 us), the cells' run and a stopped cell's 1 us window (EN low from 1.0 us,
+* before V13 was up, and 1.6 us voided the eighth build's run at tt: doc/design-notes.md).
 * The run ends at t_end (t_run, or t_on + t_rerun with reen = 1): a rail whose cycle means are
 * not inside 3% for good by then voids the settling figure (no figure), so a start-up is never
 * read as shorter than it was. t_run holds about 0.5 us after the settling with the full load
-* (1.7 us: settled at 1.16 us at tt); at no load the cells stop once the rails are up (0.95 us
-* at tt) and a stopped cell's first window closes 1 us later (benches/measure.py), so t_run
-* is 2.1 us there: about 137600 Newton iterations at tt, no load (14 minutes at the third
-* build's machine's 6.2 ms an iteration; 2080 to 2319 s with eight runs at once on this build's).
+* (2.4 us: settled at 1.90 us at slow_cold, 1.27 us at tt and fast_hot); at no load the cells
+* stop once the rails are up (0.95 us at tt; 1.62 us at slow_cold, where the cold-start charge
+* on the taps holds the rails low for longer) and a stopped cell's first window closes 1 us
+* later (benches/measure.py), so t_run is 2.7 us there. Both were shorter (1.7 and 2.1 us)
+* and voided slow_cold (doc/design-notes.md, 'Eighth build').
 * Prints (benches/measure.py): settle_us (the later rail, from the last EN rise), cb_min_mv
 * (the lowest V(CB) of every slice of both cells) and well_margin_mv (the least margin of
 * V(CB) or V(CT) below VIN, the n-well of the pmos switches S1, S2 and S3, over every slice);
 * the junction figures print even where the settling figure is void. wave0.txt also holds each
 * divider's tap and replica (tap13, refr13, tap20, refr20) and CALN.
-.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n full=0 reen=0 t_off=1.0u t_on=1.1u
-.param t_run={full > 0.5 ? 1.7u : 2.1u} t_rerun=1.6u
+.param vin_lo={vdd} vin_hi={vdd} t_up=1 t_dn=2 t_en=20n full=0 reen=0 t_off=1.3u t_on=1.4u
+.param t_run={full > 0.5 ? 2.4u : 2.7u} t_rerun=1.9u
 .param t_end={reen > 0.5 ? t_on + t_rerun : t_run}
 .param t_last={reen > 0.5 ? t_on : t_en}
 .csparam vlogic={vlogic} t_en={t_last}

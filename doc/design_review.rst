@@ -88,15 +88,16 @@ The plan's review
      - Starting the up cell after V13 is up forward-biases S2's drain-to-well junction.
      - Both cells start together; S2's and S3's n-wells on VIN (sw_up).
      - startup bench: well_margin_mv over every slice, row startup_well_margin, three corners.
-     - partly closed: well_margin_mv -137 / -126 / -144 mV (tt / slow_cold / fast_hot, startup, no load, fourth build, runs outside CI; row -300), not yet in a CI run (pending startup_well_margin).
+     - partly closed: well_margin_mv -133.4 / -126.8 / -142.6 mV (tt / slow_cold / fast_hot, startup, no load, eighth build, runs outside CI; row -300), not yet in a CI run (pending startup_well_margin).
    * - L5
      - high
      - The first edges after enable drive CB 1.3 to 1.8 V below VSS.
      - S4 at least 3x S3's conductance (sw_tb, every corner); start at one slice and a low
        code; the down cell's S3 weak (S3W, 1.2 of 5 um) until the controller's S3ON13 rises
-       (V13 at its target, or the cell saturated at 4 slices and code 31).
+       (V13 at its target, or the cell saturated at 4 slices and code 31) or V13 stands above
+       about 1.15 V (lvl13, so that a start with V13 charged has the whole S3 at once).
      - startup bench: cb_min_mv over every slice, row startup_cb_min, three corners.
-     - partly closed: cb_min_mv -188.8 / -133.9 / -243.3 mV (tt / slow_cold / fast_hot, startup, no load, seventh build, outside CI; -263.9 mV at fast_hot with the full load; row -300), against -328 / -261 / -366 mV before the weak S3; benches/cells/downstart_tb.sp gives the cell's own; not yet in a CI run (pending startup_cb_min).
+     - partly closed: cb_min_mv -188.8 / -133.9 / -243.3 mV (tt / slow_cold / fast_hot, startup, no load, eighth build, outside CI; with the full load -207.0 / -148.2 / -263.8 mV; row -300), against -328 / -261 / -366 mV before the weak S3; benches/cells/downstart_tb.sp gives the cell's own; not yet in a CI run (pending startup_cb_min).
    * - B1
      - medium
      - The ripple budget used a point PFM never reaches: V13 ripple 96 to 139 mV.
@@ -114,7 +115,7 @@ The plan's review
      - Start-up overshoot at no load cannot bleed off within 4 us.
      - A full-high run of steps pushes the code down by 4 a step (tests/rtl/jescap_ctrl_tb.sv).
      - startup at no load, three corners.
-     - partly closed: start-up at no load settles in 0.924 us at tt and 0.956 us at fast_hot (fourth build, outside CI); slow_cold void (G1).
+     - partly closed: start-up at no load settles in 1.032 / 1.620 / 1.060 us at tt / slow_cold / fast_hot (eighth build, startup deck of 2.7 us, outside CI); not yet in a CI run (pending startup).
    * - B4
      - CI
      - The CI time budget did not close.
@@ -162,7 +163,7 @@ The second review of the plan
      - high
      - Every start-up forward-biases switch junctions, and no row limits it.
      - S2's and S3's n-wells on VIN in sw_up; rows startup_cb_min and startup_well_margin;
-       the down cell's S3 weak during start-up (S3ON13).
+       the down cell's S3 weak during start-up (S3ON13, lvl13).
      - startup bench at three corners.
      - open: as L5.
 
@@ -266,7 +267,7 @@ The review of the third build
        (INP's junctions and the hold capacitor still bring REFR's 0.8 V onto a tap at 0 V at
        a cold start, +145 mV).
      - startup at three corners with REFR and TAP saved; the re-enable run at tt.
-     - partly closed: startup at no load settles in 0.924 us at tt and 0.956 us at fast_hot (fourth build, outside CI); void at slow_cold, where the cold-start charge on the taps (+120 to +134 mV, tau 0.55 us) holds V20 3.1% low (pending startup); re-enable at tt reads 0 (both rails inside 3% throughout).
+     - partly closed: startup at no load settles in 1.032 / 1.620 / 1.060 us at tt / slow_cold / fast_hot, with the full load 1.276 / 1.898 / 1.272 us (eighth build, outside CI); at slow_cold the cold-start charge on the taps holds the rails low until 1.6 us, inside the row's 4 us, and voided only the earlier 2.1 us deck; re-enable at tt reads 0 (EN low from 1.3 to 1.4 us, both rails inside 3% throughout); the charge itself stays (pending cold_start_tap_charge).
    * - G2
      - medium
      - A restarted cell stepped on a stale decision for two to four steps; at slow_cold a

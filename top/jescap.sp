@@ -244,9 +244,13 @@ XLSS13_0 VDDL VIN VSS S13_0 SLH13_0 ls_hv
 XLSS13_1 VDDL VIN VSS S13_1 SLH13_1 ls_hv
 XLSS13_2 VDDL VIN VSS S13_2 SLH13_2 ls_hv
 XLSS13_3 VDDL VIN VSS S13_3 SLH13_3 ls_hv
-* S3's full width in the down cell once V13 has reached its target (S3ON13, a controller flop):
-* S3OFFH13, at VIN level, high until then, keeps each slice's S3 to its weak part (sw_down)
-XINVS3 S3OFF13 S3ON13 VDDL VSS sg13g2_inv_1
+* S3's full width in the down cell once V13 has risen: at the controller's S3ON13 (a flop set
+* when the down cell first reads high, or low at 4 slices and code 31) or once V13 stands above
+* about 1.15 V (lvl13), which a start from rest passes only after its first down-cell cycles
+* and a bench or re-enable that begins with V13 charged passes at once. S3OFFH13, at VIN
+* level, high until then, keeps each slice's S3 to its weak part (sw_down).
+XLVL13 V13 VDDL VSS LVL13 lvl13
+XNORS3 S3OFF13 S3ON13 LVL13 VDDL VSS sg13g2_nor2_1
 XLSS3 VDDL VIN VSS S3OFF13 S3OFFH13 ls_hv
 * estimated wire load of S3OFFH13, running past 8 slices: 60 fF
 CWS3 S3OFFH13 VSS 60f

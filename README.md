@@ -30,100 +30,71 @@ power edges of its cell directly, so a packet is never sent into a rail that alr
 ## Results
 
 Status: every leaf block, the top level, the controller and every transistor bench exist; this
-is the fourth build's circuit (thermometer-coded DCO, the sensing chain's reset state at the
-analog boundary, div13 recovering like div20, a restarted cell's wake, the code search, the
-settled-window measurement), with the down cell's S3 weak until V13 has risen (the seventh
-build), simulated with ngspice's KLU solver (18% less time an
-iteration; the figures that can be set beside the fourth build's moved by 0.01 percentage
-points or 0.1 mV at most). Nothing is signed off: only the last
-line SIGNOFF PASS of `signoff run` would be.
+is the eighth build: the thermometer-coded DCO, the sensing chain's reset state at the analog
+boundary, div13 recovering like div20, a restarted cell's wake, the code search, the down
+cell's S3 weak until V13 has risen (the controller's S3ON13 or the V13 level lvl13), simulated
+with ngspice's KLU solver. Nothing is signed off: only the last line SIGNOFF PASS of
+`signoff run` would be.
 
-**No whole-converter row gets a figure in CI.** On the machine CI runs on, every whole-
-converter run of this build takes 25 to 29 minutes of analysis with eight at once (about
-100000 Newton iterations a switching microsecond at about 11 ms each; doc/design-notes.md,
-"Fifth build: what a run costs and what CI can run"), and the locked rows need more core time
-than CI's 120 minutes on 8 cores give. The benches' budgets in signoff/jescap.toml are the
-project's bars for a run's cost (10 minutes for regulation, 14 for the other whole-converter
-benches), so in CI's signoff run each whole-converter row fails as a time-out and stands in
-signoff/pending with its figure from the runs outside CI below; the offset rows and the
-controller's unit bench are the checks CI completes. The project's rows that add whole-
-converter runs (start-up at full load and after a re-enable, unequal and light loads) are in
-benches/extra.toml, run outside CI.
+**No whole-converter row gets a figure in CI.** Every whole-converter run of this build takes
+20 to 31 minutes of analysis with seven or eight at once on this build's machine (an 8-core
+AMD EPYC guest; about 100000 Newton iterations a switching microsecond at 8 to 10 ms each;
+doc/design-notes.md, "Eighth build" and "Fifth build: what a run costs and what CI can run"),
+against the project's bars for a run's cost, which are the benches' budgets in
+signoff/jescap.toml (10 minutes for regulation, 14 for the other whole-converter benches). So
+in CI's signoff run each whole-converter row fails as a time-out and stands in signoff/pending
+with its figure from the runs outside CI below; the offset rows and the controller's unit
+bench are the checks CI completes. The project's rows that add whole-converter runs (start-up
+at full load and after a re-enable, unequal and light loads) are in benches/extra.toml, run
+outside CI. The last whole `signoff run` in which whole-converter rows finished is the third
+build's in CI (2026-12-22, clean clone, schematic): 8 of 22 specification items passed.
 
-The last whole `signoff run` that finished is the third build's in CI (2026-12-22, clean
-clone, schematic): 8 of 22 specification items passed (function_typical, function_corners,
-function_mismatch, efficiency, offset_trimmed, loadstep_excursion, loadstep_recovery,
-loop_stability), SIGNOFF OPEN; its figures stand in doc/design_review.rst and
-signoff/pending.
-
-Seventh build (the down cell's S3 weak until V13 has risen: doc/design-notes.md, "Seventh
-build"), runs outside CI (`signoff sim` on a copy of signoff/jescap.toml and
-benches/extra.toml with patience 3, six at once; schematic): start-up at no load settled
-1.032 us at tt and 1.060 us at fast_hot, void at slow_cold (the cold-start tap charge); the
-lowest V(CB) -188.8 / -133.9 / -243.3 mV at tt / slow_cold / fast_hot, -263.9 mV at fast_hot
-with the full load, which settled at 1.272 us (row -300 mV; before the change -334.6 mV at
-tt, -383 mV at fast_hot with the full load); regulation at tt, 1 mA / 1 mA: V20 0.52%, V13
-1.50%, efficiency 65.52%, ripple 80.8 / 63.1 mV. Those runs took 939 to 1032 s of analysis
-each at 6.6 to 7.1 ms an iteration on this build's machine (an 8-core AMD EPYC guest).
-
-Fifth build (KLU), runs outside CI (`signoff sim` on a copy of signoff/jescap.toml with its
-time-outs tripled, eight at once; schematic): regulation 1 mA / 1 mA worst cycle mean
-1.515% to 2.695% (V13) over tt, slow_cold and fast_hot, the worst at fast_hot, where
-efficiency is 65.39% and V20's ripple 104.4 mV; zero load at fast_hot V20 2.15%, V13 1.04%; start-up at tt 0.924 us, V(CB)
--334.6 mV; load step at tt 63.75 mV, V20 back in 0.67 us; the no-load run void (no refresh
-of the up cell in its window).
-
-Offset bench in CI's signoff run of this build (2026-12-23, clean clone, 20 mismatch samples
-a corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_cold, 0.53 to
-1.51 mV at fast_hot (limit 2 mV), raw up to 12.7 / 11.1 / 14.3 mV; fast_hot samples 2 and 7
-give no value, their V13 comparator trips outside the trimmed ramp. The trimmed ramp is now
-+-16 mV at the tap (it was +-8): fast_hot samples 1 to 8 outside CI (`signoff sim`, schematic)
-trim to 0.17 to 1.60 mV but for sample 2's V13 comparator, 2.62 mV (raw 0.85 mV): its trim's
-step from code 31 to 32 is about two LSBs, which the search leaves as residue (pending
-offset_trimmed).
-CI's whole run (`bash .ci/run`, empty HOME, 8 cores) took 71 minutes and ended SIGNOFF OPEN:
-0 of 22 specification items passed, every failure on the pending list.
-
-Fourth build, runs outside CI (`signoff sim` on a copy of signoff/jescap.toml with its
-time-outs tripled, one run a bench and corner, eight at once; schematic):
+Eighth build, runs outside CI (`signoff sim` on copies of signoff/jescap.toml with patience 3,
+one run a bench, load and corner, seven or eight at once; schematic; figures, iterations and
+analysis time of each in doc/design-notes.md, "Eighth build"):
 
 | Row (limit) | Bench, load | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typical / function_corners (worst cycle mean within 3%) | regulation, 1 mA / 1 mA | 1.52% (V13), 0.46% (V20) | 1.60% / 0.48% | 2.70% / 1.17% |
-| efficiency (at least 55%) | regulation, 1 mA / 1 mA | 65.7% | 68.3% | 65.4% |
-| v13_ripple (at most 60 mV) | regulation, 1 mA / 1 mA | 59.2 mV | 56.6 mV | 97.6 mV: missed |
-| v20_ripple (at most 80 mV) | regulation, 1 mA / 1 mA | 83.8 mV: missed | 58.4 mV | 104.4 mV: missed |
-| v20_mean / v13_mean, zero load | regulation, 0 / 0 | 1.29% / 1.35% | 1.08% / 1.32% | 2.15% / 1.04% |
-| v20_mean / v13_mean, V20 0 / V13 1 mA | regulation, 0 / 1 mA | 1.28% / 1.11% (1.0 us window; V13 ripple 62.2 mV) | not run | not run |
-| loadstep_excursion (at most 200 mV) | loadstep, V20 0.1 to 1 mA | 63.8 mV | 45.8 mV | 87.1 mV |
-| loop_stability / loadstep_recovery (within 2 us) | loadstep | 0.67 / 0 us | 0.41 / 0 us | 0.56 / 0.59 us |
-| startup (within 4 us), no load | startup | 0.924 us; V(CB) -334.6 mV (row -300), well margin -136 mV | void (runs to 2.3 us) | 0.956 us (runs to 2.3 us) |
-| startup_full (within 4 us) | startup, full = 1 | 1.163 us (runs to 2.3 us) | void: V20 outside 3% at the end; V(CB) -263 mV | 1.126 us; V(CB) -383 mV |
-| function_mismatch | regulation, 1 mA / 1 mA, tt, sample 1 | 1.34% (V13), 0.82% (V20); efficiency 65.8%; ripple 68.5 / 90.4 mV | | |
+| function_typical / function_corners (worst cycle mean within 3%) | regulation, 1 mA / 1 mA | 1.85% (V13), 0.45% (V20) | 1.12% / 0.36% | 1.94% / 1.13% |
+| efficiency (at least 55%) | regulation, 1 mA / 1 mA | 66.17% | 67.62% | 64.75% |
+| v13_ripple (at most 60 mV) | regulation, 1 mA / 1 mA | 75.7 mV: missed | 54.9 mV | 88.1 mV: missed |
+| v20_ripple (at most 80 mV) | regulation, 1 mA / 1 mA | 84.5 mV: missed | 55.1 mV | 107.3 mV: missed |
+| v20_mean / v13_mean, zero load | regulation, 0 / 0 | 1.29% / 1.35% | 1.08% / 1.32% | 2.15% / 1.03% |
+| v20_mean / v13_mean, V20 1 / V13 0 mA | regulation, 1 / 0 mA | void (the down cell pauses: 2 bursts in the window) | void (as at tt) | 0.72% / 1.25% |
+| v20_mean / v13_mean, V20 0 / V13 1 mA | regulation, 0 / 1 mA | 1.28% / 0.69% | 1.06% / 1.15% | 2.12% / 1.27% |
+| function_mismatch (5 samples, tt) | regulation, 1 mA / 1 mA | worst cycle mean 1.27% to 2.40% over samples 1 to 5; efficiency 65.39% to 67.97% | | |
+| loadstep_excursion (at most 200 mV) | loadstep, V20 0.1 to 1 mA | 45.5 mV | 46.4 mV | 54.9 mV |
+| loop_stability / loadstep_recovery (within 2 us) | loadstep | 0.675 / 0 us | 0.413 / 0 us | 0.562 / 0 us |
+| startup (within 4 us), no load | startup | 1.032 us | 1.620 us | 1.060 us |
+| startup_cb_min (above -300 mV) / startup_well_margin (above -300 mV), no load | startup | -188.8 / -133.4 mV | -133.9 / -126.8 mV | -243.3 / -142.6 mV |
+| startup_full (within 4 us); V(CB); well margin | startup, full = 1 | 1.276 us; -207.0; -134.9 mV | 1.898 us; -148.2; -130.2 mV | 1.272 us; -263.8; -144.4 mV |
+| startup_reenable (within 4 us) | startup, reen = 1 | 0 us (both rails inside 3% throughout) | | |
+| noload_input_current (at most 150 uA) | noload | no figure: the up cell's first refresh comes about 9 us after enable (pending) | | |
 
-Every regulation window above was read while the codes still moved (code range in the window:
-up cell 6 to 21, down cell 20 to 27 at tt; held_us, where the codes first held, 1.545 us at
-slow_cold and none inside the run at tt and fast_hot). Analysis times in those runs (eight at
-once): regulation 1 mA / 1 mA 2223 to 2419 s (1.89 us; 146795 to 158035 iterations, 23.3
-points a ns and 3.5 iterations a point at tt, 15.3 ms an iteration), zero-load regulation
-2257 to 2512 s (2.79 us), one rail loaded 2502 s (2.09 us), load step 2314 to 2536 s
-(2.01 us), start-up 2080 to 2319 s (2.1 us), mismatch sample 2560 s: each over the
-20-minute budget here; 14 to 17 minutes at the 6.2 ms an iteration of the third build's machine.
+Every regulation window at 1 mA / 1 mA was read while the codes still walked down (up cell
+21 to 6 at tt and fast_hot; pending regulation_window_settled). Analysis time of each run:
+regulation 1200 to 1537 s, load step 1281 to 1516 s, start-up 1226 to 1881 s (the longest the
+3.3 us re-enable), at 8.0 to 9.7 ms an iteration. The ripple rows are the next step of the work, with one 400 pF
+capacitor a rail (pending output_capacitance).
 
-Start-up, further runs of the deck to 2.3 us outside CI (schematic): void at slow_cold (V20
-held 3.1% low by the cold-start charge on the taps); re-enable at tt: both rails inside 3%
-throughout; lowest V(CB) -261 / -366 mV at slow_cold / fast_hot (row
--300); well margin -126 / -144 mV (row -300). Offset through the divider
-after the sensing change (offset bench, 5 samples at tt and slow_cold): trimmed 0.45 to
-1.04 mV (row 2), raw up to 5.2 mV.
+Offset bench in CI's signoff run of the fifth build (2026-12-23, clean clone, 20 mismatch
+samples a corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_cold,
+0.53 to 1.51 mV at fast_hot (limit 2 mV), raw up to 12.7 / 11.1 / 14.3 mV; fast_hot samples 2
+and 7 gave no value there, their V13 comparator tripping outside the trimmed ramp, which is now
++-16 mV at the tap: fast_hot samples 1 to 8 outside CI (`signoff sim`, schematic) trim to 0.17
+to 1.60 mV but for sample 2's V13 comparator, 2.62 mV (raw 0.85 mV): its trim's step from code
+31 to 32 is about two LSBs, which the search leaves as residue (pending offset_trimmed).
+CI's last whole run (`bash .ci/run`, empty HOME, 8 cores, the fifth build's circuit,
+2026-12-23) took 71 minutes and ended SIGNOFF OPEN: 0 of 22 specification items passed, every
+failure on the pending list.
 
 ![regulation at tt](doc/regulation_tt.png) ![start-up at tt](doc/startup_tt.png)
 
 doc/regulation_tt.png: V20, V13, each cell's active slices and DCO code over time in the
-fourth build's regulation run at tt, 1 mA / 1 mA, outside CI (the table's run; made by
-benches/plot_regulation.py); the shaded span is the measurement window. doc/startup_tt.png: V20, V13 and each rail's trip
-point (the rail voltage at which its tap would equal its reference replica) over the no-load
-start-up at tt of the table (benches/plot_startup.py).
+eighth build's regulation run at tt, 1 mA / 1 mA, outside CI (the table's run; made by
+benches/plot_regulation.py); the shaded span is the measurement window. doc/startup_tt.png:
+V20, V13 and each rail's trip point (the rail voltage at which its tap would equal its
+reference replica) over the table's no-load start-up at tt (benches/plot_startup.py).
 
 Block figures, all from the schematic at the typical corner (tt: 3.3 V, 1.2 V, 27 C) unless a
 corner is named, each from the block bench named (`signoff sim benches/cells/blocks.toml NAME
@@ -141,6 +112,7 @@ corner is named, each from the block bench named (`signoff sim benches/cells/blo
 | dco | f_sw at code 31 / 16 / 4, thermometer legs | 55.25 / 31.11 / 10.72 MHz (slow_cold 37.54 / 22.41 / 8.03, fast_hot 74.76 / 42.17 / 14.83); every printed step positive at three corners | dco_tb (gear 1e-4) |
 | div20 / div13 | tap time constant after a charge step | 0.416 / 0.417 us (slow_cold 0.660 / 0.662, fast_hot 0.248 / 0.249) | div_tb |
 | comparator | trim range, LSB, decision time | 62.9 mV, 1.00 mV, 1.01 ns at tt (third build's cells at slow_cold / fast_hot: 41.7 / 86.8 mV, 0.66 / 1.44 mV) | comparator_tb |
+| V13 level (lvl13) | rising / falling trip of V13, current from VDDL with V13 up | 1.160 / 1.143 V, 1.9 uA (slow_cold 1.163 / 1.143 V, 1.8 uA; fast_hot 1.145 / 1.131 V, 2.4 uA) | lvl_tb |
 | connect element | kit buffer's output resistance rise / fall | 4.0 / 3.2 kohm (tt) | connect_tb |
 | controller | self-checking Icarus bench (make unit) | 0 failures, 0 unknown outputs, calibration 24 CLK | tests/rtl/jescap_ctrl_tb.sv |
 | controller in d_cosim | CALN, trims, gears, stop, restart with its wake | 0 mismatches | cosim_tb |

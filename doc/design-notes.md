@@ -767,6 +767,92 @@ light loads and the unload steps.
   step at 1.2 us and 2 us after it for the row's 2 us), over a run's 20-minute budget; `make
   unload` runs it outside CI (pending unload_recovery).
 
+## Eighth build: S3 whole once V13 stands high (lvl13); figures at every corner
+Runs on this build's machine (an 8-core AMD EPYC guest), schematic, KLU, `signoff sim` on
+copies of signoff/jescap.toml with patience 3 (the budget of a run tripled), seven or eight
+runs at once; iterations and analysis time from each run's `rusage all`.
+
+- **The seventh build's start-up rule cost efficiency under load** (regulation, 1 mA / 1 mA,
+  seventh build): 66.23% at slow_cold and 61.26% at fast_hot, against 68.3% and 65.4% before
+  it (fourth and fifth builds), V13's worst cycle mean 2.21% at fast_hot. Cause: the regulation
+  deck begins from the running state, V13 at its target, but the controller's S3ON13 is low
+  from reset, and with the loads ramping in at calibration's end V13 does not read high before
+  the down cell reaches 4 slices and code 31; from 0.54 to about 0.9 us the down cell ran on
+  its weak S3 (1.2 of 5 um), V13 sagged (mean 1.215 V from 0.74 to 0.90 us at fast_hot), both
+  codes wound up to 31, and the window (1.09 to 1.89 us) read them still walking down from there
+  (up cell 21 to 11, down cell 31 to 13 at fast_hot). A copy of the top level with S3OFFH13 held
+  low (S3 whole from the start, as before the seventh build) read 64.80% and 67.65%, V13 1.94%
+  and 1.12%, the down cell's code 6 to 17 at fast_hot. The same sag would come to the product
+  wherever EN rises again with V13 charged and a load on it.
+- **Fix: a V13 level, lvl13** (cells/lvl13.sp): an hv nmos (0.3 / 3 um) on V13 against an lv
+  pmos load (0.15 / 3 um) and a kit inverter; LVL13 rises at V13 = 1.160 / 1.163 / 1.145 V and
+  falls at 1.143 / 1.143 / 1.131 V (tt / slow_cold / fast_hot, benches/cells/lvl_tb.sp, a
+  2 us ramp each way), and draws 1.9 / 1.8 / 2.4 uA from VDDL with V13 up. The top level's
+  S3OFF13 is NOR(S3ON13, LVL13) in place of S3ON13 inverted, so S3 closes whole once either
+  the controller's rule or the level says that V13 has risen. A start from rest keeps the weak
+  S3 until about 1.15 V: downstart_tb at fast_hot with S3 made whole at V13 = 0.52, 0.71 and
+  0.87 V gave CB -259, -249 and -204 mV (the weak S3 alone: -118 mV), so a level near 0.8 V, which a
+  longer load device gives (0.15 / 10 um: 0.80 to 0.94 V in a DC sweep of the pair alone at
+  five corner, temperature and supply settings), would leave the whole converter near the row's -300 mV. The
+  controller's rule stays: under load the weak S3 alone may not lift V13 to 1.15 V (with the
+  first rule alone, the seventh build's regulation run at tt held V13 22% low, at 1.01 V).
+- **Start-up at slow_cold was void only because the deck ended too soon.** Copies of the
+  startup deck run to 3.0 us (seventh build) settled at 1.620 us with no load and 1.898 us with
+  the full load (row 4 us): the cold-start charge on the taps (cold_start_tap_charge) holds the
+  rails low for longer there, and the no-load deck's 2.1 us ended before the stopped cell's
+  first 1 us window closed, the full-load deck's 1.7 us before the settling itself. The deck now
+  runs 2.7 us at no load and 2.4 us with the full load: 20% more iterations at no load (tt
+  173149 against the seventh build's 143638 over 2.1 us), and the full-load run at slow_cold
+  took 188623 over 2.4 us against 136630 to 153081 over 1.7 us at tt and fast_hot (sim_cost).
+- **The eighth build's runs** (figures, iterations, analysis time; the load step's V20 goes
+  from 0.1 to 1 mA; every run at 1 mA / 1 mA read its window while the codes still walked):
+
+  | Bench, load | tt | slow_cold | fast_hot |
+  |---|---|---|---|
+  | regulation 1 / 1 mA: worst cycle mean V20 / V13; efficiency; ripple V20 / V13; codes up / down in the window | 0.45 / 1.85%; 66.17%; 84.5 / 75.7 mV; 21 to 6 / 27 to 13 (152813 iterations, 1234 s) | 0.36 / 1.12%; 67.62%; 55.1 / 54.9 mV; 24 to 18 / 30 to 26, held from 1.425 us (146567, 1200 s) | 1.13 / 1.94%; 64.75%; 107.3 / 88.1 mV; 21 to 6 / 17 to 6 (158146, 1300 s) |
+  | regulation 0 / 0: V20 / V13 | 1.29 / 1.35% (144138, 1396 s) | 1.08 / 1.32% (144576, 1337 s) | 2.15 / 1.03% (146999, 1427 s) |
+  | regulation 1 / 0 mA: V20 / V13 | void: the down cell, carrying 0.5 mA, paused with 2 bursts in the window (0.8 us: 143131 iterations, 1222 s; 1.0 us: 160486, 1516 s) | void, as at tt, 0.8 us window (171701, 1537 s) | 0.72 / 1.25%, 0.8 us window (151930, 1333 s) |
+  | regulation 0 / 1 mA: V20 / V13 | 1.28 / 0.69% (152455, 1374 s) | 1.06 / 1.15% (147002, 1256 s) | 2.12 / 1.27% (157927, 1384 s) |
+  | loadstep: V13 excursion; V20 back within 3%; V13 | 45.5 mV; 0.675 us; 0 (153076, 1465 s) | 46.4 mV; 0.413 us; 0 (156827, 1516 s) | 54.9 mV; 0.562 us; 0 (158608, 1281 s) |
+  | startup, no load (2.7 us): settled; lowest V(CB); well margin | 1.032 us; -188.8 mV; -133.4 mV (173149, 1409 s) | 1.620 us; -133.9 mV; -126.8 mV (169478, 1402 s) | 1.060 us; -243.3 mV; -142.6 mV (183711, 1576 s) |
+  | startup, full load | 1.276 us; -207.0 mV; -134.9 mV (1.7 us; 136630, 1233 s) | 1.898 us; -148.2 mV; -130.2 mV (2.4 us; 188623, 1711 s) | 1.272 us; -263.8 mV; -144.4 mV (1.7 us; 153081, 1226 s) |
+  | startup, re-enable (EN low 1.3 to 1.4 us, no load, 3.3 us) | 0 us: both rails inside 3% throughout from the second enable (202595, 1881 s) | | |
+
+  Every figure meets its row but the ripple rows at tt and fast_hot (V20 84.5 and 107.3 mV
+  against 80, V13 75.7 and 88.1 mV against 60; review G5, the next step of the work). The
+  start-up's settling times and lowest V(CB) are the seventh build's (to 1 ns and 0.1 mV; the
+  well margin at tt moved from -134.8 to -133.4 mV): the lowest V(CB) comes in the first
+  down-cell cycles, before V13 reaches the level. At tt the worst cycle means and ripples
+  moved from the seventh build's 0.52 / 1.50% and 80.8 / 63.1 mV, a path of the bang-bang
+  loop that the level's earlier S3 changed (the window still holds the codes walking down).
+  Analysis took 8.0 to 9.7 ms an iteration, 20 to 31 minutes a run (sim_cost).
+- **The seventh build's runs at the other corners** (before lvl13, the same way): regulation
+  1 / 1 mA at slow_cold V20 1.18%, V13 1.74%, 66.23%, ripple 56.8 / 55.0 mV (156966
+  iterations, 1379 s); at fast_hot 1.01%, 2.21%, 61.26%, 87.5 / 90.2 mV (173563, 1515 s);
+  regulation 0 / 0 at fast_hot 2.14 / 1.04%, at slow_cold 1.07 / 1.58%; load step 51.4 / 31.5 /
+  53.6 mV, V20 back in 0.675 / 0.440 / 0.562 us (tt / slow_cold / fast_hot); re-enable at tt
+  settled 0.758 us after the second enable (173430, 1437 s); copies of the startup deck to
+  3.0 us at slow_cold: no load 1.620 us (186041, 1656 s), full load 1.898 us, V(CB) -148.2 mV,
+  well margin -130.3 mV (241689, 1949 s).
+- **The re-enable deck dropped EN before the rails were up.** With EN low from 1.0 to 1.1 us
+  (eighth build, tt) V13 stood at 1.12 V when EN fell (the start-up settles at 1.03 us), rose
+  to 1.329 V by 1.9 us after the second calibration and stayed there, but the run ended at
+  2.7 us, 0.8 us after the down cell's last edge, shorter than a stopped cell's 1 us window:
+  the last mean read was of a cycle from the rise, and the run was void (170518 iterations,
+  1541 s). The deck now holds EN low from 1.3 to 1.4 us and runs 1.9 us after it: settle_us 0.
+- **Mismatch at tt** (regulation 1 / 1 mA, `--samples 5`, the same way): worst cycle mean
+  1.79 / 1.80 / 1.33 / 2.40 (V20) / 1.27% in samples 1 to 5 (met in each); efficiency 65.39 to
+  67.97%; ripple V20 85.0 to 95.9 mV, V13 65.1 to 87.7 mV; 148902 to 156163 iterations, 1405
+  to 1487 s each. The nominal run beside them repeated the earlier tt run to the iteration
+  (152813) and every printed figure.
+- **The partly loaded points' windows.** At V20 1 / V13 0 mA the down cell carries 0.5 mA and
+  pauses: the 0.8 us window at tt and slow_cold, and a 1.0 us window at tt, held 2 bursts and
+  no refresh with another on each side, so the runs were void (fast_hot read 0.72 / 1.25% in
+  0.8 us); at 1 / 0.3 mA the down cell made 6 cycles in 0.8 us at tt (8 asked; void, 143785
+  iterations, 1349 s). benches/regulation_body.sp now reads 0.8 us only with both rails at 1 mA,
+  1.0 us with V13 alone at 1 mA, and 1.7 us at every other point; the points it lengthens were
+  not run again with it (about 0.9 us more switching, some 35 minutes a run here).
+
 ## Seventh build: the down cell's weak S3 at start-up
 Runs on this build's machine (an 8-core AMD EPYC guest, where the earlier sections' runs had a
 Xeon at 2.0 GHz), schematic, KLU.
