@@ -3,7 +3,7 @@
 * the controller calibrates both comparators and starts both cells at one slice; the loads
 * ramp in from 0.54 us over 0.2 us; the window starts 0.35 us after the ramp's end and lasts
 * 0.8 us where both cells run, 1.0 us where one runs alone (at least 8 cycles of each running
-* cell), 1.7 us with neither loaded (benches/regulation_body.sp gives each timing's reason; benches/measure.py
+* cell), 1.7 us at every other point (benches/regulation_body.sp gives each timing's reason; benches/measure.py
 * voids a run whose window holds too little). The time step is capped at 50 ps
 * (doc/design-notes.md: a longer step across a DCO's or comparator's fast stages lets a Newton
 * attempt diverge to a NaN that stops the run).

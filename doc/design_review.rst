@@ -152,13 +152,13 @@ The second review of the plan
      - A high comparator reading blocks the next power edge directly (the DCO's counter holds
        while SKIP is high).
      - unload bench, 1 to 0 mA on each rail, tt (rows unload20, unload13).
-     - open: the unload bench (benches/unload.sp, `make unload`) runs 3.2 us, over a run's budget; not in the CI configuration (pending unload_recovery).
+     - open: the unload bench (benches/unload.sp, `make unload`) runs 3.2 us, over a run's budget, and is not in the CI configuration; at tt outside CI (eighth build, 2026-12-24) V13's unload recovers at once (never left 3%, 62.7 mV up), but V20 stands 3.1 to 3.2% high from the up cell's stop to the run's end, so the run is void (pending unload_recovery).
    * - R2
      - medium
      - At light loads the code loop swings beyond 3%, and only 0 and 1 mA are simulated.
      - The same edge skip: at one slice each decision passes or blocks the next edge.
      - lightload bench at 0.05, 0.15 and 0.4 mA on both rails, tt (rows light_*).
-     - open: rows light_load_mean at 0.05, 0.15 and 0.4 mA in the CI configuration, no figure yet (pending light_load_mean).
+     - open: row light_load_mean of benches/extra.toml, outside CI (eighth build, 2026-12-24, tt): 0.32% at 0.05 mA; void at 0.15 and 0.4 mA (a cell stops once in the window and runs on, so no refresh there has context on both sides; the void runs' cycle means within -1.5 to +1.2%) (pending light_loads).
    * - R3
      - high
      - Every start-up forward-biases switch junctions, and no row limits it.
@@ -200,7 +200,7 @@ The review of the first build
      - The step only after both rails' cycle means were inside 3% for 0.2 us, checked in
        benches/measure.py (else void).
      - tests/test_measure.py; loadstep and linestep at three corners.
-     - built; the line step (stretch) has no figure at tt and fast_hot yet (pending line_step_supply).
+     - built; the line step (stretch) outside CI (eighth build, 2026-12-24): 2.49% at tt, 1.37% at slow_cold, void at fast_hot, where V13 sat 6.5% low at 3.15 V before the step (pending line_step_supply, low_input_hot).
    * - F4
      - medium
      - The efficiency window ignored the energy stored on the capacitors (+-1.3 to +-3.6

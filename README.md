@@ -60,8 +60,12 @@ analysis time of each in doc/design-notes.md, "Eighth build"):
 | v13_ripple (at most 60 mV) | regulation, 1 mA / 1 mA | 75.7 mV: missed | 54.9 mV | 88.1 mV: missed |
 | v20_ripple (at most 80 mV) | regulation, 1 mA / 1 mA | 84.5 mV: missed | 55.1 mV | 107.3 mV: missed |
 | v20_mean / v13_mean, zero load | regulation, 0 / 0 | 1.29% / 1.35% | 1.08% / 1.32% | 2.15% / 1.03% |
-| v20_mean / v13_mean, V20 1 / V13 0 mA | regulation, 1 / 0 mA | void (the down cell pauses: 2 bursts in the window) | void (as at tt) | 0.72% / 1.25% |
+| v20_mean / v13_mean, V20 1 / V13 0 mA (1.7 us window, runs of 2026-12-24) | regulation, 1 / 0 mA | 2.00% / 1.16% | 1.52% / 2.89% | 0.72% / 1.25% |
 | v20_mean / v13_mean, V20 0 / V13 1 mA | regulation, 0 / 1 mA | 1.28% / 0.69% | 1.06% / 1.15% | 2.12% / 1.27% |
+| mean_unequal_v20_full / mean_unequal_v13_full (within 3%; runs of 2026-12-24) | regulation, 1 / 0.3 and 0.3 / 1 mA | 3.56% (V13): missed / 3.32% (V13): missed | | 2.33% / 2.28% |
+| light_load_mean (within 3%; runs of 2026-12-24) | lightload, 0.05 / 0.15 / 0.4 mA | 0.32% / void / void (a cell stops once in the window, no refresh on its far side) | | |
+| unload (second review, case 1; runs of 2026-12-24) | unload, 1 to 0 mA | V13: 0 us, 62.7 mV up; V20: void, 3.1% high to the run's end | | |
+| line_step (stretch, within 5%; runs of 2026-12-24) | linestep, 3.15 to 3.45 V | 2.49% | 1.37% | void: V13 6.5% low at 3.15 V before the step |
 | function_mismatch (5 samples, tt) | regulation, 1 mA / 1 mA | worst cycle mean 1.27% to 2.40% over samples 1 to 5; efficiency 65.39% to 67.97% | | |
 | loadstep_excursion (at most 200 mV) | loadstep, V20 0.1 to 1 mA | 45.5 mV | 46.4 mV | 54.9 mV |
 | loop_stability / loadstep_recovery (within 2 us) | loadstep | 0.675 / 0 us | 0.413 / 0 us | 0.562 / 0 us |
@@ -70,6 +74,13 @@ analysis time of each in doc/design-notes.md, "Eighth build"):
 | startup_full (within 4 us); V(CB); well margin | startup, full = 1 | 1.276 us; -207.0; -134.9 mV | 1.898 us; -148.2; -130.2 mV | 1.272 us; -263.8; -144.4 mV |
 | startup_reenable (within 4 us) | startup, reen = 1 | 0 us (both rails inside 3% throughout) | | |
 | noload_input_current (at most 150 uA) | noload | no figure: the up cell's first refresh comes about 9 us after enable (pending) | | |
+
+The runs of 2026-12-24 (the same circuit; patience 5, two to nine at once; doc/design-notes.md,
+"Eighth build: inside the load plane, light loads, the unload and the line step") found two
+faults of the design that no locked corner shows: inside the load plane at tt the down cell
+gears down at the bottom codes and V13 dips 3.3 to 3.6% (pending unequal_loads), and at VIN
+3.15 V the down cell runs at its top (four slices, code 31) even at tt, and at ff and 85 C
+holds V13 6.55% low with both rails at 1 mA (pending low_input_hot).
 
 Every regulation window at 1 mA / 1 mA was read while the codes still walked down (up cell
 21 to 6 at tt and fast_hot; pending regulation_window_settled). Analysis time of each run:

@@ -851,7 +851,80 @@ runs at once; iterations and analysis time from each run's `rusage all`.
   0.8 us); at 1 / 0.3 mA the down cell made 6 cycles in 0.8 us at tt (8 asked; void, 143785
   iterations, 1349 s). benches/regulation_body.sp now reads 0.8 us only with both rails at 1 mA,
   1.0 us with V13 alone at 1 mA, and 1.7 us at every other point; the points it lengthens were
-  not run again with it (about 0.9 us more switching, some 35 minutes a run here).
+  run again with it in the next section (29 to 35 minutes a run here).
+
+## Eighth build: inside the load plane, light loads, the unload and the line step
+Runs on the eighth build's circuit and controller (the regulation deck reading 1.7 us windows at
+the partly loaded points), on this build's machine, schematic, KLU, `signoff sim` on copies of
+signoff/jescap.toml and benches/extra.toml with patience 5, two to nine runs at once (mostly
+eight); iterations and analysis time from each run's `rusage all`.
+
+| Bench, load | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| regulation 1 / 0 mA: worst cycle mean V20 / V13 | 2.00 / 1.16% (217510 iterations, 1783 s) | 1.52 / 2.89% (247349, 2096 s) | 0.72 / 1.25% (234108, 1748 s) |
+| regulation 1 / 0.3 mA: V20 / V13; efficiency; ripple V20 / V13 | 0.78 / 3.56%: missed; 66.30%; 91.8 / 109.1 mV (219073, 1823 s) | | 1.20 / 2.33%; 62.18%; 115.9 / 91.6 mV (236128, 1901 s) |
+| regulation 0.3 / 1 mA: V20 / V13; efficiency; ripple V20 / V13 | 0.55 / 3.32%: missed; 64.11%; 34.6 / 79.5 mV (219542, 1808 s) | | 2.28 / 1.40%; 59.98%; 66.0 / 72.2 mV (230249, 1906 s) |
+| lightload 0.05 mA both rails (1.7 us window): V20 / V13 | 0.30 / 0.32% (167132, 1355 s) | | |
+| lightload 0.15 mA, 1.7 us window | void: the up cell's 2 bursts in the window, no refresh with another on each side (195965, 1569 s) | | |
+| lightload 0.4 mA, 1.7 us window | void: the down cell's 2 bursts, as at 0.15 mA (225511, 1886 s) | | |
+| lightload 0.15 mA, a copy of the deck with a 2.7 us window | void: the up cell stopped once in the window (1.19 to 1.43 us) and ran on to the end (272366, 2014 s) | | |
+| lightload 0.4 mA, the same copy | void: the down cell stopped once (2.30 to 2.51 us) and ran on to the end (307724, 2265 s) | | |
+| regulation 1 / 1 mA at VIN 3.15 V (a copy of the deck): V20 / V13; efficiency; codes | 1.30 / 2.25%; 58.75%; down cell at four slices and code 31 through the window (162272, 1211 s) | | 1.19 / 6.55%: missed; 44.25%; both cells at four slices and code 31 (196378, 1421 s) |
+| unload, V20 1 to 0 mA at 1.2 us | void: V20 stands 3.1 to 3.2% high from the up cell's stop to the run's end (250630, 1911 s) | | |
+| unload, V13 1 to 0 mA | recovery 0 us (V13 never left 3%), excursion 62.7 mV (257049, 1976 s) | | |
+| linestep, VIN 3.15 to 3.45 V and back | 2.49% (190998, 1453 s) | 1.37% (172388, 1319 s) | void: V13 6.5% low at 3.15 V from 0.95 us to the step at 1.6 us (230998, 1772 s) |
+
+- **The means dip as the codes reach the bottom and the cells gear down.** Both misses at tt
+  come late in the window: at 1 / 0.3 mA the down cell (carrying 0.8 mA) stepped its code down
+  to 6 at two slices, geared down to one slice at code 10 (2.501 us), read one more high at
+  code 9 (V13 1.287 V), then climbed one code a step (10, 11, 12) until three lows in a row
+  added slices again (2.70 to 2.78 us); V13 fell to 1.249 V and its worst cycle mean to 3.56%
+  low. At 0.3 / 1 mA the same cell went from four slices at code 6 to three and two: 3.3%
+  low. The 1 / 0 mA runs show the same dips inside the limit (V20 2.0% at tt as the up cell
+  geared 4 to 3 at code 6, V13 2.9% at slow_cold at one slice after gearing down from three).
+  Three causes in the controller's rules (doc/design-notes.md, "Controller: the loop's
+  rules"), none yet changed: a step reads high if the comparator read high at any edge since
+  the last step, so at few slices, where each packet lifts the rail above its trip, the code
+  walks below the load's need; the gear-down keeps code x k, but f_sw has an offset (about
+  3.9 MHz at code 0 by a straight line through dco_tb's codes 4 and 16 at tt), so from two
+  slices at candidate code 5 to one at code 10 the edge rate falls about 16%; and after a
+  gear-down the search steps one code at a time until three lows add a slice. The gear rules
+  and the packets are the next step of the work with the ripple rows (review G5); the
+  unequal-load rows stay in signoff/pending with these figures.
+- **Light loads.** At 0.05 mA each cell refreshes briefly and stops, and the 1.7 us window
+  holds both rails within 0.32%. At 0.15 and 0.4 mA the cells run in bursts of 0.4 to 1.7 us
+  with pauses of 0.2 to 0.25 us, and the 1.7 us window held two bursts with no refresh that
+  has another refresh or a 1 us stop on each side (benches/measure.py), so both runs were void;
+  their cycle means from the window's start stayed within -1.4 to +1.2% (read from the void
+  runs' waveforms with benches/measure.py's cycle windows, not a row's figure). A copy of the
+  deck with a 2.7 us window (t1 3.79 us) showed why a longer window does not help: at 0.15 mA
+  the up cell and at 0.4 mA the down cell stopped once, for 0.21 to 0.24 us, and then ran to
+  the run's end, so the window still held one stop with no refresh on its far side; the rails'
+  cycle means stayed within -1.5 to +1.2% through 3.79 us. A window that holds a refresh with
+  context on both sides would need runs of several more us at these loads; the deck keeps
+  1.7 us and the row stays open with these figures.
+- **The unload of V20.** The up cell's last edge came at 1.18 us, as the 1 mA step to 0 began,
+  and the cell stopped with V20 3.1 to 3.2% high; with no load only the divider drains it, and
+  its cycle means read +3.2% at 1.86 us and +3.1% at 2.53 us, still outside 3% at the run's end
+  (3.2 us): the row's 2 us recovery is not shown (review R1 stays open). With the load gone
+  the rail keeps the top of its last packets (V20's ripple at 1 mA is 84.5 mV at tt), so
+  smaller packets (review G5) lower the step; a cell can also not pull its rail down.
+- **The line step at fast_hot.** With VIN at 3.15 V, both rails at 1 mA and the kit at ff and
+  85 C, V13 sat 6.5% low from 0.95 us until VIN stepped to 3.45 V at 1.6 us, then recovered:
+  the down cell does not carry V13's 1 mA and half of V20's at the lowest input and the
+  highest temperature. Copies of the regulation deck at 3.15 V, 1 / 1 mA (VIN held there),
+  show the headroom: at fast_hot both cells sat at four slices and code 31 through the window,
+  V13 6.55% low (1.215 V) and efficiency 44.25%; at tt the down cell sat at four slices and
+  code 31 too, V13 2.25% low (inside 3%) at 58.75%. At its top (k = 4, code 31) the down
+  cell's output resistance at ff and 85 C is then about (1.575 - 1.215) V / 1.5 mA, 240 ohm
+  (its load is V13's 1 mA and half of V20's), against 157 ohm in downcell_tb at tt and 30 MHz;
+  which part of it the switches' on-resistance at 85 C takes is not yet traced. The locked corners put fast_hot at 3.45 V and slow_cold at 3.15 V, so no locked
+  row sees this point; the crossings (fast and hot at low supply) will, and it stands in
+  signoff/pending as low_input_hot: the down cell needs a lower output resistance at the top
+  of its range, a change of the power stage to make together with the packet work of review G5.
+- **drive_tb not rerun.** A run of benches/cells/drive_tb.sp at tt (blocks.toml, gear reltol
+  1e-4, the third S3 driver of the seventh build in) did not finish in its 30 minutes beside
+  the runs above; the README's gate-drive figure stays the earlier one, as it says.
 
 ## Seventh build: the down cell's weak S3 at start-up
 Runs on this build's machine (an 8-core AMD EPYC guest, where the earlier sections' runs had a
