@@ -918,8 +918,8 @@ eight); iterations and analysis time from each run's `rusage all`.
   code 31 too, V13 2.25% low (inside 3%) at 58.75%. At its top (k = 4, code 31) the down
   cell's output resistance at ff and 85 C is then about (1.575 - 1.215) V / 1.5 mA, 240 ohm
   (its load is V13's 1 mA and half of V20's), against 157 ohm in downcell_tb at tt and 30 MHz;
-  which part of it the switches' on-resistance at 85 C takes is not yet traced. The locked corners put fast_hot at 3.45 V and slow_cold at 3.15 V, so no locked
-  row sees this point; the crossings (fast and hot at low supply) will, and it stands in
+  which part of it the switches' on-resistance at 85 C takes is not yet traced. The locked
+  corners put fast_hot at 3.45 V and slow_cold at 3.15 V, so no locked row sees this point; the crossings (fast and hot at low supply) will, and it stands in
   signoff/pending as low_input_hot: the down cell needs a lower output resistance at the top
   of its range, a change of the power stage to make together with the packet work of review G5.
 - **drive_tb not rerun.** A run of benches/cells/drive_tb.sp at tt (blocks.toml, gear reltol
