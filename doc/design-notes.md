@@ -922,6 +922,12 @@ eight); iterations and analysis time from each run's `rusage all`.
   corners put fast_hot at 3.45 V and slow_cold at 3.15 V, so no locked row sees this point; the crossings (fast and hot at low supply) will, and it stands in
   signoff/pending as low_input_hot: the down cell needs a lower output resistance at the top
   of its range, a change of the power stage to make together with the packet work of review G5.
+- **Profile of these runs** (from each run's `rusage all`; the 2.7 us light-load copies and the
+  3.15 V copies not counted, their points not kept): regulation and lightload over 2.79 us 21.7
+  to 23.8 points a ns, unload over 3.2 us 22.9, line step over 2.2 us 22.5 to 26.4; 2.8
+  (lightload at 0.05 mA, cells mostly stopped) to 4.0 iterations a point; 7.5 to 8.5 ms an
+  iteration. Every run took 1211 to 2265 s, two to three times the 10 or 14 minutes of its
+  budget in signoff/jescap.toml (sim_cost).
 - **drive_tb not rerun.** A run of benches/cells/drive_tb.sp at tt (blocks.toml, gear reltol
   1e-4, the third S3 driver of the seventh build in) did not finish in its 30 minutes beside
   the runs above; the README's gate-drive figure stays the earlier one, as it says.
