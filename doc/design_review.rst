@@ -301,7 +301,7 @@ The review of the third build
      - One output capacitor a rail, changed together with smaller packets (the power stage and
        the loop) so that every met row stays met.
      - cfly_tb; ripple rows at three corners.
-     - open: the next step of the work (pending v13_ripple, v20_ripple, output_capacitance).
+     - open: a first copy with one 400 pF capacitor a rail (ninth build, runs of 2026-12-24 outside CI) read V13 ripple 147.3 mV at tt and 127.1 at slow_cold: the ripple is the edge skip's limit cycle, so the skip must decide at each power edge or the code loop hold each cell's capacity near its load; not landed (pending v13_ripple, v20_ripple, output_capacitance).
    * - G6
      - CI
      - A regulation run used 16 to 17 of its 20 minutes with eight at once.

@@ -36,6 +36,7 @@ module jescap_cosim #(
     parameter int CODE_MIN       = 4,
     parameter int GEAR_UP        = 20,
     parameter int GEAR_DOWN      = 6,
+    parameter int F0_HALF        = 5,
     parameter int SEARCH_MAX     = 8,
     parameter int WAKE           = 5
 ) (
@@ -59,6 +60,7 @@ module jescap_cosim #(
         .CODE_MIN      (CODE_MIN),
         .GEAR_UP       (GEAR_UP),
         .GEAR_DOWN     (GEAR_DOWN),
+        .F0_HALF       (F0_HALF),
         .SEARCH_MAX    (SEARCH_MAX),
         .WAKE          (WAKE)
     ) u_ctrl (

@@ -14,6 +14,8 @@ module jescap_ctrl #(
                                         // the DCO's lowest codes are left unused
     parameter int GEAR_UP        = 20,  // with k < 4 a low step at this code or above adds a slice
     parameter int GEAR_DOWN      = 6,   // with k > 1 a high step below this code drops a slice
+    parameter int F0_HALF        = 5,   // the DCO's f_sw at code 0 in half-code steps of its
+                                        // slope: f_sw ~ slope x (code + F0_HALF / 2)
     parameter int SEARCH_MAX     = 8,   // largest code step of the search
     parameter int WAKE           = 5    // steps a restarted cell holds for its DCO's first decision
 ) (
@@ -38,10 +40,10 @@ module jescap_ctrl #(
 );
 
     // The stopped comparator's fire must fall 3 edges before a step: U >= 2.
-    if (U < 2 || CAL_WAIT < 4 || WAKE < 1 || WAKE > 7 ||
+    if (U < 2 || CAL_WAIT < 4 || WAKE < 1 || WAKE > 7 || F0_HALF < 0 || F0_HALF > 15 ||
         !(SEARCH_MAX == 1 || SEARCH_MAX == 2 || SEARCH_MAX == 4 || SEARCH_MAX == 8 ||
           SEARCH_MAX == 16)) begin : g_bad_params
-        $error("jescap_ctrl: U >= 2, CAL_WAIT >= 4, WAKE 1..7, SEARCH_MAX a power of 2 up to 16");
+        $error("jescap_ctrl: U >= 2, CAL_WAIT >= 4, WAKE 1..7, F0_HALF 0..15, SEARCH_MAX a power of 2 up to 16");
     end
 
     // ------------------------------------------------------------------
@@ -230,9 +232,9 @@ module jescap_ctrl #(
                 high_d = !full ? '0 : (push_dn ? high_q : high_q + 1'b1);
                 s_d    = push_dn ? s_dbl : s_half;
                 if (k_q > 3'd1 && dn < 5'(GEAR_DOWN)) begin
-                    // Gear down: one slice fewer, code raised to keep the current.
+                    // Gear down: one slice fewer, code raised to keep k x f_sw.
                     k_d    = k_q - 3'd1;
-                    code_d = gear_down_code(k_q, dn);
+                    code_d = gear_code(k_q, k_q - 3'd1, dn);
                 end else if (k_q == 3'd1 && dn < 5'(CODE_MIN)) begin
                     // Light load: stop the cell (DCO halted, switches open).
                     run_d  = 1'b0;
@@ -250,9 +252,9 @@ module jescap_ctrl #(
                     // A run of lows: one slice more at the same code.
                     k_d = k_q + 3'd1;
                 end else if (code_q >= 5'(GEAR_UP) && k_q < 3'd4) begin
-                    // Gear up: one slice more, code lowered to keep the current.
+                    // Gear up: one slice more, code lowered to keep k x f_sw.
                     k_d    = k_q + 3'd1;
-                    code_d = gear_up_code(k_q, code_q);
+                    code_d = gear_code(k_q, k_q + 3'd1, code_q);
                 end else begin
                     code_d = up;
                 end
@@ -306,26 +308,17 @@ module jescap_ctrl #(
         else if (hstep_w[1] || sat_w[1])   s3on_q <= 1'b1;
     end
 
-    // round(code k / (k + 1)) for k = 1, 2, 3 (halves round up).
-    function automatic logic [4:0] gear_up_code(input logic [2:0] k, input logic [4:0] code);
-        logic [7:0] r;
-        case (k)
-            3'd1:    r = (8'(code) + 8'd1) / 8'd2;
-            3'd2:    r = (8'(code) * 8'd4 + 8'd3) / 8'd6;
-            default: r = (8'(code) * 8'd6 + 8'd4) / 8'd8;
-        endcase
-        return 5'(r);
-    endfunction
-
-    // round(code k / (k - 1)) for k = 2, 3, 4 and code < GEAR_DOWN, clipped to 31.
-    function automatic logic [4:0] gear_down_code(input logic [2:0] k, input logic [4:0] code);
-        logic [7:0] r;
-        case (k)
-            3'd2:    r = 8'(code) * 8'd2;
-            3'd3:    r = (8'(code) * 8'd3 + 8'd1) / 8'd2;
-            default: r = (8'(code) * 8'd4 + 8'd1) / 8'd3;
-        endcase
-        return (r > 8'd31) ? 5'd31 : 5'(r);
+    // The code at k_n slices that keeps k x f_sw of the code at k slices, with f_sw taken
+    // as a straight line through the DCO's codes (offset F0_HALF / 2 codes at code 0):
+    // round((code + F0_HALF / 2) k / k_n - F0_HALF / 2), halves up, clipped to 0..31.
+    function automatic logic [4:0] gear_code(input logic [2:0] k, input logic [2:0] k_n,
+                                             input logic [4:0] code);
+        logic [8:0] num;
+        logic [8:0] r;
+        num = (9'(code) * 9'd2 + 9'(F0_HALF)) * 9'(k);
+        if (num < 9'(F0_HALF) * 9'(k_n)) return 5'd0;
+        r = (num - 9'(F0_HALF) * 9'(k_n) + 9'(k_n)) / (9'd2 * 9'(k_n));
+        return (r > 9'd31) ? 5'd31 : 5'(r);
     endfunction
 
     // ------------------------------------------------------------------

@@ -35,7 +35,7 @@
 // `iverilog -Pjescap_ctrl_tb.NAME=VALUE` checks another setting.
 module jescap_ctrl_tb #(
     parameter int CAL_WAIT = 4, U = 2, PUSH = 3,
-    parameter int CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_UP = 20, GEAR_DOWN = 6,
+    parameter int CODE_START = 16, CODE_RESTART = 4, CODE_MIN = 4, GEAR_UP = 20, GEAR_DOWN = 6, F0_HALF = 5,
     parameter int SEARCH_MAX = 8, WAKE = 5
 );
 
@@ -50,7 +50,7 @@ module jescap_ctrl_tb #(
 
     jescap_ctrl #(.CAL_WAIT(CAL_WAIT), .U(U), .PUSH(PUSH), .CODE_START(CODE_START),
                   .CODE_RESTART(CODE_RESTART), .CODE_MIN(CODE_MIN), .GEAR_UP(GEAR_UP),
-                  .GEAR_DOWN(GEAR_DOWN), .SEARCH_MAX(SEARCH_MAX), .WAKE(WAKE)) dut (.*);
+                  .GEAR_DOWN(GEAR_DOWN), .F0_HALF(F0_HALF), .SEARCH_MAX(SEARCH_MAX), .WAKE(WAKE)) dut (.*);
 
     always #(TCLK / 2) CLK = ~CLK;
 
@@ -111,6 +111,14 @@ module jescap_ctrl_tb #(
         return $rtoi(x + 0.5);            // halves round up
     endfunction
 
+    // The code at kn slices that keeps k x f_sw, f_sw ~ (code + F0_HALF / 2):
+    // round((code + F0_HALF / 2) k / kn - F0_HALF / 2), clipped to 0..31.
+    function automatic int gear(input int k, input int kn, input int code);
+        int g;
+        g = rnd((code + F0_HALF / 2.0) * k / kn - F0_HALF / 2.0);
+        return (g < 0) ? 0 : ((g > 31) ? 31 : g);
+    endfunction
+
     // One step of one cell; run/k/code/lows/highs/step/wake in and out.
     task automatic model_step(inout int run, inout int k, inout int code,
                               inout int lows, inout int highs, inout int st, inout int wake,
@@ -134,8 +142,7 @@ module jescap_ctrl_tb #(
                 code = code - mv;
                 if (code < 0) code = 0;
                 if (k > 1 && code < GEAR_DOWN) begin
-                    code = rnd(real'(code) * k / (k - 1));
-                    if (code > 31) code = 31;
+                    code = gear(k, k - 1, code);
                     k = k - 1;
                 end else if (k == 1 && code < CODE_MIN) begin
                     run = 0; code = 0;
@@ -153,7 +160,7 @@ module jescap_ctrl_tb #(
             if (push && k < 4) begin
                 k = k + 1;
             end else if (code >= GEAR_UP && k < 4) begin
-                code = rnd(real'(code) * k / (k + 1));
+                code = gear(k, k + 1, code);
                 k = k + 1;
             end else begin
                 code = code + mv;

@@ -62,7 +62,7 @@ analysis time of each in doc/design-notes.md, "Eighth build"):
 | v20_mean / v13_mean, zero load | regulation, 0 / 0 | 1.29% / 1.35% | 1.08% / 1.32% | 2.15% / 1.03% |
 | v20_mean / v13_mean, V20 1 / V13 0 mA (1.7 us window, runs of 2026-12-24) | regulation, 1 / 0 mA | 2.00% / 1.16% | 1.52% / 2.89% | 0.72% / 1.25% |
 | v20_mean / v13_mean, V20 0 / V13 1 mA | regulation, 0 / 1 mA | 1.28% / 0.69% | 1.06% / 1.15% | 2.12% / 1.27% |
-| mean_unequal_v20_full / mean_unequal_v13_full (within 3%; runs of 2026-12-24) | regulation, 1 / 0.3 and 0.3 / 1 mA | 3.56% (V13): missed / 3.32% (V13): missed | | 2.33% / 2.28% |
+| mean_unequal_v20_full / mean_unequal_v13_full (within 3%; ninth build, runs of 2026-12-24) | regulation, 1 / 0.3 and 0.3 / 1 mA | 1.29% (V13) / 2.10% (V13) (eighth build 3.56% / 3.32%: missed) | | 1.81% (V13) / 2.27% (V20) |
 | light_load_mean (within 3%; runs of 2026-12-24) | lightload, 0.05 / 0.15 / 0.4 mA | 0.32% / void / void (a cell stops once in the window, no refresh on its far side) | | |
 | unload (second review, case 1; runs of 2026-12-24) | unload, 1 to 0 mA | V13: 0 us, 62.7 mV up; V20: void, 3.1% high to the run's end | | |
 | line_step (stretch, within 5%; runs of 2026-12-24) | linestep, 3.15 to 3.45 V | 2.49% | 1.37% | void: V13 6.5% low at 3.15 V before the step |
@@ -78,7 +78,8 @@ analysis time of each in doc/design-notes.md, "Eighth build"):
 The runs of 2026-12-24 (the same circuit; patience 5, two to nine at once; doc/design-notes.md,
 "Eighth build: inside the load plane, light loads, the unload and the line step") found two
 faults of the design that no locked corner shows: inside the load plane at tt the down cell
-gears down at the bottom codes and V13 dips 3.3 to 3.6% (pending unequal_loads), and at VIN
+geared down at the bottom codes keeping code x k and V13 dipped 3.3 to 3.6% (mended in the
+ninth build, whose gear step keeps k x f_sw: 1.29% and 2.10%), and at VIN
 3.15 V the down cell runs at its top (four slices, code 31) even at tt, and at ff and 85 C
 holds V13 6.55% low with both rails at 1 mA (pending low_input_hot).
 
@@ -87,6 +88,17 @@ Every regulation window at 1 mA / 1 mA was read while the codes still walked dow
 regulation 1200 to 1537 s, load step 1281 to 1516 s, start-up 1226 to 1881 s (the longest the
 3.3 us re-enable), at 8.0 to 9.7 ms an iteration. The ripple rows are the next step of the work, with one 400 pF
 capacitor a rail (pending output_capacitance).
+
+Ninth build (the controller's gear step keeps k x f_sw, taking the DCO's f_sw as
+(code + 2.5) x slope; the circuit is the eighth build's), runs outside CI of 2026-12-24
+(`signoff sim` on copies of the configuration with patience 5, nine at once, schematic;
+doc/design-notes.md, "Ninth build"): 1 mA / 1 mA worst cycle mean 1.85% / 1.12% / 1.55%
+(tt / slow_cold / fast_hot, V13), efficiency 66.17 / 67.62 / 64.14%, ripple V20 83.9 / 55.1 /
+111.0 mV and V13 75.7 / 54.9 / 82.3 mV (missed at tt and fast_hot); the unequal loads and 1 /
+0 mA at tt as in the table above; the load step at tt 45.5 mV, V20 back in 0.675 us. The
+table's other figures are the eighth build's, not rerun. A first copy with one 400 pF
+capacitor a rail read V13 ripple 147.3 mV at tt and was not landed (pending
+output_capacitance).
 
 Offset bench in CI's signoff run of the fifth build (2026-12-23, clean clone, 20 mismatch
 samples a corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_cold,

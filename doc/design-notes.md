@@ -493,7 +493,7 @@ schematic.
 
 ## Controller: the loop's rules
 rtl/jescap_ctrl.sv, default parameters (CAL_WAIT 4, U 2, PUSH 3, CODE_START 16, CODE_RESTART 4,
-CODE_MIN 4, GEAR_UP 20, GEAR_DOWN 6, SEARCH_MAX 8, WAKE 5). Cell 0 is the up cell (V20), cell 1
+CODE_MIN 4, GEAR_UP 20, GEAR_DOWN 6, F0_HALF 5, SEARCH_MAX 8, WAKE 5). Cell 0 is the up cell (V20), cell 1
 the down cell (V13); both follow the same rules.
 - **Reset.** EN low resets everything. EN is asynchronous to CLK and passes a two-flop reset
   synchroniser: assertion is asynchronous (the outputs take their reset values at once, and at
@@ -533,14 +533,15 @@ the down cell (V13); both follow the same rules.
   15-Ratio Recursive Switched-Capacitor DC-DC Converter", ISSCC 2014). A step that is high at
   some edges only never grows s: fast steps on those drove the code and the slices far below
   the load's need and the rails sagged 15% (regulation bench, tt, third build).
-- **Low step.** A push step at k < 4 adds one slice at the same code. Otherwise a low step at
-  a code of GEAR_UP or more with k < 4 gears up: one slice more, the code set to
-  round(code x k / (k + 1)) (halves up) to keep the current. Otherwise the code rises by the
-  step, clipped at 31.
+- **Low step.** A push step at k < 4 adds one slice at the same code. Otherwise a low step at a
+  code of GEAR_UP or more with k < 4 gears up: one slice more, the code set to round((code +
+  2.5) x k / (k + 1) - 2.5) (halves up), which keeps k x f_sw with the DCO's f_sw ~ (code + 2.5)
+  x slope (F0_HALF = 5; section "Ninth build" below). Otherwise the code rises by the step,
+  clipped at 31.
 - **High step.** The code falls by the step, clipped at 0 (the candidate). If k > 1 and the
   candidate is below GEAR_DOWN, the cell gears down: one slice fewer, the code set to
-  round(candidate x k / (k - 1)), clipped at 31. If k = 1 and the candidate is below CODE_MIN,
-  the cell stops. Otherwise the code takes the candidate. A high step never drops a slice
+  round((candidate + 2.5) x k / (k - 1) - 2.5), clipped at 31. If k = 1 and the candidate is
+  below CODE_MIN, the cell stops. Otherwise the code takes the candidate. A high step never drops a slice
   otherwise: a high after a climb keeps the slices (the load still needs them; dropping a slice
   on a run of highs made a limit cycle of slices, regulation bench, tt).
 - **Stop and restart.** A stopped cell has its DCO halted (RUN low), its switches open, its
@@ -931,6 +932,76 @@ eight); iterations and analysis time from each run's `rusage all`.
 - **drive_tb not rerun.** A run of benches/cells/drive_tb.sp at tt (blocks.toml, gear reltol
   1e-4, the third S3 driver of the seventh build in) did not finish in its 30 minutes beside
   the runs above; the README's gate-drive figure stays the earlier one, as it says.
+
+## Ninth build: gear codes that keep k x f_sw, and a first run at 400 pF a rail
+- **The gear code keeps the edge rate.** The eighth build's unequal-load misses at tt came as
+  the down cell geared down at its bottom codes keeping code x k, while f_sw has an offset at
+  code 0 (dco.sp's two always-on legs: f_sw ~ (code + 2) x slope; dco_tb's codes 4 and 16 put
+  a straight line through 3.9 MHz at code 0 at tt, 3.2 at slow_cold and 5.7 at fast_hot, 2.3
+  to 2.7 codes of slope). Fix (rtl/jescap_ctrl.sv, F0_HALF = 5): a gear step from k to k_n
+  slices sets the code to round((code + 2.5) k / k_n - 2.5), so that k x f_sw holds across
+  it: from two slices at candidate code 5 to one slice at code 13 (10 before), from one slice
+  at code 20 to two at code 9 (10 before). GEAR_UP 20 and GEAR_DOWN 6 stay. The controller's
+  Icarus bench checks every step against its reference model, which computes the same code
+  in real arithmetic (tests/rtl/jescap_ctrl_tb.sv).
+- **Runs of the ninth build** (the gear codes above, the eighth build's circuit; runs of
+  2026-12-24, schematic, `signoff sim` on copies of signoff/jescap.toml and
+  benches/extra.toml with patience 5, nine at once; iterations and analysis time from each
+  run's `rusage all`):
+
+  | Bench, load, corner | Figures (eighth build's in brackets) | Iterations, analysis |
+  |---|---|---|
+  | regulation 1 / 0.3 mA, tt | V20 1.12%, V13 1.29% (3.56%: missed); efficiency 66.27%; ripple 95.2 / 90.9 mV | 219877, 1461 s |
+  | regulation 0.3 / 1 mA, tt | V20 0.30%, V13 2.10% (3.32%: missed); 63.67%; ripple 25.3 / 70.6 mV | 220767, 1465 s |
+  | regulation 1 / 0.3 mA, fast_hot | V20 1.09%, V13 1.81% (2.33%); 62.06%; ripple 104.6 / 75.1 mV | 236478, 1553 s |
+  | regulation 0.3 / 1 mA, fast_hot | V20 2.27% (2.28%), V13 1.00%; 60.09%; ripple 65.8 / 72.2 mV | 229620, 1515 s |
+  | regulation 1 / 0 mA, tt | V20 1.85% (2.00%), V13 1.05% (1.16%) | 218178, 1451 s |
+  | regulation 1 / 1 mA, tt | V20 0.45%, V13 1.85% (0.45 / 1.85%); 66.17% (66.17%); ripple 83.9 / 75.7 mV (84.5 / 75.7) | 152780, 1046 s |
+  | regulation 1 / 1 mA, slow_cold | V20 0.36%, V13 1.12% (the same); 67.62%; ripple 55.1 / 54.9 mV (the same) | 146567, 1032 s |
+  | regulation 1 / 1 mA, fast_hot | V20 1.25%, V13 1.55% (1.13 / 1.94%); 64.14% (64.75%); ripple 111.0 / 82.3 mV (107.3 / 88.1) | 158437, 1087 s |
+  | loadstep, tt | V13 excursion 45.5 mV, V20 back in 0.675 us, V13 0 us (the same) | 153076, 1055 s |
+
+  Both unequal-load points are met at tt and fast_hot: the down cell no longer loses edge
+  rate as it gears down. The full-load points move by the loop's path only (the gear code
+  from one to two slices at code 20 is now 9, 10 before); slow_cold and the load step at tt
+  read as before. These runs, nine at once on this day's machine, took 6.8 to 7.1 ms an
+  iteration (1 / 1 mA) and 6.6 ms (the partly loaded points): 1032 to 1553 s of analysis,
+  still over the 10- and 14-minute bars (sim_cost). Not rerun on this build: start-up, the
+  zero-load and 0 / 1 mA points, light loads, the unload, the line step, the mismatch samples
+  and the other corners of 1 / 0 mA; the figures in README for those are the eighth build's.
+- **A first run at 400 pF a rail (attempt 1 for the ripple rows; not landed).** A copy of the
+  design with one cout a rail, sized to read 400 pF at its rail's voltage at 30 MHz
+  (benches/cells/cfly_tb.sp: 550 fingers of 17.3 um on V13, 16.8 um on V20; 400.1 pF at tt,
+  390 at slow_cold, 411 at fast_hot; 433 pF at 1 MHz at tt), with the gear codes above and a
+  loop that adds a slice by code only at code 31 and drops one below code 12 (so that fewer
+  slices run at a higher edge rate). Runs of 2026-12-24, schematic, `signoff sim` on copies of
+  the configuration with patience 5, eight to ten runs at once:
+
+  | Bench, load, corner | Figures | Iterations, analysis |
+  |---|---|---|
+  | regulation 1 / 1 mA, tt | V20 1.07%, V13 2.85%; ripple V20 85.8 mV, V13 147.3 mV; efficiency 65.38%; codes 12 to 25 (up) and 16 to 27 (down) in the window, three to four slices | 150144, 1398 s |
+  | regulation 1 / 1 mA, slow_cold | V20 1.26%, V13 2.26%; ripple 60.9 / 127.1 mV; 68.16% | 152627, 1406 s |
+  | regulation 1 / 1 mA, fast_hot | stopped at 0.74 us, the loads' ramp's end: "timestep too small" | 46435, 452 s |
+  | regulation 0 / 0, tt | V20 1.54%, V13 2.99%; ripple 4.6 / 3.5 mV | 144130, 1383 s |
+  | loadstep, tt | void: V13's cycle means fell to -7.08% 0.6 us after the step and were -3.6% at the run's end | 152576, 1419 s |
+
+  What it showed:
+  - The catch of the loads is slow when a slice is added by code only at the top: at tt the
+    cells climbed one code a step from 16 to 20 and pushed slices only after three lows, and
+    V20 fell to 1.84 V and V13 to 1.12 V during the catch (0.74 to 0.95 us); the load step
+    at tt failed the same way.
+  - The ripple is the edge skip's limit cycle, not one packet. Over the window's last 0.3 us
+    at tt V20 falls about 70 mV in 35 ns with no up-cell edge (1 mA on 400 pF is 2.5 mV a
+    ns), then bursts of three to four slices lift it 60 mV in 30 ns; V13 dips as the up
+    cell's bursts draw on it. With the skip deciding once a ring period (dco.sp's CKM, twice
+    a switching cycle, 16 to 20 ns at these codes) and the cell's capacity above the load,
+    the swing is about the cell's capacity over C times the decision's delay: about 50 mV
+    on V20 and 75 mV on V13 (1.5 mA) with a ring period of 20 ns even with the capacity
+    matched to the load. Meeting 80 / 60 mV with 400 pF therefore asks a skip that decides
+    at each power edge (a finer skip in dco.sp), or a code loop that holds each cell's
+    capacity near its load so that skips are rare; neither is built.
+  - The copy went back to the eighth build's capacitors and gear thresholds; the gear codes
+    that keep k x f_sw stay (the runs above).
 
 ## Seventh build: the down cell's weak S3 at start-up
 Runs on this build's machine (an 8-core AMD EPYC guest, where the earlier sections' runs had a
