@@ -325,3 +325,10 @@ The review of the third build
        run over its 20-minute budget.
      - tests/test_measure.py known-answer cases; the code in the regulation plot.
      - open: the measurement is built and tested; the regulation window does not wait for it yet (pending regulation_window_settled).
+   * - G9
+     - doc
+     - V13 ripple read as met at slow_cold; tt's 1 mA mean margin overstated; ss, 85 C, 3.15 V
+       unnamed; EN at power-up unstated.
+     - Sentences in README, pending, notes.
+     - the documents.
+     - closed.

@@ -8,8 +8,11 @@ V13 also carries half of V20's load. Each cell has two phases a quarter period a
 four unit slices; a current-starved ring DCO with a 31-level thermometer-coded bias clocks each
 cell, a StrongARM comparator with a 6-bit capacitive offset trim watches each rail through an
 rhigh divider, and one SystemVerilog controller calibrates both comparators, sets the DCO codes
-and the number of slices (gears), and stops a cell at light load. A high comparator reading also skips the next
-power edges of its cell directly, so a packet is never sent into a rail that already reads high.
+and the number of slices (gears), and stops a cell at light load. A high comparator reading also
+skips the next power edges of its cell directly, so a packet is never sent into a rail that
+already reads high. EN must be low while VIN and VDDL come up, and rise once both are within
+range and CLK runs: the controller has no power-on reset, and calibration runs only from EN's
+rise.
 
 ```
                  VIN 3.3 V
@@ -55,9 +58,9 @@ analysis time of each in doc/design-notes.md, "Eighth build"):
 
 | Row (limit) | Bench, load | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| function_typical / function_corners (worst cycle mean within 3%) | regulation, 1 mA / 1 mA | 1.85% (V13), 0.45% (V20) | 1.12% / 0.36% | 1.94% / 1.13% |
+| function_typical / function_corners (worst cycle mean within 3%) | regulation, 1 mA / 1 mA | 1.85% (V13), 0.45% (V20), read while the codes still walked down; once the walk-down has ended, V13's worst cycle mean at tt comes close to the 3% limit | 1.12% / 0.36% | 1.94% / 1.13% |
 | efficiency (at least 55%) | regulation, 1 mA / 1 mA | 66.17% | 67.62% | 64.75% |
-| v13_ripple (at most 60 mV) | regulation, 1 mA / 1 mA | 75.7 mV: missed | 54.9 mV | 88.1 mV: missed |
+| v13_ripple (at most 60 mV; fails at every corner) | regulation, 1 mA / 1 mA | 75.7 mV: missed | 54.9 mV, read over the 0.8 us window; over a longer window once the codes have held it fails | 88.1 mV: missed |
 | v20_ripple (at most 80 mV) | regulation, 1 mA / 1 mA | 84.5 mV: missed | 55.1 mV | 107.3 mV: missed |
 | v20_mean / v13_mean, zero load | regulation, 0 / 0 | 1.29% / 1.35% | 1.08% / 1.32% | 2.15% / 1.03% |
 | v20_mean / v13_mean, V20 1 / V13 0 mA (1.7 us window, runs of 2026-12-24) | regulation, 1 / 0 mA | 2.00% / 1.16% | 1.52% / 2.89% | 0.72% / 1.25% |
@@ -78,10 +81,11 @@ analysis time of each in doc/design-notes.md, "Eighth build"):
 The runs of 2026-12-24 (the same circuit; patience 5, two to nine at once; doc/design-notes.md,
 "Eighth build: inside the load plane, light loads, the unload and the line step") found two
 faults of the design that no locked corner shows: inside the load plane at tt the down cell
-geared down at the bottom codes keeping code x k and V13 dipped 3.3 to 3.6% (mended in the
-ninth build, whose gear step keeps k x f_sw: 1.29% and 2.10%), and at VIN
-3.15 V the down cell runs at its top (four slices, code 31) even at tt, and at ff and 85 C
-holds V13 6.55% low with both rails at 1 mA (pending low_input_hot).
+geared down at the bottom codes keeping code x k and V13 dipped 3.3 to 3.6% (mended in the ninth
+build, whose gear step keeps k x f_sw: 1.29% and 2.10%), and at VIN 3.15 V the down cell runs at
+its top (four slices, code 31) even at tt, and at ff and 85 C holds V13 6.55% low with both
+rails at 1 mA; it fails at ss, 85 C, 3.15 V as well: both rails' means more than 3% low,
+efficiency under 55%, and no start-up (pending low_input_hot).
 
 Every regulation window at 1 mA / 1 mA was read while the codes still walked down (up cell
 21 to 6 at tt and fast_hot; pending regulation_window_settled). Analysis time of each run:
@@ -89,16 +93,18 @@ regulation 1200 to 1537 s, load step 1281 to 1516 s, start-up 1226 to 1881 s (th
 3.3 us re-enable), at 8.0 to 9.7 ms an iteration. The ripple rows are the next step of the work, with one 400 pF
 capacitor a rail (pending output_capacitance).
 
-Ninth build (the controller's gear step keeps k x f_sw, taking the DCO's f_sw as
-(code + 2.5) x slope; the circuit is the eighth build's), runs outside CI of 2026-12-24
-(`signoff sim` on copies of the configuration with patience 5, nine at once, schematic;
-doc/design-notes.md, "Ninth build"): 1 mA / 1 mA worst cycle mean 1.85% / 1.12% / 1.55%
-(tt / slow_cold / fast_hot, V13), efficiency 66.17 / 67.62 / 64.14%, ripple V20 83.9 / 55.1 /
-111.0 mV and V13 75.7 / 54.9 / 82.3 mV (missed at tt and fast_hot); the unequal loads and 1 /
-0 mA at tt as in the table above; the load step at tt 45.5 mV, V20 back in 0.675 us. The
-table's other figures are the eighth build's, not rerun. A first copy with one 400 pF
-capacitor a rail read V13 ripple 147.3 mV at tt and was not landed (pending
-output_capacitance).
+Ninth build (the controller's gear step keeps k x f_sw, taking the DCO's f_sw as (code + 2.5) x
+slope; the circuit is the eighth build's), runs outside CI of 2026-12-24 (`signoff sim` on
+copies of the configuration with patience 5, nine at once, schematic; doc/design-notes.md,
+"Ninth build"): 1 mA / 1 mA worst cycle mean 1.85% / 1.12% / 1.55% (tt / slow_cold / fast_hot,
+V13; read while the codes still walked down; once the walk-down has ended, V13's worst cycle
+mean at tt comes close to the 3% limit), efficiency 66.17 / 67.62 / 64.14%, ripple V20 83.9 /
+55.1 / 111.0 mV (missed at tt and fast_hot) and V13 75.7 / 54.9 / 82.3 mV (V13 fails at every
+corner: slow_cold's 54.9 mV was read over the 0.8 us window; over a longer window once the codes
+have held it fails); the unequal loads and 1 / 0 mA at tt as in the table above; the load step
+at tt 45.5 mV, V20 back in 0.675 us. The table's other figures are the eighth build's, not
+rerun. A first copy with one 400 pF capacitor a rail read V13 ripple 147.3 mV at tt and was not
+landed (pending output_capacitance).
 
 Offset bench in CI's signoff run of the fifth build (2026-12-23, clean clone, 20 mismatch
 samples a corner, schematic): trimmed 0.30 to 1.16 mV at tt, 0.23 to 1.04 mV at slow_cold,

@@ -499,7 +499,9 @@ the down cell (V13); both follow the same rules.
   synchroniser: assertion is asynchronous (the outputs take their reset values at once, and at
   the latest at the first CLK edge after EN falls), release is synchronous to CLK (no flop sees
   reset release near an edge). Every flop has an asynchronous active-low reset from it. Reset
-  values: CAL 1, trims 100000, RUN 0, SLICE 0, CODE 0, CKSEL 1, CMPCK 0.
+  values: CAL 1, trims 100000, RUN 0, SLICE 0, CODE 0, CKSEL 1, CMPCK 0. EN must be low while
+  VIN and VDDL come up, and rise once both are within range and CLK runs: the controller has no
+  power-on reset, and calibration runs only from EN's rise.
 - **Calibration** (CAL high). The cal_mux holds both comparator inputs on the reference, and
   each comparator is clocked by CMPCK, a flop of the controller, so each decision is
   synchronous to CLK and settled (about 2 ns) long before the next edge; one flop (the
@@ -819,14 +821,16 @@ runs at once; iterations and analysis time from each run's `rusage all`.
   | startup, full load | 1.276 us; -207.0 mV; -134.9 mV (1.7 us; 136630, 1233 s) | 1.898 us; -148.2 mV; -130.2 mV (2.4 us; 188623, 1711 s) | 1.272 us; -263.8 mV; -144.4 mV (1.7 us; 153081, 1226 s) |
   | startup, re-enable (EN low 1.3 to 1.4 us, no load, 3.3 us) | 0 us: both rails inside 3% throughout from the second enable (202595, 1881 s) | | |
 
-  Every figure meets its row but the ripple rows at tt and fast_hot (V20 84.5 and 107.3 mV
-  against 80, V13 75.7 and 88.1 mV against 60; review G5, the next step of the work). The
-  start-up's settling times and lowest V(CB) are the seventh build's (to 1 ns and 0.1 mV; the
-  well margin at tt moved from -134.8 to -133.4 mV): the lowest V(CB) comes in the first
-  down-cell cycles, before V13 reaches the level. At tt the worst cycle means and ripples
-  moved from the seventh build's 0.52 / 1.50% and 80.8 / 63.1 mV, a path of the bang-bang
-  loop that the level's earlier S3 changed (the window still holds the codes walking down).
-  Analysis took 8.0 to 9.7 ms an iteration, 20 to 31 minutes a run (sim_cost).
+  Every figure meets its row but the ripple rows (V20 84.5 and 107.3 mV at tt and fast_hot
+  against 80, V13 75.7 and 88.1 mV against 60; review G5, the next step of the work): V13's
+  ripple fails at every corner, slow_cold's 54.9 mV being read over the 0.8 us window; over a
+  longer window once the codes have held it fails. The start-up's settling times and lowest
+  V(CB) are the seventh build's (to 1 ns and 0.1 mV; the well margin at tt moved from -134.8 to
+  -133.4 mV): the lowest V(CB) comes in the first down-cell cycles, before V13 reaches the
+  level. At tt the worst cycle means and ripples moved from the seventh build's 0.52 / 1.50% and
+  80.8 / 63.1 mV, a path of the bang-bang loop that the level's earlier S3 changed (the window
+  still holds the codes walking down). Analysis took 8.0 to 9.7 ms an iteration, 20 to 31
+  minutes a run (sim_cost).
 - **The seventh build's runs at the other corners** (before lvl13, the same way): regulation
   1 / 1 mA at slow_cold V20 1.18%, V13 1.74%, 66.23%, ripple 56.8 / 55.0 mV (156966
   iterations, 1379 s); at fast_hot 1.01%, 2.21%, 61.26%, 87.5 / 90.2 mV (173563, 1515 s);
@@ -957,7 +961,7 @@ eight); iterations and analysis time from each run's `rusage all`.
   | regulation 0.3 / 1 mA, fast_hot | V20 2.27% (2.28%), V13 1.00%; 60.09%; ripple 65.8 / 72.2 mV | 229620, 1515 s |
   | regulation 1 / 0 mA, tt | V20 1.85% (2.00%), V13 1.05% (1.16%) | 218178, 1451 s |
   | regulation 1 / 1 mA, tt | V20 0.45%, V13 1.85% (0.45 / 1.85%); 66.17% (66.17%); ripple 83.9 / 75.7 mV (84.5 / 75.7) | 152780, 1046 s |
-  | regulation 1 / 1 mA, slow_cold | V20 0.36%, V13 1.12% (the same); 67.62%; ripple 55.1 / 54.9 mV (the same) | 146567, 1032 s |
+  | regulation 1 / 1 mA, slow_cold | V20 0.36%, V13 1.12% (the same); 67.62%; ripple 55.1 / 54.9 mV (the same; V13's read over the 0.8 us window; over a longer window once the codes have held it fails) | 146567, 1032 s |
   | regulation 1 / 1 mA, fast_hot | V20 1.25%, V13 1.55% (1.13 / 1.94%); 64.14% (64.75%); ripple 111.0 / 82.3 mV (107.3 / 88.1) | 158437, 1087 s |
   | loadstep, tt | V13 excursion 45.5 mV, V20 back in 0.675 us, V13 0 us (the same) | 153076, 1055 s |
 
