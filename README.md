@@ -113,8 +113,8 @@ and 7 gave no value there, their V13 comparator tripping outside the trimmed ram
 +-16 mV at the tap: fast_hot samples 1 to 8 outside CI (`signoff sim`, schematic) trim to 0.17
 to 1.60 mV but for sample 2's V13 comparator, 2.62 mV (raw 0.85 mV): its trim's step from code
 31 to 32 is about two LSBs, which the search leaves as residue (pending offset_trimmed).
-CI's last whole run (`bash .ci/run` on a clean clone of the ninth build, commit 4ecafe5, empty
-HOME, 8 cores, 2026-12-24) took 70 minutes (the spec check 4214 s) and ended SIGNOFF OPEN: 0
+CI's last whole run (`bash .ci/run` on a clean clone of the ninth build, commit 59aeb09, empty
+HOME, 8 cores, 2026-12-25) took 81 minutes (the spec check 4825 s) and ended SIGNOFF OPEN: 0
 of 22 specification items passed, every failure on the pending list: each whole-converter row
 timed out at its budget, offset_trimmed read 0.24 to 2.62 mV over 60 samples (fast_hot sample
 2 over 2 mV), and the model's and controller's rows are not built.
